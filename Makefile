@@ -1,0 +1,20 @@
+BUILD ?= build
+SIGNOFF_CONFIG ?= signoff/buttress_gear.toml
+
+.PHONY: all test check signoff clean
+all:
+test:
+
+include meas/meas.mk
+include rtl/rtl.mk
+
+# SIGN-OFF
+# signoff exits 0 for PASS and OPEN, 1 for FAIL
+signoff: all
+	signoff run $(SIGNOFF_CONFIG)
+
+check: test
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

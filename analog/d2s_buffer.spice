@@ -1,0 +1,46 @@
+.subckt d2s_buffer vdd vss inp inn out
+
+* INPUT COMPARATOR
+* Both inputs drive only NMOS gates, and each node is pulled down by one input and pulled up by a
+* mirror of the other. Switching follows the rising edges of inp and inn, so the ring's common
+* mode and its rise/fall shape do not move the duty cycle.
+xpull_inv first_inv inp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice minimum area, halves the mismatch duty spread
+xsense_inv mirror_inv inn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches pull_inv
+xdiode_inv mirror_inv mirror_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ short, so the mirror adds little delay
+xsource_inv first_inv mirror_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 1:1 with diode_inv
+xpull_true first_true inn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches pull_inv
+xsense_true mirror_true inp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches pull_inv
+xdiode_true mirror_true mirror_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ matches diode_inv
+xsource_true first_true mirror_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ matches source_inv
+cw_first_inv first_inv vss 2f
+cw_first_true first_true vss 2f
+
+* SECOND STAGE
+xsecond_true_p second_true first_inv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the comparator
+xsecond_true_n second_true first_inv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the comparator
+xsecond_inv_p second_inv first_true vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches second_true
+xsecond_inv_n second_inv first_true vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches second_true
+xkeep_second_inv_p second_inv second_true vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak cross-coupling, about a third of the driver
+xkeep_second_inv_n second_inv second_true vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-coupling
+xkeep_second_true_p second_true second_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak cross-coupling
+xkeep_second_true_n second_true second_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-coupling
+cw_second_true second_true vss 3f
+cw_second_inv second_inv vss 3f
+
+* THIRD STAGE
+xthird_inv_p third_inv second_true vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper of about 3 towards the output stage
+xthird_inv_n third_inv second_true vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ratio 2.5 balances the output edges
+xthird_true_p third_true second_inv vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of third_inv, so the cross-coupled pair stays symmetric
+xthird_true_n third_true second_inv vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of third_inv
+xkeep_third_true_p third_true third_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ cross-coupling
+xkeep_third_true_n third_true third_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cross-coupling
+xkeep_third_inv_p third_inv third_true vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ cross-coupling
+xkeep_third_inv_n third_inv third_true vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cross-coupling
+cw_third_inv third_inv vss 3f
+cw_third_true third_true vss 3f
+
+* OUTPUT DRIVER
+xdriver_p out third_inv vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20-80 % rise under 80 ps into 100 fF at ss
+xdriver_n out third_inv vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 20-80 % fall under 80 ps into 100 fF at ss
+cw_out out vss 5f
+.ends d2s_buffer

@@ -1,0 +1,264 @@
+Design review
+=============
+
+The architecture plan was reviewed twice against the specification alone, by
+hand calculation and with no simulation. Each finding is a fault shown by a
+concrete case worked through the plan, and the plan was revised after the
+first review (DR-1 to DR-9).
+
+The status column tells whether the test or run exists. A status of planned
+means it is not built yet, and in progress means its bench is being written.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - The first bank span of 2.85 left out the 1000 MHz target for band 0
+       and the corner spread of the MIM capacitor (area capacitance 2.23
+       against 1.78 fF/um2, edge growth 0.245 against 0.055 um). Band 31 at
+       fine code 0 then ran at 552 MHz at ff, above 480 MHz. The largest step
+       at ss grew to 6.9 %, which left the fine range only 1.16 times that
+       step.
+     - blocker
+     - Band 0 at fine code 1023 reaches 900 MHz at ss, and band 31 at fine
+       code 0 stays at or below 455 MHz at ff. The bank ratio is about 3.0 at
+       ff and 3.4 at ss, the largest step about 7.8 %, the fine range 10 % and
+       the LSB about 98 ppm. S is measured at bands 0 and 31 before the DAC
+       is sized.
+     - DCO bench rows band_low, band_high, band_overlap, fine_lsb and
+       fine_range at tt, ss and ff
+     - in progress
+   * - DR-2
+     - In lock the detector sigma is c/(1.6 LSB), so the final-gear bandwidth
+       is 0.2 LSB^2/c and grows as the ring gets quieter. With a 98 ppm LSB, a
+       ring at -97 dBc/Hz (1 MHz from 800 MHz) gives 6.2 MHz against the
+       4 MHz row. The plan had offered spare power to lower ring noise.
+     - blocker
+     - The ring is sized to stay between -94 and -90 dBc/Hz at 1 MHz at every
+       corner, flicker included, and no power margin is spent on ring noise.
+       A separate proportional cell in the DAC is the fallback if that window
+       cannot be met.
+     - Model rows final_bandwidth and jitter at tt, ss and ff, with a plot of
+       phase noise by source
+     - planned
+   * - DR-3
+     - With the target 4.5 % below the code-512 frequency of a band,
+       acquisition ends at code 128 or 256 because the quiet window passes
+       and no rail is reached. Gear 0 then pins I at 0, where the ripple is
+       zero, so the gears step down and lock is asserted with the output
+       0.66 % off. A target 10 LSB above code 1023 fails the same way. Loss of
+       lock was watched only after lock, so the loop could wait forever with
+       no flag raised.
+     - blocker
+     - The last band-search step counts both candidate bands. Before lock,
+       I within beta + 32 LSB of a rail moves the band by one and restarts
+       acquisition, at most twice. A gear exit or lock needs both detector
+       signs in the window and I clear of the rails. Every state has a
+       timeout that ends in cal_fail.
+     - Logic bench cases with the target 4.5 % below a band centre, 10 LSB
+       above code 1023, and out of reach (ending in cal_fail)
+     - planned
+   * - DR-4
+     - Gear 0 at beta 64 and alpha 32 (ratio 2) has a period-8 limit cycle
+       whose I ripple is exactly 4 alpha. The exit test then never passes in
+       27 % of starts, and a 500 ps step can take 320 cycles to settle.
+       Loading the fine code from the previous I adds a cycle to the integral
+       path and sustains a 540 ps limit cycle.
+     - blocker
+     - Gear 0 uses beta 64 and alpha 16 (ratio 4). The fine code is
+       I_next + beta e in the RTL and the model alike. Row 8 takes a settling
+       time interpolated between cycles (its definition is revised by
+       DR2-6).
+     - Model sweep of gear 0 from starting phases across the detector range,
+       and the loop bench row model_agreement
+     - planned
+   * - DR-5
+     - Acquisition counts edges only, so tracking can start anywhere within
+       12.5 ns of phase. Gear 0 then needs a median of about 120 cycles, and
+       lock takes 5.6 to 11.4 us against a 4 us budget.
+     - major
+     - At the hand-over div_sync restarts the divider on a reference edge,
+       so tracking starts within about 3 ns of zero phase. Lock is budgeted
+       at the worst initial phase, about 210 cycles (5.2 us).
+     - Model row lock_time at the worst initial phase over seeds
+     - planned
+   * - DR-6
+     - The Gray count of feedback edges was synchronised on the rising
+       reference edge, which in lock lies within a few ps of the feedback
+       edge. The sampled count flips between n and n-1, a slip rule of one
+       count drops a good lock, and every relock repeats it.
+     - major
+     - The count is sampled on the falling reference edge. A slip is a count
+       difference of 2, or a difference of 1 held for 2 cycles.
+     - Logic bench case with the feedback edge within 5 ps of the reference
+       edge for 10,000 cycles, which must raise no loss_of_lock
+     - planned
+   * - DR-7
+     - A write of N from 20 to 12 in lock sends acquisition into a pinned
+       code. The band moves one step twice, but 480 MHz is 11 bands away, so
+       cal_fail is set and stays until reset.
+     - major
+     - A write that changes N, BAND or the override enable restarts band
+       search. The divider takes the new N/2 at its terminal count.
+     - Logic bench case writing N from 20 to 12 and then to 16 while running,
+       relocking after each write
+     - planned
+   * - DR-8
+     - The transistor loop had no fine-code preset and no start state, so it
+       could not begin in gear 0 and needed 230 to 550 cycles from reset.
+       A ring period also costs about 150 time points rather than 50, which
+       put the run at about three times its budget and over 30 minutes a
+       corner.
+     - major
+     - CTRL gains a start state and the FINE register holds a preset code.
+       The run starts in gear 0 from preset codes with short gear windows,
+       about 80 cycles. Points per period and time per point are measured on
+       the first loop, and the two-run scheme of the specification replaces
+       the run if it exceeds 30 minutes a corner.
+     - Transistor loop bench at tt (row lock_transistors_tt), with its run
+       time and point count recorded
+     - in progress
+   * - DR-9
+     - A systematic detector offset of 15 ps plus 50 ps at 3 sigma added up to
+       65 ps against the 50 ps row.
+     - minor
+     - The systematic offset is held to 10 ps and the sigma under 12 ps,
+       which gives 46 ps.
+     - Detector bench row static_phase_error, 30 mismatch samples at tt, ss
+       and ff
+     - in progress
+
+The first review also recomputed four budgets and found them to close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Budget
+     - Plan
+     - Limit
+   * - K_T in acquisition
+     - 0.013 in band, 0.04 at worst
+     - below 1
+   * - beta/alpha in every tracking gear
+     - 4
+     - above 1
+   * - Reference spur
+     - about -46 dBc
+     - -35 dBc
+   * - Power at 800 MHz, tt
+     - about 7 mW
+     - 40 mW
+
+Second review
+-------------
+
+The second review read the revised plan and the specification, again with no
+simulation. The fixes below are changes to the plan and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR2-1
+     - On a slow part that loses about 3.5 % to extraction, 800 MHz falls
+       midway between bands 0 and 1. With the 7.8 % step the target is 3.9 %
+       (398 codes) from code 512, at code 114 in band 0 and code 910 in
+       band 1. In gear 0 the rail guard trips within 96 codes of a rail,
+       which leaves about 18 codes, while one alpha step is 16 codes and the
+       pull-in overshoots by about 144 codes. Band 0 trips to band 1 and
+       band 1 trips back. The third trip finds both moves used and sets
+       cal_fail, although either band would hold lock in the final gear.
+     - blocker
+     - I is clamped during pull-in. The guard acts only on I averaged over a
+       settled window, with the final gear's beta as its margin.
+     - Logic bench case with the target midway between the two most widely
+       spaced bands
+     - planned
+   * - DR2-2
+     - On a slow part the target can sit 3.9 % from code 512 with a fine
+       range of about +/-5 %, so only 1.1 % is left on one side. A supply
+       fall from 1.80 to 1.71 V moves a lightly starved ring by 1.5 % or more
+       (0.3 % per 1 % of supply), and so can a die warming from -40 C towards
+       125 C. I then reaches the rail, loss_of_lock is set, and the band can
+       change only through a new acquisition. No row shows this because every
+       row runs at a fixed supply and temperature.
+     - blocker
+     - The drift at fixed codes is budgeted over the whole supply and
+       temperature range. The bias is compensated, or an in-lock band step
+       with a matching fine-code correction is added.
+     - Model case that drifts supply and temperature after lock, fitted to
+       the DCO drift at fixed codes
+     - planned
+   * - DR2-3
+     - The detector samples the level of fb at the reference edge, so its
+       12.5 ns range needs fb high for half the reference period. A ripple
+       divide-by-10 with its top bit retimed is high for only 5 ns. After
+       acquisition the plan expects a 7 ns excursion, fb reads late once it
+       leads by more than 5 ns, and the loop slips a cycle.
+     - major
+     - The counter ends in a divide-by-2, which gives fb a 50 % duty cycle
+       for N/2 = 6, 8 and 10, and the duty is measured on transistors. The
+       detector of the model samples the actual fb level.
+     - Divider bench duty of fb for N/2 = 6, 8 and 10 at tt, ss and ff
+     - in progress
+   * - DR2-4
+     - The four pseudo-differential stages and the crossing form one loop of
+       eight inverters, which has a stable DC state. Only the cross-coupled
+       inverters break it, and they may be too weak at a skewed corner or a
+       low ring current. The ring then stays latched and calibration fails.
+       No transistor run starts the ring from that state.
+     - major
+     - The fix is a test. The ring is forced into the latched state while
+       disabled, then released with bias and enable ramped, and must
+       oscillate within the start-up wait.
+     - DCO start-up bench at tt, ss, ff and the skewed corners and crossings
+     - in progress
+   * - DR2-5
+     - The loop, duty and power benches all run at 800 MHz with N = 20, and
+       the model divides ideally, so divide-by-6, divide-by-8 and div_sync
+       never run on transistors. A decode for N/2 = 6 that resets one count
+       late divides by 7, and the loop locks at 560 MHz instead of 480 MHz
+       with lock asserted.
+     - major
+     - A divider bench checks the count for N/2 = 6, 8 and 10 up to the
+       highest DCO frequency of the corner, and the phase after div_sync with
+       the restart swept across one prescaled period.
+     - Divider bench at tt, ss and ff
+     - in progress
+   * - DR2-6
+     - In gear 0 (kick 156 ps, integral step 39 ps a cycle) the model started
+       at +500 ps with D = 1/2 runs through 402, 188, -66 and -163 ps and
+       first comes within 100 ps at 2.35 cycles. A transistor DAC with 10 ns
+       of delay that the model lacks gives 480, 282, 44, -233 and -510 ps and
+       a first crossing at 2.76 cycles. The row reads 18 % and passes,
+       although the overshoot is 510 ps against about 220 ps.
+     - major
+     - Gear 0 is held for at least 20 cycles. Settling is the last entry
+       into a band slightly wider than the limit cycle of the model, and the
+       peak overshoot must agree within 20 % as well.
+     - Loop bench row model_agreement, with the peak overshoot compared
+     - planned
+
+Not reviewed
+------------
+
+No finding of either review concerns the layout and extraction flow, the
+OpenROAD timing, bias start-up, the duty-cycle mismatch or the run times of
+the mismatch runs. The first review did not reach them.

@@ -1,0 +1,144 @@
+// Buttress-Gear loop controller, clocked by the 40 MHz reference.
+
+module controller (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    // register bus
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_write,
+    output logic [15:0] reg_rdata,
+
+    input  logic        early,
+
+    // analog controls
+    output logic        bias_en,
+    output logic        ring_en,
+    output logic [4:0]  band,
+    output logic [30:0] fine_therm,
+    output logic [4:0]  fine_bin,
+    output logic [1:0]  n_sel,
+    output logic        div_sync,
+
+    // status
+    output logic        lock,
+    output logic        loss_of_lock,
+    output logic        cal_fail,
+
+    // monitors
+    output logic [1:0]  gear,
+    output logic [9:0]  fine
+);
+
+    logic        rst_sync_n;
+
+    logic        enable;
+    logic [1:0]  n_select;
+    logic        band_override;
+    logic [1:0]  start_state;
+    logic [4:0]  band_preset;
+    logic [9:0]  fine_preset;
+    logic [63:0] gear_table;
+
+    logic [2:0]  state;
+    logic        tracking;
+    logic        filter_run;
+
+    logic [15:0] gear_config;
+    logic [11:0] integral_next;
+
+    // RESET
+    reset_sync reset_sync (
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .rst_sync_n (rst_sync_n)
+    );
+
+    // REGISTERS
+    register_file register_file (
+        .clk           (ref_clk),
+        .rst_n         (rst_sync_n),
+        .addr          (reg_addr),
+        .wdata         (reg_wdata),
+        .write         (reg_write),
+        .rdata         (reg_rdata),
+        .enable        (enable),
+        .n_select      (n_select),
+        .band_override (band_override),
+        .start_state   (start_state),
+        .band_preset   (band_preset),
+        .fine_preset   (fine_preset),
+        .gear_table    (gear_table),
+        .state         (state),
+        .gear          (gear),
+        .band          (band),
+        .fine          (fine),
+        .lock          (lock),
+        .loss_of_lock  (loss_of_lock),
+        .cal_fail      (cal_fail)
+    );
+
+    // Code 3 is reserved and runs the divider as N = 20
+    assign n_sel = n_select == 2'd3 ? 2'd2 : n_select;
+
+    // SEQUENCER
+    sequencer sequencer (
+        .clk           (ref_clk),
+        .rst_n         (rst_sync_n),
+        .enable        (enable),
+        .start_state   (start_state),
+        .band_override (band_override),
+        .band_preset   (band_preset),
+        .state         (state),
+        .bias_en       (bias_en),
+        .ring_en       (ring_en),
+        .band          (band),
+        .div_sync      (div_sync),
+        .tracking      (tracking),
+        .filter_run    (filter_run)
+    );
+
+    // Loss of lock, the rail guard and calibration failure are not built yet
+    assign loss_of_lock = 1'b0;
+    assign cal_fail = 1'b0;
+
+    // LOOP FILTER
+    assign gear_config = gear_table[16 * gear +: 16];
+
+    loop_filter loop_filter (
+        .clk           (ref_clk),
+        .rst_n         (rst_sync_n),
+        .load          (!tracking),
+        .run           (filter_run),
+        .early         (early),
+        .preset        (fine_preset),
+        .beta_shift    (gear_config[2:0]),
+        .alpha_shift   (gear_config[5:3]),
+        .integral_next (integral_next),
+        .fine          (fine)
+    );
+
+    gear_control gear_control (
+        .clk           (ref_clk),
+        .rst_n         (rst_sync_n),
+        .tracking      (tracking),
+        .run           (filter_run),
+        .early         (early),
+        .integral_next (integral_next),
+        .beta_shift    (gear_config[2:0]),
+        .alpha_shift   (gear_config[5:3]),
+        .window_last   (gear_config[11:6]),
+        .threshold     (gear_config[15:12]),
+        .gear          (gear),
+        .lock          (lock)
+    );
+
+    // FINE DAC CODE
+    fine_decoder fine_decoder (
+        .fine   (fine),
+        .therm  (fine_therm),
+        .binary (fine_bin)
+    );
+
+endmodule

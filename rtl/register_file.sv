@@ -1,0 +1,102 @@
+// Control and status registers on the reference-domain write bus.
+
+module register_file (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        write,
+    output logic [15:0] rdata,
+
+    // CTRL fields
+    output logic        enable,
+    output logic [1:0]  n_select,
+    output logic        band_override,
+    output logic [1:0]  start_state,
+
+    output logic [4:0]  band_preset,
+    output logic [9:0]  fine_preset,
+    output logic [63:0] gear_table,    // GEAR3 in the top word
+
+    // status
+    input  logic [2:0]  state,
+    input  logic [1:0]  gear,
+    input  logic [4:0]  band,
+    input  logic [9:0]  fine,
+    input  logic        lock,
+    input  logic        loss_of_lock,
+    input  logic        cal_fail
+);
+
+    // ADDRESS MAP
+    localparam logic [3:0] ADDR_CTRL   = 4'd0;
+    localparam logic [3:0] ADDR_BAND   = 4'd1;
+    localparam logic [3:0] ADDR_FINE   = 4'd2;
+    localparam logic [3:0] ADDR_GEAR0  = 4'd3;
+    localparam logic [3:0] ADDR_GEAR1  = 4'd4;
+    localparam logic [3:0] ADDR_GEAR2  = 4'd5;
+    localparam logic [3:0] ADDR_GEAR3  = 4'd6;
+    localparam logic [3:0] ADDR_STATUS = 4'd7;
+    localparam logic [3:0] ADDR_CODE   = 4'd8;
+
+    // RESET VALUES
+    localparam logic [15:0] GEAR0_RESET = {4'd4, 6'd15, 3'd6, 3'd6};
+    localparam logic [15:0] GEAR1_RESET = {4'd4, 6'd15, 3'd4, 3'd4};
+    localparam logic [15:0] GEAR2_RESET = {4'd4, 6'd15, 3'd2, 3'd2};
+    localparam logic [15:0] GEAR3_RESET = {4'd4, 6'd31, 3'd0, 3'd0};
+
+    logic [6:0]  ctrl;
+    logic [15:0] gear0, gear1, gear2, gear3;
+
+    // WRITES
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ctrl <= 7'b000_1100;
+            band_preset <= 5'd16;
+            fine_preset <= 10'd512;
+            gear0 <= GEAR0_RESET;
+            gear1 <= GEAR1_RESET;
+            gear2 <= GEAR2_RESET;
+            gear3 <= GEAR3_RESET;
+        end else if (write) begin
+            case (addr)
+                ADDR_CTRL:  ctrl <= wdata[6:0];
+                ADDR_BAND:  band_preset <= wdata[4:0];
+                ADDR_FINE:  fine_preset <= wdata[9:0];
+                ADDR_GEAR0: gear0 <= wdata;
+                ADDR_GEAR1: gear1 <= wdata;
+                ADDR_GEAR2: gear2 <= wdata;
+                ADDR_GEAR3: gear3 <= wdata;
+                default: ;
+            endcase
+        end
+    end
+
+    assign gear_table = {gear3, gear2, gear1, gear0};
+
+    assign enable = ctrl[0];
+    assign n_select = ctrl[2:1];
+    assign band_override = ctrl[4];
+    assign start_state = ctrl[6:5];
+
+    // READ MUX
+    logic [15:0] status;
+
+    assign status = {3'd0, band, cal_fail, loss_of_lock, lock, gear, state};
+
+    always_comb begin
+        case (addr)
+            ADDR_CTRL:   rdata = {9'd0, ctrl};
+            ADDR_BAND:   rdata = {11'd0, band_preset};
+            ADDR_FINE:   rdata = {6'd0, fine_preset};
+            ADDR_GEAR0:  rdata = gear0;
+            ADDR_GEAR1:  rdata = gear1;
+            ADDR_GEAR2:  rdata = gear2;
+            ADDR_GEAR3:  rdata = gear3;
+            ADDR_STATUS: rdata = status;
+            ADDR_CODE:   rdata = {6'd0, fine};
+            default:     rdata = 16'd0;
+        endcase
+    end
+
+endmodule

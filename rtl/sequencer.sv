@@ -1,0 +1,106 @@
+// Start-up sequencer and divider restart.
+
+module sequencer #(
+    parameter int BIAS_WAIT_CYCLES = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic [1:0] start_state,
+    input  logic       band_override,
+    input  logic [4:0] band_preset,
+
+    output logic [2:0] state,
+    output logic       bias_en,
+    output logic       ring_en,
+    output logic [4:0] band,
+    output logic       div_sync,     // falling edge
+    output logic       tracking,     // filter and gears may run
+    output logic       filter_run    // falling-edge update enable
+);
+
+    // STATE CODES
+    localparam logic [2:0] IDLE        = 3'd0;
+    localparam logic [2:0] BIAS_WAIT   = 3'd1;
+    localparam logic [2:0] BAND_SEARCH = 3'd2;
+    localparam logic [2:0] ACQUIRE     = 3'd3;
+    localparam logic [2:0] SYNC        = 3'd4;
+    localparam logic [2:0] TRACK       = 3'd5;
+
+    // START STATE FIELD
+    localparam logic [1:0] START_ACQUIRE = 2'd1;
+    localparam logic [1:0] START_GEAR0   = 2'd2;
+
+    localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES + 1);
+
+    logic [WAIT_BITS-1:0] wait_count;
+    logic                 wait_done;
+    logic                 preset_band;
+
+    assign wait_done = wait_count == WAIT_BITS'(BIAS_WAIT_CYCLES - 1);
+    assign preset_band = band_override || start_state == START_GEAR0;
+
+    // STATE MACHINE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            wait_count <= '0;
+            bias_en <= 1'b0;
+            ring_en <= 1'b0;
+            band <= 5'd16;
+        end else if (!enable) begin
+            state <= IDLE;
+            wait_count <= '0;
+            bias_en <= 1'b0;
+            ring_en <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    state <= BIAS_WAIT;
+                    bias_en <= 1'b1;
+                end
+
+                BIAS_WAIT: begin
+                    wait_count <= wait_count + 1'b1;
+                    if (wait_done) begin
+                        ring_en <= 1'b1;
+                        if (preset_band)
+                            band <= band_preset;
+                        if (start_state == START_GEAR0)
+                            state <= SYNC;
+                        else if (start_state == START_ACQUIRE)
+                            state <= ACQUIRE;
+                        else
+                            state <= BAND_SEARCH;
+                    end
+                end
+
+                // Band search and acquisition are not built yet, so the
+                // sequencer stops in these states. Acquisition will hand
+                // over through SYNC like the gear-0 start does.
+                BAND_SEARCH: ;
+                ACQUIRE: ;
+
+                SYNC: state <= TRACK;
+
+                default: ;
+            endcase
+        end
+    end
+
+    // DIVIDER RESTART
+    // div_sync is high for one full reference cycle and falls on a falling
+    // edge, so the first feedback edge lands near the next rising edge. The
+    // decision that precedes the release is not valid, so the filter starts
+    // one falling edge after the release.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            div_sync <= 1'b0;
+        else
+            div_sync <= state == SYNC;
+    end
+
+    assign tracking = state == TRACK;
+    assign filter_run = tracking && !div_sync;
+
+endmodule

@@ -1,0 +1,506 @@
+#include "check.hpp"
+#include "synth.hpp"
+#include "tool.hpp"
+
+#include <string>
+#include <vector>
+
+using synth::Trace;
+
+namespace {
+
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+constexpr double ref_period = 25 * ns;
+
+bool has(const tool::Result& result, const std::string& figure)
+{
+    return result.figures.count(figure) == 1;
+}
+
+double figure(const tool::Result& result, const std::string& name)
+{
+    const auto found = result.figures.find(name);
+    if (found == result.figures.end()) {
+        check::fail(__FILE__, __LINE__, "no figure " + name + " in:\n" + result.out + result.err);
+        return -1e300;
+    }
+    return found->second;
+}
+
+bool mentions(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+Trace trace(const std::string& name, const std::vector<double>& toggles)
+{
+    Trace result;
+    result.name = name;
+    result.toggles = toggles;
+    return result;
+}
+
+std::string schedule(const std::string& name, const std::string& text)
+{
+    const std::string path = synth::scratch_file(name);
+    synth::write_text(path, text);
+    return path;
+}
+
+// REF edges every 25 ns from 20 ns, FB edges shifted by the given phases
+std::vector<double> ref_rises(size_t cycles)
+{
+    std::vector<double> rises;
+    for (size_t cycle = 0; cycle < cycles; ++cycle)
+        rises.push_back(20 * ns + static_cast<double>(cycle) * ref_period);
+    return rises;
+}
+
+std::string phase_wave(const std::string& name, const std::vector<double>& phases_ps,
+                       const std::vector<Trace>& extra = {})
+{
+    const std::vector<double> ref = ref_rises(phases_ps.size());
+    std::vector<double> fb;
+    for (size_t cycle = 0; cycle < ref.size(); ++cycle)
+        fb.push_back(ref[cycle] + phases_ps[cycle] * ps);
+
+    std::vector<Trace> traces{trace("v(ref)", synth::pulses(ref, 12.5 * ns)),
+                              trace("v(fb)", synth::pulses(fb, 12.5 * ns))};
+    traces.insert(traces.end(), extra.begin(), extra.end());
+    const double stop = ref.back() + 15 * ns;
+    return synth::write_traces(name, stop, 20 * ps, traces);
+}
+
+// clock of one frequency per window, 40 ns apart, windows trimmed by 2 ns
+struct Segments {
+    std::vector<double> toggles;
+    std::string schedule;
+};
+
+Segments segments(const std::vector<std::pair<std::string, double>>& rows)
+{
+    Segments result;
+    for (size_t index = 0; index < rows.size(); ++index) {
+        const double start = static_cast<double>(index) * 40 * ns;
+        const double period = 1 / (rows[index].second * 1e6);
+        const auto cycles = static_cast<size_t>((36 * ns) / period);
+        const auto toggles = synth::clock_toggles(start + 1.5 * ns, period, period / 2, cycles);
+        result.toggles.insert(result.toggles.end(), toggles.begin(), toggles.end());
+
+        char line[128];
+        std::snprintf(line, sizeof line, "%.6e %.6e %s\n", start + 2 * ns, start + 38 * ns,
+                      rows[index].first.c_str());
+        result.schedule += line;
+    }
+    return result;
+}
+
+std::string segment_wave(const std::string& name, const Segments& clock)
+{
+    const double stop = clock.toggles.back() + 4 * ns;
+    return synth::write_traces(name, stop, 10 * ps, {trace("v(out)", clock.toggles)});
+}
+
+const std::vector<std::pair<std::string, double>> dco_rows{
+    {"0 0", 700.0},  {"0 1", 700.07}, {"0 512", 735.0}, {"0 1023", 770.0},
+    {"1 0", 650.0},  {"1 1023", 715.0}, {"31 0", 450.0}, {"31 512", 470.0}};
+
+}
+
+// PERIOD
+TEST_CASE(cli_period_clock)
+{
+    const auto clock = synth::clock_toggles(1.013 * ns, 1.25 * ns, 0.375 * ns, 20);
+    const std::string wave = synth::write_traces("period.txt", 27 * ns, 10 * ps, {trace("v(clk)", clock)});
+
+    const auto whole = tool::run({"period", wave, "v(clk)"});
+    CHECK(whole.status == 0);
+    CHECK_NEAR(figure(whole, "freq_mhz"), 800, 1e-6);
+    CHECK_NEAR(figure(whole, "period_ps"), 1250, 1e-6);
+    CHECK_NEAR(figure(whole, "duty_pct"), 30, 1e-6);
+    CHECK_NEAR(figure(whole, "edges"), 20, 0);
+
+    const auto window = tool::run({"period", wave, "v(clk)", "--from", "5e-9", "--to", "15e-9"});
+    CHECK(window.status == 0);
+    CHECK_NEAR(figure(window, "freq_mhz"), 800, 1e-6);
+    CHECK_NEAR(figure(window, "edges"), 8, 0);
+
+    // a quarter-swing threshold widens the high time by half the 100 ps ramp
+    const auto low = tool::run({"period", wave, "v(clk)", "--threshold", "0.45"});
+    CHECK(low.status == 0);
+    CHECK_NEAR(figure(low, "duty_pct"), 34, 1e-6);
+}
+
+TEST_CASE(cli_period_raised_low_level)
+{
+    // midpoint of 0.6 and 1.8 V is 1.2 V, so a threshold that ignores the low level moves the edges
+    Trace clock = trace("v(clk)", synth::clock_toggles(1.013 * ns, 1.25 * ns, 0.375 * ns, 8));
+    clock.low = 0.6;
+    const std::string wave = synth::write_traces("period_raised.txt", 12 * ns, 10 * ps, {clock});
+
+    const auto result = tool::run({"period", wave, "v(clk)"});
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "duty_pct"), 30, 1e-6);
+}
+
+TEST_CASE(cli_period_ngspice_file)
+{
+    const std::string wave = synth::case_file("ngspice_pulse.txt");
+
+    const auto slow = tool::run({"period", wave, "v(a)"});
+    CHECK(slow.status == 0);
+    CHECK_NEAR(figure(slow, "freq_mhz"), 100, 1e-6);
+    CHECK_NEAR(figure(slow, "duty_pct"), 50, 1e-6);
+    CHECK_NEAR(figure(slow, "edges"), 3, 0);
+
+    const auto fast = tool::run({"period", wave, "v(b)"});
+    CHECK(fast.status == 0);
+    CHECK_NEAR(figure(fast, "freq_mhz"), 250, 1e-6);
+    CHECK_NEAR(figure(fast, "duty_pct"), 25, 1e-6);
+}
+
+TEST_CASE(cli_period_too_few_edges_fails)
+{
+    const auto result = tool::run({"period", synth::case_file("ngspice_pulse.txt"), "v(a)",
+                                   "--from", "5e-9", "--to", "20e-9"});
+    CHECK(result.status == 1);
+    CHECK(!has(result, "freq_mhz"));
+}
+
+// RATIO
+TEST_CASE(cli_ratio_divider)
+{
+    const auto fast = synth::clock_toggles(0.2 * ns, 1.5625 * ns, 0.78125 * ns, 160);
+    const auto slow = synth::clock_toggles(1 * ns, ref_period, 10 * ns, 10);
+    const std::string wave = synth::write_traces("ratio.txt", 251 * ns, 20 * ps,
+                                                 {trace("v(fast)", fast), trace("v(slow)", slow)});
+
+    const auto result = tool::run({"ratio", wave, "v(fast)", "v(slow)"});
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "ratio"), 16, 1e-9);
+    CHECK_NEAR(figure(result, "ratio_min"), 16, 0);
+    CHECK_NEAR(figure(result, "ratio_max"), 16, 0);
+    CHECK_NEAR(figure(result, "periods"), 9, 0);
+    CHECK_NEAR(figure(result, "duty_pct"), 40, 1e-6);
+}
+
+TEST_CASE(cli_ratio_extremes_in_both_orders)
+{
+    const auto fast = synth::clock_toggles(0.5 * ns, 1 * ns, 0.5 * ns, 40);
+
+    for (const double middle : {9.0, 13.0}) {
+        const auto slow = synth::pulses({1 * ns, middle * ns, 21 * ns, 31 * ns}, 3 * ns);
+        const std::string wave = synth::write_traces("ratio_uneven.txt", 36 * ns, 20 * ps,
+                                                     {trace("v(fast)", fast), trace("v(slow)", slow)});
+
+        const auto result = tool::run({"ratio", wave, "v(fast)", "v(slow)"});
+        CHECK(result.status == 0);
+        CHECK_NEAR(figure(result, "ratio_min"), 8, 0);
+        CHECK_NEAR(figure(result, "ratio_max"), 12, 0);
+        CHECK_NEAR(figure(result, "ratio"), 10, 1e-9);
+    }
+}
+
+TEST_CASE(cli_ratio_ngspice_file)
+{
+    const auto result = tool::run({"ratio", synth::case_file("ngspice_pulse.txt"), "v(b)", "v(a)"});
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "ratio"), 2.5, 1e-9);
+    CHECK_NEAR(figure(result, "ratio_min"), 2, 0);
+    CHECK_NEAR(figure(result, "ratio_max"), 3, 0);
+    CHECK_NEAR(figure(result, "periods"), 2, 0);
+    CHECK_NEAR(figure(result, "duty_pct"), 50, 1e-6);
+}
+
+// FREQ
+TEST_CASE(cli_freq_per_window)
+{
+    const Segments clock = segments({{"N 12", 480.0}, {"N 16", 640.0}, {"N 20", 800.0}});
+    const std::string wave = segment_wave("freq.txt", clock);
+    const std::string rows = schedule("freq_schedule.txt", "# windows\n\n" + clock.schedule);
+
+    const auto result = tool::run({"freq", wave, "v(out)", rows});
+    CHECK(result.status == 0);
+    CHECK(result.figures.empty());
+    CHECK(result.lines.size() == 3);
+    if (result.lines.size() != 3)
+        return;
+    CHECK(result.lines[0] == "N 12 480.000000");
+    CHECK(result.lines[1] == "N 16 640.000000");
+    CHECK(result.lines[2] == "N 20 800.000000");
+}
+
+TEST_CASE(cli_freq_empty_window_fails)
+{
+    const Segments clock = segments({{"N 12", 480.0}});
+    const std::string wave = segment_wave("freq_short.txt", clock);
+    const std::string rows = schedule("freq_short_schedule.txt", "30e-9 30.5e-9 late\n");
+
+    const auto result = tool::run({"freq", wave, "v(out)", rows});
+    CHECK(result.status == 1);
+    CHECK(mentions(result.err, "line 1"));
+}
+
+// DCO
+TEST_CASE(cli_dco_figures)
+{
+    const Segments clock = segments(dco_rows);
+    const std::string wave = segment_wave("dco.txt", clock);
+    const std::string rows = schedule("dco_schedule.txt", clock.schedule);
+
+    const auto result = tool::run({"dco", wave, "v(out)", rows});
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "fmin_mhz"), 450, 1e-6);
+    CHECK_NEAR(figure(result, "fmax_mhz"), 770, 1e-6);
+    CHECK_NEAR(figure(result, "overlap_pct"), 30, 1e-6);
+    CHECK_NEAR(figure(result, "fine_lsb_ppm"), 100, 1e-3);
+    CHECK_NEAR(figure(result, "fine_range_ratio"), 1.3, 1e-6);
+    CHECK_NEAR(figure(result, "f_band0_mhz"), 735, 1e-6);
+    CHECK_NEAR(figure(result, "f_band31_mhz"), 470, 1e-6);
+
+    CHECK(result.lines.size() == dco_rows.size());
+    if (result.lines.size() == dco_rows.size()) {
+        CHECK(result.lines[0] == "0 0 700.000000");
+        CHECK(result.lines[1] == "0 1 700.070000");
+        CHECK(result.lines[7] == "31 512 470.000000");
+    }
+}
+
+TEST_CASE(cli_dco_band_order_fails)
+{
+    auto swapped = dco_rows;
+    swapped[4].second = 705.0;
+    const Segments clock = segments(swapped);
+    const std::string wave = segment_wave("dco_order.txt", clock);
+    const std::string rows = schedule("dco_order_schedule.txt", clock.schedule);
+
+    const auto result = tool::run({"dco", wave, "v(out)", rows});
+    CHECK(result.status == 1);
+    CHECK(mentions(result.err, "band 1 is not slower than band 0"));
+}
+
+TEST_CASE(cli_dco_missing_row_fails)
+{
+    auto rows_without = dco_rows;
+    rows_without.erase(rows_without.begin() + 6);
+    const Segments clock = segments(rows_without);
+    const std::string wave = segment_wave("dco_missing.txt", clock);
+    const std::string rows = schedule("dco_missing_schedule.txt", clock.schedule);
+
+    const auto result = tool::run({"dco", wave, "v(out)", rows});
+    CHECK(result.status == 1);
+    CHECK(mentions(result.err, "band 31 fine 0"));
+    CHECK(!has(result, "fmin_mhz"));
+}
+
+TEST_CASE(cli_dco_short_window_fails)
+{
+    const Segments clock = segments(dco_rows);
+    const std::string wave = segment_wave("dco_short.txt", clock);
+    const std::string rows = schedule("dco_short_schedule.txt",
+                                      clock.schedule + "162e-9 165e-9 1 1\n");
+
+    const auto result = tool::run({"dco", wave, "v(out)", rows});
+    CHECK(result.status == 1);
+    CHECK(mentions(result.err, "band 1 fine 1"));
+}
+
+TEST_CASE(cli_dco_bad_codes_fail)
+{
+    const Segments clock = segments(dco_rows);
+    const std::string wave = segment_wave("dco_codes.txt", clock);
+
+    for (const std::string row : {"2e-9 38e-9 0 1024\n", "2e-9 38e-9 32 0\n", "2e-9 38e-9 0\n",
+                                  "2e-9 38e-9 0 1.5\n"}) {
+        const std::string rows = schedule("dco_codes_schedule.txt", clock.schedule + row);
+        const auto result = tool::run({"dco", wave, "v(out)", rows});
+        CHECK(result.status == 1);
+    }
+}
+
+// PHASE
+TEST_CASE(cli_phase_lines_and_sign)
+{
+    const std::string wave = phase_wave("phase.txt", {10, -250, 400, 30, -20});
+
+    const auto result = tool::run({"phase", wave, "v(ref)", "v(fb)"});
+    CHECK(result.status == 0);
+    CHECK(result.lines.size() == 5);
+    if (result.lines.size() == 5) {
+        CHECK(result.lines[0] == "0 20.000000 10.000000");
+        CHECK(result.lines[2] == "2 70.000000 400.000000");
+    }
+    CHECK_NEAR(figure(result, "phase_final_ps"), -20, 1e-6);
+    CHECK_NEAR(figure(result, "phase_max_abs_ps"), 400, 1e-6);
+    CHECK_NEAR(figure(result, "slips"), 0, 0);
+
+    const auto swapped = tool::run({"phase", wave, "v(fb)", "v(ref)"});
+    CHECK(swapped.status == 0);
+    CHECK_NEAR(figure(swapped, "phase_final_ps"), 20, 1e-6);
+}
+
+TEST_CASE(cli_phase_from)
+{
+    const std::string wave = phase_wave("phase_from.txt", {10, -250, 400, 30, -20});
+
+    const auto result = tool::run({"phase", wave, "v(ref)", "v(fb)", "--from", "60e-9"});
+    CHECK(result.status == 0);
+    CHECK(result.lines.size() == 3);
+    if (!result.lines.empty())
+        CHECK(result.lines[0] == "0 70.000000 400.000000");
+    CHECK_NEAR(figure(result, "phase_max_abs_ps"), 400, 1e-6);
+}
+
+TEST_CASE(cli_phase_slip)
+{
+    auto ref = ref_rises(5);
+    std::vector<double> fb{ref[0], ref[1], ref[2] + 15 * ns, ref[3] + 15 * ns, ref[4]};
+    const std::string wave = synth::write_traces(
+        "phase_slip.txt", ref.back() + 15 * ns, 20 * ps,
+        {trace("v(ref)", synth::pulses(ref, 12.5 * ns)), trace("v(fb)", synth::pulses(fb, 5 * ns))});
+
+    const auto result = tool::run({"phase", wave, "v(ref)", "v(fb)"});
+    CHECK(result.status == 0);
+    CHECK(result.lines.size() == 5);
+    if (result.lines.size() == 5)
+        CHECK(result.lines[2] == "2 70.000000 slip");
+    CHECK_NEAR(figure(result, "slips"), 1, 0);
+    CHECK_NEAR(figure(result, "phase_final_ps"), 0, 1e-6);
+}
+
+// LOCK
+TEST_CASE(cli_lock_final_run)
+{
+    const std::vector<double> phases{400, 200, 50, 20, -30, 150, 30, 20, -10, 5};
+    const Trace lock = trace("lock", {ref_rises(4).back() + 5 * ns});
+    const std::string wave = phase_wave("lock.txt", phases, {lock});
+    const std::string csv = synth::scratch_file("lock_trace.csv");
+
+    const auto result = tool::run({"lock", wave, "v(ref)", "v(fb)", "lock", "--trace", csv});
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "ref_cycles"), 10, 0);
+    CHECK_NEAR(figure(result, "locked_cycles"), 4, 0);
+    CHECK_NEAR(figure(result, "lock_cycle"), 6, 0);
+    CHECK_NEAR(figure(result, "phase_final_ps"), 5, 1e-6);
+
+    const std::string text = tool::read_file(csv);
+    CHECK(text.rfind("cycle,t_ref_ns,phase_ps,lock\n", 0) == 0);
+    CHECK(mentions(text, "\n3,95.000000,20.000000,0\n"));
+    CHECK(mentions(text, "\n6,170.000000,30.000000,1\n"));
+
+    const auto wide = tool::run({"lock", wave, "v(ref)", "v(fb)", "lock", "--limit-ps", "200"});
+    CHECK(wide.status == 0);
+    CHECK_NEAR(figure(wide, "locked_cycles"), 6, 0);
+    CHECK_NEAR(figure(wide, "lock_cycle"), 4, 0);
+}
+
+TEST_CASE(cli_lock_never_asserted)
+{
+    Trace lock = trace("lock", {});
+    const std::string wave = phase_wave("lock_low.txt", {20, 10, 5, 0}, {lock});
+
+    const auto guessed = tool::run({"lock", wave, "v(ref)", "v(fb)", "lock"});
+    CHECK(guessed.status == 1);
+
+    const auto given = tool::run({"lock", wave, "v(ref)", "v(fb)", "lock", "--lock-threshold", "0.9"});
+    CHECK(given.status == 0);
+    CHECK_NEAR(figure(given, "locked_cycles"), 0, 0);
+    CHECK_NEAR(figure(given, "lock_cycle"), -1, 0);
+}
+
+// SETTLE
+TEST_CASE(cli_settle_after_step)
+{
+    const std::vector<double> phases{0, 0, 500, 300, 150, 50, -80, -120, -60, 10, 30, -20};
+    const std::string wave = phase_wave("settle.txt", phases);
+
+    const auto result = tool::run({"settle", wave, "v(ref)", "v(fb)", "--from", "50e-9"});
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "settle_cycles"), 5 + 1.0 / 3, 1e-6);
+    CHECK_NEAR(figure(result, "settle_ns"), (5 + 1.0 / 3) * 25, 1e-5);
+    CHECK_NEAR(figure(result, "overshoot_ps"), 120, 1e-6);
+    CHECK_NEAR(figure(result, "phase_initial_ps"), 500, 1e-6);
+
+    const auto wide = tool::run({"settle", wave, "v(ref)", "v(fb)", "--from", "50e-9",
+                                 "--band-ps", "130"});
+    CHECK(wide.status == 0);
+    CHECK_NEAR(figure(wide, "settle_cycles"), 2.2, 1e-6);
+}
+
+TEST_CASE(cli_settle_unsettled_fails)
+{
+    const std::string wave = phase_wave("settle_open.txt", {0, 500, 300, 150, 50, 250});
+    const auto result = tool::run({"settle", wave, "v(ref)", "v(fb)", "--from", "30e-9"});
+    CHECK(result.status == 1);
+    CHECK(!has(result, "settle_ns"));
+}
+
+// BAD INPUT
+namespace {
+
+std::vector<std::vector<std::string>> every_command(const std::string& wave, const std::string& last)
+{
+    const std::string freq_rows = synth::case_file("schedule_comments.txt");
+    const std::string dco_rows_path = schedule("dco_any.txt", "1e-9 2e-9 0 0\n");
+    return {{"period", wave, last},
+            {"ratio", wave, "v(a)", last},
+            {"freq", wave, last, freq_rows},
+            {"dco", wave, last, dco_rows_path},
+            {"phase", wave, "v(a)", last},
+            {"lock", wave, "v(a)", "v(b)", last},
+            {"settle", wave, "v(a)", last}};
+}
+
+void expect_failure(const std::vector<std::string>& arguments, const std::string& message_part)
+{
+    const auto result = tool::run(arguments);
+    if (result.status != 1 || !mentions(result.err, message_part) || !result.figures.empty())
+        check::fail(__FILE__, __LINE__, arguments.front() + " " + arguments[1] + ": status " +
+                                            std::to_string(result.status) + ", " + result.err);
+}
+
+}
+
+TEST_CASE(cli_missing_file_fails)
+{
+    for (const auto& arguments : every_command(synth::case_file("no_such_wave.txt"), "v(b)"))
+        expect_failure(arguments, "cannot open");
+}
+
+TEST_CASE(cli_unknown_signal_fails)
+{
+    for (const auto& arguments : every_command(synth::case_file("ngspice_pulse.txt"), "v(zz)"))
+        expect_failure(arguments, "unknown signal 'v(zz)'");
+}
+
+TEST_CASE(cli_garbled_line_fails)
+{
+    for (const auto& arguments : every_command(synth::case_file("bad_number.txt"), "v(b)"))
+        expect_failure(arguments, "line 4");
+    for (const auto& arguments : every_command(synth::case_file("short_row.txt"), "v(b)"))
+        expect_failure(arguments, "line 4");
+    for (const auto& arguments : every_command(synth::case_file("nan_value.txt"), "v(b)"))
+        expect_failure(arguments, "nan");
+}
+
+TEST_CASE(cli_missing_schedule_fails)
+{
+    const std::string wave = synth::case_file("ngspice_pulse.txt");
+    expect_failure({"freq", wave, "v(a)", synth::case_file("no_such_schedule.txt")}, "cannot open");
+    expect_failure({"dco", wave, "v(a)", synth::case_file("no_such_schedule.txt")}, "cannot open");
+}
+
+TEST_CASE(cli_usage_errors)
+{
+    const std::string wave = synth::case_file("ngspice_pulse.txt");
+    CHECK(tool::run({}).status == 2);
+    CHECK(tool::run({"jitter", wave, "v(a)"}).status == 2);
+    CHECK(tool::run({"period", wave}).status == 2);
+    CHECK(tool::run({"period", wave, "v(a)", "--limit-ps", "5"}).status == 2);
+    CHECK(tool::run({"period", wave, "v(a)", "--from", "soon"}).status == 2);
+    CHECK(tool::run({"period", wave, "v(a)", "--from", "2e-8", "--to", "1e-8"}).status == 2);
+    CHECK(tool::run({"period", wave, "v(a)", "--threshold"}).status == 2);
+    CHECK(tool::run({"lock", wave, "v(a)", "v(b)", "v(a)", "--limit-ps", "-5"}).status == 2);
+    CHECK(tool::run({"help"}).status == 0);
+}
