@@ -37,7 +37,8 @@ set num_threads=1
 
 * Each run measures lead (clk minus fb at the pins, ps), resolve (clk to a split of vdd/2
 * between the latch outputs, ps) and decision (1 for early). The 2 ps step moves the flip by
-* under 0.01 ps against a 0.5 ps step, while 5 ps moves it by 0.3 ps at ff.
+* under 0.01 ps against a 0.5 ps step, while 5 ps moves it by 0.3 ps at ff. The bracket holds
+* early at low and late at high.
 set span = 80e-12
 set steps = 12
 
@@ -72,26 +73,22 @@ while k < $steps + 2
     echo "Error: the decision at skew $&s is unresolved at the end of the run"
   end
   if k = 0
-    set low = "$&s"
-    set low_decision = "$&decision"
-    set low_lead = "$&lead"
-    set far_low = "$&resolve"
+    if decision = 0
+      echo "Error: fb leading clk by the whole span gave late"
+    end
+    set far_resolve = "$&resolve"
   end
   if k = 1
-    set high = "$&s"
-    set high_lead = "$&lead"
-    if decision = $low_decision
-      echo "Error: the decision does not flip between skews of -$span and $span s"
+    if decision = 1
+      echo "Error: fb lagging clk by the whole span gave early"
     end
   end
-  if k > 1
-    if decision = $low_decision
-      set low = "$&s"
-      set low_lead = "$&lead"
-    else
-      set high = "$&s"
-      set high_lead = "$&lead"
-    end
+  if decision = 1
+    set low = "$&s"
+    set low_lead = "$&lead"
+  else
+    set high = "$&s"
+    set high_lead = "$&lead"
   end
   destroy all
   let k = k + 1
@@ -105,7 +102,6 @@ set flip_shift = "$&center"
 * The decision times at 4 ps and at 0.4 ps from the flip, each averaged over both sides, give
 * the regeneration time constant. The window is the skew range in which the latch takes twice
 * as long as in the first run, where fb leads by the whole span.
-set far_resolve = $far_low
 set near_sum = 0
 set close_sum = 0
 foreach distance 4e-12 -4e-12 0.4e-12 -0.4e-12

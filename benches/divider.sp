@@ -48,7 +48,8 @@ set current = 0
 * One run per input frequency and ratio. The fb periods 2 to 9 after the
 * sync release at 5 ns are checked one at a time, so a single wrong period
 * cannot hide in an average. Every run starts from zero node voltages (uic)
-* because the floating TSPC outputs leave the operating point singular.
+* because the floating TSPC outputs leave the operating point singular, so
+* edges are only counted after 5 ns.
 foreach frequency 1.6e9 0.8e9
   let period_in = 1 / $frequency
   let width = period_in / 2 - 40p
@@ -81,8 +82,8 @@ foreach frequency 1.6e9 0.8e9
       let rise_this = 0
       let rise_next = -1
       let fall_this = 1
-      meas tran rise_this when v(fb)=$&half rise=$&index
-      meas tran rise_next when v(fb)=$&half rise=$&later
+      meas tran rise_this when v(fb)=$&half rise=$&index td=5n
+      meas tran rise_next when v(fb)=$&half rise=$&later td=5n
       meas tran fall_this when v(fb)=$&half fall=1 td=$&rise_this
       let edges = (rise_next - rise_this) * $frequency
       if abs(edges - 2 * $ratio) > 0.5
@@ -100,6 +101,7 @@ foreach frequency 1.6e9 0.8e9
     let total = $count_errors + bad
     set count_errors = "$&total"
 
+    * Skew of the fbb fall against the fb rise that the detector locks to
     let early = rise_this - 300p
     let fbb_fall = 1
     meas tran fbb_fall when v(fbb)=$&half fall=1 td=$&early
@@ -108,13 +110,14 @@ foreach frequency 1.6e9 0.8e9
       set skew_max = "$&skew"
     end
 
+    * Supply current over eight fb periods at 800 MHz, N = 20
     if $frequency = 0.8e9
       if $ratio = 10
         let first = 0
         let last = 1n
         let supply_average = 1
-        meas tran first when v(fb)=$&half rise=2
-        meas tran last when v(fb)=$&half rise=10
+        meas tran first when v(fb)=$&half rise=2 td=5n
+        meas tran last when v(fb)=$&half rise=10 td=5n
         meas tran supply_average avg i(vdivider) from=$&first to=$&last
         let microamps = -1e6 * supply_average
         set current = "$&microamps"
@@ -141,7 +144,7 @@ let pulse = 1
 while pulse <= 8
   let release = 0
   let first_rise = -1
-  meas tran release when v(sync)=$&half fall=$&pulse
+  meas tran release when v(sync)=$&half fall=$&pulse td=5n
   meas tran first_rise when v(fb)=$&half rise=1 td=$&release
   let latency = 1e9 * (first_rise - release - 5 * 2.5n)
   if latency > $latency_max

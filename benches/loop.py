@@ -15,8 +15,9 @@ STANDARD_CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_
 REFERENCE_PERIOD = 25e-9
 TARGET_MHZ = 800.0
 PHASE_STEP = -500e-12            # feedback edge early
-TRACKING_CYCLES = 90
-GEAR_WINDOW = 8
+STEP_CYCLE = 6
+TRACKING_CYCLES = 85
+GEAR_WINDOWS = [16, 8, 8, 8]
 LOCK_LIMIT_PS = 100.0
 
 # REGISTERS
@@ -146,7 +147,7 @@ def core_instance():
             "+ clk_out ref_clk early pll_core\ncload clk_out 0 100f" % (band, thermometer, binary))
 
 
-def tune(environment, workdir, supply):
+def run_tuning(environment, workdir, supply):
     """Band and fine code nearest the target, from a few open-loop windows.
 
     1/f is close to linear in the band code, because the bank adds binary-weighted
@@ -183,7 +184,10 @@ wrdata tune_wave.txt v(clk_out)
 .end
 """ % (header(environment), supply, line_sources(windows, supply), core_instance(), start))
     _, seconds = run_ngspice(deck, workdir)
+    return seconds
 
+
+def pick_codes(workdir):
     table = {}
     for line in measure("freq", workdir / "tune_wave.txt", "v(clk_out)",
                         workdir / "tune_schedule.txt").splitlines():
@@ -214,7 +218,7 @@ wrdata tune_wave.txt v(clk_out)
     fine = int(round(preset(band)))
     if not 0 <= fine <= 1023:
         fail("no band reaches %.0f MHz (band %d needs fine code %d)" % (TARGET_MHZ, band, fine))
-    return band, fine, centre_mhz(band) * (1 + slope * (fine - 512)), seconds
+    return band, fine, centre_mhz(band) * (1 + slope * (fine - 512))
 
 
 # REGISTER BUS
@@ -317,7 +321,14 @@ def main():
     if not build.exists():
         build.symlink_to(ROOT / "build")
 
-    band, fine, preset_mhz, tune_seconds = tune(environment, workdir, supply)
+    tune_seconds = run_tuning(environment, workdir, supply)
+    band, fine, preset_mhz = pick_codes(workdir)
+    loop_seconds = close_loop(environment, workdir, supply, band, fine, preset_mhz)
+    print("cpu_s = %.1f" % (tune_seconds + loop_seconds))
+    return 0
+
+
+def close_loop(environment, workdir, supply, band, fine, preset_mhz):
     rows, enable_cycle = bus_vectors(band, fine)
     (workdir / "register_bus.vec").write_text("\n".join(rows) + "\n")
 
@@ -354,8 +365,7 @@ def main():
     print("time_points = %d" % points)
     print("points_per_ring_period = %.1f" % (tracking_points / ring_periods))
     print("loop_cpu_s = %.1f" % loop_seconds)
-    print("cpu_s = %.1f" % (tune_seconds + loop_seconds))
-    return 0
+    return loop_seconds
 
 
 if __name__ == "__main__":
