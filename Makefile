@@ -18,3 +18,11 @@ check: test
 
 clean:
 	rm -rf $(BUILD)
+
+# TRANSISTOR LOOP
+# One corner runs for over an hour, so the loop stays out of CI and its
+# results are recorded in doc/loop.rst.
+CORNER ?= tt
+.PHONY: loop
+loop: all
+	signoff sim benches/loop.toml loop --corner $(CORNER)

@@ -20,10 +20,10 @@ xsecond_true_p second_true first_inv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 
 xsecond_true_n second_true first_inv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the comparator
 xsecond_inv_p second_inv first_true vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches second_true
 xsecond_inv_n second_inv first_true vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches second_true
-xkeep_second_inv_p second_inv second_true vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak cross-coupling, about a third of the driver
-xkeep_second_inv_n second_inv second_true vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-coupling
-xkeep_second_true_p second_true second_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak cross-coupling
-xkeep_second_true_n second_true second_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak cross-coupling
+xkeep_second_inv_p second_inv second_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ cross-coupling at about half the driver, which narrows the corner spread of duty
+xkeep_second_inv_n second_inv second_true vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches keep_second_inv_p in strength
+xkeep_second_true_p second_true second_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ matches keep_second_inv_p in strength
+xkeep_second_true_n second_true second_inv vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches keep_second_inv_p in strength
 cw_second_true second_true vss 3f
 cw_second_inv second_inv vss 3f
 
@@ -40,7 +40,7 @@ cw_third_inv third_inv vss 3f
 cw_third_true third_true vss 3f
 
 * OUTPUT DRIVER
-xdriver_p out third_inv vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20-80 % rise under 80 ps into 100 fF at ss
+xdriver_p out third_inv vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ 20-80 % rise under 80 ps into 100 fF at ss, w trimmed to centre duty between ss and ff
 xdriver_n out third_inv vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 20-80 % fall under 80 ps into 100 fF at ss
 cw_out out vss 5f
 .ends d2s_buffer

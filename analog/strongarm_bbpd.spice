@@ -67,7 +67,7 @@ xreset_n reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xreset_p reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold ignores the common dip
 
 * SR LATCH
-* NOR latch: precharge brings set and reset low together, which holds the decision.
+* Precharge brings set and reset low together, and the NOR latch then holds the decision.
 xearly_nr early reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives buf_2 and wire
 xearly_nl early late vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives buf_2 and wire
 xearly_pr early_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pull-up

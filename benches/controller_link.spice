@@ -5,7 +5,7 @@
 + t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 b0
 + b1 b2 b3 b4 sel0 sel1 div_sync lock loss_of_lock cal_fail gear0 gear1 fine0 fine1 fine2
 + fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ params: supply=1.8
++ supply=1.8
 
 * INPUT BRIDGES
 ainput [ref_clk early] [ref_clk_d early_d] link_input

@@ -1,4 +1,5 @@
 detector offset and metastability of strongarm_bbpd
+* signoff drops the next line and loads the models of each corner itself
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../analog/strongarm_bbpd.spice

@@ -287,7 +287,7 @@ vdd vdd 0 %g
 %s
 abus [%s] register_bus
 xcontroller vdd 0 %s
-+ controller_link params: supply=%g
++ controller_link supply=%g
 %s
 .control
 set num_threads=1

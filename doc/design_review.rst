@@ -6,8 +6,10 @@ hand calculation and with no simulation. Each finding is a fault shown by a
 concrete case worked through the plan, and the plan was revised after the
 first review (DR-1 to DR-9).
 
-The status column tells whether the test or run exists. A status of planned
-means it is not built yet, and in progress means its bench is being written.
+The status column tells whether the test or run exists. Planned means it is
+not built yet. Runs in CI means its rows are judged by every sign-off run,
+and runs outside CI means it is a make target whose results are recorded in
+the design notes.
 
 First review
 ------------
@@ -127,7 +129,7 @@ First review
        the run if it exceeds 30 minutes a corner.
      - Transistor loop bench at tt (row lock_transistors_tt), with its run
        time and point count recorded
-     - in progress
+     - exists, runs outside CI (over 30 minutes a corner)
    * - DR-9
      - A systematic detector offset of 15 ps plus 50 ps at 3 sigma added up to
        65 ps against the 50 ps row.
@@ -136,7 +138,7 @@ First review
        which gives 46 ps.
      - Detector bench row static_phase_error, 30 mismatch samples at tt, ss
        and ff
-     - in progress
+     - runs in CI
 
 The first review also recomputed four budgets and found them to close.
 
@@ -217,7 +219,7 @@ simulation. The fixes below are changes to the plan and its benches.
        for N/2 = 6, 8 and 10, and the duty is measured on transistors. The
        detector of the model samples the actual fb level.
      - Divider bench duty of fb for N/2 = 6, 8 and 10 at tt, ss and ff
-     - in progress
+     - runs in CI (divider), planned (model)
    * - DR2-4
      - The four pseudo-differential stages and the crossing form one loop of
        eight inverters, which has a stable DC state. Only the cross-coupled
@@ -241,7 +243,7 @@ simulation. The fixes below are changes to the plan and its benches.
        highest DCO frequency of the corner, and the phase after div_sync with
        the restart swept across one prescaled period.
      - Divider bench at tt, ss and ff
-     - in progress
+     - runs in CI
    * - DR2-6
      - In gear 0 (kick 156 ps, integral step 39 ps a cycle) the model started
        at +500 ps with D = 1/2 runs through 402, 188, -66 and -163 ps and

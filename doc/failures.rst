@@ -251,6 +251,33 @@ Controller and co-simulation
    *Fix.* The bench measures the landing in a short first run and sizes the
    reference step from it.
 
+Transistor loop
+---------------
+
+**No lock at tt**
+   *Cause.* The sequencer enables the ring after an 8-cycle bias wait
+   (200 ns), while the bias needs about 490 ns. The ring started slow, the
+   integral ran into the rail at 1023 before the bias settled, and from there
+   the phase swung between +5 and -9.8 ns with a 47-cycle period.
+
+   *Fix.* Not made yet. The bias wait becomes a CTRL field, and the loop bench
+   programs one longer than the bias settling.
+
+**30 ms a time point**
+   *Cause.* The 25 ps step limit binds before and after the ring starts, and
+   the kit devices set the cost. The 46 interface ``buf_2`` cells alone took
+   6.2 ms a point in the behavioural loop.
+
+   *Fix.* Not made yet. The loop runs outside CI, and the two-run scheme
+   stands for it in CI once it is built.
+
+**Unknown subcircuit under signoff**
+   *Cause.* The controller link's instance passed its parameter with the
+   ``params:`` keyword, which ngspice refused.
+
+   *Fix.* The subcircuit and its instances give ``supply=1.8`` without the
+   keyword.
+
 Benches
 -------
 
