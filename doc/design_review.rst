@@ -39,7 +39,7 @@ First review
        is sized.
      - DCO bench rows band_low, band_high, band_overlap, fine_lsb and
        fine_range at tt, ss and ff
-     - in progress
+     - planned (bench not committed yet)
    * - DR-2
      - In lock the detector sigma is c/(1.6 LSB), so the final-gear bandwidth
        is 0.2 LSB^2/c and grows as the ring gets quieter. With a 98 ppm LSB, a
@@ -231,7 +231,7 @@ simulation. The fixes below are changes to the plan and its benches.
        disabled, then released with bias and enable ramped, and must
        oscillate within the start-up wait.
      - DCO start-up bench at tt, ss, ff and the skewed corners and crossings
-     - in progress
+     - planned (bench not committed yet)
    * - DR2-5
      - The loop, duty and power benches all run at 800 MHz with N = 20, and
        the model divides ideally, so divide-by-6, divide-by-8 and div_sync

@@ -20,15 +20,17 @@ Buttress-Gear is a 480 to 800 MHz integer-N bang-bang digital PLL in SKY130 at 1
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | Coarse bands, overlap, fine LSB and range (rows 1) | 480 to 800 MHz, overlap 20 %, LSB 200 ppm, range 1.2 steps | not measured in CI yet; at tt only, 1038 MHz at band 0 and 344 MHz at band 31 (fine 512), fine range 10.6 % of f at band 16 | the loop's open-loop tuning run outside CI, earlier oscillator revision | schematic |
-| Static phase error (row 2) | +/-50 ps, 3 sigma | -17.0 to +14.8 ps (ss, worst of three corners) | detector bench, 30 mismatch samples a corner | schematic |
-| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.3 to 52.8 % (worst of tt, ss, ff) | duty bench, 20 mismatch samples a corner | schematic |
+| Static phase error (row 2) | +/-50 ps, 3 sigma | -17.0 to +14.8 ps (ss, worst of three corners) | CI sign-off run, detector bench, 30 mismatch samples at tt, ss, ff | schematic |
+| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.3 to 52.8 % (worst of tt, ss, ff) | CI sign-off run, duty bench, 20 mismatch samples at tt, ss, ff | schematic |
 | Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | loop model | model |
 | Power at 800 MHz, tt (row 7) | 40 mW | not built | power bench | schematic |
 | Model agreement (row 8) | 20 % | not built | loop bench | model and schematic |
 | Lock on transistors, tt | 16 cycles | 0, no lock | one loop run outside CI, earlier oscillator revision (doc/loop.rst) | schematic |
-| Divider count, N = 12, 16, 20, up to 1.6 GHz | 0 errors | 0 | divider bench, tt, ss, ff | schematic |
-| Feedback duty | 48 to 52 % | 49.98 to 50.01 % | divider bench, tt, ss, ff | schematic |
-| Divider restart latency | 3 ns | 1.31 ns (ss) | divider bench, tt, ss, ff | schematic |
+| Divider count, N = 12, 16, 20, up to 1.6 GHz | 0 errors | 0 | CI sign-off run, divider bench at tt, ss, ff | schematic |
+| Feedback duty | 48 to 52 % | 49.98 to 50.01 % | CI sign-off run, divider bench at tt, ss, ff | schematic |
+| Divider restart latency | 3 ns | 1.31 ns (ss) | CI sign-off run, divider bench at tt, ss, ff | schematic |
+
+The blocks' own rows (bias current and settling, D2S duty and edges, reference buffer match) are met in the same CI run; signoff writes their table to `build/signoff/buttress_gear/spec/table.md`.
 
 The transistor loop takes 83 minutes a corner (about 165,000 time points at 30 ms each), which is over the 30 minutes that CI can give it. It therefore runs outside CI with `make loop CORNER=tt`, and the specification's two-run scheme, which would stand for it in CI, is not built yet. Its one run did not lock, because the bias was still settling when the ring started; doc/loop.rst has the numbers and the fix.
 
