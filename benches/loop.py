@@ -76,13 +76,12 @@ def measure(*arguments):
 
 
 def first_phase(text):
+    """Phase of the first reference edge that has a feedback edge beside it."""
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 3 and "=" not in line:
-            if fields[2] == "slip":
-                fail("the first reference edge after the step has no feedback edge")
+        if len(fields) == 3 and "=" not in line and fields[2] != "slip":
             return float(fields[2])
-    fail("bg_measure phase printed no cycle")
+    fail("no reference edge in the window has a feedback edge beside it")
 
 
 def points_after(path, start):

@@ -105,8 +105,9 @@ point over the whole run. The loop did not lock.
    * - Phase swing at the detector
      - about +5 ns to -9.8 ns, with a period of about 47 cycles
 
-The fine code climbed from 736 to the rail at 1023 over the first 18 cycles
-after the release, with the feedback late, and then swung down to 319 and
+The first feedback edge came 13 reference cycles after the release, 2 ns
+late. The fine code climbed from 736 to the rail at 1023 over the first 18
+cycles after the release, with the feedback late, and then swung down to 319 and
 back. The slope of the phase against the code change gives about 116 ppm a
 code, close to the planned 98 ppm, and the sign of every correction was
 right, so the oscillator gain and the loop polarity are not the fault. The
