@@ -12,13 +12,21 @@ Normal operation
 ----------------
 
 With the start state set to gear 0 and ``enable`` written, the sequencer
-raises ``bias_en``, waits 8 reference cycles, raises ``ring_en`` with the
-BAND preset on ``band``, and passes through SYNC into tracking. In SYNC,
+raises ``bias_en``, waits for the bias to settle, raises ``ring_en`` with
+the BAND preset on ``band``, and passes through SYNC into tracking. In SYNC,
 ``div_sync`` is high for exactly one reference cycle and falls on a falling
 edge. The decision that the release edge would take was made while the
 divider was held, so it is skipped and the first filter update is on the
 next falling edge. Until then the integral register
 holds the FINE preset and the fine code equals it.
+
+The bias wait is set in reference cycles by the CTRL field. Its reset value
+of 80 cycles (2 us) covers the bias block at the worst corner, which settles
+in about 490 ns at the sign-off corners. ``ring_en`` rises exactly that number
+of cycles after ``bias_en``, except that a wait of 0 takes one cycle like a
+wait of 1. The count is compared with greater-or-equal, so a shorter wait
+written during the count ends it on the next edge and a longer one extends
+it.
 
 On every update the detector bit gives e = -1 when ``early`` is high and +1
 otherwise, and we compute
@@ -62,7 +70,7 @@ read 0.
      - CTRL
      - 0
      - enable
-     - 0x000C
+     - 0x500C
    * -
      -
      - 2:1
@@ -82,6 +90,16 @@ read 0.
      -
      - 6:5
      - start state: 0 band search, 1 acquisition, 2 gear 0 (3 as 0)
+     -
+   * -
+     -
+     - 7
+     - reserved, reads 0
+     -
+   * -
+     -
+     - 15:8
+     - bias wait in reference cycles, reset 80
      -
    * - 1
      - BAND
@@ -182,21 +200,20 @@ state timeouts and the restart on a write to N, BAND or the override enable
 are not built. The sequencer stops in the band search or acquisition state
 when the start state asks for it, ``band`` keeps 16 unless the override or
 the gear-0 start loads BAND, and ``loss_of_lock`` and ``cal_fail`` are tied
-low. The bias wait of 8 cycles assumes a bias that starts from preset
-voltages, as in the loop benches; a cold start needs the 2 us settling of the
-bias block.
+low. The auto-relock bit is stored but has no effect yet.
 
 Co-simulation
 -------------
 
 ngspice runs the controller through d_cosim with Icarus Verilog
 (``simulation="ivlng"``). ``make cosim`` compiles ``rtl/controller_cosim.sv``
-and the RTL into ``build/cosim/controller.vvp``. The wrapper only adds a 1 ps
+and the RTL into ``build/cosim/controller.vvp``. The wrapper adds a 1 ps
 timescale, because the Icarus shim reports output times in the top module's
-time unit. d_cosim maps its input vector onto the wrapper's inputs in
-declaration order and its output vector onto the outputs, each port MSB
-first. Each port must stay within 32 bits. The Verilator route was not taken
-because its shim cannot carry an output vector wider than 32 bits.
+time unit, and passes the reset parameters on to ``controller``. d_cosim
+maps its input vector onto the wrapper's inputs in declaration order and its
+output vector onto the outputs, each port MSB first. Each port must stay
+within 32 bits. The Verilator route was not taken because its shim cannot
+carry an output vector wider than 32 bits.
 
 ``benches/controller_link.spice`` wraps the d_cosim instance for decks.
 ``ref_clk`` and ``early`` enter through adc_bridges at half the supply with a
@@ -208,6 +225,51 @@ status and monitor outputs have a dac_bridge only. d_cosim looks for
 ``build/cosim/controller.vvp`` relative to the directory that ngspice runs
 in.
 
+Reset parameters
+----------------
+
+The reset values of the writable registers are parameters of ``controller``
+and ``controller_cosim``. A bench can compile its own image with other values
+through ``-P controller_cosim.NAME=value``. The defaults give the reset values
+in the register table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Type
+     - Default
+   * - ``CTRL_RESET``
+     - ``logic [15:0]``
+     - 0x500C
+   * - ``BAND_RESET``
+     - ``logic [4:0]``
+     - 16
+   * - ``FINE_RESET``
+     - ``logic [9:0]``
+     - 512
+   * - ``GEAR0_RESET`` to ``GEAR3_RESET``
+     - ``logic [15:0]``
+     - 0x43F6, 0x43E4, 0x43D2, 0x47C0
+   * - ``START_AT_RESET``
+     - ``bit``
+     - 0
+
+``START_AT_RESET`` is meant for transistor runs that start every block at its
+operating point from preset voltages. When it is set, the controller stands
+in reset where a gear-0 start reaches SYNC:
+
+- ``bias_en`` and ``ring_en`` are high and ``band`` is ``BAND_RESET``,
+- the integral is ``FINE_RESET`` times 4 and the fine code is ``FINE_RESET``,
+- the gear is 0 and ``div_sync`` is low.
+
+On the first falling edge after the synchronised release ``div_sync`` rises
+for one reference cycle, and tracking starts as it does after a normal gear-0
+start. ``CTRL_RESET`` must hold an enabled gear-0 start (0x504D for N = 20),
+because the sequencer otherwise drops to idle on the first edge after the
+release. With ``START_AT_RESET`` clear, ``band`` resets to 16 and the fine
+code to 0 whatever the other parameters are.
+
 Verification
 ------------
 
@@ -215,12 +277,16 @@ Verification
 register reset values and writes, every fine code through the decoder, the
 filter against a real-valued model and hand-worked values in each gear
 (including both rails), the ``div_sync`` pulse and the first update after
-it, and closed-loop gear stepping against a phase-domain loop model with
-98 ppm a code. A shadow of the gear rule checks the gear and lock at every
+it, the bias wait for 0, 1, 13, 80 and 255 cycles and for writes during
+the count, and closed-loop gear stepping against a phase-domain loop model
+with 98 ppm a code. A shadow of the gear rule checks the gear and lock at every
 update. Negative cases hold the detector at one sign, pin the integral at the
 rail and park it inside the rail margin, and none of them may leave gear 0.
-The reset test fails on any unknown output. The last line reads
-``N passed, N failed`` and the exit code is non-zero on a failure.
+The reset test fails on any unknown output. A second instance, built through
+``controller_cosim`` with ``START_AT_RESET`` set, checks the outputs, the
+state and the integral in reset, the ``div_sync`` pulse after the release and
+the gear steps to lock. The last line reads ``N passed, N failed`` and the
+exit code is non-zero on a failure.
 ``make rtl-lint`` runs Verilator ``--lint-only -Wall`` and a Yosys read and
 synthesis through ``read_slang``.
 

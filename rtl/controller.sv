@@ -1,6 +1,21 @@
 // Buttress-Gear loop controller, clocked by the 40 MHz reference.
 
-module controller (
+module controller #(
+    // Reset values of CTRL, BAND, FINE and GEAR0 to GEAR3
+    parameter logic [15:0] CTRL_RESET     = 16'h500C,
+    parameter logic [4:0]  BAND_RESET     = 5'd16,
+    parameter logic [9:0]  FINE_RESET     = 10'd512,
+    parameter logic [15:0] GEAR0_RESET    = 16'h43F6,
+    parameter logic [15:0] GEAR1_RESET    = 16'h43E4,
+    parameter logic [15:0] GEAR2_RESET    = 16'h43D2,
+    parameter logic [15:0] GEAR3_RESET    = 16'h47C0,
+
+    // Start for simulation from preset voltages. When set, the controller
+    // resets into the SYNC state of a gear-0 start with bias and ring on,
+    // BAND_RESET on band and FINE_RESET in the filter. CTRL_RESET must then
+    // hold an enabled gear-0 start, or the sequencer drops to idle.
+    parameter bit          START_AT_RESET = 1'b0
+) (
     input  logic        ref_clk,
     input  logic        rst_n,
 
@@ -37,6 +52,7 @@ module controller (
     logic [1:0]  n_select;
     logic        band_override;
     logic [1:0]  start_state;
+    logic [7:0]  bias_wait;
     logic [4:0]  band_preset;
     logic [9:0]  fine_preset;
     logic [63:0] gear_table;
@@ -56,7 +72,15 @@ module controller (
     );
 
     // REGISTERS
-    register_file register_file (
+    register_file #(
+        .CTRL_RESET  (CTRL_RESET),
+        .BAND_RESET  (BAND_RESET),
+        .FINE_RESET  (FINE_RESET),
+        .GEAR0_RESET (GEAR0_RESET),
+        .GEAR1_RESET (GEAR1_RESET),
+        .GEAR2_RESET (GEAR2_RESET),
+        .GEAR3_RESET (GEAR3_RESET)
+    ) register_file (
         .clk           (ref_clk),
         .rst_n         (rst_sync_n),
         .addr          (reg_addr),
@@ -67,6 +91,7 @@ module controller (
         .n_select      (n_select),
         .band_override (band_override),
         .start_state   (start_state),
+        .bias_wait     (bias_wait),
         .band_preset   (band_preset),
         .fine_preset   (fine_preset),
         .gear_table    (gear_table),
@@ -83,13 +108,17 @@ module controller (
     assign n_sel = n_select == 2'd3 ? 2'd2 : n_select;
 
     // SEQUENCER
-    sequencer sequencer (
+    sequencer #(
+        .START_AT_RESET (START_AT_RESET),
+        .BAND_RESET     (BAND_RESET)
+    ) sequencer (
         .clk           (ref_clk),
         .rst_n         (rst_sync_n),
         .enable        (enable),
         .start_state   (start_state),
         .band_override (band_override),
         .band_preset   (band_preset),
+        .bias_wait     (bias_wait),
         .state         (state),
         .bias_en       (bias_en),
         .ring_en       (ring_en),
@@ -106,7 +135,9 @@ module controller (
     // LOOP FILTER
     assign gear_config = gear_table[16 * gear +: 16];
 
-    loop_filter loop_filter (
+    loop_filter #(
+        .FINE_RESET (START_AT_RESET ? FINE_RESET : 10'd0)
+    ) loop_filter (
         .clk           (ref_clk),
         .rst_n         (rst_sync_n),
         .load          (!tracking),

@@ -5,7 +5,16 @@
 // The shim maps d_cosim's input vector onto the inputs in the order below and
 // then the output vector onto the outputs, each port MSB first. Ports must stay
 // within 32 bits for the Icarus shim.
-module controller_cosim (
+module controller_cosim #(
+    parameter logic [15:0] CTRL_RESET     = 16'h500C,
+    parameter logic [4:0]  BAND_RESET     = 5'd16,
+    parameter logic [9:0]  FINE_RESET     = 10'd512,
+    parameter logic [15:0] GEAR0_RESET    = 16'h43F6,
+    parameter logic [15:0] GEAR1_RESET    = 16'h43E4,
+    parameter logic [15:0] GEAR2_RESET    = 16'h43D2,
+    parameter logic [15:0] GEAR3_RESET    = 16'h47C0,
+    parameter bit          START_AT_RESET = 1'b0    // start from preset voltages
+) (
     input  logic        rst_n,
     input  logic        ref_clk,
     input  logic        early,
@@ -28,6 +37,15 @@ module controller_cosim (
     output logic [15:0] reg_rdata
 );
 
-    controller controller (.*);
+    controller #(
+        .CTRL_RESET     (CTRL_RESET),
+        .BAND_RESET     (BAND_RESET),
+        .FINE_RESET     (FINE_RESET),
+        .GEAR0_RESET    (GEAR0_RESET),
+        .GEAR1_RESET    (GEAR1_RESET),
+        .GEAR2_RESET    (GEAR2_RESET),
+        .GEAR3_RESET    (GEAR3_RESET),
+        .START_AT_RESET (START_AT_RESET)
+    ) controller (.*);
 
 endmodule

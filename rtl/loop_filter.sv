@@ -1,6 +1,8 @@
 // Proportional-integral bang-bang filter on the falling reference edge.
 
-module loop_filter (
+module loop_filter #(
+    parameter logic [9:0] FINE_RESET = 10'd0
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        load,           // hold the preset while not tracking
@@ -44,8 +46,8 @@ module loop_filter (
     // REGISTERS
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integral <= 12'd0;
-            fine <= 10'd0;
+            integral <= {FINE_RESET, 2'b00};
+            fine <= FINE_RESET;
         end else if (load) begin
             integral <= {preset, 2'b00};
             fine <= preset;

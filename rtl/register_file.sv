@@ -1,6 +1,14 @@
 // Control and status registers on the reference-domain write bus.
 
-module register_file (
+module register_file #(
+    parameter logic [15:0] CTRL_RESET  = 16'h500C,
+    parameter logic [4:0]  BAND_RESET  = 5'd16,
+    parameter logic [9:0]  FINE_RESET  = 10'd512,
+    parameter logic [15:0] GEAR0_RESET = {4'd4, 6'd15, 3'd6, 3'd6},
+    parameter logic [15:0] GEAR1_RESET = {4'd4, 6'd15, 3'd4, 3'd4},
+    parameter logic [15:0] GEAR2_RESET = {4'd4, 6'd15, 3'd2, 3'd2},
+    parameter logic [15:0] GEAR3_RESET = {4'd4, 6'd31, 3'd0, 3'd0}
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  addr,
@@ -13,6 +21,7 @@ module register_file (
     output logic [1:0]  n_select,
     output logic        band_override,
     output logic [1:0]  start_state,
+    output logic [7:0]  bias_wait,     // reference cycles
 
     output logic [4:0]  band_preset,
     output logic [9:0]  fine_preset,
@@ -39,28 +48,26 @@ module register_file (
     localparam logic [3:0] ADDR_STATUS = 4'd7;
     localparam logic [3:0] ADDR_CODE   = 4'd8;
 
-    // RESET VALUES
-    localparam logic [15:0] GEAR0_RESET = {4'd4, 6'd15, 3'd6, 3'd6};
-    localparam logic [15:0] GEAR1_RESET = {4'd4, 6'd15, 3'd4, 3'd4};
-    localparam logic [15:0] GEAR2_RESET = {4'd4, 6'd15, 3'd2, 3'd2};
-    localparam logic [15:0] GEAR3_RESET = {4'd4, 6'd31, 3'd0, 3'd0};
-
     logic [6:0]  ctrl;
     logic [15:0] gear0, gear1, gear2, gear3;
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ctrl <= 7'b000_1100;
-            band_preset <= 5'd16;
-            fine_preset <= 10'd512;
+            ctrl <= CTRL_RESET[6:0];
+            bias_wait <= CTRL_RESET[15:8];
+            band_preset <= BAND_RESET;
+            fine_preset <= FINE_RESET;
             gear0 <= GEAR0_RESET;
             gear1 <= GEAR1_RESET;
             gear2 <= GEAR2_RESET;
             gear3 <= GEAR3_RESET;
         end else if (write) begin
             case (addr)
-                ADDR_CTRL:  ctrl <= wdata[6:0];
+                ADDR_CTRL: begin
+                    ctrl <= wdata[6:0];
+                    bias_wait <= wdata[15:8];
+                end
                 ADDR_BAND:  band_preset <= wdata[4:0];
                 ADDR_FINE:  fine_preset <= wdata[9:0];
                 ADDR_GEAR0: gear0 <= wdata;
@@ -86,7 +93,7 @@ module register_file (
 
     always_comb begin
         case (addr)
-            ADDR_CTRL:   rdata = {9'd0, ctrl};
+            ADDR_CTRL:   rdata = {bias_wait, 1'b0, ctrl};
             ADDR_BAND:   rdata = {11'd0, band_preset};
             ADDR_FINE:   rdata = {6'd0, fine_preset};
             ADDR_GEAR0:  rdata = gear0;

@@ -21,7 +21,7 @@ $(BUILD)/cosim/controller.vvp: rtl/controller_cosim.sv $(RTL_SOURCES)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s controller_cosim -o $@ $^
 
 # UNIT TESTBENCH
-$(BUILD)/rtl/controller_tb.vvp: rtl/tb/controller_tb.sv $(RTL_SOURCES)
+$(BUILD)/rtl/controller_tb.vvp: rtl/tb/controller_tb.sv rtl/controller_cosim.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s controller_tb -o $@ $^
 

@@ -1,7 +1,8 @@
 // Start-up sequencer and divider restart.
 
 module sequencer #(
-    parameter int BIAS_WAIT_CYCLES = 8
+    parameter bit         START_AT_RESET = 1'b0,    // reset into SYNC, ring on
+    parameter logic [4:0] BAND_RESET     = 5'd16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -9,6 +10,7 @@ module sequencer #(
     input  logic [1:0] start_state,
     input  logic       band_override,
     input  logic [4:0] band_preset,
+    input  logic [7:0] bias_wait,
 
     output logic [2:0] state,
     output logic       bias_en,
@@ -31,23 +33,24 @@ module sequencer #(
     localparam logic [1:0] START_ACQUIRE = 2'd1;
     localparam logic [1:0] START_GEAR0   = 2'd2;
 
-    localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES + 1);
+    logic [7:0] wait_count;
+    logic       wait_done;
+    logic       preset_band;
 
-    logic [WAIT_BITS-1:0] wait_count;
-    logic                 wait_done;
-    logic                 preset_band;
-
-    assign wait_done = wait_count == WAIT_BITS'(BIAS_WAIT_CYCLES - 1);
+    // BIAS WAIT
+    // Greater-or-equal lets a write that shortens the wait end it on the next
+    // edge. A wait of 0 takes one cycle, as a wait of 1 does.
+    assign wait_done = {1'b0, wait_count} + 9'd1 >= {1'b0, bias_wait};
     assign preset_band = band_override || start_state == START_GEAR0;
 
     // STATE MACHINE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= IDLE;
+            state <= START_AT_RESET ? SYNC : IDLE;
             wait_count <= '0;
-            bias_en <= 1'b0;
-            ring_en <= 1'b0;
-            band <= 5'd16;
+            bias_en <= START_AT_RESET;
+            ring_en <= START_AT_RESET;
+            band <= START_AT_RESET ? BAND_RESET : 5'd16;
         end else if (!enable) begin
             state <= IDLE;
             wait_count <= '0;

@@ -15,10 +15,15 @@ module controller_tb;
     localparam logic [3:0] STATUS = 4'd7;
     localparam logic [3:0] CODE = 4'd8;
 
-    // CTRL values (N = 20)
-    localparam logic [15:0] RUN_SEARCH = 16'h000D;
-    localparam logic [15:0] RUN_GEAR0 = 16'h004D;
-    localparam logic [15:0] STOP_GEAR0 = 16'h004C;
+    // CTRL values (N = 20, bias wait 8)
+    localparam logic [15:0] RUN_SEARCH = 16'h080D;
+    localparam logic [15:0] RUN_GEAR0 = 16'h084D;
+    localparam logic [15:0] STOP_GEAR0 = 16'h084C;
+
+    // Preset start (gear-0 start, bias wait 80)
+    localparam logic [15:0] PRESET_CTRL = 16'h504D;
+    localparam logic [4:0]  PRESET_BAND = 5'd5;
+    localparam logic [9:0]  PRESET_FINE = 10'd736;
 
     logic        ref_clk = 1'b0;
     logic        rst_n;
@@ -40,6 +45,46 @@ module controller_tb;
     int failed = 0;
 
     controller dut (.*);
+
+    // PRESET START INSTANCE
+    logic        preset_rst_n = 1'b0;
+    logic        preset_early = 1'b0;
+    logic        preset_bias_en, preset_ring_en, preset_div_sync;
+    logic [4:0]  preset_band;
+    logic [30:0] preset_fine_therm;
+    logic [4:0]  preset_fine_bin;
+    logic [1:0]  preset_n_sel;
+    logic        preset_lock, preset_loss_of_lock, preset_cal_fail;
+    logic [1:0]  preset_gear;
+    logic [9:0]  preset_fine;
+    logic [15:0] preset_rdata;
+
+    controller_cosim #(
+        .CTRL_RESET     (PRESET_CTRL),
+        .BAND_RESET     (PRESET_BAND),
+        .FINE_RESET     (PRESET_FINE),
+        .START_AT_RESET (1'b1)
+    ) preset_dut (
+        .rst_n        (preset_rst_n),
+        .ref_clk      (ref_clk),
+        .early        (preset_early),
+        .reg_write    (1'b0),
+        .reg_addr     (CTRL),
+        .reg_wdata    (16'd0),
+        .bias_en      (preset_bias_en),
+        .ring_en      (preset_ring_en),
+        .band         (preset_band),
+        .fine_therm   (preset_fine_therm),
+        .fine_bin     (preset_fine_bin),
+        .n_sel        (preset_n_sel),
+        .div_sync     (preset_div_sync),
+        .lock         (preset_lock),
+        .loss_of_lock (preset_loss_of_lock),
+        .cal_fail     (preset_cal_fail),
+        .gear         (preset_gear),
+        .fine         (preset_fine),
+        .reg_rdata    (preset_rdata)
+    );
 
     always #(HALF_PERIOD) ref_clk = !ref_clk;
 
@@ -261,7 +306,7 @@ module controller_tb;
         check_outputs_known("after release");
 
         read_register(CTRL, value);
-        check(value == 16'h000C, "CTRL reset value");
+        check(value == 16'h500C, "CTRL reset value");
         read_register(BAND, value);
         check(value == 16'd16, "BAND reset value");
         read_register(FINE, value);
@@ -304,6 +349,143 @@ module controller_tb;
         check(n_sel == 2'd2, "reserved N code runs as 20");
 
         apply_reset();
+    endtask
+
+    // BIAS WAIT
+    time bias_rise = 0;
+    time ring_rise = 0;
+
+    always @(posedge bias_en) bias_rise = $time;
+    always @(posedge ring_en) ring_rise = $time;
+
+    // A band-search start avoids a restart. The result is -1 when ring_en does
+    // not rise a whole number of cycles after bias_en.
+    task automatic measure_bias_wait(input logic [15:0] ctrl_word, output int cycles);
+        write_register(CTRL, 16'h0000);
+        ring_rise = 0;
+        write_register(CTRL, ctrl_word);
+        for (int cycle = 0; cycle < 300 && ring_rise == 0; cycle++)
+            @(posedge ref_clk);
+        if (ring_rise == 0 || (ring_rise - bias_rise) % (2 * HALF_PERIOD) != 0)
+            cycles = -1;
+        else
+            cycles = int'((ring_rise - bias_rise) / (2 * HALF_PERIOD));
+    endtask
+
+    function automatic logic [15:0] search_word(input int wait_cycles);
+        return 16'(16'h000D | (wait_cycles << 8));
+    endfunction
+
+    task automatic test_bias_wait();
+        logic [15:0] value;
+        int          cycles;
+        bit          ring_before;
+
+        write_register(CTRL, 16'hFFFE);
+        read_register(CTRL, value);
+        check(value == 16'hFF7E, "CTRL bit 7 reads 0");
+        apply_reset();
+
+        read_register(CTRL, value);
+        measure_bias_wait(value | 16'h0001, cycles);
+        check(cycles == 80, $sformatf("reset bias wait of 80 cycles (%0d)", cycles));
+        measure_bias_wait(search_word(0), cycles);
+        check(cycles == 1, $sformatf("bias wait 0 enables the ring on the next cycle (%0d)", cycles));
+        measure_bias_wait(search_word(1), cycles);
+        check(cycles == 1, $sformatf("bias wait 1 (%0d)", cycles));
+        measure_bias_wait(search_word(13), cycles);
+        check(cycles == 13, $sformatf("bias wait 13 (%0d)", cycles));
+        measure_bias_wait(search_word(255), cycles);
+        check(cycles == 255, $sformatf("bias wait 255 (%0d)", cycles));
+
+        // shorten and lengthen while counting
+        write_register(CTRL, 16'h0000);
+        write_register(CTRL, search_word(100));
+        repeat (20) @(posedge ref_clk);
+        read_register(STATUS, value);
+        check(value[2:0] == 3'd1 && bias_en && !ring_en, "STATUS shows the bias wait");
+        write_register(CTRL, search_word(10));
+        ring_before = ring_en;
+        @(posedge ref_clk);
+        #1;
+        check(!ring_before && ring_en, "shorter wait written while counting ends it on the next edge");
+
+        write_register(CTRL, 16'h0000);
+        ring_rise = 0;
+        write_register(CTRL, search_word(10));
+        repeat (4) @(posedge ref_clk);
+        write_register(CTRL, search_word(40));
+        wait (ring_rise != 0);
+        check(ring_rise - bias_rise == 40 * 2 * HALF_PERIOD, "longer wait written while counting extends it");
+
+        apply_reset();
+    endtask
+
+    // PRESET START
+    int  preset_sync_pulses = 0;
+    bit  preset_sync_on_falling = 1'b1;
+    time preset_sync_rise = 0;
+    time preset_sync_fall = 0;
+    int  preset_enable_drops = 0;
+
+    always @(preset_div_sync) begin
+        if (preset_div_sync === 1'b1) begin
+            preset_sync_rise = $time;
+        end else if (preset_div_sync === 1'b0 && preset_sync_rise > 0) begin
+            preset_sync_pulses++;
+            preset_sync_fall = $time;
+            preset_sync_on_falling &= (ref_clk == 1'b0);
+        end
+    end
+
+    always @(negedge preset_bias_en or negedge preset_ring_en)
+        preset_enable_drops++;
+
+    // alternate detector signs once enabled
+    bit preset_toggle = 1'b0;
+
+    always @(posedge ref_clk)
+        if (preset_toggle)
+            preset_early <= #100 !preset_early;
+
+    task automatic test_preset_start();
+        time release_time;
+
+        check(preset_bias_en && preset_ring_en && preset_band == PRESET_BAND
+              && preset_fine == PRESET_FINE && !preset_div_sync,
+              "preset start holds bias, ring, band and fine in reset");
+        check(preset_dut.controller.state == 3'd4 && preset_gear == 2'd0
+              && preset_dut.controller.loop_filter.integral == {PRESET_FINE, 2'b00},
+              "preset start resets into SYNC in gear 0 with the integral at FINE");
+        check(preset_fine_therm == 31'h007F_FFFF && preset_fine_bin == 5'd0,
+              "preset fine code on the DAC lines in reset");
+        check(preset_rdata == PRESET_CTRL && preset_n_sel == 2'd2, "preset CTRL reset value");
+
+        // release
+        @(negedge ref_clk);
+        preset_rst_n = 1'b1;
+        release_time = $time;
+        for (int cycle = 0; cycle < 10 && preset_sync_pulses == 0; cycle++)
+            @(posedge ref_clk);
+        check(preset_sync_rise - release_time == 4 * HALF_PERIOD,
+              "preset div_sync rises on the first falling edge after the synchronised release");
+        check(preset_sync_pulses == 1 && preset_sync_fall - preset_sync_rise == 2 * HALF_PERIOD
+              && preset_sync_on_falling,
+              "preset div_sync high one cycle, released on a falling edge");
+        check(preset_dut.controller.state == 3'd5 && preset_fine == PRESET_FINE,
+              "preset start tracks with the fine code held until the first update");
+
+        // first update from late, then alternating signs
+        @(negedge ref_clk);
+        #1;
+        check(preset_fine == PRESET_FINE + 10'd16 + 10'd64, "preset first update in gear 0");
+        preset_toggle = 1'b1;
+        for (int cycle = 0; cycle < 120 && !preset_lock; cycle++)
+            @(posedge ref_clk);
+        check(preset_lock && preset_gear == 2'd3, "preset start steps the gears to lock");
+        check(preset_enable_drops == 0 && preset_sync_pulses == 1 && preset_band == PRESET_BAND,
+              "preset start keeps bias, ring and band with one restart");
+        preset_toggle = 1'b0;
     endtask
 
     logic [9:0]  decoder_code = 10'd0;
@@ -625,12 +807,14 @@ module controller_tb;
     initial begin
         test_reset();
         test_registers();
+        test_bias_wait();
         test_decoder();
         test_filter();
         test_loop();
         apply_reset();
         sync_pulses = 0;
         test_other_starts();
+        test_preset_start();
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failed);
