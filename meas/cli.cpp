@@ -27,13 +27,20 @@ bool accepts(const Command& command, const std::string& option)
                        [&](const auto& entry) { return entry.first == option; });
 }
 
+bool required(const Command& command, const std::string& option)
+{
+    return std::find(command.required.begin(), command.required.end(), option) !=
+           command.required.end();
+}
+
 std::string synopsis(const Command& command)
 {
     std::string line = command.name;
     for (const std::string& operand : command.operands)
         line += " " + operand;
     for (const auto& [option, value] : command.options)
-        line += " [" + option + " " + value + "]";
+        line += required(command, option) ? " " + option + " " + value
+                                          : " [" + option + " " + value + "]";
     return line;
 }
 
@@ -97,6 +104,11 @@ Invocation parse_invocation(const std::vector<std::string>& words)
         throw UsageError(command.name + " takes " + std::to_string(command.operands.size()) +
                          " operands, found " + std::to_string(call.operands.size()) +
                          " (bg_measure " + synopsis(command) + ")");
+
+    for (const std::string& option : command.required)
+        if (!call.options.count(option))
+            throw UsageError(command.name + " needs " + option + " (bg_measure " +
+                             synopsis(command) + ")");
     return call;
 }
 

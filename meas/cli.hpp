@@ -24,6 +24,7 @@ struct Command {
     std::vector<std::string> operands;
     std::vector<std::pair<std::string, std::string>> options;    // option, value name
     void (*run)(const Invocation&, std::ostream&);
+    std::vector<std::string> required = {};                      // options that must be given
 };
 
 const std::vector<Command>& command_table();

@@ -4,8 +4,21 @@
 #include "text.hpp"
 
 #include <algorithm>
+#include <numeric>
 
 namespace meas {
+
+namespace {
+
+RatioFigures summarize(const std::vector<size_t>& counts)
+{
+    const auto [minimum, maximum] = std::minmax_element(counts.begin(), counts.end());
+    const size_t total = std::accumulate(counts.begin(), counts.end(), size_t{0});
+    const double mean = static_cast<double>(total) / static_cast<double>(counts.size());
+    return RatioFigures{mean, *minimum, *maximum, counts.size()};
+}
+
+}
 
 void require_rising(const Edges& edges, size_t count)
 {
@@ -44,26 +57,34 @@ ClockFigures clock_figures(const Edges& edges)
     return ClockFigures{1 / period, period, duty_pct(edges), edges.rising.size()};
 }
 
-RatioFigures edge_ratio(const Edges& fast, const Edges& slow)
+std::vector<size_t> edges_per_period(const Edges& fast, const Edges& slow)
 {
     require_rising(slow, 2);
     const auto& fast_rising = fast.rising;
     const auto& slow_rising = slow.rising;
+    std::vector<size_t> counts;
 
-    RatioFigures ratio{0, fast_rising.size(), 0, slow_rising.size() - 1};
-    size_t total = 0;
-
-    for (size_t index = 0; index < ratio.periods; ++index) {
+    for (size_t index = 0; index + 1 < slow_rising.size(); ++index) {
         const auto first = std::lower_bound(fast_rising.begin(), fast_rising.end(), slow_rising[index]);
         const auto end = std::lower_bound(first, fast_rising.end(), slow_rising[index + 1]);
-        const size_t count = static_cast<size_t>(end - first);
-
-        ratio.minimum = std::min(ratio.minimum, count);
-        ratio.maximum = std::max(ratio.maximum, count);
-        total += count;
+        counts.push_back(static_cast<size_t>(end - first));
     }
-    ratio.mean = static_cast<double>(total) / static_cast<double>(ratio.periods);
-    return ratio;
+    return counts;
+}
+
+RatioFigures edge_ratio(const Edges& fast, const Edges& slow)
+{
+    return summarize(edges_per_period(fast, slow));
+}
+
+CountFigures edge_count(const Edges& fast, const Edges& slow, size_t expected)
+{
+    const std::vector<size_t> counts = edges_per_period(fast, slow);
+    const RatioFigures ratio = summarize(counts);
+    const auto errors = std::count_if(counts.begin(), counts.end(),
+                                      [&](size_t count) { return count != expected; });
+
+    return CountFigures{ratio.periods, static_cast<size_t>(errors), ratio.minimum, ratio.maximum};
 }
 
 }

@@ -1,5 +1,6 @@
 #include "cli.hpp"
 #include "clock.hpp"
+#include "correction.hpp"
 #include "dco.hpp"
 #include "edges.hpp"
 #include "error.hpp"
@@ -21,6 +22,7 @@ constexpr double mega = 1e6;
 
 constexpr double default_limit_ps = 100;
 constexpr double default_band_ps = 100;
+constexpr double default_settle_ns = 2;
 constexpr size_t freq_minimum_edges = 2;
 constexpr size_t dco_minimum_edges = 3;
 
@@ -54,6 +56,15 @@ double positive_option(const Invocation& call, const std::string& option, double
     if (!(value > 0))
         throw UsageError(option + " must be positive");
     return value;
+}
+
+size_t expected_count(const Invocation& call)
+{
+    const std::string word = call.text("--expect").value_or("");
+    const auto value = parse_integer(word);
+    if (!value || *value <= 0)
+        throw UsageError("--expect: '" + word + "' is not a positive whole number");
+    return static_cast<size_t>(*value);
 }
 
 // WINDOWED FREQUENCY
@@ -123,6 +134,43 @@ void write_trace(const std::string& path, const std::vector<PhaseSample>& sample
         throw MeasureError(path + ": write failed");
 }
 
+// CORRECTIONS
+LoopRecord loop_record(const Wave& wave, const Invocation& call)
+{
+    Window window;
+    if (const auto from = call.number("--from"))
+        window.from = *from;
+
+    const Signal ref = wave.signal(call.operand(1));
+    const Signal early = wave.signal(call.operand(2));
+    const Signal code = wave.signal(call.operand(3));
+    const Signal ring = wave.signal(call.operand(4));
+    const Edges ref_edges = find_edges(ref, window, std::nullopt);
+    return LoopRecord{ref_edges, early, midpoint_threshold(early, window), code, ring,
+                      midpoint_threshold(ring, window)};
+}
+
+void write_decisions(const std::string& path, const std::vector<Decision>& decisions)
+{
+    std::ofstream trace(path);
+    if (!trace)
+        throw MeasureError(path + ": cannot write trace");
+
+    trace << "cycle,t_ref_ns,early,code_before,code_after,period_before_ps,period_after_ps,"
+             "verdict\n";
+    for (size_t cycle = 0; cycle < decisions.size(); ++cycle) {
+        const Decision& decision = decisions[cycle];
+        trace << cycle << ',' << fixed(decision.ref_time / nano) << ',' << decision.early << ','
+              << fixed(decision.code_before) << ',' << fixed(decision.code_after) << ','
+              << fixed(decision.period_before / pico) << ',' << fixed(decision.period_after / pico)
+              << ',' << verdict_name(decision.verdict) << '\n';
+    }
+
+    trace.close();
+    if (!trace)
+        throw MeasureError(path + ": write failed");
+}
+
 // COMMANDS
 void run_period(const Invocation& call, std::ostream& out)
 {
@@ -154,6 +202,24 @@ void run_ratio(const Invocation& call, std::ostream& out)
     print_count(out, "ratio_max", static_cast<long>(ratio.maximum));
     print_count(out, "periods", static_cast<long>(ratio.periods));
     print_figure(out, "duty_pct", duty_pct(slow));
+}
+
+void run_count(const Invocation& call, std::ostream& out)
+{
+    const std::string& fast_name = call.operand(1);
+    const std::string& slow_name = call.operand(2);
+    const size_t expected = expected_count(call);
+    const Wave wave = read_wave(call.operand(0), {fast_name, slow_name});
+    const Window window = window_of(call);
+
+    const Edges fast = find_edges(wave.signal(fast_name), window, std::nullopt);
+    const Edges slow = find_edges(wave.signal(slow_name), window, std::nullopt);
+    const CountFigures count = edge_count(fast, slow, expected);
+
+    print_count(out, "periods", static_cast<long>(count.periods));
+    print_count(out, "count_errors", static_cast<long>(count.errors));
+    print_count(out, "count_min", static_cast<long>(count.minimum));
+    print_count(out, "count_max", static_cast<long>(count.maximum));
 }
 
 void run_freq(const Invocation& call, std::ostream& out)
@@ -261,6 +327,24 @@ void run_settle(const Invocation& call, std::ostream& out)
     print_figure(out, "phase_initial_ps", result.initial_error / pico);
 }
 
+void run_corrections(const Invocation& call, std::ostream& out)
+{
+    const Wave wave = read_wave(call.operand(0), {call.operand(1), call.operand(2), call.operand(3),
+                                                  call.operand(4)});
+    const double settle = positive_option(call, "--settle-ns", default_settle_ns) * nano;
+
+    const std::vector<Decision> decisions = loop_decisions(loop_record(wave, call), settle);
+    if (const auto trace = call.text("--trace"))
+        write_decisions(*trace, decisions);
+
+    const CorrectionFigures figures = tally_corrections(decisions);
+    print_count(out, "decisions", static_cast<long>(figures.decisions));
+    print_count(out, "unchanged", static_cast<long>(figures.unchanged));
+    print_count(out, "wrong_code_steps", static_cast<long>(figures.wrong_code_steps));
+    print_count(out, "wrong_period_steps", static_cast<long>(figures.wrong_period_steps));
+    print_count(out, "wrong_corrections", static_cast<long>(figures.wrong_corrections));
+}
+
 }
 
 const std::vector<Command>& command_table()
@@ -268,12 +352,16 @@ const std::vector<Command>& command_table()
     static const std::vector<Command> table = {
         {"period", {"WAVE", "SIGNAL"}, {{"--from", "T"}, {"--to", "T"}, {"--threshold", "V"}}, run_period},
         {"ratio", {"WAVE", "FAST", "SLOW"}, {{"--from", "T"}, {"--to", "T"}}, run_ratio},
+        {"count", {"WAVE", "FAST", "SLOW"}, {{"--expect", "N"}, {"--from", "T"}, {"--to", "T"}},
+         run_count, {"--expect"}},
         {"freq", {"WAVE", "SIGNAL", "SCHEDULE"}, {}, run_freq},
         {"dco", {"WAVE", "SIGNAL", "SCHEDULE"}, {}, run_dco},
         {"phase", {"WAVE", "REF", "FB"}, {{"--from", "T"}}, run_phase},
         {"lock", {"WAVE", "REF", "FB", "LOCK"},
          {{"--limit-ps", "PS"}, {"--lock-threshold", "V"}, {"--trace", "FILE"}}, run_lock},
         {"settle", {"WAVE", "REF", "FB"}, {{"--from", "T"}, {"--band-ps", "PS"}}, run_settle},
+        {"corrections", {"WAVE", "REF", "EARLY", "CODE", "RING"},
+         {{"--from", "T"}, {"--settle-ns", "NS"}, {"--trace", "FILE"}}, run_corrections},
     };
     return table;
 }

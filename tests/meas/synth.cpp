@@ -9,6 +9,62 @@
 
 namespace synth {
 
+namespace {
+
+constexpr double early_delay = 0.3e-9;      // detector output after the rising REF edge
+constexpr double code_delay = 1.5e-9;       // controller output after the falling REF edge
+constexpr double ring_start = 0.4e-9;
+constexpr double loop_tail = 15e-9;
+constexpr double loop_step = 20e-12;
+
+double ref_rise(size_t cycle)
+{
+    return loop_ref_start + static_cast<double>(cycle) * loop_ref_period;
+}
+
+Trace loop_early(const Loop& loop)
+{
+    Trace early{"v(early)", {}};
+    bool high = false;
+    for (size_t cycle = 0; cycle < loop.early.size(); ++cycle) {
+        const bool wanted = loop.early[cycle] > 0;
+        if (wanted != high)
+            early.toggles.push_back(ref_rise(cycle) + early_delay);
+        high = wanted;
+    }
+    return early;
+}
+
+Staircase loop_code(const Loop& loop)
+{
+    Staircase code{"code", loop.code_start, {}};
+    double value = loop.code_start;
+    for (size_t cycle = 0; cycle < loop.code_steps.size(); ++cycle) {
+        value += loop.code_steps[cycle];
+        code.steps.emplace_back(ref_rise(cycle) + loop_ref_period / 2 + code_delay, value);
+    }
+    return code;
+}
+
+// Each ring period is set by the code at its rising edge.
+Trace loop_ring(const Loop& loop, const Staircase& code, double stop)
+{
+    Trace ring{"v(ring)", {}};
+    double rise = ring_start;
+    while (true) {
+        const double code_change = level(code, rise) - loop.code_start;
+        const double period = loop_ring_period + loop.ps_per_code * 1e-12 * code_change;
+        if (rise + period > stop)
+            break;
+        ring.toggles.push_back(rise);
+        ring.toggles.push_back(rise + period / 2);
+        rise += period;
+    }
+    return ring;
+}
+
+}
+
 std::vector<double> clock_toggles(double first_rise, double period, double high_time,
                                   size_t cycles)
 {
@@ -31,6 +87,30 @@ std::vector<double> pulses(const std::vector<double>& rises, double high_time)
     return toggles;
 }
 
+Loop loop_of(const std::vector<int>& early, double code_step)
+{
+    Loop loop;
+    loop.early = early;
+    for (const int decision : early)
+        loop.code_steps.push_back(-code_step * decision);
+    return loop;
+}
+
+LoopTraces loop_traces(const Loop& loop)
+{
+    const size_t cycles = loop.early.size() + 1;
+    const double stop = ref_rise(cycles - 1) + loop_tail;
+
+    LoopTraces traces;
+    const double high_time = loop_ref_period / 2;
+    traces.ref = Trace{"v(ref)", clock_toggles(loop_ref_start, loop_ref_period, high_time, cycles)};
+    traces.early = loop_early(loop);
+    traces.code = loop_code(loop);
+    traces.ring = loop_ring(loop, traces.code, stop);
+    traces.stop = stop;
+    return traces;
+}
+
 double level(const Trace& trace, double time)
 {
     const double swing = trace.high - trace.low;
@@ -41,6 +121,19 @@ double level(const Trace& trace, double time)
         const double progress = std::clamp((time - toggle) / trace.ramp + 0.5, 0.0, 1.0);
         value += direction * swing * progress;
         direction = -direction;
+    }
+    return value;
+}
+
+double level(const Staircase& staircase, double time)
+{
+    double value = staircase.initial;
+    double previous = staircase.initial;
+
+    for (const auto& [middle, next] : staircase.steps) {
+        const double progress = std::clamp((time - middle) / staircase.ramp + 0.5, 0.0, 1.0);
+        value += (next - previous) * progress;
+        previous = next;
     }
     return value;
 }
@@ -58,6 +151,14 @@ std::vector<double> sample(const Trace& trace, const std::vector<double>& time)
     std::vector<double> values;
     for (const double point : time)
         values.push_back(level(trace, point));
+    return values;
+}
+
+std::vector<double> sample(const Staircase& staircase, const std::vector<double>& time)
+{
+    std::vector<double> values;
+    for (const double point : time)
+        values.push_back(level(staircase, point));
     return values;
 }
 
@@ -103,7 +204,8 @@ void write_columns(const std::string& path, const std::vector<double>& time,
 }
 
 std::string write_traces(const std::string& name, double stop, double step,
-                         const std::vector<Trace>& traces)
+                         const std::vector<Trace>& traces,
+                         const std::vector<Staircase>& staircases)
 {
     const std::vector<double> time = time_grid(stop, step);
     std::vector<std::string> names;
@@ -112,10 +214,19 @@ std::string write_traces(const std::string& name, double stop, double step,
         names.push_back(trace.name);
         columns.push_back(sample(trace, time));
     }
+    for (const Staircase& staircase : staircases) {
+        names.push_back(staircase.name);
+        columns.push_back(sample(staircase, time));
+    }
 
     const std::string path = scratch_file(name);
     write_columns(path, time, names, columns);
     return path;
+}
+
+std::string write_loop(const std::string& name, const LoopTraces& loop)
+{
+    return write_traces(name, loop.stop, loop_step, {loop.ref, loop.early, loop.ring}, {loop.code});
 }
 
 }

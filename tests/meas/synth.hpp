@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace synth {
@@ -14,13 +15,46 @@ struct Trace {
     double ramp = 100e-12;           // 0 to 100 % transition
 };
 
+// analog level that steps with linear ramps, such as a code written as a voltage
+struct Staircase {
+    std::string name;
+    double initial = 0;
+    std::vector<std::pair<double, double>> steps;    // ramp midpoint, new level
+    double ramp = 100e-12;
+};
+
+// bang-bang loop that moves its code on the falling REF edge, one decision per REF cycle
+struct Loop {
+    std::vector<int> early;                 // +1 early, -1 late
+    std::vector<double> code_steps;         // code change after each decision
+    double code_start = 736;
+    double ps_per_code = -1;                // ring period change per code, a higher code is faster
+};
+
+struct LoopTraces {
+    Trace ref;
+    Trace early;
+    Staircase code;
+    Trace ring;
+    double stop;
+};
+
+constexpr double loop_ref_start = 20e-9;
+constexpr double loop_ref_period = 25e-9;
+constexpr double loop_ring_period = 1.25e-9;
+
 std::vector<double> clock_toggles(double first_rise, double period, double high_time,
                                   size_t cycles);
 std::vector<double> pulses(const std::vector<double>& rises, double high_time);
 
+Loop loop_of(const std::vector<int>& early, double code_step);    // code steps against EARLY
+LoopTraces loop_traces(const Loop& loop);
+
 double level(const Trace& trace, double time);
+double level(const Staircase& staircase, double time);
 std::vector<double> time_grid(double stop, double step);
 std::vector<double> sample(const Trace& trace, const std::vector<double>& time);
+std::vector<double> sample(const Staircase& staircase, const std::vector<double>& time);
 
 std::string scratch_file(const std::string& name);
 std::string case_file(const std::string& name);
@@ -30,6 +64,8 @@ void write_columns(const std::string& path, const std::vector<double>& time,
                    const std::vector<std::string>& names,
                    const std::vector<std::vector<double>>& columns);
 std::string write_traces(const std::string& name, double stop, double step,
-                         const std::vector<Trace>& traces);
+                         const std::vector<Trace>& traces,
+                         const std::vector<Staircase>& staircases = {});
+std::string write_loop(const std::string& name, const LoopTraces& loop);
 
 }

@@ -102,6 +102,61 @@ std::string segment_wave(const std::string& name, const Segments& clock)
     return synth::write_traces(name, stop, 10 * ps, {trace("v(out)", clock.toggles)});
 }
 
+// 800 MHz clock divided by 20, FB rising 0.3 ns after a ring edge
+constexpr double ring_period = 1.25 * ns;
+constexpr double fb_start = 3.3 * ns;
+
+std::vector<double> ring_rises(size_t cycles)
+{
+    std::vector<double> rises;
+    for (size_t cycle = 0; cycle < cycles; ++cycle)
+        rises.push_back(0.5 * ns + static_cast<double>(cycle) * ring_period);
+    return rises;
+}
+
+// index of a ring edge in the middle of an FB period
+size_t middle_of(size_t period)
+{
+    return 12 + 20 * period;
+}
+
+std::string divided_wave(const std::string& name, const std::vector<double>& rises)
+{
+    const Trace ring = trace("v(ring)", synth::pulses(rises, 0.3 * ns));
+    const Trace fb = trace("v(fb)", synth::clock_toggles(fb_start, ref_period, ref_period / 2, 8));
+    return synth::write_traces(name, 190 * ns, 10 * ps, {ring, fb});
+}
+
+std::vector<double> with_extra_edge(std::vector<double> rises, size_t index)
+{
+    rises.insert(rises.begin() + static_cast<long>(index) + 1, rises[index] + ring_period / 2);
+    return rises;
+}
+
+std::vector<double> without_edge(std::vector<double> rises, size_t index)
+{
+    rises.erase(rises.begin() + static_cast<long>(index));
+    return rises;
+}
+
+std::vector<std::string> count_call(const std::string& wave)
+{
+    return {"count", wave, "v(ring)", "v(fb)", "--expect", "20"};
+}
+
+// five early and four late decisions
+const std::vector<int> decision_pattern{1, 1, -1, 1, -1, -1, 1, -1, 1};
+
+synth::Loop loop_of(double code_step)
+{
+    return synth::loop_of(decision_pattern, code_step);
+}
+
+std::vector<std::string> corrections_call(const std::string& wave)
+{
+    return {"corrections", wave, "v(ref)", "v(early)", "code", "v(ring)"};
+}
+
 const std::vector<std::pair<std::string, double>> dco_rows{
     {"0 0", 700.0},  {"0 1", 700.07}, {"0 512", 735.0}, {"0 1023", 770.0},
     {"1 0", 650.0},  {"1 1023", 715.0}, {"31 0", 450.0}, {"31 512", 470.0}};
@@ -211,6 +266,101 @@ TEST_CASE(cli_ratio_ngspice_file)
     CHECK_NEAR(figure(result, "ratio_max"), 3, 0);
     CHECK_NEAR(figure(result, "periods"), 2, 0);
     CHECK_NEAR(figure(result, "duty_pct"), 50, 1e-6);
+}
+
+// COUNT
+TEST_CASE(cli_count_divide_by_20)
+{
+    const std::string wave = divided_wave("count.txt", ring_rises(150));
+
+    const auto result = tool::run(count_call(wave));
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "periods"), 7, 0);
+    CHECK_NEAR(figure(result, "count_errors"), 0, 0);
+    CHECK_NEAR(figure(result, "count_min"), 20, 0);
+    CHECK_NEAR(figure(result, "count_max"), 20, 0);
+
+    for (const std::string expect : {"10", "40", "19"}) {
+        const auto wrong = tool::run({"count", wave, "v(ring)", "v(fb)", "--expect", expect});
+        CHECK(wrong.status == 0);
+        CHECK_NEAR(figure(wrong, "count_errors"), 7, 0);
+    }
+}
+
+TEST_CASE(cli_count_dropped_and_extra_edge)
+{
+    const auto dropped = tool::run(count_call(
+        divided_wave("count_dropped.txt", without_edge(ring_rises(150), middle_of(3)))));
+    CHECK(dropped.status == 0);
+    CHECK_NEAR(figure(dropped, "periods"), 7, 0);
+    CHECK_NEAR(figure(dropped, "count_errors"), 1, 0);
+    CHECK_NEAR(figure(dropped, "count_min"), 19, 0);
+    CHECK_NEAR(figure(dropped, "count_max"), 20, 0);
+
+    const auto extra = tool::run(count_call(
+        divided_wave("count_extra.txt", with_extra_edge(ring_rises(150), middle_of(3)))));
+    CHECK(extra.status == 0);
+    CHECK_NEAR(figure(extra, "count_errors"), 1, 0);
+    CHECK_NEAR(figure(extra, "count_min"), 20, 0);
+    CHECK_NEAR(figure(extra, "count_max"), 21, 0);
+}
+
+TEST_CASE(cli_count_extremes_in_both_orders)
+{
+    for (const bool dropped_first : {true, false}) {
+        const size_t first = middle_of(1);
+        const size_t later = middle_of(5);
+        const auto rises = dropped_first
+                               ? without_edge(with_extra_edge(ring_rises(150), later), first)
+                               : without_edge(with_extra_edge(ring_rises(150), first), later + 1);
+
+        const auto result = tool::run(count_call(divided_wave("count_both.txt", rises)));
+        CHECK(result.status == 0);
+        CHECK_NEAR(figure(result, "count_errors"), 2, 0);
+        CHECK_NEAR(figure(result, "count_min"), 19, 0);
+        CHECK_NEAR(figure(result, "count_max"), 21, 0);
+    }
+}
+
+TEST_CASE(cli_count_window)
+{
+    // FB periods 3 to 5 only, so the dropped edge in period 1 is left out
+    const std::string wave =
+        divided_wave("count_window.txt", without_edge(ring_rises(150), middle_of(1)));
+    auto call = count_call(wave);
+    call.insert(call.end(), {"--from", "70e-9", "--to", "160e-9"});
+
+    const auto result = tool::run(call);
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "periods"), 3, 0);
+    CHECK_NEAR(figure(result, "count_errors"), 0, 0);
+}
+
+TEST_CASE(cli_count_one_fb_edge_fails)
+{
+    auto call = count_call(divided_wave("count_short.txt", ring_rises(150)));
+    call.insert(call.end(), {"--from", "10e-9", "--to", "30e-9"});
+
+    const auto result = tool::run(call);
+    CHECK(result.status == 1);
+    CHECK(mentions(result.err, "v(fb)"));
+    CHECK(!has(result, "periods"));
+}
+
+TEST_CASE(cli_count_needs_expect)
+{
+    const std::string wave = divided_wave("count_expect.txt", ring_rises(150));
+
+    const auto missing = tool::run({"count", wave, "v(ring)", "v(fb)"});
+    CHECK(missing.status == 2);
+    CHECK(mentions(missing.err, "--expect"));
+    CHECK(missing.figures.empty());
+
+    for (const std::string expect : {"0", "-20", "20.5", "2e1", "twenty", ""}) {
+        const auto bad = tool::run({"count", wave, "v(ring)", "v(fb)", "--expect", expect});
+        CHECK(bad.status == 2);
+        CHECK(bad.figures.empty());
+    }
 }
 
 // FREQ
@@ -436,6 +586,108 @@ TEST_CASE(cli_settle_unsettled_fails)
     CHECK(!has(result, "settle_ns"));
 }
 
+// CORRECTIONS
+TEST_CASE(cli_corrections_right_polarity)
+{
+    synth::Loop loop = loop_of(3);
+    loop.code_steps[5] = 0;
+    const std::string wave = synth::write_loop("corrections.txt", synth::loop_traces(loop));
+    const std::string csv = synth::scratch_file("corrections_trace.csv");
+
+    auto call = corrections_call(wave);
+    call.insert(call.end(), {"--trace", csv});
+    const auto result = tool::run(call);
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "decisions"), 9, 0);
+    CHECK_NEAR(figure(result, "unchanged"), 1, 0);
+    CHECK_NEAR(figure(result, "wrong_code_steps"), 0, 0);
+    CHECK_NEAR(figure(result, "wrong_period_steps"), 0, 0);
+    CHECK_NEAR(figure(result, "wrong_corrections"), 0, 0);
+
+    const std::string text = tool::read_file(csv);
+    CHECK(text.rfind("cycle,t_ref_ns,early,code_before,code_after,period_before_ps,"
+                     "period_after_ps,verdict\n", 0) == 0);
+    CHECK(mentions(text, "\n0,20.000000,1,736.000000,733.000000,1250.000000,1253.000000,correct\n"));
+    CHECK(mentions(text, "\n2,70.000000,-1,730.000000,733.000000,1256.000000,1253.000000,correct\n"));
+    CHECK(mentions(text, "\n5,145.000000,-1,733.000000,733.000000,1253.000000,1253.000000,unchanged\n"));
+}
+
+TEST_CASE(cli_corrections_code_polarity_swapped)
+{
+    const std::string wave = synth::write_loop("corrections_code.txt", synth::loop_traces(loop_of(-3)));
+
+    const auto result = tool::run(corrections_call(wave));
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "decisions"), 9, 0);
+    CHECK_NEAR(figure(result, "unchanged"), 0, 0);
+    CHECK_NEAR(figure(result, "wrong_code_steps"), 9, 0);
+    CHECK_NEAR(figure(result, "wrong_period_steps"), 9, 0);
+    CHECK_NEAR(figure(result, "wrong_corrections"), 9, 0);
+}
+
+TEST_CASE(cli_corrections_ring_polarity_swapped)
+{
+    synth::Loop loop = loop_of(3);
+    loop.ps_per_code = 1;
+    const std::string wave = synth::write_loop("corrections_ring.txt", synth::loop_traces(loop));
+
+    const auto result = tool::run(corrections_call(wave));
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "wrong_code_steps"), 0, 0);
+    CHECK_NEAR(figure(result, "wrong_period_steps"), 9, 0);
+    CHECK_NEAR(figure(result, "wrong_corrections"), 9, 0);
+}
+
+TEST_CASE(cli_corrections_one_wrong_step)
+{
+    synth::Loop loop = loop_of(3);
+    loop.code_steps[7] = -loop.code_steps[7];
+    const std::string wave = synth::write_loop("corrections_one.txt", synth::loop_traces(loop));
+
+    const auto result = tool::run(corrections_call(wave));
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "wrong_code_steps"), 1, 0);
+    CHECK_NEAR(figure(result, "wrong_corrections"), 1, 0);
+}
+
+TEST_CASE(cli_corrections_from_and_settle)
+{
+    const std::string wave = synth::write_loop("corrections_from.txt", synth::loop_traces(loop_of(3)));
+
+    auto late = corrections_call(wave);
+    late.insert(late.end(), {"--from", "90e-9", "--settle-ns", "4"});
+    const auto result = tool::run(late);
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "decisions"), 6, 0);
+    CHECK_NEAR(figure(result, "wrong_corrections"), 0, 0);
+
+    auto long_settle = corrections_call(wave);
+    long_settle.insert(long_settle.end(), {"--settle-ns", "11.5"});
+    const auto short_window = tool::run(long_settle);
+    CHECK(short_window.status == 1);
+    CHECK(mentions(short_window.err, "v(ring)"));
+    CHECK(short_window.figures.empty());
+
+    auto negative = corrections_call(wave);
+    negative.insert(negative.end(), {"--settle-ns", "-1"});
+    CHECK(tool::run(negative).status == 2);
+}
+
+TEST_CASE(cli_corrections_nothing_to_judge_fails)
+{
+    const std::string still = synth::write_loop("corrections_still.txt", synth::loop_traces(loop_of(0)));
+    const auto steady = tool::run(corrections_call(still));
+    CHECK(steady.status == 1);
+    CHECK(!has(steady, "decisions"));
+
+    const std::string wave = synth::write_loop("corrections_end.txt", synth::loop_traces(loop_of(3)));
+    auto call = corrections_call(wave);
+    call.insert(call.end(), {"--from", "240e-9"});
+    const auto last = tool::run(call);
+    CHECK(last.status == 1);
+    CHECK(!has(last, "decisions"));
+}
+
 // BAD INPUT
 namespace {
 
@@ -445,11 +697,13 @@ std::vector<std::vector<std::string>> every_command(const std::string& wave, con
     const std::string dco_rows_path = schedule("dco_any.txt", "1e-9 2e-9 0 0\n");
     return {{"period", wave, last},
             {"ratio", wave, "v(a)", last},
+            {"count", wave, "v(a)", last, "--expect", "2"},
             {"freq", wave, last, freq_rows},
             {"dco", wave, last, dco_rows_path},
             {"phase", wave, "v(a)", last},
             {"lock", wave, "v(a)", "v(b)", last},
-            {"settle", wave, "v(a)", last}};
+            {"settle", wave, "v(a)", last},
+            {"corrections", wave, "v(a)", "v(b)", "v(a)", last}};
 }
 
 void expect_failure(const std::vector<std::string>& arguments, const std::string& message_part)
@@ -502,5 +756,7 @@ TEST_CASE(cli_usage_errors)
     CHECK(tool::run({"period", wave, "v(a)", "--from", "2e-8", "--to", "1e-8"}).status == 2);
     CHECK(tool::run({"period", wave, "v(a)", "--threshold"}).status == 2);
     CHECK(tool::run({"lock", wave, "v(a)", "v(b)", "v(a)", "--limit-ps", "-5"}).status == 2);
+    CHECK(tool::run({"count", wave, "v(b)", "v(a)", "--expect", "2", "--expect", "3"}).status == 2);
+    CHECK(tool::run({"corrections", wave, "v(a)", "v(b)", "v(a)"}).status == 2);
     CHECK(tool::run({"help"}).status == 0);
 }

@@ -87,3 +87,46 @@ TEST_CASE(clock_ratio_extremes_in_both_orders)
     CHECK(long_first.maximum == 12);
     CHECK_NEAR(long_first.mean, 10, 1e-12);
 }
+
+// COUNT
+TEST_CASE(clock_count_per_period)
+{
+    const meas::Edges fast = clock_edges(0.5e-9, 1.25e-9, 0.625e-9, 150);
+    const meas::Edges slow = clock_edges(3.3e-9, 25e-9, 12.5e-9, 6);
+
+    const std::vector<size_t> counts = meas::edges_per_period(fast, slow);
+    CHECK(counts == std::vector<size_t>(5, 20));
+
+    const meas::CountFigures exact = meas::edge_count(fast, slow, 20);
+    CHECK(exact.periods == 5);
+    CHECK(exact.errors == 0);
+    CHECK(exact.minimum == 20);
+    CHECK(exact.maximum == 20);
+
+    CHECK(meas::edge_count(fast, slow, 40).errors == 5);
+    CHECK(meas::edge_count(fast, slow, 10).errors == 5);
+}
+
+TEST_CASE(clock_count_extremes_in_both_orders)
+{
+    // 1 ns fast clock; slow periods of 8, 12 and 10 fast edges, then 12, 8 and 10
+    const meas::Edges fast = clock_edges(0.5e-9, 1e-9, 0.5e-9, 60);
+    const meas::CountFigures short_first =
+        meas::edge_count(fast, rising_at({1e-9, 9e-9, 21e-9, 31e-9}), 10);
+    const meas::CountFigures long_first =
+        meas::edge_count(fast, rising_at({1e-9, 13e-9, 21e-9, 31e-9}), 10);
+
+    CHECK(short_first.errors == 2);
+    CHECK(short_first.minimum == 8);
+    CHECK(short_first.maximum == 12);
+    CHECK(long_first.errors == 2);
+    CHECK(long_first.minimum == 8);
+    CHECK(long_first.maximum == 12);
+}
+
+TEST_CASE(clock_count_needs_two_slow_edges)
+{
+    const meas::Edges fast = clock_edges(0.5e-9, 1e-9, 0.5e-9, 60);
+    CHECK_THROWS(meas::edge_count(fast, rising_at({10e-9}), 10));
+    CHECK_THROWS(meas::edges_per_period(fast, rising_at({})));
+}
