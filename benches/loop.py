@@ -1,23 +1,21 @@
 #!/usr/bin/env python3
-import os
-import re
-import resource
+import math
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-MEASURE = ROOT / "build" / "bin" / "bg_measure"
-COSIM = ROOT / "build" / "cosim" / "controller.vvp"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-STANDARD_CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment, core_instance,
+                       fail, figures_in, header, line_sources, measure, need, run_bench,
+                       run_ngspice)
 
-REFERENCE_PERIOD = 25e-9
+COSIM = ROOT / "build" / "cosim" / "controller.vvp"
+RTL = ROOT / "rtl"
+RTL_SOURCES = ["controller_cosim.sv", "reset_sync.sv", "register_file.sv", "sequencer.sv",
+               "loop_filter.sv", "gear_control.sv", "fine_decoder.sv", "controller.sv"]
+
 TARGET_MHZ = 800.0
-PHASE_STEP = -500e-12            # feedback edge early
-STEP_CYCLE = 6
-TRACKING_CYCLES = 85
-GEAR_WINDOWS = [16, 8, 8, 8]
+DIVIDE = 20
+PHASE_STEP = 500e-12             # reference moves late, so the feedback edge is early
 LOCK_LIMIT_PS = 100.0
 
 # REGISTERS
@@ -25,199 +23,42 @@ CTRL, BAND, FINE, GEAR0 = 0, 1, 2, 3
 CTRL_ENABLE = 0x0001
 CTRL_N20 = 0x0004
 CTRL_START_GEAR0 = 0x0040
+CTRL_BIAS_WAIT_SHIFT = 8
 GAIN_SHIFTS = [(6, 6), (4, 4), (2, 2), (0, 0)]    # beta, alpha in quarter LSB
 RIPPLE_THRESHOLD = 4
-BIAS_WAIT_CYCLES = 8
 FIRST_WRITE_CYCLE = 4
 
 # TUNING WINDOWS
 TUNE_BANDS = [0, 16, 31]
 SLOPE_BAND = 16
-RING_START = 10e-9
-START_WAIT = 120e-9
-SETTLE = 10e-9
-MEASURE_TIME = 15e-9
+GAIN_OFFSET = 64                 # codes either side of the preset
+GAIN_ATTEMPTS = 2
+RING_START_WAIT = 30e-9
+TUNE_SETTLE = 5e-9
+TUNE_MEASURE = 10e-9
+GAIN_MEASURE = 15e-9
+SYNC_START = 3e-9
+SYNC_LENGTH = 10e-9
 
+# SETTLING RUN
+SETTLE_GEAR_WINDOWS = [16, 8, 8, 8]
+SETTLE_BIAS_WAIT = 2             # the phase model has no bias to wait for
+SETTLE_STEP_CYCLE = 6
+SETTLE_TRACKING_CYCLES = 150
+EDGE_SHARPNESS = 80              # tanh gain on sin(2 pi phase), about 80 ps edges
 
-class BenchError(Exception):
-    pass
+# TRANSISTOR RUN
+# Gear 0 is held by a window longer than the run.
+TRANSISTOR_WINDOW = 64
+TRANSISTOR_RESET_RELEASE = 2e-9
+TRANSISTOR_STEP_CYCLE = 2
+TRANSISTOR_TRACKING_CYCLES = 12
 
-
-def fail(message):
-    raise BenchError(message)
-
-
-# SIMULATION
-def run_ngspice(deck, workdir):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.MULTILINE):
-        fail("ngspice failed on %s, see %s" % (deck.name, deck.with_suffix(".log").name))
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return figures_in(log), seconds
-
-
-def figures_in(text):
-    found = {}
-    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
-        found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def measure(*arguments):
-    result = subprocess.run([str(MEASURE), *map(str, arguments)], capture_output=True, text=True)
-    if result.returncode != 0:
-        fail("bg_measure %s failed: %s" % (arguments[0], result.stderr.strip()))
-    return result.stdout
-
-
-def first_phase(text):
-    """Phase of the first reference edge that has a feedback edge beside it."""
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and "=" not in line and fields[2] != "slip":
-            return float(fields[2])
-    fail("no reference edge in the window has a feedback edge beside it")
-
-
-def points_after(path, start):
-    count = 0
-    with open(path) as wave:
-        wave.readline()
-        for line in wave:
-            if float(line.split(None, 1)[0]) > start:
-                count += 1
-    return count
-
-
-def need(figures, name):
-    if name not in figures:
-        fail("no figure %s was printed" % name)
-    return figures[name]
-
-
-def header(environment):
-    lines = [".include %s" % environment["SIGNOFF_HEADER"],
-             ".include %s" % environment["SIGNOFF_NETLIST"],
-             ".include %s" % STANDARD_CELLS,
-             ".include %s" % (ROOT / "analog" / "pll_core.spice")]
-    return "\n".join(lines)
-
-
-# CODE LINES
-def code_lines(band, fine, ring_on=1):
-    """Levels of the 43 lines that the controller drives."""
-    levels = {"bias_en": 1, "ring_en": ring_on, "sel0": 0, "sel1": 1, "div_sync": 0}
-    for bit in range(5):
-        levels["band%d" % bit] = (band >> bit) & 1
-        levels["b%d" % bit] = (fine >> bit) & 1
-    for line in range(31):
-        levels["t%d" % line] = 1 if line < fine >> 5 else 0
-    return levels
-
-
-def line_sources(windows, supply):
-    """PWL sources and kit buffers that step every code line through the windows."""
-    text = []
-    for name in code_lines(0, 0):
-        points = []
-        level = None
-        for start, band, fine, ring_on in windows:
-            new = code_lines(band, fine, ring_on)[name] * supply
-            if level is None:
-                points.append("0 %g" % new)
-            elif new != level:
-                points.append("%.4e %g %.4e %g" % (start, level, start + 50e-12, new))
-            level = new
-        text.append("v%s %s_source 0 pwl(%s)" % (name, name, " ".join(points)))
-        text.append("x%s_driver %s_source 0 0 vdd vdd %s sky130_fd_sc_hd__buf_2" % (name, name, name))
-    return "\n".join(text)
-
-
-def core_instance():
-    thermometer = " ".join("t%d" % line for line in range(31))
-    binary = " ".join("b%d" % bit for bit in range(5))
-    band = " ".join("band%d" % bit for bit in range(5))
-    return ("xcore vdd 0 ref_in bias_en ring_en %s\n+ %s\n+ %s sel0 sel1 div_sync\n"
-            "+ clk_out ref_clk early pll_core\ncload clk_out 0 100f" % (band, thermometer, binary))
-
-
-def run_tuning(environment, workdir, supply):
-    """Band and fine code nearest the target, from a few open-loop windows.
-
-    1/f is close to linear in the band code, because the bank adds binary-weighted
-    capacitance, so five bands at mid-code place the target band. The tracking gears
-    absorb what the fit leaves.
-    """
-    plan = [(band, 512) for band in TUNE_BANDS] + [(SLOPE_BAND, 0), (SLOPE_BAND, 1023)]
-    windows = [(0.0, plan[0][0], plan[0][1], 0)]
-    schedule = []
-    start = START_WAIT
-    for band, fine in plan:
-        windows.append((start, band, fine, 1))
-        schedule.append("%.4e %.4e %d %d" % (start + SETTLE, start + SETTLE + MEASURE_TIME, band, fine))
-        start += SETTLE + MEASURE_TIME
-    windows[1] = (RING_START, plan[0][0], plan[0][1], 1)
-    (workdir / "tune_schedule.txt").write_text("\n".join(schedule) + "\n")
-
-    deck = workdir / "tune.sp"
-    deck.write_text("""Buttress-Gear open-loop tuning at the loop's corner
-%s
-.options method=trap
-vdd vdd 0 %g
-vref ref_in 0 0
-%s
-%s
-.control
-set num_threads=1
-save v(clk_out)
-tran 25p %.4e
-set wr_singlescale
-set wr_vecnames
-wrdata tune_wave.txt v(clk_out)
-.endc
-.end
-""" % (header(environment), supply, line_sources(windows, supply), core_instance(), start))
-    _, seconds = run_ngspice(deck, workdir)
-    return seconds
-
-
-def pick_codes(workdir):
-    table = {}
-    for line in measure("freq", workdir / "tune_wave.txt", "v(clk_out)",
-                        workdir / "tune_schedule.txt").splitlines():
-        fields = line.split()
-        if len(fields) != 3:
-            fail("unexpected tuning line: %s" % line)
-        table[(int(fields[0]), int(fields[1]))] = float(fields[2])
-
-    low, middle, high = (table[(SLOPE_BAND, fine)] for fine in (0, 512, 1023))
-    slope = (high - low) / (1023.0 * middle)
-    if slope <= 0:
-        fail("fine code does not raise the frequency in band %d" % SLOPE_BAND)
-
-    bands = [float(band) for band in TUNE_BANDS]
-    periods = [1.0 / table[(band, 512)] for band in TUNE_BANDS]
-    mean_band = sum(bands) / len(bands)
-    mean_period = sum(periods) / len(periods)
-    gain = (sum((b - mean_band) * (p - mean_period) for b, p in zip(bands, periods))
-            / sum((b - mean_band) ** 2 for b in bands))
-
-    def centre_mhz(band):
-        return 1.0 / (mean_period + gain * (band - mean_band))
-
-    def preset(band):
-        return 512 + (TARGET_MHZ / centre_mhz(band) - 1.0) / slope
-
-    band = min(range(32), key=lambda candidate: abs(preset(candidate) - 512))
-    fine = int(round(preset(band)))
-    if not 0 <= fine <= 1023:
-        fail("no band reaches %.0f MHz (band %d needs fine code %d)" % (TARGET_MHZ, band, fine))
-    return band, fine, centre_mhz(band) * (1 + slope * (fine - 512))
+# WHOLE LOOP (make loop)
+WHOLE_GEAR_WINDOWS = [16, 8, 8, 8]
+WHOLE_BIAS_WAIT = 24             # 600 ns, over the bias settling seen at tt, ss and ff
+WHOLE_STEP_CYCLE = 6
+WHOLE_TRACKING_CYCLES = 85
 
 
 # REGISTER BUS
@@ -232,23 +73,36 @@ def bus_row(time, reset_n, write, address, data):
     return "%.6e " % time + " ".join("%ds" % bit for bit in bits)
 
 
-def bus_vectors(band, fine):
+def bus_vectors(band, fine, windows, bias_wait):
+    """Register writes of a gear-0 start; returns the rows and the cycle of the CTRL write."""
     writes = [(FINE, fine), (BAND, band)]
     writes += [(GEAR0 + gear, gear_word(beta, alpha, window))
-               for gear, ((beta, alpha), window) in enumerate(zip(GAIN_SHIFTS, GEAR_WINDOWS))]
-    writes.append((CTRL, CTRL_ENABLE | CTRL_N20 | CTRL_START_GEAR0))
+               for gear, ((beta, alpha), window) in enumerate(zip(GAIN_SHIFTS, windows))]
+    writes.append((CTRL, CTRL_ENABLE | CTRL_N20 | CTRL_START_GEAR0
+                   | bias_wait << CTRL_BIAS_WAIT_SHIFT))
     rows = [bus_row(0.0, 0, 0, 0, 0), bus_row(2.5 * REFERENCE_PERIOD, 1, 0, 0, 0)]
     cycle = FIRST_WRITE_CYCLE
     for address, data in writes:
         rows.append(bus_row((cycle + 0.5) * REFERENCE_PERIOD, 1, 1, address, data))
         cycle += 1
     rows.append(bus_row((cycle + 0.5) * REFERENCE_PERIOD, 1, 0, 0, 0))
-    return rows, cycle
+    return rows, cycle - 1
+
+
+def release_time(ctrl_cycle, bias_wait):
+    """Falling reference edge on which div_sync falls after a CTRL write.
+
+    The write is taken at the rising edge that ends its cycle. The sequencer then spends a
+    cycle in IDLE and at least one in BIAS_WAIT, and div_sync rises on the falling edge of the
+    SYNC cycle and falls one cycle later.
+    """
+    rising = (ctrl_cycle + 3 + max(bias_wait, 1)) * REFERENCE_PERIOD + 1e-9
+    return rising + REFERENCE_PERIOD / 2
 
 
 # REFERENCE
 def reference_source(supply, stop, step_time, shift):
-    """40 MHz reference with 100 ps edges, moved by shift from step_time on."""
+    """40 MHz reference with 100 ps edges through 50 ohm, moved by shift from step_time on."""
     points = ["0 0"]
     edge = 100e-12
     cycle = 0
@@ -265,17 +119,378 @@ def reference_source(supply, stop, step_time, shift):
     return "vref ref_src 0 pwl(%s)\nrref ref_src ref_in 50" % " ".join(points)
 
 
-def loop_deck(environment, workdir, name, supply, stop, step_time, shift):
+# TUNING RUN
+def tuning_deck(environment, workdir, name, supply, windows, stop, sync=None):
+    """Ring, DAC and bias at fixed codes, started at the operating point with the bias settled.
+
+    An .ic that pushes one stage apart stops the operating point from converging at ss, so the
+    ring starts from the state that the operating point leaves, within a few ns.
+    """
+    sync_line = ""
+    if sync is not None:
+        start, length = sync
+        sync_line = ("vdiv_sync_override div_sync_source 0 pwl(0 0 %.4e 0 %.4e %g %.4e %g %.4e 0)"
+                     % (start, start + 50e-12, supply, start + length, supply,
+                        start + length + 50e-12))
+    lines = line_sources(windows, supply)
+    if sync_line:
+        lines = "\n".join(line for line in lines.splitlines()
+                          if not line.startswith("vdiv_sync ")) + "\n" + sync_line
+    deck = workdir / (name + ".sp")
+    deck.write_text("""Buttress-Gear open-loop tuning at the loop's corner
+%s
+.options method=trap
+vdd vdd 0 %g
+vref ref_in 0 0
+%s
+%s
+.control
+set num_threads=1
+save v(clk_out) v(xcore.fb) v(div_sync)
+tran 25p %.4e
+set wr_singlescale
+set wr_vecnames
+wrdata %s_wave.txt v(clk_out) v(xcore.fb) v(div_sync)
+.endc
+.end
+""" % (header(environment), supply, lines, core_instance(), stop, name))
+    return deck
+
+
+def tune_windows(plan, measure_time):
+    """Windows of the code lines and the schedule that measures each."""
+    windows = []
+    schedule = []
+    start = RING_START_WAIT
+    for band, fine in plan:
+        windows.append((start, band, fine, 1))
+        schedule.append("%.4e %.4e %d %d" % (start + TUNE_SETTLE, start + TUNE_SETTLE + measure_time,
+                                            band, fine))
+        start += TUNE_SETTLE + measure_time
+    windows[0] = (0.0,) + windows[0][1:]
+    return windows, schedule, start
+
+
+def read_table(workdir, name, schedule):
+    (workdir / (name + "_schedule.txt")).write_text("\n".join(schedule) + "\n")
+    table = {}
+    for line in measure("freq", workdir / (name + "_wave.txt"), "v(clk_out)",
+                        workdir / (name + "_schedule.txt")).splitlines():
+        fields = line.split()
+        if len(fields) != 3:
+            fail("unexpected tuning line: %s" % line)
+        table[(int(fields[0]), int(fields[1]))] = float(fields[2])
+    return table
+
+
+def place_band(table):
+    """Band and fine code nearest the target.
+
+    1/f is close to linear in the band code, because the bank adds binary-weighted
+    capacitance, so a parabola in 1/f through three bands at mid-code places the target band.
+    """
+    low, middle, high = (table[(SLOPE_BAND, fine)] for fine in (0, 512, 1023))
+    slope = (high - low) / (1023.0 * middle)
+    if slope <= 0:
+        fail("fine code does not raise the frequency in band %d" % SLOPE_BAND)
+
+    periods = [1.0 / table[(band, 512)] for band in TUNE_BANDS]
+
+    def centre_mhz(band):
+        period = 0.0
+        for index, node in enumerate(TUNE_BANDS):
+            weight = 1.0
+            for other in TUNE_BANDS[:index] + TUNE_BANDS[index + 1:]:
+                weight *= (band - other) / (node - other)
+            period += weight * periods[index]
+        return 1.0 / period
+
+    def preset(band):
+        return 512 + (TARGET_MHZ / centre_mhz(band) - 1.0) / slope
+
+    band = min(range(32), key=lambda candidate: abs(preset(candidate) - 512))
+    fine = int(round(preset(band)))
+    if not 0 <= fine <= 1023:
+        fail("no band reaches %.0f MHz inside the fine range (band %d needs code %d)"
+             % (TARGET_MHZ, band, fine))
+    return band, fine
+
+
+def fine_fit(table, band, codes):
+    """Centre code, MHz there, and MHz per code below and above it, from three codes."""
+    (x0, x1, x2) = codes
+    (y0, y1, y2) = (table[(band, code)] for code in codes)
+    slope_low = (y1 - y0) / (x1 - x0)
+    slope_high = (y2 - y1) / (x2 - x1)
+    if slope_low <= 0 or slope_high <= 0:
+        fail("fine code does not raise the frequency near code %d in band %d" % (x1, band))
+    return x1, y1, slope_low, slope_high
+
+
+def run_tuning(environment, workdir, supply):
+    plan = [(band, 512) for band in TUNE_BANDS] + [(SLOPE_BAND, 0), (SLOPE_BAND, 1023)]
+    windows, schedule, stop = tune_windows(plan, TUNE_MEASURE)
+    _, seconds = run_ngspice(tuning_deck(environment, workdir, "tune", supply, windows, stop),
+                             workdir)
+    band, fine = place_band(read_table(workdir, "tune", schedule))
+
+    # FINE GAIN AND DIVIDER DELAY
+    # Three codes around the preset give the fine gain where the loop will sit, and the run is
+    # repeated once about a new centre if the preset moves out of that span. div_sync is
+    # pulsed in the last window, and the first feedback edge after its release gives the
+    # divider's delay beyond N/2 ring periods.
+    for attempt in range(GAIN_ATTEMPTS):
+        centre = min(max(fine, GAIN_OFFSET), 1023 - GAIN_OFFSET)
+        codes = (centre - GAIN_OFFSET, centre, centre + GAIN_OFFSET)
+        windows, schedule, stop = tune_windows([(band, code) for code in codes], GAIN_MEASURE)
+        sync_start = stop + SYNC_START
+        stop = sync_start + SYNC_LENGTH + REFERENCE_PERIOD
+        name = "gain%d" % attempt
+        _, gain_seconds = run_ngspice(tuning_deck(environment, workdir, name, supply, windows,
+                                                  stop, sync=(sync_start, SYNC_LENGTH)), workdir)
+        seconds += gain_seconds
+        table = read_table(workdir, name, schedule)
+        centre, centre_mhz, slope_low, slope_high = fine_fit(table, band, codes)
+        slope_mhz = slope_low if TARGET_MHZ < centre_mhz else slope_high
+        fine = int(round(centre + (TARGET_MHZ - centre_mhz) / slope_mhz))
+        if abs(fine - centre) <= GAIN_OFFSET:
+            break
+    if not 0 <= fine <= 1023 or abs(fine - centre) > 2 * GAIN_OFFSET:
+        fail("band %d does not reach %.0f MHz near code %d" % (band, TARGET_MHZ, centre))
+
+    released = sync_start + SYNC_LENGTH + 25e-12
+    first_edge = first_feedback_edge(workdir / (name + "_wave.txt"), released, supply / 2)
+    ring_mhz = table[(band, codes[2])]
+    delay = first_edge - released - (DIVIDE / 2) / (ring_mhz * 1e6)
+    return {"band": band, "fine": fine, "centre": centre, "centre_mhz": centre_mhz,
+            "slope_low": slope_low, "slope_high": slope_high,
+            "slope_mhz": (slope_low + slope_high) / 2, "divider_delay": delay,
+            "cpu_s": seconds}
+
+
+def first_feedback_edge(path, after, half_swing):
+    """Interpolated first rising crossing of fb at half its swing after a time."""
+    with open(path) as wave:
+        names = wave.readline().split()
+        time_column = 0
+        fb_column = names.index("v(xcore.fb)")
+        previous = None
+        for line in wave:
+            fields = line.split()
+            time, level = float(fields[time_column]), float(fields[fb_column])
+            if previous and previous[0] > after:
+                if previous[1] < half_swing < level:
+                    fraction = (half_swing - previous[1]) / (level - previous[1])
+                    return previous[0] + fraction * (time - previous[0])
+            previous = (time, level)
+    fail("no feedback edge after div_sync release at %.2f ns" % (after * 1e9))
+
+
+# CONTROLLER LINES
+def controller_ports():
+    inputs = (["rst_n", "ref_clk_d", "early_d", "reg_write"]
+              + ["reg_addr%d" % bit for bit in range(3, -1, -1)]
+              + ["reg_wdata%d" % bit for bit in range(15, -1, -1)])
+    outputs = (["bias_en_d", "ring_en_d"] + ["band%d_d" % bit for bit in range(4, -1, -1)]
+               + ["t%d_d" % line for line in range(30, -1, -1)]
+               + ["b%d_d" % bit for bit in range(4, -1, -1)]
+               + ["sel1_d", "sel0_d", "div_sync_d", "lock_d", "loss_of_lock_d", "cal_fail_d",
+                  "gear1_d", "gear0_d"] + ["fine%d_d" % bit for bit in range(9, -1, -1)]
+               + ["rdata%d" % bit for bit in range(15, -1, -1)])
+    return inputs, outputs
+
+
+def bus_source():
     bus = " ".join(["rst_n", "reg_write"] + ["reg_addr%d" % bit for bit in range(3, -1, -1)]
                    + ["reg_wdata%d" % bit for bit in range(15, -1, -1)])
-    link = " ".join(["ref_clk", "early", "rst_n", "reg_write"]
-                    + ["reg_addr%d" % bit for bit in range(4)]
-                    + ["reg_wdata%d" % bit for bit in range(16)]
-                    + ["bias_en", "ring_en"] + ["band%d" % bit for bit in range(5)]
-                    + ["t%d" % line for line in range(31)] + ["b%d" % bit for bit in range(5)]
-                    + ["sel0", "sel1", "div_sync", "lock", "loss_of_lock", "cal_fail", "gear0", "gear1"]
-                    + ["fine%d" % bit for bit in range(10)])
+    return ('.model register_bus d_source input_file="register_bus.vec"\n'
+            "abus [%s] register_bus" % bus)
+
+
+def code_trace(supply):
+    code = " + ".join("%d*v(fine%d)" % (1 << bit, bit) for bit in range(10))
+    return ("let code = (%s) / %g\nlet gear = (v(gear0) + 2*v(gear1)) / %g"
+            % (code, supply, supply))
+
+
+# SETTLING RUN
+def settling_deck(environment, workdir, supply, tuned, stop, step_time):
+    """Detector, reference buffer and controller around a phase model of ring and dividers.
+
+    The phase node counts feedback cycles. fb is high in the first half of each, so a
+    rising edge falls on every whole cycle. While div_sync is high the phase is held at
+    the start of the low half, less the divider delay, as the real counter is.
+    """
+    inputs, outputs = controller_ports()
+    monitors = ["div_sync", "lock", "gear1", "gear0"] + ["fine%d" % bit for bit in range(9, -1, -1)]
+    fine_code = " + ".join("%d*v(fine%d)" % (1 << bit, bit) for bit in range(10))
+    offset = "(v(code) - %.3f)" % tuned["centre"]
+    ring_hz = "1e6 * (%.6f + (%s < 0 ? %.6e : %.6e) * %s)" % (
+        tuned["centre_mhz"], offset, tuned["slope_low"], tuned["slope_high"], offset)
+    hold = 0.5 - tuned["divider_delay"] * TARGET_MHZ * 1e6 / DIVIDE
+    deck = workdir / "settle.sp"
+    deck.write_text("""Buttress-Gear settling run with the ring and dividers as a phase model
+.include %(signoff_header)s
+.include %(signoff_netlist)s
+.include %(cells)s
+.options method=trap minbreak=0.1p
+vdd vdd 0 %(supply)g
+%(reference)s
+%(bus)s
+
+* CONTROLLER
+ainput [ref_clk early] [ref_clk_d early_d] link_input
+acontroller [%(inputs)s]
++ [%(outputs)s] controller_model
+amonitor [%(monitor_digital)s] [%(monitor_analog)s] link_output
+.model link_input adc_bridge in_low=%(half)g in_high=%(half)g rise_delay=1p fall_delay=1p
+.model link_output dac_bridge out_low=0 out_high=%(supply)g t_rise=100p t_fall=100p
+.model controller_model d_cosim simulation="ivlng" sim_args=["build/cosim/controller.vvp"] delay=300p
+
+* PHASE MODEL
+bcode code 0 v = (%(fine_code)s) / %(supply)g
+bsync sync 0 v = min(max(v(div_sync) / %(supply)g, 0), 1)
+bphase 0 phase i = 1n * ((1 - v(sync)) * %(ring_hz)s / %(divide)d + v(sync) * 1e10 * (%(hold).6f - v(phase)))
+cphase phase 0 1n
+rphase phase 0 1T
+bfb fb_drive 0 v = %(supply)g * 0.5 * (1 + tanh(%(sharpness)d * sin(2 * pi * v(phase))))
+bfbb fbb_drive 0 v = %(supply)g * 0.5 * (1 - tanh(%(sharpness)d * sin(2 * pi * v(phase))))
+rfb fb_drive fb 500
+rfbb fbb_drive fbb 500
+.ic v(phase)=%(hold).6f
+
+* DETECTOR
+xref_buffer vdd 0 ref_in ref_clk ref_buffer
+xdetector vdd 0 ref_clk fb fbb early_raw late strongarm_bbpd
+xearly_driver early_raw 0 0 vdd vdd early sky130_fd_sc_hd__buf_2
+cw_fb fb 0 3f
+cw_fbb fbb 0 3f
+cw_ref_clk ref_clk 0 10f
+cw_early early 0 10f
+
+.control
+set num_threads=1
+save v(ref_clk) v(fb) v(early) v(lock) v(gear0) v(gear1) v(div_sync) %(fine_saves)s
+tran 25p %(stop).5e 0 100p
+let points = length(time)
+echo "time_points = $&points"
+meas tran release when v(div_sync)=%(half)g fall=1
+%(code_trace)s
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(ref_clk) v(fb) v(lock) v(div_sync) code gear
+.endc
+.end
+""" % {"signoff_header": environment["SIGNOFF_HEADER"], "signoff_netlist": environment["SIGNOFF_NETLIST"],
+       "cells": STANDARD_CELLS,
+       "supply": supply, "half": supply / 2,
+       "reference": reference_source(supply, stop, step_time, PHASE_STEP), "bus": bus_source(),
+       "inputs": " ".join(inputs), "outputs": " ".join(outputs),
+       "monitor_digital": " ".join(name + "_d" for name in monitors),
+       "monitor_analog": " ".join(monitors), "fine_code": fine_code, "ring_hz": ring_hz,
+       "divide": DIVIDE, "hold": hold, "sharpness": EDGE_SHARPNESS,
+       "fine_saves": " ".join("v(fine%d)" % bit for bit in range(10)),
+       "stop": stop, "code_trace": code_trace(supply)})
+    return deck
+
+
+def register_start(workdir, tuned, windows, bias_wait, step_cycle, tracking_cycles):
+    """Bus vectors of a gear-0 start; returns the divider restart, the step and the stop."""
+    rows, ctrl_cycle = bus_vectors(tuned["band"], tuned["fine"], windows, bias_wait)
+    (workdir / "register_bus.vec").write_text("\n".join(rows) + "\n")
+    release = release_time(ctrl_cycle, bias_wait)
+    step_time = release + (step_cycle + 0.25) * REFERENCE_PERIOD
+    return release, step_time, release + tracking_cycles * REFERENCE_PERIOD
+
+
+def lock_run(workdir, name, fb, supply, figures, seconds, release, stop):
+    lock = figures_in(measure("lock", workdir / (name + ".txt"), "v(ref_clk)", fb, "v(lock)",
+                              "--limit-ps", LOCK_LIMIT_PS, "--lock-threshold", supply / 2,
+                              "--trace", workdir / (name + "_trace.csv")))
+    return {"figures": figures, "lock": lock, "gears": gear_entries(workdir / (name + ".txt"), release),
+            "cpu_s": seconds, "release": release, "stop": stop}
+
+
+def run_settling(environment, workdir, supply, tuned):
+    release, step_time, stop = register_start(workdir, tuned, SETTLE_GEAR_WINDOWS,
+                                              SETTLE_BIAS_WAIT, SETTLE_STEP_CYCLE,
+                                              SETTLE_TRACKING_CYCLES)
+    figures, seconds = run_ngspice(settling_deck(environment, workdir, supply, tuned, stop,
+                                                 step_time), workdir)
+    check_release(figures, release)
+    return lock_run(workdir, "settle", "v(fb)", supply, figures, seconds, release, stop)
+
+
+def check_release(figures, release):
+    if abs(need(figures, "release") - release) > 2e-9:
+        fail("div_sync fell at %.2f ns, not at %.2f ns" % (need(figures, "release") * 1e9,
+                                                          release * 1e9))
+
+
+def gear_entries(path, release):
+    """Reference cycle after the release at which each gear is first entered."""
+    entries = {}
+    with open(path) as wave:
+        names = wave.readline().split()
+        gear_column = names.index("gear")
+        for line in wave:
+            fields = line.split()
+            time = float(fields[0])
+            gear = int(round(float(fields[gear_column])))
+            if time > release and gear not in entries:
+                entries[gear] = (time - release) / REFERENCE_PERIOD
+    return entries
+
+
+# TRANSISTOR DECKS
+def preset_image(workdir, band, fine):
+    """Controller image that resets into a gear-0 start from the preset codes."""
+    ctrl = CTRL_ENABLE | CTRL_N20 | CTRL_START_GEAR0
+    beta, alpha = GAIN_SHIFTS[0]
+    overrides = {"START_AT_RESET": 1, "CTRL_RESET": ctrl, "BAND_RESET": band,
+                 "FINE_RESET": fine, "GEAR0_RESET": gear_word(beta, alpha, TRANSISTOR_WINDOW)}
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-s", "controller_cosim", "-o", "preset.vvp"]
+    for name, value in overrides.items():
+        command += ["-P", "controller_cosim.%s=%d" % (name, value)]
+    command += [str(RTL / source) for source in RTL_SOURCES]
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    if result.returncode != 0:
+        fail("iverilog failed on the preset controller: %s" % result.stderr.strip())
+    return "preset.vvp"
+
+
+def link_with_image(workdir, image):
+    """Copy of the controller link that loads another controller image."""
+    text = (ROOT / "benches" / "controller_link.spice").read_text()
+    if text.count("build/cosim/controller.vvp") != 1:
+        fail("controller_link.spice does not name build/cosim/controller.vvp once")
+    link = workdir / "controller_link.spice"
+    link.write_text(text.replace("build/cosim/controller.vvp", image))
+    return link
+
+
+def transistor_deck(environment, workdir, name, supply, link, stop, step_time, start_running):
+    """Every analog block on transistors and the controller in d_cosim through kit buffers."""
+    bus = " ".join(["rst_n", "reg_write"] + ["reg_addr%d" % bit for bit in range(3, -1, -1)]
+                   + ["reg_wdata%d" % bit for bit in range(15, -1, -1)])
+    ports = " ".join(["ref_clk", "early", "rst_n", "reg_write"]
+                     + ["reg_addr%d" % bit for bit in range(4)]
+                     + ["reg_wdata%d" % bit for bit in range(16)]
+                     + ["bias_en", "ring_en"] + ["band%d" % bit for bit in range(5)]
+                     + ["t%d" % line for line in range(31)] + ["b%d" % bit for bit in range(5)]
+                     + ["sel0", "sel1", "div_sync", "lock", "loss_of_lock", "cal_fail", "gear0",
+                        "gear1"] + ["fine%d" % bit for bit in range(10)])
     fine_bits = " ".join("v(fine%d)" % bit for bit in range(10))
+    start = ""
+    if start_running:
+        # d_cosim gives its outputs only after the first input event, so at the operating point
+        # every controller line is low. The enables are therefore tied high by the bench, and
+        # the controller's own enables go to monitor nodes that must be high after reset.
+        ports = ports.replace("bias_en ring_en", "bias_en_controller ring_en_controller")
+        start = "\n".join(["vtie tie 0 %g" % supply,
+                           "xbias_en_tie tie 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
+                           "xring_en_tie tie 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2"])
+        fine_bits += " v(bias_en_controller) v(ring_en_controller)"
     deck = workdir / (name + ".sp")
     deck.write_text("""Buttress-Gear transistor loop
 %s
@@ -288,88 +503,147 @@ abus [%s] register_bus
 xcontroller vdd 0 %s
 + controller_link supply=%g
 %s
+%s
 .control
 set num_threads=1
-save v(ref_clk) v(xcore.fb) v(lock) v(gear0) v(gear1) v(div_sync) %s
+save v(ref_clk) v(xcore.fb) v(clk_out) v(early) v(lock) v(gear0) v(gear1) v(div_sync) v(bias_en) %s
 tran 25p %.5e
 let points = length(time)
 echo "time_points = $&points"
 meas tran release when v(div_sync)=%g fall=1
+%s
+%s
 set wr_singlescale
 set wr_vecnames
-wrdata %s.txt v(ref_clk) v(xcore.fb) v(lock) v(gear0) v(gear1) %s
+wrdata %s.txt v(ref_clk) v(xcore.fb) v(clk_out) v(early) v(lock) v(div_sync) code gear
 .endc
 .end
-""" % (header(environment), ROOT / "benches" / "controller_link.spice", supply,
-       reference_source(supply, stop, step_time, shift), bus, link, supply, core_instance(),
-       fine_bits, stop, supply / 2, name, fine_bits))
+""" % (header(environment), link, supply, reference_source(supply, stop, step_time, PHASE_STEP),
+       bus, ports, supply, core_instance(), start, fine_bits, stop, supply / 2,
+       code_trace(supply), enable_check(start_running, supply), name))
     return deck
 
 
-def main():
-    environment = os.environ
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        if not environment.get(name):
-            fail("%s is not set" % name)
-    for path in (MEASURE, COSIM, STANDARD_CELLS):
-        if not path.is_file():
-            fail("%s is missing" % path)
-    workdir = Path(environment["SIGNOFF_DIR"])
-    supply = float(environment["SIGNOFF_VDD"])
-    build = workdir / "build"
-    if not build.exists():
-        build.symlink_to(ROOT / "build")
+def enable_check(start_running, supply):
+    if not start_running:
+        return ""
+    lines = []
+    for name in ("bias_en", "ring_en"):
+        lines.append("meas tran %s_min min v(%s_controller) from=10n" % (name, name))
+        lines.append('echo "%s_least = $&%s_min"' % (name, name))
+    return "\n".join(lines)
 
-    tune_seconds = run_tuning(environment, workdir, supply)
-    band, fine, preset_mhz = pick_codes(workdir)
-    loop_seconds = close_loop(environment, workdir, supply, band, fine, preset_mhz)
-    print("cpu_s = %.1f" % (tune_seconds + loop_seconds))
+
+def run_transistor(environment, workdir, supply, tuned):
+    """Ten and more reference cycles on transistors, started at the tuned operating point.
+
+    Reset is released at once. The reset synchroniser takes two rising edges, div_sync then
+    rises on a falling edge and falls one cycle later, so tracking starts on the fourth
+    falling edge.
+    """
+    link = link_with_image(workdir, preset_image(workdir, tuned["band"], tuned["fine"]))
+    rows = [bus_row(0.0, 0, 0, 0, 0), bus_row(TRANSISTOR_RESET_RELEASE, 1, 0, 0, 0)]
+    (workdir / "register_bus.vec").write_text("\n".join(rows) + "\n")
+    release = 3.5 * REFERENCE_PERIOD + 1e-9
+    step_time = release + (TRANSISTOR_STEP_CYCLE + 0.25) * REFERENCE_PERIOD
+    stop = release + (TRANSISTOR_TRACKING_CYCLES + 0.75) * REFERENCE_PERIOD
+    deck = transistor_deck(environment, workdir, "transistor", supply, link, stop, step_time, True)
+    figures, seconds = run_ngspice(deck, workdir)
+    check_release(figures, release)
+    for name in ("bias_en", "ring_en"):
+        if need(figures, name + "_least") < supply / 2:
+            fail("the controller's %s is not held high through the transistor run" % name)
+
+    wave = workdir / "transistor.txt"
+    counted = figures_in(measure("count", wave, "v(clk_out)", "v(xcore.fb)", "--expect", DIVIDE,
+                                 "--from", release))
+    judged = figures_in(measure("corrections", wave, "v(ref_clk)", "v(early)", "code",
+                                "v(clk_out)", "--from", release,
+                                "--trace", workdir / "transistor_corrections.csv"))
+    phases = measure("phase", wave, "v(ref_clk)", "v(xcore.fb)", "--from", step_time)
+    return {"figures": figures, "count": counted, "corrections": judged, "phases": phases,
+            "cpu_s": seconds, "release": release, "stop": stop}
+
+
+def run_whole(environment, workdir, supply, tuned):
+    """The whole loop from a cold start through the gears to lock (make loop)."""
+    release, step_time, stop = register_start(workdir, tuned, WHOLE_GEAR_WINDOWS, WHOLE_BIAS_WAIT,
+                                              WHOLE_STEP_CYCLE, WHOLE_TRACKING_CYCLES)
+    link = link_with_image(workdir, "build/cosim/controller.vvp")
+    deck = transistor_deck(environment, workdir, "whole", supply, link, stop, step_time, False)
+    figures, seconds = run_ngspice(deck, workdir)
+    check_release(figures, release)
+    return lock_run(workdir, "whole", "v(xcore.fb)", supply, figures, seconds, release, stop)
+
+
+def report_lock(prefix, run):
+    print("%sref_cycles = %d" % (prefix, need(run["lock"], "ref_cycles")))
+    print("locked_cycles = %d" % need(run["lock"], "locked_cycles"))
+    print("%slock_cycle = %d" % (prefix, need(run["lock"], "lock_cycle")))
+    for gear in (1, 2, 3):
+        if gear in run["gears"]:
+            print("%sgear%d_cycle = %.1f" % (prefix, gear, run["gears"][gear]))
+    print("%stime_points = %d" % (prefix, need(run["figures"], "time_points")))
+    print("%scpu_s = %.1f" % (prefix, run["cpu_s"]))
+
+
+def main():
+    environment, workdir, supply = bench_environment()
+    if not COSIM.is_file():
+        fail("%s is missing" % COSIM)
+    whole = "--whole" in sys.argv[1:]
+
+    tuned = run_tuning(environment, workdir, supply)
+    print("band = %d" % tuned["band"])
+    print("fine_preset = %d" % tuned["fine"])
+    print("fine_gain_ppm = %.1f" % (1e6 * tuned["slope_mhz"] / tuned["centre_mhz"]))
+    print("divider_delay_ps = %.1f" % (tuned["divider_delay"] * 1e12))
+    print("tuning_cpu_s = %.1f" % tuned["cpu_s"])
+    total = tuned["cpu_s"]
+
+    if whole:
+        run = run_whole(environment, workdir, supply, tuned)
+        report_lock("whole_", run)
+        ring_periods = (run["stop"] - run["release"]) * TARGET_MHZ * 1e6
+        print("points_per_ring_period = %.1f"
+              % (points_after(workdir / "whole.txt", run["release"]) / ring_periods))
+        print("cpu_s = %.1f" % (total + run["cpu_s"]))
+        return 0
+
+    settled = run_settling(environment, workdir, supply, tuned)
+    report_lock("settle_", settled)
+    total += settled["cpu_s"]
+
+    transistor = run_transistor(environment, workdir, supply, tuned)
+    judged = transistor["corrections"]
+    print("transistor_cycles = %d" % need(judged, "decisions"))
+    print("count_errors = %d" % need(transistor["count"], "count_errors"))
+    print("count_min = %d" % need(transistor["count"], "count_min"))
+    print("count_max = %d" % need(transistor["count"], "count_max"))
+    print("wrong_corrections = %d" % need(judged, "wrong_corrections"))
+    print("wrong_code_steps = %d" % need(judged, "wrong_code_steps"))
+    print("wrong_period_steps = %d" % need(judged, "wrong_period_steps"))
+    print("unchanged_decisions = %d" % need(judged, "unchanged"))
+    print("transistor_time_points = %d" % need(transistor["figures"], "time_points"))
+    ring_periods = (transistor["stop"] - transistor["release"]) * TARGET_MHZ * 1e6
+    print("points_per_ring_period = %.1f"
+          % (points_after(workdir / "transistor.txt", transistor["release"]) / ring_periods))
+    print("transistor_cpu_s = %.1f" % transistor["cpu_s"])
+    (workdir / "transistor_step_phase.txt").write_text(transistor["phases"])
+    total += transistor["cpu_s"]
+    print("cpu_s = %.1f" % total)
     return 0
 
 
-def close_loop(environment, workdir, supply, band, fine, preset_mhz):
-    rows, enable_cycle = bus_vectors(band, fine)
-    (workdir / "register_bus.vec").write_text("\n".join(rows) + "\n")
-
-    # LOOP
-    # The divider restart lands within a prescaled period of zero phase. Gear 0
-    # pulls that in, and the reference then steps by PHASE_STEP inside gear 0's
-    # first window, so the step is settled by the highest tracking gear.
-    release = (enable_cycle + BIAS_WAIT_CYCLES + 2.5) * REFERENCE_PERIOD + 1e-9
-    step_time = release + (STEP_CYCLE + 0.25) * REFERENCE_PERIOD
-    stop = release + TRACKING_CYCLES * REFERENCE_PERIOD
-    deck = loop_deck(environment, workdir, "loop", supply, stop, step_time, -PHASE_STEP)
-    figures, loop_seconds = run_ngspice(deck, workdir)
-    if abs(need(figures, "release") - release) > 2e-9:
-        fail("div_sync fell at %.2f ns, not at %.2f ns" % (need(figures, "release") * 1e9, release * 1e9))
-    points = need(figures, "time_points")
-    lock = figures_in(measure("lock", workdir / "loop.txt", "v(ref_clk)", "v(xcore.fb)", "v(lock)",
-                              "--limit-ps", LOCK_LIMIT_PS, "--lock-threshold", supply / 2,
-                              "--trace", workdir / "loop_trace.csv"))
-    initial = first_phase(measure("phase", workdir / "loop.txt", "v(ref_clk)", "v(xcore.fb)",
-                                  "--from", release))
-    stepped = first_phase(measure("phase", workdir / "loop.txt", "v(ref_clk)", "v(xcore.fb)",
-                                  "--from", step_time))
-    tracking_points = points_after(workdir / "loop.txt", release)
-
-    ring_periods = (stop - release) * TARGET_MHZ * 1e6
-    print("band = %d" % band)
-    print("fine_preset = %d" % fine)
-    print("preset_mhz = %.2f" % preset_mhz)
-    print("initial_phase_ps = %.1f" % initial)
-    print("step_phase_ps = %.1f" % stepped)
-    print("ref_cycles = %d" % need(lock, "ref_cycles"))
-    print("locked_cycles = %d" % need(lock, "locked_cycles"))
-    print("lock_cycle = %d" % need(lock, "lock_cycle"))
-    print("time_points = %d" % points)
-    print("points_per_ring_period = %.1f" % (tracking_points / ring_periods))
-    print("loop_cpu_s = %.1f" % loop_seconds)
-    return loop_seconds
+def points_after(path, start):
+    count = 0
+    with open(path) as wave:
+        wave.readline()
+        for line in wave:
+            if float(line.split(None, 1)[0]) > start:
+                count += 1
+    return count
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, OSError, ValueError, KeyError) as error:
-        print("loop bench: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_bench(main))

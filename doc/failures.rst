@@ -260,16 +260,63 @@ Transistor loop
    integral ran into the rail at 1023 before the bias settled, and from there
    the phase swung between +5 and -9.8 ns with a 47-cycle period.
 
-   *Fix.* Not made yet. The bias wait becomes a CTRL field, and the loop bench
-   programs one longer than the bias settling.
+   *Fix.* The bias wait is a CTRL field (bits 15:8, 80 cycles at reset), and
+   the whole loop programs 24 cycles. The whole loop has not been run again.
 
 **30 ms a time point**
    *Cause.* The 25 ps step limit binds before and after the ring starts, and
    the kit devices set the cost. The 46 interface ``buf_2`` cells alone took
    6.2 ms a point in the behavioural loop.
 
-   *Fix.* Not made yet. The loop runs outside CI, and the two-run scheme
-   stands for it in CI once it is built.
+   *Fix.* The two-run scheme stands for the whole loop in CI. The settling run
+   replaces the ring and dividers by a phase model and costs about 1 ms a
+   point, and the transistor run starts at the operating point in the SYNC
+   state, so it needs only 4 reference cycles before tracking.
+
+**Tuning missed 800 MHz by 1.6 %**
+   *Cause.* A straight line in 1/f through bands 0, 16 and 31 put band 5 at
+   code 636 for 800 MHz, where the ring ran at 787 MHz at tt.
+
+   *Fix.* A parabola in 1/f through the three bands, and a second transient
+   that measures the chosen band about its preset and is repeated once about
+   a new centre.
+
+**Tuning windows read during the ring's first 30 ns**
+   *Cause.* From the operating point the ring starts fast and settles over
+   about 30 ns (888 MHz in its first 4 ns to 795 MHz after 25 ns at ss), and
+   the first tuning window began at 15 ns. At ss the three fine codes then read
+   798.6, 798.0 and 802.7 MHz, and the bench stopped with a fine code that
+   does not raise the frequency.
+
+   *Fix.* The first window starts 30 ns into the run.
+
+**Settling run slipped cycles with a parabolic fine gain**
+   *Cause.* A parabola through the three tuning codes took its curvature from
+   a first window that was still settling (6.5e-4 MHz per code squared at tt),
+   so the modelled frequency fell again below code 382. The phase model's gain
+   changed sign there, and the loop slipped every 25 cycles with no lock.
+
+   *Fix.* The phase model uses a straight line on each side of the centre
+   code, and the tuning run stops unless both slopes are positive.
+
+**No operating point at ss with the ring pushed apart**
+   *Cause.* ``.ic v(xcore.r0p)=1.2 v(xcore.r0n)=0.2`` made gmin and source
+   stepping fail at ss, and the transient operating point of ngspice was still
+   running after ten minutes. The first tuning runs also named the nodes
+   inside ``dco_core`` (``xcore.xdco.r0p``), which ngspice ignored with a
+   warning.
+
+   *Fix.* No ``.ic`` on the ring. Source stepping then converges at ss, and the
+   ring leaves the operating point within about 2 ns.
+
+**Controller lines low at the operating point**
+   *Cause.* d_cosim gives its outputs only after its first input event, so a
+   controller that resets into a running start still showed ``bias_en`` low
+   at the operating point and for 1.5 ns after it. The bias clamps would have
+   discharged the settled bias in that time.
+
+   *Fix.* The transistor run ties the two enables high through kit buffers of
+   its own and requires the controller's enables to be high from 10 ns on.
 
 **Unknown subcircuit under signoff**
    *Cause.* The controller link's instance passed its parameter with the

@@ -8,88 +8,112 @@ dac_bridges into kit ``buf_2`` cells, which drive the bank, the fine DAC, the
 divider select and ``div_sync``. Nothing ideal sits in or between the blocks.
 The reference enters through a 50 ohm source with 100 ps edges.
 
-How a run goes
---------------
+A whole loop from preset codes through the gears to lock costs over an hour
+a corner (see `Simulation cost`_), which is over the 30 minutes that CI can
+give it. The loop bench therefore uses the specification's two-run scheme at
+every corner, and the whole loop stays a make target (``make loop
+CORNER=tt``).
 
-``benches/loop.py`` runs as a signoff command bench and does three things at
-its corner.
+Loop bench
+----------
 
-- An open-loop tuning run steps the oscillator through bands 0, 16 and 31 at
-  fine code 512 and band 16 at codes 0 and 1023, through the same kit
-  buffers. Because the bank adds binary-weighted capacitance, 1/f is close to
-  linear in the band code, so a straight-line fit places 800 MHz. The band
-  whose preset fine code lands nearest 512 is taken, and the fine code comes
-  from the measured fine slope.
-- The loop run writes BAND, FINE, short gear windows (16, 8, 8 and 8 cycles)
-  and CTRL (N = 20, start state gear 0, enable) over the register bus. The
-  controller waits 8 cycles for the bias, enables the ring and releases
-  ``div_sync`` on a falling reference edge. Gear 0 pulls in the divider's
-  landing, and 6 cycles later the reference is moved 500 ps late, so the loop
-  sees a 500 ps phase step (feedback early) inside gear 0's first window.
-- ``bg_measure lock`` reads the reference and feedback edges at the
-  detector's inputs and the lock flag, and prints ``locked_cycles``, the
-  final reference cycles with lock set and the phase error within 100 ps.
+``benches/loop.py`` runs as the signoff command bench ``loop`` at tt, ss and
+ff. It makes three runs, each from its own ngspice deck, and shares nothing
+with other benches.
 
-The loop runs 85 reference cycles after the release. The lock flag comes one
-window after gear 3 is entered, so the run must reach lock by cycle 69 to
-show 16 locked cycles.
+- **Tuning run.** The bias, ring, DAC and dividers of ``pll_core`` at fixed
+  codes driven through kit buffers, started at the operating point with the
+  bias settled. Bands 0, 16 and 31 at fine code 512 and band 16 at codes 0 and
+  1023 place 800 MHz: 1/f is close to linear in the band code, so a parabola
+  in 1/f through the three bands gives the band whose preset lands nearest
+  code 512. A second transient measures the chosen band at the preset and
+  64 codes either side, which gives the fine gain where the loop will sit,
+  and is repeated once about a new centre if the preset moves out of that
+  span. It then pulses ``div_sync`` and times the first feedback edge, which
+  gives the divider's delay beyond N/2 ring periods.
+- **Settling run.** The ring, DAC, bias and dividers are replaced by a phase
+  model fitted to the tuning run: the ring frequency follows straight lines
+  through the three measured codes, one below the centre code and one above
+  it, and a phase node integrates f/N and is held at the
+  start of the low half, less the divider delay, while ``div_sync`` is high.
+  It drives ``fb`` and ``fbb`` through 500 ohm with about 80 ps edges. The
+  reference buffer and the StrongARM detector stay on transistors and the
+  controller in RTL, whose fine-code lines feed the phase model directly. The
+  controller is started by register writes (gear-0 start, gear windows 16, 8,
+  8 and 8, bias wait 2 cycles), and 6 cycles after the divider restart the
+  reference moves 500 ps late. ``bg_measure lock`` reads the reference and
+  feedback edges at the detector's inputs and the lock flag and prints
+  ``locked_cycles``, the final reference cycles with lock set and the phase
+  error within 100 ps.
+- **Transistor run.** Every analog block on transistors and the controller in
+  d_cosim, started at the tuned operating point. The controller image is
+  compiled by the bench with ``START_AT_RESET`` and the tuned band and fine
+  code, so it leaves reset in the SYNC state of a gear-0 start and restarts
+  the divider about 89 ns into the run. Gear 0 is held by a 64-cycle window.
+  The reference moves 500 ps late two cycles after the restart, and the run
+  goes on for 12 reference cycles. ``bg_measure count`` checks that every
+  feedback period holds exactly 20 ring periods, and ``bg_measure
+  corrections`` judges each decision by the sign of the code step on the next
+  falling edge and by the change of ring period between the half cycle
+  before that edge and the half cycle after it.
 
-Simulation cost
----------------
+Because d_cosim gives its outputs only after its first input event, every
+controller line is low at the operating point. The transistor run therefore
+ties ``bias_en`` and ``ring_en`` high through kit buffers of its own, and the
+controller's own enables go to monitor nodes that the bench requires to stay
+high from 10 ns on. The band and fine lines come from the controller, so the
+bank and the DAC switch to the preset about 1.5 ns into the run.
 
-Each ring period is held to 50 time points by the 25 ps step limit, which is
-what the toolchain notes ask for in frequency work. The step limit binds
-everywhere, so the reference cycles before the ring starts cost as much as
-the ones after it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Simulated time
-     - Time points
-     - CPU time
-     - Per time point
-   * - Open-loop tuning deck, tt, plain ngspice, first 80 ns
-     - 80 ns
-     - 3,223
-     - 45.7 s
-     - 14 ms
-   * - Loop deck, tt, signoff's start-up file, first 30 ns
-     - 30 ns
-     - 1,278
-     - about 58 s
-     - about 45 ms
-   * - Behavioural loop around the same controller and buffers
-     - 2.5 us
-     - 166,100
-     - 1,725 s
-     - 10 ms
-
-The transistor loop is about 107 reference cycles (22 before the release and
-85 after it), which is some 107,000 time points. At 45 ms a point that is
-about 80 minutes at tt for the loop run alone, plus about 5 minutes of
-tuning. This is well over the 30 minutes a corner that CI can give it, so the
-specification's two-run scheme has to stand in for it in CI: a settling run
-with a behavioural oscillator and dividers fitted to their benches at the
-corner, and ten reference cycles on transistors started in lock. That scheme
-is not built yet. Until it is, the loop runs outside CI as ``make loop
-CORNER=tt``, and the rows lock_transistors_tt and lock_transistors stand in
-``signoff/pending``.
-
-The cost is in the device evaluations. The kit's cell ``buf_2`` has six
-transistors, and the 46 of them between the controller and the blocks took
-6.2 ms a point in the behavioural loop. The fine DAC and the divider were
-already rebuilt once to cut their device counts (see the failure notes).
+An ``.ic`` that pushes one ring stage apart stops the operating point from
+converging at ss (gmin and source stepping both fail, and the transient
+operating point ran for over ten minutes), so both transistor decks start the
+ring from the state that the operating point leaves. The ring then gives its
+first edge about 2 ns into the run at ss.
 
 Results
 -------
 
-One loop run has been made, at tt, with plain ngspice and an earlier
-revision of ``dco_core`` and ``fine_dac`` than the one now in ``analog/``
-(the revision before the bank-switch and DAC settling fixes in the failure
-notes). It took 83 minutes of CPU for 165,466 time points, which is 30 ms a
-point over the whole run. The loop did not lock.
+RESULTS_TABLE
+
+The model comparison of row 8 (rows model_agreement and
+model_overshoot_agreement) needs the loop model, which is not built yet, so
+both rows stand in ``signoff/pending``. The transistor run already records
+the phase after the step (``transistor_step_phase.txt`` in its run folder)
+for that comparison.
+
+Simulation cost
+---------------
+
+Each ring period is held to about 50 time points by the 25 ps step limit,
+which is what the toolchain notes ask for in frequency work. The step limit
+binds everywhere, so the reference cycles before the ring starts cost as
+much as the ones after it.
+
+COST_TABLE
+
+The whole loop from a cold start is about 107 reference cycles (22 before the
+divider restart and 85 after it), some 107,000 time points. At 30 to 45 ms a
+point that is 55 to 80 minutes at tt for the loop alone, well over the
+30 minutes a corner that CI can give it.
+
+The cost is in the device evaluations. The kit's cell ``buf_2`` has six
+transistors, and the 46 of them between the controller and the blocks took
+6.2 ms a point in the behavioural loop.
+
+Whole loop
+----------
+
+``make loop CORNER=tt`` runs ``benches/loop.py --whole`` through
+``benches/loop.toml``: the same tuning run, then the whole loop from a cold
+start with every block on transistors. The controller is started by register
+writes with a bias wait of 24 cycles (600 ns), gear windows of 16, 8, 8 and 8
+cycles, and the 500 ps step 6 cycles after the divider restart, for 85
+reference cycles after the restart.
+
+One whole loop has been run, at tt, with plain ngspice and an earlier
+revision of ``dco_core`` and ``fine_dac`` than the one now in ``analog/``. It
+took 83 minutes of CPU for 165,466 time points, which is 30 ms a point, and
+did not lock.
 
 .. list-table::
    :header-rows: 1
@@ -105,20 +129,9 @@ point over the whole run. The loop did not lock.
    * - Phase swing at the detector
      - about +5 ns to -9.8 ns, with a period of about 47 cycles
 
-The first feedback edge came 13 reference cycles after the release, 2 ns
-late. The fine code climbed from 736 to the rail at 1023 over the first 18
-cycles after the release, with the feedback late, and then swung down to 319 and
-back. The slope of the phase against the code change gives about 116 ppm a
-code, close to the planned 98 ppm, and the sign of every correction was
-right, so the oscillator gain and the loop polarity are not the fault. The
-ring started slow and the integral ran into the rail, which is what a bias
-that has not settled does. The sequencer enables the ring after an 8-cycle
-bias wait (200 ns), while the bias block needs 480 to 490 ns at tt, ss and
-ff. From that start the loop is a bang-bang relay with a large frequency
-error, and its proportional path adds little damping at such a swing.
-
-The next run will use a bias wait that covers the bias block's settling. A
-fixed wait long enough for the worst corner (2 us) would add some 80
-reference cycles before the release, so the wait becomes a CTRL field, and
-the loop bench programs one that covers the bias settling seen at the three
-sign-off corners (under 500 ns).
+The fine code climbed from 736 to the rail at 1023 over the first 18 cycles
+after the restart and then swung down to 319 and back. The sequencer enabled
+the ring after a fixed 8-cycle bias wait (200 ns), while the bias block needs
+480 to 490 ns, so the ring started slow and the integral ran into the rail.
+The bias wait is now a CTRL field, and the whole loop programs 24 cycles. The
+whole loop has not been run again since that fix.

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 
 PERIOD = 25e-9
-BIAS_WAIT_CYCLES = 8             # sequencer.sv
+BIAS_WAIT_CYCLES = 8             # CTRL bias-wait field
 FIRST_WRITE_CYCLE = 3
 STEP_PS = 500.0
 
@@ -21,6 +21,7 @@ CTRL_ENABLE = 0x0001
 CTRL_N20 = 0x0004
 CTRL_RELOCK = 0x0008
 CTRL_START_GEAR0 = 0x0040
+CTRL_BIAS_WAIT_SHIFT = 8
 
 RESET_GAINS = [(6, 6), (4, 4), (2, 2), (0, 0)]    # beta and alpha shifts
 
@@ -154,7 +155,8 @@ def loop(arguments):
     gears = [gear_word(beta, alpha, arguments.window, 4) for beta, alpha in RESET_GAINS]
     writes = [(FINE, arguments.fine), (BAND, arguments.band)]
     writes += [(GEAR0 + index, word) for index, word in enumerate(gears)]
-    writes.append((CTRL, CTRL_ENABLE | CTRL_N20 | CTRL_RELOCK | CTRL_START_GEAR0))
+    writes.append((CTRL, CTRL_ENABLE | CTRL_N20 | CTRL_RELOCK | CTRL_START_GEAR0
+                   | BIAS_WAIT_CYCLES << CTRL_BIAS_WAIT_SHIFT))
     rows, enable_edge = bus_vectors(writes)
     (run_dir / "register_bus.vec").write_text("\n".join(rows) + "\n")
 
@@ -219,7 +221,8 @@ def cost(arguments):
     prepare(run_dir)
     writes = [(GEAR0 + index, gear_word(beta, alpha, 64, 4))
               for index, (beta, alpha) in enumerate(RESET_GAINS)]
-    writes.append((CTRL, CTRL_ENABLE | CTRL_N20 | CTRL_START_GEAR0))
+    writes.append((CTRL, CTRL_ENABLE | CTRL_N20 | CTRL_START_GEAR0
+                   | BIAS_WAIT_CYCLES << CTRL_BIAS_WAIT_SHIFT))
     rows, _ = bus_vectors(writes)
     (run_dir / "register_bus.vec").write_text("\n".join(rows) + "\n")
     stop_time = arguments.cycles * PERIOD
