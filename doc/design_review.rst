@@ -39,7 +39,7 @@ First review
        is sized.
      - DCO bench rows band_low, band_high, band_overlap, fine_lsb and
        fine_range at tt, ss and ff
-     - planned (bench not committed yet)
+     - runs in CI (fine_lsb missed at ff, see signoff/pending)
    * - DR-2
      - In lock the detector sigma is c/(1.6 LSB), so the final-gear bandwidth
        is 0.2 LSB^2/c and grows as the ring gets quieter. With a 98 ppm LSB, a
@@ -129,7 +129,8 @@ First review
        the run if it exceeds 30 minutes a corner.
      - Transistor loop bench at tt (row lock_transistors_tt), with its run
        time and point count recorded
-     - exists, runs outside CI (over 30 minutes a corner)
+     - runs in CI as the two-run scheme at tt, ss and ff; the whole loop runs
+       outside CI (over 30 minutes a corner)
    * - DR-9
      - A systematic detector offset of 15 ps plus 50 ps at 3 sigma added up to
        65 ps against the 50 ps row.

@@ -1,0 +1,3 @@
+set ng_nomodcheck
+set ngbehavior=hsa
+set num_threads=1
