@@ -26,3 +26,9 @@ CORNER ?= tt
 .PHONY: loop
 loop: all
 	signoff sim benches/loop.toml loop --corner $(CORNER)
+
+# LOOP BENCH
+# The two-run loop bench of the sign-off at one corner.
+.PHONY: loop-bench
+loop-bench: all
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)

@@ -78,6 +78,25 @@ fine_dac
    *Fix.* The mirror devices are at l=0.5 with a W/L of 32 per unit, and they
    still saturate above ``vring`` at ss.
 
+**Every code step first moved the ring the wrong way**
+   *Cause.* The transistor run at ss counted 3 wrong corrections. A step of
+   -16 codes, which should lengthen the ring period by about 2 ps, first
+   shortened it by about 3 ps and recovered over some 5 ns. Two charges
+   reached ``sum``, the gate of the output mirror. A switch turning off
+   coupled its gate edge through its overlap and channel, and a cell turning
+   on pulled its tail, which sat half a volt below ``sum`` while the cell was
+   off, up to the ``sum`` level. Both briefly gave the ring more current.
+
+   *Fix.* Each line drives a cancel device of as many units as its switch,
+   with drain and source on ``sum``, from the inverted line. The dump gate of
+   an off cell is driven to ``steer``, one dump VGS above a replica of
+   ``sum``, so a tail stays at the ``sum`` level whether its cell is on or
+   off. The unit current is three times larger, for a ``sum`` pole near 2 ns.
+   The wrong-way excursion is now at most 2 % of the step at ss and 13 % at
+   tt (``benches/dev/dac_step.sp``), and the transistor run counts no wrong
+   correction at tt, ss or ff. The DAC has 232 devices instead of 123 and
+   draws 138 uA more.
+
 d2s_buffer
 ----------
 

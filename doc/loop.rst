@@ -73,7 +73,63 @@ first edge about 2 ns into the run at ss.
 Results
 -------
 
-RESULTS_TABLE
+The figures below come from the local ``signoff run
+signoff/buttress_gear.toml`` of the revision that added the two-run scheme
+and the charge-cancelling fine DAC. The settling run's blocks are the fitted
+phase model and the transistor detector path, and the transistor run's are
+the schematics of every block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Tuned band and fine preset
+     - 4, 385
+     - 2, 348
+     - 8, 575
+   * - Fine gain at the preset (ppm a code)
+     - 104.7
+     - 93.4
+     - 108.7
+   * - Divider delay beyond N/2 ring periods (ps)
+     - -852
+     - 1230
+     - 915
+   * - Settling run: gears 1, 2, 3 entered (cycles after the restart)
+     - 32, 48, 56
+     - 32, 40, 48
+     - 32, 40, 48
+   * - Settling run: lock flag (cycle)
+     - 95
+     - 71
+     - 71
+   * - Settling run: locked_cycles (row lock_transistors_tt, lock_transistors)
+     - 69
+     - 93
+     - 93
+   * - Transistor run: reference cycles judged
+     - 12
+     - 12
+     - 12
+   * - Transistor run: feedback periods not 20 ring periods
+     - 0
+     - 0
+     - 0
+   * - Transistor run: wrong corrections
+     - 0
+     - 0
+     - 0
+
+The divider delay is the delay of the first feedback edge after a
+``div_sync`` release, which depends on where the release falls in the
+prescaled period, so it varies from run to run by up to one prescaled period.
+
+Before the fine DAC's charge cancellation, the transistor run at ss counted
+3 wrong corrections, each a small code step whose ring period first moved the
+wrong way (see the failure notes). The same run at tt and ff had none.
 
 The model comparison of row 8 (rows model_agreement and
 model_overshoot_agreement) needs the loop model, which is not built yet, so
@@ -84,12 +140,50 @@ for that comparison.
 Simulation cost
 ---------------
 
-Each ring period is held to about 50 time points by the 25 ps step limit,
+Each ring period gets at least 50 time points from the 25 ps step limit,
 which is what the toolchain notes ask for in frequency work. The step limit
-binds everywhere, so the reference cycles before the ring starts cost as
+binds everywhere, so the reference cycles before the divider restart cost as
 much as the ones after it.
 
-COST_TABLE
+The costs below are CPU seconds of one ngspice thread in the same local
+sign-off run, with eight runs sharing the eight cores. Alone, the same decks
+ran about a third faster (the transistor run at tt took 594 s for 29,582
+points, 20 ms a point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - Tuning run, two or three transients (s)
+     - 266
+     - 293
+     - 396
+   * - Settling run, 164 reference cycles (points, s)
+     - 55,257, 49
+     - 54,759, 44
+     - 56,431, 40
+   * - Transistor run, 16 reference cycles (points, s)
+     - 29,593, 857
+     - 25,101, 670
+     - 33,538, 966
+   * - Points per ring period in the transistor run
+     - 90.9
+     - 77.1
+     - 103.0
+   * - Time per point in the transistor run (ms)
+     - 28.9
+     - 26.7
+     - 28.8
+   * - Whole bench (s)
+     - 1,172
+     - 1,006
+     - 1,402
+
+The step limit gives 50 points a ring period, and the edges of the divider,
+the detector and the controller's events add the rest.
 
 The whole loop from a cold start is about 107 reference cycles (22 before the
 divider restart and 85 after it), some 107,000 time points. At 30 to 45 ms a

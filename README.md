@@ -17,36 +17,46 @@ Buttress-Gear is a 480 to 800 MHz integer-N bang-bang digital PLL in SKY130 at 1
 
 ## Results
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| Coarse bands, overlap, fine LSB and range (rows 1) | 480 to 800 MHz, overlap 20 %, LSB 200 ppm, range 1.2 steps | not measured in CI yet; at tt only, 1038 MHz at band 0 and 344 MHz at band 31 (fine 512), fine range 10.6 % of f at band 16 | the loop's open-loop tuning run outside CI, earlier oscillator revision | schematic |
-| Static phase error (row 2) | +/-50 ps, 3 sigma | -17.0 to +14.8 ps (ss, worst of three corners) | CI sign-off run, detector bench, 30 mismatch samples at tt, ss, ff | schematic |
-| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.3 to 52.8 % (worst of tt, ss, ff) | CI sign-off run, duty bench, 20 mismatch samples at tt, ss, ff | schematic |
-| Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | loop model | model |
-| Power at 800 MHz, tt (row 7) | 40 mW | not built | power bench | schematic |
-| Model agreement (row 8) | 20 % | not built | loop bench | model and schematic |
-| Lock on transistors, tt | 16 cycles | 0, no lock | one loop run outside CI, earlier oscillator revision (doc/loop.rst) | schematic |
-| Divider count, N = 12, 16, 20, up to 1.6 GHz | 0 errors | 0 | CI sign-off run, divider bench at tt, ss, ff | schematic |
-| Feedback duty | 48 to 52 % | 49.98 to 50.01 % | CI sign-off run, divider bench at tt, ss, ff | schematic |
-| Divider restart latency | 3 ns | 1.31 ns (ss) | CI sign-off run, divider bench at tt, ss, ff | schematic |
+Every figure below comes from the schematic (the transistor netlists of `analog/` with junction areas and estimated wire loads) in one local run of `signoff run signoff/buttress_gear.toml`, the revision that added the DCO bench, the two-run loop bench and the charge-cancelling fine DAC. Nothing comes from an extracted layout or from the loop model yet.
 
-The blocks' own rows (bias current and settling, D2S duty and edges, reference buffer match) are met in the same CI run; signoff writes their table to `build/signoff/buttress_gear/spec/table.md`.
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Coarse bands cover 480 to 800 MHz (row 1) | band 31 at most 480, band 0 at least 800 MHz | 271 to 415 MHz and 966 to 1163 MHz at tt, ss, ff | dco at tt, ss, ff |
+| Band 0 at ss, -40 C (row 1 at the crossing) | at least 800 MHz | 683 MHz, not met | dco at ss, -40 C |
+| Band 31 at ff, 125 C (row 1 at the crossing) | at most 480 MHz | 574 MHz, not met | dco at ff, 125 C |
+| Band overlap (row 1) | at least 20 % of a step | 49 % (ss) | dco at tt, ss, ff |
+| Fine LSB (row 1) | at most 200 ppm | 229 ppm at ff, not met (107 to 180 ppm at tt and ss) | dco at tt, ss, ff |
+| Fine range over the largest step (row 1) | at least 1.2 | 1.48 (ss) | dco at tt, ss, ff |
+| Static phase error (row 2) | +/-50 ps, 3 sigma | -17.0 to +14.8 ps (ss) | detector, 30 mismatch samples at tt, ss, ff |
+| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.1 to 53.1 % (ss) | duty, 20 mismatch samples at tt, ss, ff |
+| Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | model |
+| Power at 800 MHz, tt (row 7) | 40 mW | not built | power |
+| Model agreement (row 8) | 20 % | not built | loop and model |
+| Lock, settling run (lock_transistors_tt, lock_transistors) | at least 16 cycles | 69 at tt, 93 at ss and ff | loop, settling run |
+| Transistor run cycles, count errors, wrong corrections | at least 10, 0, 0 | 12, 0, 0 at tt, ss, ff | loop, transistor run |
+| Divider count, N = 12, 16, 20, up to 1.6 GHz | 0 errors | 0 | divider at tt, ss, ff |
+| Feedback duty | 48 to 52 % | 49.98 to 50.01 % | divider at tt, ss, ff |
+| Divider restart latency | 3 ns | 1.31 ns (ss) | divider at tt, ss, ff |
 
-The transistor loop takes 83 minutes a corner (about 165,000 time points at 30 ms each), which is over the 30 minutes that CI can give it. It therefore runs outside CI with `make loop CORNER=tt`, and the specification's two-run scheme, which would stand for it in CI, is not built yet. Its one run did not lock, because the bias was still settling when the ring started; doc/loop.rst has the numbers and the fix.
+The blocks' own rows (bias current and settling, D2S duty and edges, reference buffer match) are met in the same run; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
-Every figure names the run that made it. "Schematic" means the transistor netlists of `analog/` with junction areas and estimated wire loads; nothing here comes from an extracted layout yet, and the loop model is not built yet. Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a 16-cycle run with every block on transistors, started at the operating point and judged cycle by cycle. `doc/loop.rst` has the runs, their cost and their results, and `doc/oscillator.rst` the tuning curves and the spread between corners.
+
+The local sign-off run took 38 minutes of wall time on eight cores and about 194 CPU-minutes with eight ngspice runs sharing the cores: dco 88 and loop 60, as the benches print them, and the other block benches about 46, as measured on the previous CI run. Alone, the same decks run about a third faster. This is over the aim of 180 CPU-minutes for CI, so a 2-core machine needs about 100 minutes; the DCO bench is the one to cut (listed in `signoff/pending`).
 
 ## Running it
 
 The project needs the `chip` machine's tools: ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog, Verilator, Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the pending list).
 
-Build everything from source (the measurement tool and the controller's co-simulation image):
+Build everything from source and run the loop bench at the typical corner (tuning, settling run and transistor run, about 20 minutes):
 
-    make all
+    make all && make loop-bench CORNER=tt
 
 Run the unit tests and then the whole sign-off:
 
     make check
+
+The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt`.
 
 `bash .ci/run` does both on a fresh machine, after installing the Debian packages it uses, and prints `signoff/pending`.
 
@@ -55,8 +65,8 @@ Run the unit tests and then the whole sign-off:
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit per block, and the assembly `pll_core` |
-| `benches/` | ngspice decks of the block benches and the transistor loop bench (`loop.py`) |
-| `benches/dev/` | the behavioural development loop, not part of the product |
+| `benches/` | ngspice decks of the block benches, the DCO bench (`dco.py`) and the loop bench (`loop.py`) |
+| `benches/dev/` | development decks (the behavioural loop, the fine DAC step), not part of the product |
 | `rtl/` | the controller in SystemVerilog, its co-simulation top and its unit testbench |
 | `meas/` | the C++ measurement tool `bg_measure` |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds inputs written by the project |
