@@ -177,10 +177,14 @@ points, 20 ms a point).
      - 28.9
      - 26.7
      - 28.8
-   * - Whole bench (s)
+   * - Whole bench, CPU (s)
      - 1,172
      - 1,006
      - 1,402
+   * - Whole bench, wall time (s)
+     - 1,179
+     - 1,012
+     - 1,407
 
 The step limit gives 50 points a ring period, and the edges of the divider,
 the detector and the controller's events add the rest.
