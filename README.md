@@ -42,7 +42,7 @@ The blocks' own rows (bias current and settling, D2S duty and edges, reference b
 
 The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a 16-cycle run with every block on transistors, started at the operating point and judged cycle by cycle. `doc/loop.rst` has the runs, their cost and their results, and `doc/oscillator.rst` the tuning curves and the spread between corners.
 
-The local sign-off run took 38 minutes of wall time on eight cores and about 194 CPU-minutes with eight ngspice runs sharing the cores: dco 88 and loop 60, as the benches print them, and the other block benches about 46, as measured on the previous CI run. Alone, the same decks run about a third faster. This is over the aim of 180 CPU-minutes for CI, so a 2-core machine needs about 100 minutes; the DCO bench is the one to cut (listed in `signoff/pending`).
+The local sign-off run took 38 minutes of wall time on eight cores and about 194 CPU-minutes with eight ngspice runs sharing the cores: dco 88 and loop 60, as the benches print them, and the other block benches about 46. The CI run of the same sources (`.ci/run` in a fresh clone) took 37 minutes of wall time and 189 CPU-minutes. Alone, the same decks run about a third faster. This is over the aim of 180 CPU-minutes for CI, so a 2-core machine needs about 95 minutes, and the DCO bench is the one to cut (listed in `signoff/pending`).
 
 ## Running it
 
