@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-import math
 import subprocess
 import sys
-from pathlib import Path
 
 from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment, core_instance,
                        fail, figures_in, header, line_sources, measure, need, run_bench,
@@ -307,10 +305,13 @@ def bus_source():
             "abus [%s] register_bus" % bus)
 
 
+def fine_code_sum():
+    return " + ".join("%d*v(fine%d)" % (1 << bit, bit) for bit in range(10))
+
+
 def code_trace(supply):
-    code = " + ".join("%d*v(fine%d)" % (1 << bit, bit) for bit in range(10))
     return ("let code = (%s) / %g\nlet gear = (v(gear0) + 2*v(gear1)) / %g"
-            % (code, supply, supply))
+            % (fine_code_sum(), supply, supply))
 
 
 # SETTLING RUN
@@ -323,7 +324,6 @@ def settling_deck(environment, workdir, supply, tuned, stop, step_time):
     """
     inputs, outputs = controller_ports()
     monitors = ["div_sync", "lock", "gear1", "gear0"] + ["fine%d" % bit for bit in range(9, -1, -1)]
-    fine_code = " + ".join("%d*v(fine%d)" % (1 << bit, bit) for bit in range(10))
     offset = "(v(code) - %.3f)" % tuned["centre"]
     ring_hz = "1e6 * (%.6f + (%s < 0 ? %.6e : %.6e) * %s)" % (
         tuned["centre_mhz"], offset, tuned["slope_low"], tuned["slope_high"], offset)
@@ -387,7 +387,7 @@ wrdata settle.txt v(ref_clk) v(fb) v(lock) v(div_sync) code gear
        "reference": reference_source(supply, stop, step_time, PHASE_STEP), "bus": bus_source(),
        "inputs": " ".join(inputs), "outputs": " ".join(outputs),
        "monitor_digital": " ".join(name + "_d" for name in monitors),
-       "monitor_analog": " ".join(monitors), "fine_code": fine_code, "ring_hz": ring_hz,
+       "monitor_analog": " ".join(monitors), "fine_code": fine_code_sum(), "ring_hz": ring_hz,
        "divide": DIVIDE, "hold": hold, "sharpness": EDGE_SHARPNESS,
        "fine_saves": " ".join("v(fine%d)" % bit for bit in range(10)),
        "stop": stop, "code_trace": code_trace(supply)})
@@ -471,8 +471,6 @@ def link_with_image(workdir, image):
 
 def transistor_deck(environment, workdir, name, supply, link, stop, step_time, start_running):
     """Every analog block on transistors and the controller in d_cosim through kit buffers."""
-    bus = " ".join(["rst_n", "reg_write"] + ["reg_addr%d" % bit for bit in range(3, -1, -1)]
-                   + ["reg_wdata%d" % bit for bit in range(15, -1, -1)])
     ports = " ".join(["ref_clk", "early", "rst_n", "reg_write"]
                      + ["reg_addr%d" % bit for bit in range(4)]
                      + ["reg_wdata%d" % bit for bit in range(16)]
@@ -495,11 +493,10 @@ def transistor_deck(environment, workdir, name, supply, link, stop, step_time, s
     deck.write_text("""Buttress-Gear transistor loop
 %s
 .include %s
-.model register_bus d_source input_file="register_bus.vec"
 .options method=trap minbreak=0.1p
 vdd vdd 0 %g
 %s
-abus [%s] register_bus
+%s
 xcontroller vdd 0 %s
 + controller_link supply=%g
 %s
@@ -519,7 +516,7 @@ wrdata %s.txt v(ref_clk) v(xcore.fb) v(clk_out) v(early) v(lock) v(div_sync) cod
 .endc
 .end
 """ % (header(environment), link, supply, reference_source(supply, stop, step_time, PHASE_STEP),
-       bus, ports, supply, core_instance(), start, fine_bits, stop, supply / 2,
+       bus_source(), ports, supply, core_instance(), start, fine_bits, stop, supply / 2,
        code_trace(supply), enable_check(start_running, supply), name))
     return deck
 

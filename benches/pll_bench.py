@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,7 +125,6 @@ def core_instance():
 
 def run_bench(main):
     """Exit status of a bench's main, with its errors on stderr."""
-    import sys
     try:
         return main()
     except (BenchError, OSError, ValueError, KeyError) as error:
