@@ -27,8 +27,35 @@ CORNER ?= tt
 loop: all
 	signoff sim benches/loop.toml loop --corner $(CORNER)
 
+# CROSSINGS
+# Each block's shortest bench at the corners that the sign-off leaves out (slow and
+# cold, fast and hot, passives against transistors), nominal devices without mismatch.
+# Results are recorded in doc/crossings.rst.
+CROSSING_CORNERS = ss_cold,ff_hot,ss_low_passives,ff_high_passives
+CROSSING_BENCHES = divider detector duty bias d2s ref_buffer standby dco_start dco
+.PHONY: crossings
+crossings: all
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	    --out $(BUILD)/crossings/$$bench || status=1; \
+	done; exit $$status
+
 # LOOP BENCH
 # The two-run loop bench of the sign-off at one corner.
 .PHONY: loop-bench
 loop-bench: all
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+# RING NOISE
+# L(1 MHz) of the ring at 800 MHz at one corner of benches/dev/dac_corners.lib
+.PHONY: ring-noise ring-noise-test
+ring-noise:
+	python3 benches/ring_noise.py --corner $(CORNER) --out $(BUILD)/ring_noise/$(CORNER)
+
+test: ring-noise-test dco-pairs-test
+ring-noise-test:
+	python3 -B tests/test_ring_noise.py
+
+.PHONY: dco-pairs-test
+dco-pairs-test:
+	python3 -B tests/test_dco_pairs.py

@@ -1,4 +1,8 @@
-.subckt d2s_buffer vdd vss inp inn out
+.subckt d2s_buffer vdd vss en inp inn out
+
+* ENABLE
+xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local inverter, only one clamp gate to drive
+xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter, minimum
 
 * INPUT COMPARATOR
 * Both inputs drive only NMOS gates, and each node is pulled down by one input and pulled up by a
@@ -14,6 +18,17 @@ xdiode_true mirror_true mirror_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 xsource_true first_true mirror_true vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ matches source_inv
 cw_first_inv first_inv vss 2f
 cw_first_true first_true vss 2f
+
+* STANDBY CLAMPS
+* A stopped ring leaves both inputs near 0.16 V, where the comparator nodes sit mid-rail and both
+* cross-coupled pairs fight, about 0.5 mA a copy. With en low the mirrors are switched off and
+* first_inv and first_true are forced to opposite rails, so every later stage agrees with its
+* keepers. The output is parked high because the wide driver PMOS then conducts instead of
+* leaking, which is 2.5 uA a copy at ff and 125 C.
+xpark_mirror_inv mirror_inv en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the mirror gates to hold
+xpark_mirror_true mirror_true en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches park_mirror_inv
+xpark_first_inv first_inv en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds the node the off mirror leaves
+xpark_first_true first_true en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, against subthreshold leakage of pull_true
 
 * SECOND STAGE
 xsecond_true_p second_true first_inv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the comparator

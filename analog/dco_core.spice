@@ -5,24 +5,41 @@ xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverter, light load
 
 * HEADER BIAS
-* pbias is set for a VSG near 1.5 V, which leaves the unit PMOS in triode at the few hundred mV
-* that the header can have, so the header runs from its own low-VDSAT diode instead.
-xheader_unit header_unit_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source, 10 uA
+xheader_unit header_unit_drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two pbias units, 20 uA
 xheader_unit_switch header_reference en_b header_unit_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off with the ring
-xheader_reference header_reference header_reference vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 10 uA unit
+xheader_reference header_reference header_reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, for low flicker
 xheader_reference_clamp header_reference en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the sink off
-xheader_sink header_gate header_reference vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 uA keeps header_gate settling near 10 ns
-xheader_diode header_gate header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same unit as the header, 10 uA each
-xheader_gate_clamp header_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header off when en is low
+xheader_sink header_source header_reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 120 uA
+xheader_diode header_source header_source vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 m=6 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ same unit as the header, 20 uA each
+
+* HEADER FILTER
+* The gate is filtered well below 1 MHz, because low-frequency noise of the bias chain
+* otherwise sets the phase noise of the ring. Its time constant is near 1 us, so a
+* switch shorts the resistor for a microsecond or more after en rises.
+xfilter_resistor header_source header_gate vss sky130_fd_pr__res_high_po_0p35 l=30 $ about 30 kohm, a corner near 170 kHz with the gate, sized so that L(1 MHz) sits near -92 dBc/Hz
+xfilter_bypass header_source bypass header_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS, since the gate sits 0.6 to 1.1 V above vss, where a PMOS switch is nearly off
+xfilter_cap header_gate vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3 pF beside some 29 pF of header gate
+xheader_gate_clamp header_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the filter when en is low
+
+* BYPASS TIMER
+* The timer charges from a copy of the header diode, so it starts only once the bias chain
+* carries current, and it starts from vss after power-up as after en rises.
+xtimer_reset timer en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the timer at vss while en is low
+xtimer_source timer header_source vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.2 uA
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.27 pF, about 0.8 us at tt from the chain current to the gate threshold
+xbypass_p_en bypass_stack en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor of en_b and timer
+xbypass_p_timer bypass timer bypass_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor of en_b and timer
+xbypass_n_en bypass en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of en_b and timer
+xbypass_n_timer bypass timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of en_b and timer
 
 * RING CURRENT SOURCE
-xheader vring header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=50 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 500 uA, W/L 16 per unit for a VDSAT near 0.15 V, saturated at ss and fine 1023
+xheader vring header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 m=24 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 480 uA at a diode ratio of 4, W/L 24 for a VDSAT near 0.13 V, l=3 to hold the current as vdd moves
 
 * BANK SWITCH LOW LEVEL
 * An open switch gate sits at bank_low rather than vss. The switch then sinks a mirrored
 * 0.2 uA per um, which pins the floating bottom plate within 20 ns of a band change.
 * With the gate at vss the plate drifted for microseconds on junction leakage.
-xbank_low_unit bank_low pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source, 10 uA
+xbank_low_unit bank_low pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ pbias unit, 10 uA
 xbank_low_reference bank_low bank_low vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 um at the switch length, 0.2 uA per um
 xbank_low_decouple bank_low vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ absorbs the switch gate charge of a band change
 

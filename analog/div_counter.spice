@@ -1,4 +1,8 @@
-.subckt div_counter vdd vss clk sel0 sel1 sync fb fbb
+.subckt div_counter vdd vss en clk sel0 sel1 sync fb fbb
+
+* ENABLE
+xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local inverter, seven clamp gates to drive
+xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter, minimum
 
 * SYNC RETIMING
 xsync1n sync_n sync vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, quasi-static input
@@ -151,6 +155,22 @@ xfbb6n fbb_foot clock_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 
 xfbb7p state fbb_dynamic vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ mirror of the fb flop
 xfbb8n state clock_n fbb_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of the fb flop
 xfbb9n fbb_tail fbb_dynamic vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of the fb flop
+
+* STANDBY CLAMPS
+* With the ring disabled the prescaler parks clk low, so clock_n is high and every flop output
+* clocked by clk or count0_n floats, as do the latches and dynamic nodes of the output flops.
+* The clamps hold terminal and hold low (clear stays low), park both counter bits, and set state
+* high through fbb_dynamic while fb_dynamic pulls state_n low, so the keeper pair agrees and fb
+* parks high with fbb low. fb_latch must be clamped too, because a latch left high keeps
+* fb_dynamic low against its clamp and the pair then settles with state and state_n both high.
+xpark_hold hold en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, node is undriven while parked
+xpark_terminal terminal en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, node is undriven while parked
+xpark_count0_n count0_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, node is undriven while parked
+xpark_count1_n count1_n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, node is undriven while parked
+xpark_fb_latch fb_latch en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, lets fb_dynamic rise to its clamp
+xpark_fbb_latch fbb_latch en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, matches the fb_latch load for fb/fbb skew
+xpark_fb_dynamic fb_dynamic en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, stage 2 then pulls state_n low
+xpark_fbb_dynamic fbb_dynamic en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, xfbb7p then overrides the keeper
 
 * STATE KEEPER
 xkeep1n state state_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, loses to either flop

@@ -6,11 +6,11 @@ xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverter, light load
 
 * UNIT REFERENCE
-* 40 uA into 253 units gives the 158 nA unit. The unit is three times what the LSB alone needs,
+* 38 uA into 253 units gives a unit near 150 nA. The unit is three times what the LSB alone needs,
 * because the sum node pole is set by the unit current against the capacitance of 1023 switch
 * and cancel units, and at 53 nA it was near 5 ns. The large reference current is there for
 * speed: nref carries the gates of 1542 units and must recover from switching kicks in a few ns.
-xreference reference_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four unit sources, 40 uA
+xreference reference_drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=4 m=4 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ four pbias units at 23/24 width, so full scale keeps its ratio to the 480 uA header
 xreference_switch nref en_b reference_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off with the ring
 xreference_diode nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=253 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 253 units, same as the cell sources
 xreference_clamp nref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds every cell off

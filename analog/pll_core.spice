@@ -11,10 +11,10 @@ xdac vdd vss ring_en pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + b0 b1 b2 b3 b4 vring fine_dac
 
 * OUTPUT AND DIVIDER COPIES
-xout_d2s vdd vss r0p r0n clk_out d2s_buffer
-xdiv_d2s vdd vss r2p r2n div_in d2s_buffer
-xprescaler vdd vss div_in prescaled tspc_div2
-xcounter vdd vss prescaled sel0 sel1 div_sync fb fbb div_counter
+xout_d2s vdd vss ring_en r0p r0n clk_out d2s_buffer
+xdiv_d2s vdd vss ring_en r2p r2n div_in d2s_buffer
+xprescaler vdd vss ring_en div_in prescaled tspc_div2
+xcounter vdd vss ring_en prescaled sel0 sel1 div_sync fb fbb div_counter
 
 * DETECTOR
 xref_buffer vdd vss ref_in ref_clk ref_buffer
@@ -31,4 +31,5 @@ cw_ref_clk ref_clk vss 10f
 cw_early early vss 10f
 cw_vring vring vss 5f
 cw_pbias pbias vss 10f
+cw_ring_en ring_en vss 5f
 .ends pll_core

@@ -1,4 +1,8 @@
-.subckt tspc_div2 vdd vss clk out
+.subckt tspc_div2 vdd vss en clk out
+
+* ENABLE
+xenable_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local inverter, one clamp gate to drive
+xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter, minimum
 
 * TOGGLE FLOP
 xstage1p stack state vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stage 1 stack, doubled for two in series
@@ -10,6 +14,13 @@ xstage6n foot clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xstage7p state dynamic vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the feedback and the buffer
 xstage8n state clk tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output pull-down stack
 xstage9n tail dynamic vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output pull-down stack
+
+* STANDBY CLAMPS
+* With the ring disabled the d2s copy parks clk high, which leaves latch and dynamic floating
+* once state is low, and they drift to mid-rail and conduct through the gates they drive. Latch
+* is held low and dynamic high, so state is pulled low and out parks low without a fight.
+xpark_latch latch en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least load on the stage 1 node
+xpark_dynamic dynamic en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least load on the fast dynamic node
 
 * OUTPUT BUFFER
 xbuffer1n buffer state vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the dynamic state node

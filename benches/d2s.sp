@@ -19,7 +19,7 @@ xsource_n source_n inn 0 sky130_fd_pr__res_high_po_0p69 l=2
 cw_ring_p inp 0 30f
 cw_ring_n inn 0 30f
 
-xdut vdd_d2s 0 inp inn out d2s_buffer
+xdut vdd_d2s 0 vdd_d2s inp inn out d2s_buffer
 cload out 0 100f
 
 .control

@@ -3,22 +3,37 @@ import sys
 
 import pll_bench as bench
 
-TIME_STEP = 25e-12
-# Bias and ring are enabled at the operating point. An .ic pushing a stage apart stops the
-# operating point from converging at ss, so the ring starts from the state the operating
-# point leaves and settles over about 30 ns.
+# A 25 ps step left each ring period about 0.3 ps of numerical noise, 60 ppm on a 20-period
+# window and as much as the LSB on a pair. At 10 ps it is under 0.1 ps and repeats with the
+# time grid, so a window of whole divider cycles reads within about 5 ppm. With the default
+# reltol the 10 ps run stopped at ff, -40 C on a time step too small at the band 1 to 2 step,
+# so the deck tightens reltol to 5e-4, which passes it.
+TIME_STEP = 10e-12
+RELATIVE_TOLERANCE = 5e-4
+ENDS_TIME_STEP = 25e-12          # the band ends need 0.1 %, not the LSB
+# Bias and ring are enabled at the operating point, which leaves the ring stalled with vring
+# near vdd. Left there, the jump of vring at the start reaches the filtered header gate
+# through the header's overlap capacitance, and the ring ran 11 % fast at 30 ns and still 6 %
+# at 600 ns (tt, band 0, fine 1023). Stage 0 is pushed apart at the operating point, which
+# puts vring near its running level, and the ring then drifts by only 0.2 % over 600 ns.
+START_PUSH = (1.2, 0.2)          # V on r0p and r0n at the operating point
 START_SETTLE = 30e-9
 BAND_SETTLE = 2.5e-9
 CODE_SETTLE = 20e-9
-STEP_SETTLE = 30e-9              # after a step of half the fine range
+STEP_SETTLE = 60e-9              # after a step of half the fine range
 WINDOW_PERIODS = 3.2             # bg_measure needs three rising edges
-PAIR_PERIODS = 23                # one divider cycle and room to slide
+PAIR_PERIODS = 24                # one divider cycle and room to slide
+PAIR_CURVATURE_LIMIT = 25        # ppm of drift that the order of a pair's windows cannot cancel
 BIAS_DRIFT_LIMIT = 0.01          # V on pbias over the whole run
 BIAS_MINIMUM_VSG = 0.5           # V, below which the bias carries no current
 
 LAST_BAND = 31
 LAST_FINE = 1023
-PAIR_CODES = [512, 511, 480, 479]  # major and minor carry
+# Each pair of adjacent codes is read in the order A, B, B, A at equal spacing, which cancels
+# a linear drift of the ring. The filtered header keeps the ring drifting by a few ppm a ns
+# for microseconds after the step to the first pair, far more than an LSB over a pair.
+PAIR_CODES = [(512, 511), (480, 479)]  # major and minor carry
+PAIR_SEQUENCE = [code for a, b in PAIR_CODES for code in (a, b, b, a)]
 DIVIDE_RATIO = 20                # sel0 low, sel1 high
 
 # PERIOD ESTIMATE
@@ -34,9 +49,10 @@ PROCESS_TEMPERATURE = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 COLD_SLOWDOWN = 0.0025           # per degree below the corner's own temperature
 
 
-def slowdown(environment):
+def slowdown(environment, temperature=None):
     process = environment.get("SIGNOFF_PROCESS", "").lower()
-    temperature = float(environment.get("SIGNOFF_TEMP", "27"))
+    if temperature is None:
+        temperature = float(environment.get("SIGNOFF_TEMP", "27"))
     if process not in PROCESS_SLOWDOWN:
         return 1.5 * (1 + COLD_SLOWDOWN * max(0.0, 27.0 - temperature))
     cold = max(0.0, PROCESS_TEMPERATURE[process] - temperature)
@@ -58,7 +74,9 @@ def plan(stretch):
     The DAC output mirror settles slowly after a large code step, most of all at low codes,
     so the fine code changes as seldom as possible. Fine 0 is swept over every band from
     the operating point, fine 1023 back down, and the adjacent-code pairs close the run
-    at mid-code, where the mirror is fastest.
+    at mid-code, where the mirror is fastest. The step from 1023 to 512 pulls steer down by
+    about 0.1 V, and the ring still runs 120 to 170 ppm fast 20 ns later, so the pairs wait
+    STEP_SETTLE.
     """
     windows = [(0, 0, START_SETTLE * stretch, table_window(0, 0, stretch))]
     for band in range(1, LAST_BAND + 1):
@@ -67,10 +85,18 @@ def plan(stretch):
         windows.append((LAST_BAND, fine, CODE_SETTLE * stretch, table_window(LAST_BAND, fine, stretch)))
     for band in range(LAST_BAND - 1, -1, -1):
         windows.append((band, LAST_FINE, BAND_SETTLE * stretch, table_window(band, LAST_FINE, stretch)))
-    for index, fine in enumerate(PAIR_CODES):
+    for index, fine in enumerate(PAIR_SEQUENCE):
         settle = STEP_SETTLE if index == 0 else CODE_SETTLE
         windows.append((0, fine, settle * stretch, PAIR_PERIODS * period_estimate(0, fine, stretch)))
     return windows
+
+
+def ends_plan(stretch):
+    """Band 31 at fine 0 and band 0 at fine 1023, the two ends of the coarse range, each as a
+    run of its own from the operating point. After a step between them the filtered header
+    moved the second by 1 to 2 % for longer than the run."""
+    return [[(LAST_BAND, 0, START_SETTLE * stretch, table_window(LAST_BAND, 0, stretch))],
+            [(0, LAST_FINE, START_SETTLE * stretch, table_window(0, LAST_FINE, stretch))]]
 
 
 def timeline(windows):
@@ -112,16 +138,31 @@ def whole_periods(wave, row):
     bench.fail("band %s fine %s: no window with %d whole periods" % (band, fine, cycles))
 
 
+def pair_step(first, second, third, fourth):
+    """LSB and leftover drift, both in ppm, of windows read as codes A, B, B, A.
+
+    With a linear drift of d a window, the windows read A, B + d, B + 2d and A + 3d, so
+    half the sum of the inner pair less the outer pair is B - A exactly. What is left of
+    the drift after that, the curvature, is the inner difference less a third of the outer.
+    """
+    mean = (first + second + third + fourth) / 4
+    step = (second + third - first - fourth) / 2
+    curvature = (third - second) - (fourth - first) / 3
+    return 1e6 * abs(step) / mean, 1e6 * abs(curvature) / mean
+
+
 # DECK
-def write_deck(environment, workdir, supply, steps, stop):
-    deck = workdir / "dco.sp"
+def write_deck(environment, workdir, supply, steps, stop, name="dco", models=None,
+               time_step=TIME_STEP):
+    deck = workdir / (name + ".sp")
     deck.write_text("""Buttress-Gear DCO tuning curves through the code line drivers
 %s
-.options method=trap
+.options method=trap reltol=%g
 vdd vdd 0 %g
 vref ref_in 0 0
 %s
 %s
+.ic v(xcore.r0p)=%g v(xcore.r0n)=%g
 
 .control
 set num_threads=1
@@ -133,23 +174,19 @@ meas tran pbias_start find v(xcore.pbias) at=0
 meas tran pbias_stop find v(xcore.pbias) at=%.6e
 set wr_singlescale
 set wr_vecnames
-wrdata dco_wave.txt v(clk_out)
+wrdata %s_wave.txt v(clk_out)
 .endc
 .end
-""" % (bench.header(environment), supply, bench.line_sources(steps, supply),
-       bench.core_instance(), TIME_STEP, stop, stop - 1e-9))
+""" % (bench.header(environment, models, bench.write_ring_core(workdir)), RELATIVE_TOLERANCE, supply,
+       bench.line_sources(steps, supply), bench.core_instance("ring_core"), START_PUSH[0],
+       START_PUSH[1], time_step, stop,
+       stop - 1e-9, name))
     return deck
 
 
-def main():
-    environment, workdir, supply = bench.bench_environment()
-    steps, rows, stop = timeline(plan(slowdown(environment)))
-    deck = write_deck(environment, workdir, supply, steps, stop)
-    log, seconds = bench.run_ngspice(deck, workdir)
-
-    # BIAS CHECK
-    # The beta multiplier also balances at zero current, with pbias at vdd. The operating
-    # point must have found the biased state, and pbias must hold through the run.
+def check_bias(log, supply):
+    """The beta multiplier also balances at zero current, with pbias at vdd. The operating
+    point must have found the biased state, and pbias must hold through the run."""
     start = bench.need(log, "pbias_start")
     if supply - start < BIAS_MINIMUM_VSG:
         bench.fail("pbias starts at %.3f V, so the bias found its zero-current state" % start)
@@ -157,19 +194,88 @@ def main():
     if drift > BIAS_DRIFT_LIMIT:
         bench.fail("pbias moved %.1f mV during the run, so the bias was not settled" % (drift * 1e3))
 
+
+# BAND ENDS
+def band_ends(environment, workdir, temperature, supply, models=None):
+    """Band 31 at fine 0 and band 0 at fine 1023 in MHz, and the runs' CPU seconds."""
+    found = []
+    seconds = 0.0
+    for windows in ends_plan(slowdown(environment, temperature)):
+        band, fine = windows[0][:2]
+        name = "ends_%g_%g_%d" % (temperature, supply, band)
+        steps, rows, stop = timeline(windows)
+        deck = write_deck(environment, workdir, supply, steps, stop, name, models, ENDS_TIME_STEP)
+        log, run_seconds = bench.run_ngspice(deck, workdir)
+        check_bias(log, supply)
+        seconds += run_seconds
+        schedule = workdir / (name + "_schedule.txt")
+        schedule.write_text("\n".join(rows) + "\n")
+        result = bench.measure("freq", workdir / (name + "_wave.txt"), "v(clk_out)", schedule)
+        frequencies = [float(line.split()[-1]) for line in result.splitlines() if line.strip()]
+        if len(frequencies) != 1:
+            bench.fail("%s: %d frequencies for one window" % (name, len(frequencies)))
+        found.append(frequencies[0])
+    return found[0], found[1], seconds
+
+
+def own_temperature(environment):
+    return PROCESS_TEMPERATURE.get(environment.get("SIGNOFF_PROCESS", "").lower())
+
+
+# TUNING TABLE
+def tuning_table(environment, workdir, supply):
+    steps, rows, stop = timeline(plan(slowdown(environment)))
+    deck = write_deck(environment, workdir, supply, steps, stop)
+    log, seconds = bench.run_ngspice(deck, workdir)
+    check_bias(log, supply)
+
     wave = workdir / "dco_wave.txt"
-    pairs = len(PAIR_CODES)
-    rows[-pairs:] = [whole_periods(wave, row) for row in rows[-pairs:]]
+    pairs = len(PAIR_SEQUENCE)
+    trimmed = [whole_periods(wave, row) for row in rows[-pairs:]]
+    pair_schedule = workdir / "dco_pairs.txt"
+    pair_schedule.write_text("\n".join(trimmed) + "\n")
+    result = bench.measure("freq", wave, "v(clk_out)", pair_schedule)
+    frequencies = [float(line.split()[-1]) for line in result.splitlines() if line.strip()]
+    if len(frequencies) != pairs:
+        bench.fail("%d pair frequencies for %d windows" % (len(frequencies), pairs))
+
+    # SETTLING CHECK
+    # A drift that bends within a pair's windows is not cancelled, and reads into the LSB.
+    steps = [pair_step(*frequencies[index:index + 4]) for index in range(0, pairs, 4)]
+    fine_lsb = max(step for step, curvature in steps)
+    curvature = max(curvature for step, curvature in steps)
+    if curvature > PAIR_CURVATURE_LIMIT:
+        bench.fail("a pair's drift bent by %.0f ppm, so the ring was not settled" % curvature)
+
+    # The table keeps the first window of each code for the other figures.
+    rows[-pairs:] = [row for index, row in enumerate(trimmed) if index % 4 in (0, 1)]
     schedule = workdir / "dco_schedule.txt"
     schedule.write_text("\n".join(rows) + "\n")
     result = bench.measure("dco", wave, "v(clk_out)", schedule)
     (workdir / "dco_table.txt").write_text(result)
     figures = bench.figures_in(result)
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "fine_lsb_ppm", "fine_range_ratio",
-                 "f_band0_mhz", "f_band31_mhz"):
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "fine_range_ratio", "f_band0_mhz",
+                 "f_band31_mhz"):
         print("%s = %.4f" % (name, bench.need(figures, name)))
+    print("fine_lsb_ppm = %.2f" % fine_lsb)
+    print("pair_curvature_ppm = %.2f" % curvature)
     print("cpu_s = %.1f" % seconds)
     print("time_points = %d" % bench.need(log, "time_points"))
+
+
+def main():
+    environment, workdir, supply = bench.bench_environment()
+    temperature = float(environment.get("SIGNOFF_TEMP", "27"))
+
+    # The rows held away from a corner's own temperature (band_high_cold, band_low_hot)
+    # read only the two ends of the coarse range, so those runs skip the table.
+    if own_temperature(environment) in (None, temperature):
+        tuning_table(environment, workdir, supply)
+        return 0
+    fmin, fmax, seconds = band_ends(environment, workdir, temperature, supply)
+    print("fmin_mhz = %.4f" % fmin)
+    print("fmax_mhz = %.4f" % fmax)
+    print("cpu_s = %.1f" % seconds)
     return 0
 
 

@@ -1,7 +1,10 @@
-detector offset and metastability of strongarm_bbpd
-* signoff drops the next line and loads the models of each corner itself
+detector path offset and metastability: ref_buffer and div_counter into strongarm_bbpd
+* signoff drops the next lines and loads the models and cells of each corner itself
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../analog/ref_buffer.spice
+.include ../analog/tspc_div2.spice
+.include ../analog/div_counter.spice
 .include ../analog/strongarm_bbpd.spice
 
 .param vdd=1.8
@@ -10,25 +13,45 @@ detector offset and metastability of strongarm_bbpd
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* DRIVERS
-* The deck starts precharged, with the last decision late, and fb rises near the one clock edge.
-* skew moves both fb sources together.
-vclock clock_source 0 pwl 0 {vdd} 200p {vdd} 280p 0
-vfb fb_source 0 pwl 0 {vdd} '200p+skew' {vdd} '280p+skew' 0
-vfbb fbb_source 0 pwl 0 0 '200p+skew' 0 '280p+skew' {vdd}
-xclock_driver clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-xfb_driver fb_source 0 0 vdd vdd inp sky130_fd_sc_hd__inv_2
-xfbb_driver fbb_source 0 0 vdd vdd inn sky130_fd_sc_hd__inv_2
-croute_clk clk 0 5f
-croute_inp inp 0 5f
-croute_inn inn 0 5f
+* REFERENCE PATH
+* One reference edge with 200 ps edges behind a standard-cell inverter
+vreference reference_source 0 pwl 0 {vdd} 180p {vdd} 380p 0
+xreference_pad reference_source 0 0 vdd vdd ref_in sky130_fd_sc_hd__inv_2
+xref_buffer vdd 0 ref_in ref_clk ref_buffer
+xcontroller ref_clk 0 0 vdd vdd controller_clock sky130_fd_sc_hd__clkbuf_2
+cw_controller controller_clock 0 10f
+cw_ref_clk ref_clk 0 10f
+
+* FEEDBACK PATH
+* One input edge with 800 MHz edge rates toggles the prescaler, whose falling output clocks the
+* output flops of the counter. skew moves the prescaler's input edge.
+vclock clock_source 0 pwl 0 {vdd} '150p+skew' {vdd} '190p+skew' 0
+xclock_driver clock_source 0 0 vdd vdd divider_clock sky130_fd_sc_hd__inv_4
+xprescaler vdd 0 vdd divider_clock prescaled tspc_div2
+vsel0 sel0 0 0
+vsel1 sel1 0 {vdd}
+vsync sync 0 0
+xcounter vdd 0 vdd prescaled sel0 sel1 sync fb fbb div_counter
+cw_div_in divider_clock 0 4f
+cw_prescaled prescaled 0 3f
+cw_fb fb 0 3f
+cw_fbb fbb 0 3f
 
 * DETECTOR AND LOADS
-xdut vdd 0 clk inp inn early late strongarm_bbpd
+xdut vdd 0 ref_clk fb fbb early late strongarm_bbpd
 xearly_buffer early 0 0 vdd vdd early_out sky130_fd_sc_hd__buf_2
-xlate_buffer late 0 0 vdd vdd late_out sky130_fd_sc_hd__buf_2
-croute_early early_out 0 10f
-croute_late late_out 0 10f
+cw_early early_out 0 10f
+cw_late late 0 2f
+
+* START STATE
+* Each run starts from the operating point one prescaled edge before fb rises. The counter holds
+* its terminal count with fb low, the prescaler output is high, and the detector is precharged
+* with the SR latch at late. The dynamic and kept nodes below have no DC path, so they are set
+* here or the operating point is singular. From this state the prescaled edge reaches fb within
+* 0.2 ps of the delay of a divider running at 800 MHz (tt).
+.ic v(xprescaler.state)={vdd}
+.ic v(xcounter.sync_dynamic)={vdd} v(xcounter.term_dynamic)=0
+.ic v(xcounter.state)=0 v(xcounter.state_n)={vdd}
 .ic v(early)=0 v(late)={vdd}
 
 .options method=trap
@@ -36,104 +59,130 @@ croute_late late_out 0 10f
 .control
 set num_threads=1
 
-* Each run measures lead (clk minus fb at the pins, ps), resolve (clk to a split of vdd/2
-* between the latch outputs, ps) and decision (1 for early). The 2 ps step moves the flip by
-* under 0.01 ps against a 0.5 ps step, while 5 ps moves it by 0.3 ps at ff. The bracket holds
-* early at low and late at high.
+* Each run measures lead (ref_in rising minus prescaled falling, both at mid-supply, ps),
+* resolve (ref_clk to a split of vdd/2 between the latch outputs, ps) and decision (1 for early).
+* Zero lead is the divider's nominal timing, where the reference edge at ref_in meets the
+* prescaled edge that launches fb.
+* A 4 ps step moves the flip by under 0.01 ps against 2 ps at tt and ff, and halves the cost.
 set span = 80e-12
-set steps = 12
+set steps = 8
+let run_lead = vector(16)
+let run_resolve = vector(16)
 
 * BISECTION
+* The first run has fb leading by the whole span and must decide early. The lead moves one for
+* one with the skew, so that run places the bracket between leads of 30 ps and -45 ps, which
+* hold the flip at every corner with a wide margin. An end counts only once a run has decided
+* there, and a flip outside the bracket stops the bench. Eight halvings leave 0.29 ps between
+* the ends, so the offset is read to within 0.15 ps.
 let k = 0
-while k < $steps + 2
+while k < $steps + 1
   if k = 0
     let s = -$span
-  end
-  if k = 1
-    let s = $span
-  end
-  if k > 1
+  else
     let s = ($low + $high)/2
   end
   alterparam skew = $&s
   reset
-  tran 2p 1400p
+  tran 4p 1600p
   meas tran supply find v(vdd) at=50p
   let half = supply/2
-  let difference = v(inp)-v(inn)
   let split = abs(v(xdut.set_b)-v(xdut.reset_b))
-  meas tran clock_edge when v(clk)=$&half rise=1
-  meas tran fb_edge when difference=0 rise=1
+  meas tran reference_edge when v(ref_in)=$&half rise=1
+  meas tran prescaled_edge when v(prescaled)=$&half fall=1
+  meas tran clock_edge when v(ref_clk)=$&half rise=1
   meas tran split_edge when split=$&half rise=1
-  meas tran early_end find v(early) at=1390p
-  meas tran late_end find v(late) at=1390p
-  let lead = (clock_edge - fb_edge)*1e12
+  meas tran early_end find v(early) at=1590p
+  meas tran late_end find v(late) at=1590p
+  let lead = (reference_edge - prescaled_edge)*1e12
   let resolve = (split_edge - clock_edge)*1e12
   let decision = early_end gt late_end
   if abs(early_end - late_end) lt half
     echo "Error: the decision at skew $&s is unresolved at the end of the run"
   end
+  let const.run_lead[k] = lead
+  let const.run_resolve[k] = resolve
   if k = 0
     if decision = 0
-      echo "Error: fb leading clk by the whole span gave late"
+      echo "Error: fb leading the reference by the whole span gave late"
     end
     set far_resolve = "$&resolve"
-  end
-  if k = 1
-    if decision = 1
-      echo "Error: fb lagging clk by the whole span gave early"
+    let bracket_low = s + (lead - 30)*1e-12
+    if bracket_low lt -$span
+      let bracket_low = -$span
     end
+    let bracket_high = s + (lead + 45)*1e-12
+    set low = "$&bracket_low"
+    set high = "$&bracket_high"
+    set low_seen = 0
+    set high_seen = 0
   end
   if decision = 1
-    set low = "$&s"
-    set low_lead = "$&lead"
+    if s ge $low
+      set low = "$&s"
+      set low_lead = "$&lead"
+      set low_seen = 1
+    end
   else
     set high = "$&s"
     set high_lead = "$&lead"
+    set high_seen = 1
   end
   destroy all
   let k = k + 1
 end
+if $low_seen = 0
+  echo "Error: no run decided early inside the bracket, so the flip lies below it"
+end
+if $high_seen = 0
+  echo "Error: no run decided late inside the bracket, so the flip lies above it"
+end
 let offset = ($low_lead + $high_lead)/2
-let center = ($low + $high)/2
 set flip = "$&offset"
-set flip_shift = "$&center"
 
 * METASTABILITY
-* The decision times at 4 ps and at 0.4 ps from the flip, each averaged over both sides, give
-* the regeneration time constant. The window is the skew range in which the latch takes twice
-* as long as in the first run, where fb leads by the whole span.
-set near_sum = 0
-set close_sum = 0
-foreach distance 4e-12 -4e-12 0.4e-12 -0.4e-12
-  let s = $flip_shift + $distance
-  alterparam skew = $&s
-  reset
-  tran 2p 1400p
-  meas tran supply find v(vdd) at=50p
-  let half = supply/2
-  let split = abs(v(xdut.set_b)-v(xdut.reset_b))
-  meas tran clock_edge when v(clk)=$&half rise=1
-  meas tran split_edge when split=$&half rise=1
-  let resolve = (split_edge - clock_edge)*1e12
-  if abs($distance) gt 1e-12
-    let total = $near_sum + resolve
-    set near_sum = "$&total"
-  else
-    let total = $close_sum + resolve
-    set close_sum = "$&total"
+* Near the flip the resolve time falls by tau for each e-fold of distance, so tau and the
+* intercept are fitted to the halvings that landed 1 to 16 ps from the flip, since closer runs
+* carry the 0.15 ps uncertainty of the flip. The window is the lead range in which the latch
+* takes twice as long as in the first run.
+let count = 0
+let sum_x = 0
+let sum_y = 0
+let sum_xx = 0
+let sum_xy = 0
+let index = 1
+while index < $steps + 1
+  let distance = abs(run_lead[index] - offset)
+  if distance ge 1
+    if distance le 16
+      let x = ln(distance)
+      let count = count + 1
+      let sum_x = sum_x + x
+      let sum_y = sum_y + run_resolve[index]
+      let sum_xx = sum_xx + x*x
+      let sum_xy = sum_xy + x*run_resolve[index]
+    end
   end
-  destroy all
+  let index = index + 1
 end
-let near = $near_sum/2
-let close = $close_sum/2
-let tau = (close - near)/ln(10)
-let window = 0.8*exp(-(2*$far_resolve - close)/tau)
+let spread = count*sum_xx - sum_x*sum_x
+if count ge 2
+  if spread gt 0.25*count*count
+    let tau = -(count*sum_xy - sum_x*sum_y)/spread
+    let intercept = (sum_y + tau*sum_x)/count
+    let window = 2*exp((intercept - 2*$far_resolve)/tau)
+    echo "tau_ps = $&tau"
+    echo "meta_window_ps = $&window"
+    echo "tau_runs = $&count"
+  else
+    echo "tau and window not fitted: the runs 1 to 16 ps from the flip span too little distance"
+  end
+else
+  echo "tau and window not fitted: fewer than two runs landed 1 to 16 ps from the flip"
+end
 
 * FIGURES
 echo "offset_ps = $flip"
-echo "tau_ps = $&tau"
 echo "resolve_ps = $far_resolve"
-echo "meta_window_ps = $&window"
 .endc
 .end

@@ -24,8 +24,8 @@ xsel1 sel1_source 0 0 drivers drivers sel1 sky130_fd_sc_hd__buf_1
 xsync sync_source 0 0 drivers drivers sync sky130_fd_sc_hd__buf_2
 
 * DIVIDER
-xprescaler divider 0 clock prescaled tspc_div2
-xcounter divider 0 prescaled sel0 sel1 sync fb fbb div_counter
+xprescaler divider 0 divider clock prescaled tspc_div2
+xcounter divider 0 divider prescaled sel0 sel1 sync fb fbb div_counter
 
 * DETECTOR INPUT PAIR AND WIRE
 xload_fb 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

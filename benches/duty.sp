@@ -12,7 +12,7 @@ duty testbench: DCO and output buffer at 800 MHz into 100 fF
 
 * SUPPLY
 * Bias and ring stay enabled. Each run starts from the operating point with stage 0 pushed
-* apart, so the ring is at its final frequency within about 3 ns.
+* apart. The ring then runs about 1 % fast for 35 to 45 ns, so nothing is timed before 50 ns.
 vsupply vdd 0 {vdd}
 .ic v(r0p)=1.2 v(r0n)=0.2
 
@@ -112,114 +112,216 @@ xnbias_load vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 
 * BUFFERS
 * The output copy drives the 100 fF root-buffer load; the divider copy drives its prescaler.
-xoutput vdd 0 r0p r0n clk_out d2s_buffer
+xoutput vdd 0 vdd r0p r0n clk_out d2s_buffer
 cload clk_out 0 100f
 cw_clk_out clk_out 0 5f
-xdivider_copy vdd 0 r2p r2n div_in d2s_buffer
+xdivider_copy vdd 0 vdd r2p r2n div_in d2s_buffer
 cw_div_in div_in 0 4f
-xprescaler vdd 0 div_in prescaled tspc_div2
+xprescaler vdd 0 vdd div_in prescaled tspc_div2
 cw_prescaled prescaled 0 3f
 
 .control
 set num_threads=1
+save v(r0p) v(r0n) v(clk_out)
+set target = 800e6
 
-* BAND SEARCH
-* Successive approximation at fine code 512, timed on the ring nodes. A larger band code adds
-* bank capacitance, so a bit is kept while the ring still runs above 800 MHz. The last band kept
-* and the last band dropped are remembered with their frequencies.
-set band_code = 0
-set kept_frequency = 0
-set dropped_band = -1
-set dropped_frequency = 0
-set weight = 16
-while $weight >= 1
-  let trial = $band_code + $weight
-  set trial = "$&trial"
-  alterparam band = $trial
+* Every run starts from the operating point at its codes and is timed only after 50 ns. A run
+* at a code held for the search times two periods on the ring nodes, and a run at a fine code
+* for 800 MHz times four periods of clk_out. Time steps are 25 ps, 50 a period at 800 MHz.
+
+* BAND ENDS
+* Bands 0 and 31 at fine code 512 bound the search. If band 0 is already below 800 MHz or band
+* 31 still above it, that band alone is tried on its fine range.
+foreach band_end 0 31
+  alterparam band = $band_end
   alterparam fine = 512
   reset
-  tran 20p 9n
-  meas tran cross_first when v(r0p)=v(r0n) rise=1 from=3n
-  meas tran cross_last when v(r0p)=v(r0n) rise=2 from=3n
-  let frequency = 1 / (cross_last - cross_first)
-  if frequency > 800e6
-    set band_code = $trial
-    set kept_frequency = "$&frequency"
+  if $band_end = 0
+    tran 25p 56n
   else
-    set dropped_band = $trial
-    set dropped_frequency = "$&frequency"
+    tran 25p 66n
   end
-  let half_weight = floor($weight / 2)
-  set weight = "$&half_weight"
+  meas tran cross_first when v(r0p)=v(r0n) rise=1 from=50n
+  meas tran cross_last when v(r0p)=v(r0n) rise=3 from=50n
+  let frequency = 2 / (cross_last - cross_first)
+  echo "band $band_end, fine code 512: $&frequency Hz"
+  if $band_end = 0
+    set fast_band = 0
+    set fast_frequency = "$&frequency"
+  else
+    set slow_band = 31
+    set slow_frequency = "$&frequency"
+  end
+  destroy all
 end
 
-* BAND CHOICE
-* Of the last band above 800 MHz and the next band up, the one nearer 800 MHz at fine code 512
-* is kept. Either may still need a run of its own.
-let next = $band_code + 1
-set next_band = "$&next"
-if $kept_frequency = 0
-  alterparam band = $band_code
-  reset
-  tran 20p 9n
-  meas tran cross_first when v(r0p)=v(r0n) rise=1 from=3n
-  meas tran cross_last when v(r0p)=v(r0n) rise=2 from=3n
-  let frequency = 1 / (cross_last - cross_first)
-  set kept_frequency = "$&frequency"
+* BAND SEARCH
+* A larger band code adds bank capacitance, so the period grows about linearly with the code.
+* The band between the two nearest timed bands is interpolated on the period until two
+* adjacent bands straddle 800 MHz at fine code 512.
+set first_band = -1
+set second_band = -1
+if $fast_frequency le $target
+  set first_band = 0
+  set first_frequency = $fast_frequency
 end
-if $next_band <= 31
-  if $dropped_band <> $next_band
-    alterparam band = $next_band
+if $slow_frequency ge $target
+  set first_band = 31
+  set first_frequency = $slow_frequency
+end
+if $first_band < 0
+  let gap = $slow_band - $fast_band
+  let tries = 0
+  while gap > 1
+    if tries ge 12
+      echo "Error: the band search did not converge between bands $fast_band and $slow_band"
+      break
+    end
+    let tries = tries + 1
+    let guess = $fast_band + floor(gap * (1 / $target - 1 / $fast_frequency) / (1 / $slow_frequency - 1 / $fast_frequency) + 0.5)
+    if guess le $fast_band
+      let guess = $fast_band + 1
+    end
+    if guess ge $slow_band
+      let guess = $slow_band - 1
+    end
+    let stop = 50n + 3.5 / $slow_frequency
+    set guess = "$&guess"
+    set stop = "$&stop"
+    alterparam band = $guess
+    alterparam fine = 512
     reset
-    tran 20p 9n
-    meas tran cross_first when v(r0p)=v(r0n) rise=1 from=3n
-    meas tran cross_last when v(r0p)=v(r0n) rise=2 from=3n
-    let frequency = 1 / (cross_last - cross_first)
-    set dropped_frequency = "$&frequency"
+    tran 25p $stop
+    meas tran cross_first when v(r0p)=v(r0n) rise=1 from=50n
+    meas tran cross_last when v(r0p)=v(r0n) rise=3 from=50n
+    let frequency = 2 / (cross_last - cross_first)
+    echo "band $guess, fine code 512: $&frequency Hz"
+    if frequency gt $target
+      set fast_band = $guess
+      set fast_frequency = "$&frequency"
+    else
+      set slow_band = $guess
+      set slow_frequency = "$&frequency"
+    end
+    destroy all
+    let gap = $slow_band - $fast_band
   end
-  if abs($dropped_frequency - 800e6) < abs($kept_frequency - 800e6)
-    set band_code = $next_band
-    set kept_frequency = $dropped_frequency
+  set first_band = $fast_band
+  set first_frequency = $fast_frequency
+  set second_band = $slow_band
+  set second_frequency = $slow_frequency
+  if abs($slow_frequency - $target) lt abs($fast_frequency - $target)
+    set first_band = $slow_band
+    set first_frequency = $slow_frequency
+    set second_band = $fast_band
+    set second_frequency = $fast_frequency
   end
+end
+
+* FINE RANGE
+* The end of the fine range on the side of 800 MHz must pass it, in the band nearer 800 MHz or
+* else in the other. A ring that reaches 800 MHz in neither stops the bench without figures.
+set reach = 0
+set attempt = 1
+while $attempt le 2
+  set try_band = $first_band
+  set try_frequency = $first_frequency
+  if $attempt = 2
+    set try_band = $second_band
+    set try_frequency = $second_frequency
+  end
+  if $reach = 0
+    if $try_band ge 0
+      set end_code = 0
+      if $try_frequency lt $target
+        set end_code = 1023
+      end
+      let stop = 50n + 3.5 / (0.85 * $try_frequency)
+      set stop = "$&stop"
+      alterparam band = $try_band
+      alterparam fine = $end_code
+      reset
+      tran 25p $stop
+      meas tran cross_first when v(r0p)=v(r0n) rise=1 from=50n
+      meas tran cross_last when v(r0p)=v(r0n) rise=3 from=50n
+      let frequency = 2 / (cross_last - cross_first)
+      echo "band $try_band, fine code $end_code: $&frequency Hz"
+      if (frequency - $target) * ($try_frequency - $target) le 0
+        set reach = 1
+        set band_code = $try_band
+        set near_code = 512
+        set near_frequency = $try_frequency
+        set far_code = $end_code
+        set far_frequency = "$&frequency"
+      end
+      destroy all
+    end
+  end
+  let attempt = $attempt + 1
+  set attempt = "$&attempt"
+end
+if $reach = 0
+  echo "Error: 800 MHz is out of reach: no band passes it within the fine range"
 end
 
 * FINE CODE
-* A run at fine code 1023 gives the slope, and the code for 800 MHz is interpolated from 512.
-alterparam band = $band_code
-alterparam fine = 1023
-reset
-tran 20p 9n
-meas tran cross_first when v(r0p)=v(r0n) rise=1 from=3n
-meas tran cross_last when v(r0p)=v(r0n) rise=4 from=3n
-let frequency = 3 / (cross_last - cross_first)
-let slope = (frequency - $kept_frequency) / 511
-let code = floor(512 + (800e6 - $kept_frequency) / slope + 0.5)
-if code > 1023
-  let code = 1023
-end
-if code < 0
-  let code = 0
-end
-set fine_code = "$&code"
+* The code for 800 MHz is interpolated between the ends of the bracket, and once more with the
+* run at that code if it missed by 0.1 % or more. The nearer run gives the figures.
+if $reach = 1
+  set best_error = 1e12
+  set pass = 1
+  while $pass le 2
+    let code = floor($near_code + ($target - $near_frequency) * ($far_code - $near_code) / ($far_frequency - $near_frequency) + 0.5)
+    set fine_code = "$&code"
+    alterparam band = $band_code
+    alterparam fine = $fine_code
+    reset
+    tran 25p 58n
+    let level_half = @vsupply[dc] / 2
+    meas tran rise_first when v(clk_out)=level_half rise=1 from=50n
+    meas tran rise_last when v(clk_out)=level_half rise=5 from=50n
+    let high = 0
+    let index = 1
+    while index le 4
+      meas tran rise_at when v(clk_out)=level_half rise=$&index from=50n
+      meas tran fall_at when v(clk_out)=level_half fall=1 from=$&rise_at
+      let high = high + fall_at - rise_at
+      let index = index + 1
+    end
+    let frequency = 4 / (rise_last - rise_first)
+    let duty = 100 * high / (rise_last - rise_first)
+    echo "band $band_code, fine code $fine_code: $&frequency Hz, duty $&duty %"
+    if abs(frequency - $target) lt $best_error
+      let error = abs(frequency - $target)
+      set best_error = "$&error"
+      set best_code = $fine_code
+      set best_frequency = "$&frequency"
+      set best_duty = "$&duty"
+    end
+    if (frequency - $target) * ($near_frequency - $target) gt 0
+      set near_code = $fine_code
+      set near_frequency = "$&frequency"
+    else
+      set far_code = $fine_code
+      set far_frequency = "$&frequency"
+    end
+    let pass = $pass + 1
+    set pass = "$&pass"
+    if $best_error lt 0.001 * $target
+      set pass = 3
+    end
+    destroy all
+  end
 
-* DUTY CYCLE
-alterparam fine = $fine_code
-reset
-tran 20p 12.5n
-meas tran supply_level find v(vdd) at=0.5n
-let level_half = supply_level / 2
-meas tran rise_first when v(clk_out)=level_half rise=1 from=3n
-meas tran rise_at when v(clk_out)=level_half rise=6 from=3n
-meas tran fall_at when v(clk_out)=level_half fall=6 from=3n
-meas tran next_rise_at when v(clk_out)=level_half rise=7 from=3n
-let cycle = next_rise_at - rise_at
-let high = fall_at - rise_at
-* fold a fall that precedes the rise into the same cycle
-let high = high + cycle * (abs(high) - high) / (2 * abs(high))
-let duty_pct = 100 * high / cycle
-let frequency_mhz = 6e-6 / (next_rise_at - rise_first)
-let band_used = $band_code
-let fine_used = $fine_code
-print duty_pct frequency_mhz band_used fine_used
+* FIGURES
+* benches/duty_codes.py runs this search at the nominal corners and keeps the band, the fine
+* code and the slope of the last bracket as the start codes of the duty bench.
+  let duty_pct = $best_duty
+  let frequency_mhz = $best_frequency / 1e6
+  let band_used = $band_code
+  let fine_used = $best_code
+  let fine_gain_mhz = ($far_frequency - $near_frequency) / ($far_code - $near_code) / 1e6
+  print duty_pct frequency_mhz band_used fine_used fine_gain_mhz
+end
 .endc
 .end

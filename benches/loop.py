@@ -3,8 +3,8 @@ import subprocess
 import sys
 
 from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment, core_instance,
-                       fail, figures_in, header, line_sources, measure, need, run_bench,
-                       run_ngspice)
+                       fail, figures_in, header, line_sources, measure, need, place_band,
+                       run_bench, run_ngspice)
 
 COSIM = ROOT / "build" / "cosim" / "controller.vvp"
 RTL = ROOT / "rtl"
@@ -32,6 +32,11 @@ SLOPE_BAND = 16
 GAIN_OFFSET = 64                 # codes either side of the preset
 GAIN_ATTEMPTS = 2
 RING_START_WAIT = 30e-9
+
+# The operating point leaves the ring stalled with vring near vdd, and the fall of vring at
+# the start reaches the filtered header gate and holds the ring about 10 % fast for
+# microseconds. Stage 0 pushed apart at the operating point starts vring near its running level.
+RING_PUSH = ".ic v(xcore.r0p)=1.2 v(xcore.r0n)=0.2"
 TUNE_SETTLE = 5e-9
 TUNE_MEASURE = 10e-9
 GAIN_MEASURE = 15e-9
@@ -121,8 +126,8 @@ def reference_source(supply, stop, step_time, shift):
 def tuning_deck(environment, workdir, name, supply, windows, stop, sync=None):
     """Ring, DAC and bias at fixed codes, started at the operating point with the bias settled.
 
-    An .ic that pushes one stage apart stops the operating point from converging at ss, so the
-    ring starts from the state that the operating point leaves, within a few ns.
+    The divider's dynamic nodes have no DC path at the operating point, which then converges
+    only with 1 Gohm from every node to ground (rshunt, a few nA a node).
     """
     sync_line = ""
     if sync is not None:
@@ -137,9 +142,10 @@ def tuning_deck(environment, workdir, name, supply, windows, stop, sync=None):
     deck = workdir / (name + ".sp")
     deck.write_text("""Buttress-Gear open-loop tuning at the loop's corner
 %s
-.options method=trap
+.options method=trap rshunt=1e9
 vdd vdd 0 %g
 vref ref_in 0 0
+%s
 %s
 %s
 .control
@@ -151,7 +157,7 @@ set wr_vecnames
 wrdata %s_wave.txt v(clk_out) v(xcore.fb) v(div_sync)
 .endc
 .end
-""" % (header(environment), supply, lines, core_instance(), stop, name))
+""" % (header(environment), supply, lines, core_instance(), RING_PUSH, stop, name))
     return deck
 
 
@@ -181,39 +187,6 @@ def read_table(workdir, name, schedule):
     return table
 
 
-def place_band(table):
-    """Band and fine code nearest the target.
-
-    1/f is close to linear in the band code, because the bank adds binary-weighted
-    capacitance, so a parabola in 1/f through three bands at mid-code places the target band.
-    """
-    low, middle, high = (table[(SLOPE_BAND, fine)] for fine in (0, 512, 1023))
-    slope = (high - low) / (1023.0 * middle)
-    if slope <= 0:
-        fail("fine code does not raise the frequency in band %d" % SLOPE_BAND)
-
-    periods = [1.0 / table[(band, 512)] for band in TUNE_BANDS]
-
-    def centre_mhz(band):
-        period = 0.0
-        for index, node in enumerate(TUNE_BANDS):
-            weight = 1.0
-            for other in TUNE_BANDS[:index] + TUNE_BANDS[index + 1:]:
-                weight *= (band - other) / (node - other)
-            period += weight * periods[index]
-        return 1.0 / period
-
-    def preset(band):
-        return 512 + (TARGET_MHZ / centre_mhz(band) - 1.0) / slope
-
-    band = min(range(32), key=lambda candidate: abs(preset(candidate) - 512))
-    fine = int(round(preset(band)))
-    if not 0 <= fine <= 1023:
-        fail("no band reaches %.0f MHz inside the fine range (band %d needs code %d)"
-             % (TARGET_MHZ, band, fine))
-    return band, fine
-
-
 def fine_fit(table, band, codes):
     """Centre code, MHz there, and MHz per code below and above it, from three codes."""
     (x0, x1, x2) = codes
@@ -230,7 +203,8 @@ def run_tuning(environment, workdir, supply):
     windows, schedule, stop = tune_windows(plan, TUNE_MEASURE)
     _, seconds = run_ngspice(tuning_deck(environment, workdir, "tune", supply, windows, stop),
                              workdir)
-    band, fine = place_band(read_table(workdir, "tune", schedule))
+    band, fine = place_band(read_table(workdir, "tune", schedule), TARGET_MHZ, tuple(TUNE_BANDS),
+                             SLOPE_BAND)
 
     # FINE GAIN AND DIVIDER DELAY
     # Three codes around the preset give the fine gain where the loop will sit, and the run is
@@ -493,12 +467,13 @@ def transistor_deck(environment, workdir, name, supply, link, stop, step_time, s
     deck.write_text("""Buttress-Gear transistor loop
 %s
 .include %s
-.options method=trap minbreak=0.1p
+.options method=trap minbreak=0.1p rshunt=1e9
 vdd vdd 0 %g
 %s
 %s
 xcontroller vdd 0 %s
 + controller_link supply=%g
+%s
 %s
 %s
 .control
@@ -516,7 +491,8 @@ wrdata %s.txt v(ref_clk) v(xcore.fb) v(clk_out) v(early) v(lock) v(div_sync) cod
 .endc
 .end
 """ % (header(environment), link, supply, reference_source(supply, stop, step_time, PHASE_STEP),
-       bus_source(), ports, supply, core_instance(), start, fine_bits, stop, supply / 2,
+       bus_source(), ports, supply, core_instance(), RING_PUSH if start_running else "", start,
+       fine_bits, stop, supply / 2,
        code_trace(supply), enable_check(start_running, supply), name))
     return deck
 

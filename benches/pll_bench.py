@@ -74,18 +74,82 @@ def need(figures, name):
     return figures[name]
 
 
-def header(environment):
-    lines = [".include %s" % environment["SIGNOFF_HEADER"],
+def header(environment, models=None, core=None):
+    """Includes of a deck: the corner's models (or a shifted copy of them) and the blocks."""
+    lines = [".include %s" % (models or environment["SIGNOFF_HEADER"]),
              ".include %s" % environment["SIGNOFF_NETLIST"],
              ".include %s" % STANDARD_CELLS,
-             ".include %s" % (ROOT / "analog" / "pll_core.spice")]
+             ".include %s" % (core or ROOT / "analog" / "pll_core.spice")]
     return "\n".join(lines)
 
 
+# RING ASSEMBLY
+# The DCO benches judge the ring with exactly the loads it has in pll_core, the two
+# d2s_buffer copies. The divider and detector behind them do not load the ring and cost
+# about half of each run's time, so these benches simulate pll_core without them.
+DIVIDER_AND_DETECTOR = ("xprescaler", "xcounter", "xref_buffer", "xdetector", "xearly_driver")
+
+
+def write_ring_core(workdir):
+    """pll_core as ring_core, with the instances of the divider and detector left out."""
+    statements = []
+    for line in (ROOT / "analog" / "pll_core.spice").read_text().splitlines():
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+
+    def first_word(statement):
+        words = statement[0].split()
+        return words[0].lower() if words else ""
+
+    kept = [statement for statement in statements
+            if first_word(statement) not in DIVIDER_AND_DETECTOR]
+
+    # Wire loads of the nets that only the dropped blocks drove would leave those nets
+    # with no DC path, and the operating point fails on them.
+    driven = set()
+    for statement in kept:
+        if first_word(statement).startswith("x"):
+            for line in statement:
+                driven.update(line.lstrip("+").split()[1 if line is statement[0] else 0:])
+    kept = [statement for statement in kept
+            if not (first_word(statement).startswith("cw_") and statement[0].split()[1] not in driven)]
+    text = "\n".join(line for statement in kept for line in statement) + "\n"
+    for name in DIVIDER_AND_DETECTOR:
+        if re.search(r"^%s\b" % name, text, re.MULTILINE):
+            fail("%s is still in the ring assembly" % name)
+    text, count = re.subn(r"^(\.subckt|\.ends)\s+pll_core\b", r"\1 ring_core", text,
+                          flags=re.MULTILINE)
+    if count != 2:
+        fail("pll_core.spice does not hold one pll_core subcircuit")
+    path = workdir / "ring_core.spice"
+    path.write_text(text)
+    return path
+
+
+def shifted_models(environment, workdir, temperature, supply):
+    """Copy of the corner's model header at another temperature and supply.
+
+    The drift and start benches run the corner's process and passives away from its own
+    temperature and supply, which signoff fixes for the run. The copy keeps everything else
+    and fails if the header does not hold exactly one of each line it replaces.
+    """
+    text = Path(environment["SIGNOFF_HEADER"]).read_text()
+    for pattern, line in ((r"^\.temp\s+\S+\s*$", ".temp %g" % temperature),
+                          (r"^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=%g" % supply)):
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            fail("the model header holds %d lines for %s" % (count, line.split()[0]))
+    path = workdir / ("models_%g_%g.spice" % (temperature, supply))
+    path.write_text(text)
+    return path
+
+
 # CODE LINES
-def code_lines(band, fine, ring_on=1):
+def code_lines(band, fine, ring_on=1, bias_on=1):
     """Levels of the 43 lines that the controller drives."""
-    levels = {"bias_en": 1, "ring_en": ring_on, "sel0": 0, "sel1": 1, "div_sync": 0}
+    levels = {"bias_en": bias_on, "ring_en": ring_on, "sel0": 0, "sel1": 1, "div_sync": 0}
     for bit in range(5):
         levels["band%d" % bit] = (band >> bit) & 1
         levels["b%d" % bit] = (fine >> bit) & 1
@@ -97,14 +161,15 @@ def code_lines(band, fine, ring_on=1):
 def line_sources(windows, supply):
     """PWL sources and kit buffers that step every code line through the windows.
 
-    Each window is (start, band, fine, ring_on). The first window's levels hold from 0.
+    Each window is (start, band, fine, ring_on), or (start, band, fine, ring_on, bias_on).
+    The first window's levels hold from 0.
     """
     text = []
     for name in code_lines(0, 0):
         points = []
         level = None
-        for start, band, fine, ring_on in windows:
-            new = code_lines(band, fine, ring_on)[name] * supply
+        for start, *levels in windows:
+            new = code_lines(*levels)[name] * supply
             if level is None:
                 points.append("0 %g" % new)
             elif new != level:
@@ -115,12 +180,46 @@ def line_sources(windows, supply):
     return "\n".join(text)
 
 
-def core_instance():
+def core_instance(cell="pll_core"):
     thermometer = " ".join("t%d" % line for line in range(31))
     binary = " ".join("b%d" % bit for bit in range(5))
     band = " ".join("band%d" % bit for bit in range(5))
     return ("xcore vdd 0 ref_in bias_en ring_en %s\n+ %s\n+ %s sel0 sel1 div_sync\n"
-            "+ clk_out ref_clk early pll_core\ncload clk_out 0 100f" % (band, thermometer, binary))
+            "+ clk_out ref_clk early %s\ncload clk_out 0 100f" % (band, thermometer, binary, cell))
+
+
+# BAND PLACEMENT
+def place_band(frequency, target, bands=(0, 16, 31), slope_band=16):
+    """Band and fine code nearest the target, from three bands at mid-code and the fine slope.
+
+    frequency maps (band, fine) to a frequency in the target's unit. 1/f is close to linear
+    in the band code, because the bank adds binary-weighted capacitance, so a parabola in
+    1/f through three bands at mid-code places the target band.
+    """
+    low, middle, high = (frequency[(slope_band, fine)] for fine in (0, 512, 1023))
+    slope = (high - low) / (1023.0 * middle)
+    if slope <= 0:
+        fail("fine code does not raise the frequency in band %d" % slope_band)
+    periods = [1.0 / frequency[(band, 512)] for band in bands]
+
+    def centre(band):
+        period = 0.0
+        for index, node in enumerate(bands):
+            weight = 1.0
+            for other in bands[:index] + bands[index + 1:]:
+                weight *= (band - other) / (node - other)
+            period += weight * periods[index]
+        return 1.0 / period
+
+    def preset(band):
+        return 512 + (target / centre(band) - 1.0) / slope
+
+    band = min(range(32), key=lambda candidate: abs(preset(candidate) - 512))
+    fine = int(round(preset(band)))
+    if not 0 <= fine <= 1023:
+        fail("no band reaches the target inside the fine range (band %d needs code %d)"
+             % (band, fine))
+    return band, fine
 
 
 def run_bench(main):

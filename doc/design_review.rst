@@ -4,7 +4,8 @@ Design review
 The architecture plan was reviewed twice against the specification alone, by
 hand calculation and with no simulation. Each finding is a fault shown by a
 concrete case worked through the plan, and the plan was revised after the
-first review (DR-1 to DR-9).
+first review (DR-1 to DR-9). A third review measured the first landed blocks
+(R-1 to R-15), and a fourth worked the revised plan by hand (P-1 to P-5).
 
 The status column tells whether the test or run exists. Planned means it is
 not built yet. Runs in CI means its rows are judged by every sign-off run,
@@ -232,7 +233,7 @@ simulation. The fixes below are changes to the plan and its benches.
        disabled, then released with bias and enable ramped, and must
        oscillate within the start-up wait.
      - DCO start-up bench at tt, ss, ff and the skewed corners and crossings
-     - planned (bench not committed yet)
+     - runs in CI (dco_start, row ring_start), crossings outside CI
    * - DR2-5
      - The loop, duty and power benches all run at 800 MHz with N = 20, and
        the model divides ideally, so divide-by-6, divide-by-8 and div_sync
@@ -259,9 +260,222 @@ simulation. The fixes below are changes to the plan and its benches.
      - Loop bench row model_agreement, with the peak overshoot compared
      - planned
 
+Review of the first measured blocks
+-----------------------------------
+
+The third review read the first landed blocks, benches and controller and
+simulated the oscillator at the three sign-off corners and at the two
+temperature crossings (plain ngspice, schematic with wire loads).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R-1
+     - The ring followed the beta multiplier's current, which rises with
+       temperature (7.0 uA at ss, -40 C, high passives, 13.2 uA at ff,
+       125 C, low passives). Band 0 at fine 1023 ran at 697 MHz at ss and
+       -40 C, and band 31 at fine 0 at 527 MHz at ff and 125 C. The sign-off
+       corners pair slow with hot and fast with cold, so every row passed.
+     - blocker
+     - The ring current is a weighted sum of PTAT and CTAT currents, so the
+       frequency at fixed codes moves by 10 % or less over -40 to 125 C.
+       Targets of 900 MHz (band 0, ss, -40 C) and 440 MHz (band 31, ff,
+       125 C).
+     - Rows band_high_cold and band_low_hot (dco bench), with the margins as
+       own rows of the dco_drift bench
+     - runs in CI (the 900 and 440 MHz margins and band_low_hot not met, see signoff/pending)
+   * - R-2
+     - At +0.24 % a degree a part locked cold leaves the fine range after
+       about 12 C of warming, and lock is lost with supply and temperature
+       in range.
+     - blocker
+     - Temperature compensation (R-1) and an in-lock band step.
+     - Model drift case holding lock, logic bench case of the band step
+     - planned
+   * - R-3
+     - The gear and lock rule had no frequency check. With N = 16 and a band
+       set for 800 MHz the detector reads early, early, late, late, and gear
+       3 and lock were reached after 80 updates.
+     - blocker
+     - A Gray counter of feedback edges, and a window passes only if its
+       count equals its length.
+     - Logic bench cases at 15 to 30 % offset ending in a timeout
+     - planned
+   * - R-4
+     - Lock never dropped: with the detector stuck early for 300 cycles lock
+       stayed set, and N written while locked changed the divider with no
+       restart.
+     - major
+     - Loss of lock on a slip or a rail with no band left. A write to N, BAND
+       or the override restarts band search.
+     - Logic bench cases of a stuck detector and of N written in lock
+     - planned
+   * - R-5
+     - The final gear's exit test failed with 2 to 5 ps of detector noise or
+       a ring walk of 1 ps a cycle.
+     - major
+     - The final gear's threshold is set from the fitted noise of the
+       corner.
+     - Model row lock_time with seeded noise, logic bench noisy cases
+     - planned
+   * - R-6
+     - Gear 0's rail clearance of 96 codes at each end, against an overlap
+       as small as 170 codes, left targets inside the clearance of both
+       bands.
+     - major
+     - The clearance is at most half the measured overlap. Every state has
+       a timeout.
+     - Logic bench case with the target in the overlap of two bands
+     - planned
+   * - R-7
+     - The unit PMOS at W/L = 1 ran near VSG = 1.5 V, so pbias sat 0.16 to
+       0.25 V above ground, the pbias sink and the DAC reference went into
+       triode at corners, and the ring moved 3.6 % from 1.80 to 1.71 V.
+     - major
+     - Mirror units at W/L 4 to 8 or cascoded sinks, every mirror saturated
+       at 1.71 V, supply pushing of 1 % per 100 mV or less.
+     - Own row supply_pushing (dco_drift bench), bias bench in place
+     - runs in CI
+   * - R-8
+     - The static-phase-error bench drove the detector from kit inverters,
+       so the mismatch of ref_buffer and of the divider's output stage was
+       never sampled, and ref_buffer was trimmed against a copy of the stage.
+     - major
+     - The detector bench drives ref_in through ref_buffer and the
+       prescaled clock through the divider's output stage, with mismatch
+       everywhere, and ref_buffer is retrimmed against the real stage.
+     - Row static_phase_error on the whole path
+     - runs in CI
+   * - R-9
+     - The transistor loop cost 30 to 45 ms a point and did not lock,
+       because the ring was enabled before the bias had settled.
+     - major
+     - Two-run scheme in CI, a CTRL bias-wait field and the whole loop as a
+       make target.
+     - Rows transistor_cycles, transistor_count, transistor_correction,
+       lock_transistors_tt, lock_transistors, model_overshoot_agreement
+     - runs in CI (model_overshoot_agreement planned with the model)
+   * - R-10
+     - The DAC lines were decoded after the fine-code flop, so at 511 to 512
+       the DAC could see 480 or 543 for a moment.
+     - minor
+     - Lines decoded from the next code and registered together.
+     - Controller bench check that every line changes at the falling edge,
+       all together
+     - planned
+   * - R-11
+     - Shortening a window while it counts missed the equality and wrapped.
+     - minor
+     - Greater-or-equal compare.
+     - Controller bench case writing a shorter window mid-count
+     - planned (the bias wait already compares greater-or-equal)
+   * - R-12
+     - The duty bench clamped its fine code and did not judge the frequency
+       it ran at.
+     - minor
+     - The search fails when 800 MHz is out of reach, and an own row holds
+       the frequency to 796 to 804 MHz.
+     - Own row on duty.frequency_mhz
+     - runs in CI
+   * - R-13
+     - The controller testbench's model never wrapped phase and had no
+       noise, so no slip, false lock or loss of lock could occur in it.
+     - minor
+     - Phase wraps modulo the reference period, seeded noise and a case for
+       each rule.
+     - Logic bench with one planted logic fault
+     - planned
+   * - R-14
+     - The ring's phase noise at 1 MHz from 800 MHz was -71.6, -76.4 and
+       -69.2 dBc/Hz at tt, ss and ff, 13 to 21 dB above the window, almost
+       all of it flicker of the header's bias chain upconverted through
+       Gamma_dc.
+     - blocker
+     - Filtered header gate with a start-up bypass, a lower mirror ratio and
+       long devices in the chain. The model injects ring-current noise as
+       one source through Gamma_dc.
+     - Ring noise at tt, ss and ff (ISF and .noise), model rows jitter and
+       final_bandwidth
+     - runs in CI (ring noise); the model rows are planned
+   * - R-15
+     - Disabled, the core drew 1.06 mA at tt, because both d2s_buffer copies
+       fought in their cross-coupled stages with their inputs near 0.16 V.
+     - major
+     - The d2s_buffer takes the enable and parks its stages.
+     - Own row on the disabled current at each corner
+     - runs in CI (standby bench, also at ff and 125 C)
+
+Review of the revised plan
+--------------------------
+
+The fourth review worked cases by hand with the filter equations, with no
+circuit simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P-1
+     - With D = 1/2 the old code acts for half a cycle after each decision,
+       so a correct loop in its limit cycle moves the wrong way after every
+       sign change and a phase-based judge counts 7 wrong corrections in 20.
+     - blocker
+     - A correction is judged by the sign of the code step and the change of
+       feedback period over the half cycle in which the new code acts.
+     - Row transistor_correction, measurement tests with a polarity-swapped
+       synthetic record
+     - runs in CI
+   * - P-2
+     - A band step measured from two 64-cycle counts is good to about one
+       edge, which leaves 151 to 307 codes at N = 20 and ss, a slip and a
+       lost lock.
+     - blocker
+     - After an in-lock band step the loop re-enters gear 0 and descends,
+       and both final band-search counts start from div_sync.
+     - Model drift case, logic bench band-step case
+     - planned
+   * - P-3
+     - Gear 0 has period-4 limit cycles with peaks from 100 to 180 ps, so a
+       last-entry settling time is ill-conditioned.
+     - major
+     - Settling is the interpolated first zero crossing, the undershoot the
+       largest opposite error before the next.
+     - Rows model_agreement and model_overshoot_agreement
+     - planned
+   * - P-4
+     - With a two-sided temperature budget a ring that slows when hot fails
+       band_low at ff and -40 C and leaves extraction 1.2 % at ss and 125 C.
+     - major
+     - The frequency at fixed codes rises by 0 to 10 % from -40 to 125 C.
+     - dco_drift bench at both temperature ends of each corner, own rows
+       temperature_rise_low and temperature_rise_high
+     - runs in CI (rise of 11.8 % at ss not met, see signoff/pending)
+   * - P-5
+     - The loop bench's time left out its tuning run and the block
+       measurements for the fit.
+     - minor
+     - Tuning from an unlatched start, CI budget of 40 to 50 minutes, each
+       run's CPU time printed.
+     - Loop bench CPU times recorded at each corner
+     - runs in CI (CPU times in doc/loop.rst)
+
 Not reviewed
 ------------
 
-No finding of either review concerns the layout and extraction flow, the
-OpenROAD timing, bias start-up, the duty-cycle mismatch or the run times of
-the mismatch runs. The first review did not reach them.
+No finding of the four reviews concerns the layout and extraction flow, the
+OpenROAD timing, the duty-cycle mismatch or the run times of the mismatch
+runs. The third review simulated bias start-up and the ring's start from its
+latched state at the sign-off corners and both crossings and found them sound.

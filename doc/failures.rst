@@ -25,6 +25,60 @@ bias
    ``nbias`` are made by separate output branches. The ``pbias`` sink uses the
    weak-inversion density of ``core_n`` for a low VDSAT.
 
+**Ring followed the beta multiplier's PTAT current**
+   *Cause.* The ring current was a mirror of the beta multiplier alone,
+   which rises with temperature, so the ring gained about 0.24 % a degree.
+   Band 0 at fine 1023 ran at 683 MHz at ss and -40 C, and band 31 at fine 0
+   at 574 MHz at ff and 125 C, while every sign-off corner passed.
+
+   *Fix.* pbias carries the sum of three PTAT sinks and a CTAT branch (the
+   VGS of a wide NMOS held across its own res_high_po by a follower), weighted
+   so that the ring rises with temperature at every corner.
+
+**Temperature rise followed the resistor corner**
+   *Cause.* In moderate or strong inversion the PTAT share goes partly as one
+   over R squared, so its rise moved by 2.4 % (W/L 5) to 10 % (W/L 0.5)
+   between the resistor corners.
+
+   *Fix.* The core runs in deep weak inversion (w=60 l=4, K = 8), where it
+   goes as one over R, and the rise of the unit current stays within 0.8 %
+   over the five corners.
+
+**pbias units at W/L 6 still only 0.37 V above vss**
+   *Cause.* The standard PMOS needs about 1.34 V of VSG for 10 uA at W/L 6 at
+   ss and -40 C, which left the CTAT follower no room.
+
+   *Fix.* The pbias unit and every unit on pbias are pfet_01v8_lvt w=24 l=4,
+   so pbias stays 0.8 V or more above vss at 1.71 V.
+
+**Unit current moved 0.7 % per 100 mV**
+   *Cause.* The drains of the degenerated device and the PTAT sinks followed
+   vdd, and in weak inversion DIBL moves their current exponentially.
+
+   *Fix.* NMOS cascodes gated by nbias hold both drains. The unit current now
+   moves 0.1 to 0.2 % per 100 mV.
+
+**Operating point failed with the cascode gate on ctat_gate**
+   *Cause.* That gate coupled the CTAT loop into the core, gmin and source
+   stepping failed and ngspice fell back to a slow transient operating point.
+
+   *Fix.* The cascode gate is nbias.
+
+**Core stuck near a tenth of its current**
+   *Cause.* The start-up sense device (w=2 l=0.5) let go at nbias near
+   0.55 V, about 0.2 uA, and the larger core then grew over more than 4 us.
+
+   *Fix.* The sense device is w=0.42 l=4, so the kick holds until nbias is
+   near 0.8 V.
+
+**CTAT follower oscillated over microseconds**
+   *Cause.* ctat_gate had only wiring capacitance while ctat_foot carried
+   2.7 pF of sense gate, so the second pole sat below unity gain. pbias moved
+   by 82 mV and the unit current swung from 5 to 11 uA, which 50 ns runs from
+   the operating point did not show.
+
+   *Fix.* A 1.6 pF MIM on ctat_gate makes it the dominant pole.
+
 dco_core
 --------
 
@@ -59,6 +113,40 @@ dco_core
 
    *Fix.* The main and cross-coupled devices were widened by a quarter, which
    lowers ``vring`` by about 90 mV at the same current.
+
+**Bias-chain flicker set the ring's phase noise**
+   *Cause.* The header mirrored 60 uA from a chain of short devices onto
+   500 uA, and their flicker reached the ring current directly. The ring read
+   -72, -76 and -69 dBc/Hz at 1 MHz from 800 MHz at tt, ss and ff.
+
+   *Fix.* Long devices (l=4) in the chain, a diode-to-header ratio of 4, and
+   the header gate behind a 30 kohm res_high_po with 3 pF of MIM beside the
+   header's own gate, a corner near 170 kHz. The ring now reads about -91 dBc/Hz.
+
+**Ring quieter than its noise window**
+   *Cause.* With a 100 kohm filter the ring read -95.3, -94.6 and
+   -95.2 dBc/Hz, under the -94 dBc/Hz floor that the final bandwidth assumes.
+
+   *Fix.* The filter resistor is 30 kohm.
+
+**Filter bypass never closed after power-up with en high**
+   *Cause.* The first timer was precharged only while en was low, so after
+   power-up it started expired and the header gate crept through the filter
+   for microseconds.
+
+   *Fix.* The timer charges from vss through a copy of the header diode and
+   is reset while en is low.
+
+**PMOS bypass switch nearly off**
+   *Cause.* The header gate sits 0.6 to 1.1 V above vss, under the PMOS
+   threshold, so it lagged its diode by 0.2 V when the bypass opened.
+
+   *Fix.* The switch is an NMOS, driven by a NOR of en_b and the timer.
+
+**Header at l=2 pushed the ring by 1.2 to 1.5 % per 100 mV**
+   *Cause.* The header's VSD follows vdd while its diode's does not.
+
+   *Fix.* Header and diode at l=3, W/L 24, with the bias cascodes above.
 
 fine_dac
 --------
@@ -124,6 +212,21 @@ d2s_buffer
 
    *Fix.* Keepers are placed only on the second and third stages.
 
+**Disabled core drew 1.06 mA at tt**
+   *Cause.* With bias and ring disabled the ring nodes settle near 0.16 V, so
+   both inputs of each copy sat there, the comparator nodes stayed mid-rail
+   and both cross-coupled stages fought, about 0.5 mA a copy.
+
+   *Fix.* The buffer takes ``en``. Low, it turns the comparator mirrors off
+   and forces the first nodes to opposite rails, so every stage agrees with
+   its keepers. A copy then draws 1.5 nA at tt.
+
+**Output parked low leaked 3.7 uA a copy at ff, 125 C**
+   *Cause.* The off 17 um driver PMOS leaks through to the low output.
+
+   *Fix.* The disabled buffer parks its output high, which leaves 1.26 uA a
+   copy at that corner.
+
 ref_buffer
 ----------
 
@@ -137,6 +240,23 @@ ref_buffer
    *Fix.* Both stages are the ``fb`` path (flop output inverter, then ``fb``
    driver) scaled by about 3.4, the ratio of the two loads. The rising delay is
    now within 3 ps of the ``fb`` copy at tt, ss and ff.
+
+**ref_buffer 127 ps short of the real feedback stage**
+   *Cause.* The two-inverter buffer (74 ps at tt) was matched to an inverter
+   copy of the fb driver, while the counter's own stage (clock inverter,
+   stacked flop output, fb driver) takes 201.6 ps from the prescaled edge.
+   The whole path then read near +120 ps.
+
+   *Fix.* Four stages copy the stacked output and the driver behind two long
+   inverters, within -2.0, -3.1 and -5.4 ps of the stage at tt, ss and ff.
+
+**Stack loading pulled ss away from ff**
+   *Cause.* Delay added by loading the stacked stage's output, or by its
+   junction areas, slowed ss by 7 to 15 ps more than the feedback stage, the
+   two-device stack being the most corner-sensitive stage.
+
+   *Fix.* The delay is taken in the output pull-up, which moves tt, ss and
+   ff alike, and the stack node drives only a 1 um NMOS.
 
 tspc_div2 and div_counter
 -------------------------
@@ -204,6 +324,26 @@ tspc_div2 and div_counter
 
    *Fix.* The latches are open whenever ``clear`` is high, which covers the
    terminal pulse and the whole sync hold.
+
+**Disabled divider drew 24 to 540 uA**
+   *Cause.* With the ring stopped and the d2s copy parked, the dynamic nodes
+   of ``tspc_div2`` and ``div_counter`` floated to 0.3 to 1.1 V and conducted
+   through the gates they drive. The detector added more as ``fb`` and
+   ``fbb`` went mid-rail.
+
+   *Fix.* Both blocks take ``en`` and park every undriven node with a
+   minimum clamp, each against its drivers for either held counter state. The
+   disabled core draws 0.02 to 0.35 uA at tt, ss and ff and 9.1 uA at ff,
+   125 C.
+
+**Clamp on fb_latch dropped as redundant**
+   *Cause.* Its own input seemed to hold ``fb_latch`` low, but a high
+   ``fb_latch`` holds ``fb_dynamic`` low against its clamp, and the parked
+   counter settled with ``state`` and ``state_n`` both near 1.5 V (665 uA at
+   tt).
+
+   *Fix.* The clamp is back, with its twin on ``fbb_latch`` so both flops
+   carry the same load.
 
 strongarm_bbpd
 --------------
@@ -375,6 +515,75 @@ Divider bench
    *Fix.* Every run starts with uic, and ``fb`` and sync edges are counted only
    after 5 ns.
 
+DCO bench
+~~~~~~~~~
+
+**LSB pairs read up to twice the LSB**
+   *Cause.* At the 25 ps step limit each ring period carried about 0.3 ps of
+   numerical noise, which averages only as one over the root of the window,
+   so a 20-period window scattered by about 60 ppm and a pair by as much as
+   the 110 ppm LSB. The first pair also started 27 ns after the step from
+   1023 to 512, with the ring still about 30 ppm fast. An operating point of
+   the DAC alone puts both carries within 0.002 LSB of their neighbours, so
+   the 229 ppm at ff was the bench, not the DAC.
+
+   *Fix.* A 10 ps step with reltol 5e-4, pair windows of two divider
+   cycles, 60 ns after the half-range step, and a 50 ppm limit on the drift
+   between the halves of a pair window.
+
+**10 ps transient stopped at ff**
+   *Cause.* With the default reltol ngspice stopped on a time step too small
+   at the band 1 to 2 step (41 ns, ff, -40 C).
+
+   *Fix.* reltol 5e-4.
+
+**Frequencies 11 % fast from the operating point**
+   *Cause.* The operating point leaves the ring stalled with ``vring`` near
+   vdd. At the start ``vring`` falls by about half a volt, which reaches the
+   filtered header gate through the header's overlap capacitance, and the
+   filter holds that error for microseconds. Band 0 at fine 1023 read
+   1169 MHz at 30 ns and 1116 MHz at 600 ns, against about 1052 MHz.
+
+   *Fix.* Stage 0 is pushed apart at the operating point, which starts
+   ``vring`` near its running level. The ring then reads 1054.4 MHz at 30 ns
+   and 1052.1 MHz at 600 ns.
+
+**Pairs drifting by more than an LSB**
+   *Cause.* After the step to the first pair the ring drifts by a few ppm a
+   ns for microseconds, as the filtered header recovers, which is several
+   LSB over a pair's windows.
+
+   *Fix.* Each pair is read as A, B, B, A at equal spacing, which cancels a
+   linear drift, and the bench fails when the drift bends by more than 25 ppm
+   within a pair.
+
+**Divider nets left floating in the ring assembly**
+   *Cause.* The first ring assembly for the DCO benches dropped the divider
+   and detector but kept their wire loads, so ``fb``, ``fbb``, ``ref_clk`` and
+   ``early`` had no DC path. The operating point failed and the transient
+   fallback ran for over 25 minutes.
+
+   *Fix.* The assembly drops the wire loads of nets that no kept block drives.
+
+**Operating point of the whole core failed**
+   *Cause.* With the divider's enable high, its parked dynamic nodes have no
+   DC path, and gmin and source stepping both failed on the whole core. The
+   loop bench's tuning run fell back to a transient operating point of over
+   28 minutes.
+
+   *Fix.* The loop bench's decks add 1 Gohm from every node to ground
+   (rshunt), which draws a few nA from each node.
+
+Start bench
+~~~~~~~~~~~
+
+**Breakpoint on a difference of two nodes**
+   *Cause.* ``stop when v(a) - v(b) > 0.3`` is not parsed, so the run went on
+   to its 2 us end with the ring running, 9 minutes at tt.
+
+   *Fix.* A behavioural source carries the difference and the breakpoint
+   watches it.
+
 Detector bench
 ~~~~~~~~~~~~~~
 
@@ -409,3 +618,120 @@ Detector bench
 
    *Fix.* Plain runs point ``SPICE_USERINIT_DIR`` at a ``.spiceinit`` with the
    same settings as signoff.
+
+Duty and detector cost
+~~~~~~~~~~~~~~~~~~~~~~
+
+**Duty search cost four times the old bench**
+   *Cause.* Every sample searched band and fine code with 7 to 9 transients,
+   each with 50 ns of settling, about 130 CPU-minutes for the 60 samples.
+
+   *Fix.* ``benches/duty.py`` starts each sample from the corner's codes in
+   ``benches/duty_codes.txt`` (written by ``benches/duty_codes.py`` with the
+   full search), sets the fine code with short probes, and times one run after
+   50 ns. A probe from 5 to 10 ns held only three whole periods at tt, so
+   probes run to 12 ns, and a correction step taken from one slope landed 0.6
+   to 1.2 % short at low codes, so probes repeat with the gain of the last two.
+
+**Detector bench cost three times the old deck**
+   *Cause.* Every run carries the prescaler and counter, and 14 runs a sample
+   cost 776 to 914 CPU-s a corner.
+
+   *Fix.* Eight halvings at a 4 ps step, and tau fitted from the resolve times
+   of the halvings near the flip instead of four extra runs (338 to 389 CPU-s
+   a corner).
+
+**Detector runs ended before near-flip decisions resolved**
+   *Cause.* With the clock edge 550 ps into a 1 ns run the latch was still
+   unresolved at the end, and the bisection read a false +48 ps.
+
+   *Fix.* Earlier edges and a run that ends 1.05 ns after the clock.
+
+**Duty search in one transient did not settle**
+   *Cause.* After a fine step of 89 codes the ring swung between 785 and
+   800 MHz for over 60 ns, and a 512-code step read 0.23 % off a settled run.
+
+   *Fix.* Every timed code runs from its own operating point with 50 ns of
+   settling.
+
+Standby bench
+~~~~~~~~~~~~~
+
+**Operating point on the counter's balanced keeper**
+   *Cause.* Before the divider parked itself, the operating point found the
+   counter's keeper pair balanced, with ``fb`` and ``fbb`` near vdd and the
+   detector fighting them, and read 640 uA.
+
+   *Fix.* The divider's enable clamps set the counter state, so the bench
+   needs no initial condition.
+
+Ring noise script
+~~~~~~~~~~~~~~~~~
+
+**Reference period taken while the ring still settled**
+   *Cause.* The reference stretch began 12 ns after the ``vring`` initial
+   condition, with the period still moving by 0.25 ps a cycle, so every kick
+   read about 0.5 ps late.
+
+   *Fix.* The reference starts at 30 ns and the phase fit carries a
+   quadratic drift term.
+
+**Kicks of opposite sign disagreed by 16 to 33 % at ss**
+   *Cause.* Each kick leaves a slow tail of about 0.02 ps that the next
+   segments take up. Tighter tolerances did not change it and the error fell
+   as one over the charge, so it was not nonlinearity.
+
+   *Fix.* Kicks of 0.6 fC at 200 points a period, and the linearity check
+   compares only kicks whose predecessor had the same sign.
+
+**Ring-current noise converted through the ISF of one node**
+   *Cause.* Taken through the mean ISF of ``r0p`` the ``vring`` noise read 6
+   to 7 dB low, because the ring current enters a node through its PMOS
+   while the node rises, where the ISF is largest.
+
+   *Fix.* The script weights each node's ISF by its PMOS conductance over the
+   cycle. That route agrees with the frequency step of a small DAC step to
+   within 1 to 6 %.
+
+**Search read 7 % fast on the filtered header**
+   *Cause.* The drop of ``vring`` at the start reaches the filtered header
+   gate through the header's overlap capacitance and recovers over
+   microseconds.
+
+   *Fix.* Every transient of the script starts with ``vring`` near its
+   running level.
+
+Rows not met
+------------
+
+**Temperature rise of 0 to 10 % at fixed codes**
+   *Attempts.* (1) A PTAT and CTAT sum with the core at W/L 5 moved the
+   unit current's rise by 2.4 % between the resistor corners. (2) At W/L 0.5
+   the rise moved by 10 %. (3) The core in deep weak inversion (W/L 15) holds
+   the current's rise within 0.8 % over the five corners, and the mix was
+   centred between the worst band ends: band 31 at ss rises by 11.1 % and
+   band 0 at ff by -1.2 % (dev deck ``benches/dev/ring_frequency.sp``).
+
+   *Cause.* At a constant current the ring itself moves by -3.0 to +6.6 %
+   from -40 to 125 C, depending on the MOS corner and the band end. A mix
+   weighted by resistors follows the resistor corner, not the MOS corner, so
+   no one weighting puts all six band ends inside 0 to 10 %. The rows that
+   the rise protects still hold (band 0 rises at ss, band 31 at ff).
+
+**Band ends with room for extraction (900 and 440 MHz)**
+   *Attempts.* One weighting of the mix, analysed against the bank. Band 0 at
+   fine 1023 reaches 845 MHz at ss, -40 C, and band 31 at fine 0 465 MHz at
+   ff, 125 C (dev deck).
+
+   *Cause.* The res_high_po spread (about 14 %) and the 1 um by 1 um MIM
+   units (about 28 % between cap corners) hold the ratio of those two band
+   ends to about 1.8, against 2.05 needed, and the 6.5 % step limit leaves
+   about 6 % more bank ratio. Larger or lower-spread bank units are needed.
+
+**Supply pushing at ff, band 0, -40 C**
+   *Attempts.* (1) Header at l=2 with the first bias: 1.2 to 1.5 % per
+   100 mV. (2) Header at l=3 and cascodes in the bias: 0.96 to 1.05 % per
+   100 mV at ff, band 0.
+
+   *Cause.* What is left comes mostly from the DAC's output mirror at
+   l=0.25.

@@ -64,18 +64,27 @@ controller's own enables go to monitor nodes that the bench requires to stay
 high from 10 ns on. The band and fine lines come from the controller, so the
 bank and the DAC switch to the preset about 1.5 ns into the run.
 
-An ``.ic`` that pushes one ring stage apart stops the operating point from
-converging at ss (gmin and source stepping both fail, and the transient
-operating point ran for over ten minutes), so both transistor decks start the
-ring from the state that the operating point leaves. The ring then gives its
-first edge about 2 ns into the run at ss.
+Both transistor decks add 1 Gohm from every node to ground (``rshunt``). The
+divider's parked dynamic nodes have no DC path with its enable high, and
+without it gmin and source stepping both fail on the whole core and the
+transient operating point ran for over 28 minutes at tt. Both decks also push
+stage 0 apart at the operating point. The operating point leaves the ring
+stalled with ``vring`` near vdd, and the fall of ``vring`` at the start reaches
+the filtered header gate and holds the ring about 10 % fast for microseconds
+(see doc/oscillator.rst). With the push the ring starts near its running
+level and drifts by about 0.2 % over 600 ns.
+
+The settling run's phase model has no slow tail after a code step, while the
+ring on transistors keeps a few percent of each step for about a microsecond
+through the filtered header gate. This is listed in ``signoff/pending``.
 
 Results
 -------
 
 The figures below come from the local ``signoff run
 signoff/buttress_gear.toml`` of the revision that added the two-run scheme
-and the charge-cancelling fine DAC. The settling run's blocks are the fitted
+and the charge-cancelling fine DAC, before the ring current was compensated
+and filtered. The CI run of the present revision reads the same rows again. The settling run's blocks are the fitted
 phase model and the transistor detector path, and the transistor run's are
 the schematics of every block.
 

@@ -68,7 +68,7 @@ xdac vdd 0 vdd pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t
 cw_vring vring 0 5f
 cw_pbias pbias 0 10f
 xnbias_load vdd nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoutput vdd 0 r0p r0n clk_out d2s_buffer
+xoutput vdd 0 vdd r0p r0n clk_out d2s_buffer
 cload clk_out 0 100f
 
 .control

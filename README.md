@@ -17,32 +17,31 @@ Buttress-Gear is a 480 to 800 MHz integer-N bang-bang digital PLL in SKY130 at 1
 
 ## Results
 
-Every figure below comes from the schematic (the transistor netlists of `analog/` with junction areas and estimated wire loads) in one local run of `signoff run signoff/buttress_gear.toml`, the revision that added the DCO bench, the two-run loop bench and the charge-cancelling fine DAC. Nothing comes from an extracted layout or from the loop model yet.
+Every figure below comes from the schematic (the transistor netlists of `analog/` with junction areas and estimated wire loads). Nothing comes from an extracted layout or from the loop model yet. The column "Run" names where each figure was read: "sim" is a `signoff sim` of that bench on this revision's circuits, "CI" the sign-off run of `.ci/run`, and "dev deck" a development deck under `benches/dev/`.
 
-| Row | Limit | Figure | Bench |
+| Row | Limit | Figure | Run |
 |---|---|---|---|
-| Coarse bands cover 480 to 800 MHz (row 1) | band 31 at most 480, band 0 at least 800 MHz | 271 to 415 MHz and 966 to 1163 MHz at tt, ss, ff | dco at tt, ss, ff |
-| Band 0 at ss, -40 C (row 1 at the crossing) | at least 800 MHz | 683 MHz, not met | dco at ss, -40 C |
-| Band 31 at ff, 125 C (row 1 at the crossing) | at most 480 MHz | 574 MHz, not met | dco at ff, 125 C |
-| Band overlap (row 1) | at least 20 % of a step | 49 % (ss) | dco at tt, ss, ff |
-| Fine LSB (row 1) | at most 200 ppm | 229 ppm at ff, not met (107 to 180 ppm at tt and ss) | dco at tt, ss, ff |
-| Fine range over the largest step (row 1) | at least 1.2 | 1.48 (ss) | dco at tt, ss, ff |
-| Static phase error (row 2) | +/-50 ps, 3 sigma | -17.0 to +14.8 ps (ss) | detector, 30 mismatch samples at tt, ss, ff |
-| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.1 to 53.1 % (ss) | duty, 20 mismatch samples at tt, ss, ff |
+| Band 0 at ss, -40 C (row 1 at the crossing) | at least 800 MHz | 844.5 MHz | dco_drift sim, tt/ss/ff |
+| Band 31 at ff, 125 C (row 1 at the crossing) | at most 480 MHz | 491 MHz, not met | dco_drift sim |
+| Margins for extraction (own rows) | 900 and 440 MHz | 844.5 and 491 MHz, not met | dco_drift sim |
+| Rise at fixed codes, -40 to 125 C (own rows) | 0 to 10 % | 3.0 to 11.8 %, not met at ss and tt | dco_drift sim |
+| Supply pushing (own row) | 1 % per 100 mV | 0.92 to 1.00 % | dco_drift sim |
+| Ring start from the latched state (own row) | 2000 ns | 518 to 975 ns | dco_start sim |
+| Ring L(1 MHz) at 800 MHz (own row) | -94 to -90 dBc/Hz | -91.6 to -90.9 dBc/Hz | ring_noise sim |
+| Disabled core current (own rows) | 10 uA | 0.016 to 0.35 uA, 9.1 uA at ff and 125 C | standby sim |
+| Static phase error, whole path (row 2) | +/-50 ps, 3 sigma | -33.5 to +13.8 ps | detector sim, 30 samples |
+| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.4 to 52.7 % at 798.4 to 800.8 MHz | duty sim, 20 samples |
+| Reference buffer against the real feedback stage | +/-10 ps | -5.4 to -2.0 ps | ref_buffer sim |
+| Bias unit current and settling | 9 to 12 uA, 2000 ns | 9.20 to 11.63 uA, 1529 to 1823 ns | bias sim |
 | Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | model |
 | Power at 800 MHz, tt (row 7) | 40 mW | not built | power |
 | Model agreement (row 8) | 20 % | not built | loop and model |
-| Lock, settling run (lock_transistors_tt, lock_transistors) | at least 16 cycles | 69 at tt, 93 at ss and ff | loop, settling run |
-| Transistor run cycles, count errors, wrong corrections | at least 10, 0, 0 | 12, 0, 0 at tt, ss, ff | loop, transistor run |
-| Divider count, N = 12, 16, 20, up to 1.6 GHz | 0 errors | 0 | divider at tt, ss, ff |
-| Feedback duty | 48 to 52 % | 49.98 to 50.01 % | divider at tt, ss, ff |
-| Divider restart latency | 3 ns | 1.31 ns (ss) | divider at tt, ss, ff |
 
-The blocks' own rows (bias current and settling, D2S duty and edges, reference buffer match) are met in the same run; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints.
+The coarse-band table (band_low, band_high, band_overlap, fine_lsb, fine_range) and the loop bench's rows are read in the CI run, and their figures are in `doc/oscillator.rst` and `doc/loop.rst` with the run that made them. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`.
 
-The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a 16-cycle run with every block on transistors, started at the operating point and judged cycle by cycle. `doc/loop.rst` has the runs, their cost and their results, and `doc/oscillator.rst` the tuning curves and the spread between corners.
+The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a 16-cycle run with every block on transistors, started at the operating point and judged cycle by cycle. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
 
-The local sign-off run took 38 minutes of wall time on eight cores and about 194 CPU-minutes with eight ngspice runs sharing the cores: dco 88 and loop 60, as the benches print them, and the other block benches about 46. The CI run of the same sources (`.ci/run` in a fresh clone) took 37 minutes of wall time and 189 CPU-minutes. Alone, the same decks run about a third faster. This is over the aim of 180 CPU-minutes for CI, so a 2-core machine needs about 95 minutes, and the DCO bench is the one to cut (listed in `signoff/pending`).
+CI_COST_HERE
 
 ## Running it
 
@@ -56,7 +55,7 @@ Run the unit tests and then the whole sign-off:
 
     make check
 
-The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt`.
+The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt`. The ring's phase noise at one corner is `make ring-noise CORNER=tt`, and `make crossings` runs each block's shortest bench at the crossing corners of `benches/crossings.toml`. The duty bench starts from the codes in `benches/duty_codes.txt`, which `python3 benches/duty_codes.py` writes again after any change to the ring's blocks (the bench fails until it does).
 
 `bash .ci/run` does both on a fresh machine, after installing the Debian packages it uses, and prints `signoff/pending`.
 
@@ -65,10 +64,10 @@ The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit per block, and the assembly `pll_core` |
-| `benches/` | ngspice decks of the block benches, the DCO bench (`dco.py`) and the loop bench (`loop.py`) |
+| `benches/` | ngspice decks of the block benches and the command benches (`dco.py`, `dco_drift.py`, `dco_start.py`, `ring_noise.py`, `duty.py`, `loop.py`) |
 | `benches/dev/` | development decks (the behavioural loop, the fine DAC step), not part of the product |
 | `rtl/` | the controller in SystemVerilog, its co-simulation top and its unit testbench |
 | `meas/` | the C++ measurement tool `bg_measure` |
-| `tests/` | unit tests of the measurement code; `tests/cases/` holds inputs written by the project |
+| `tests/` | unit tests of the measurement code and the bench arithmetic; `tests/cases/` holds inputs written by the project, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table and the failure notes |
