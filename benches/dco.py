@@ -11,12 +11,6 @@ import pll_bench as bench
 TIME_STEP = 10e-12
 RELATIVE_TOLERANCE = 5e-4
 ENDS_TIME_STEP = 25e-12          # the band ends need 0.1 %, not the LSB
-# Bias and ring are enabled at the operating point, which leaves the ring stalled with vring
-# near vdd. Left there, the jump of vring at the start reaches the filtered header gate
-# through the header's overlap capacitance, and the ring ran 11 % fast at 30 ns and still 6 %
-# at 600 ns (tt, band 0, fine 1023). Stage 0 is pushed apart at the operating point, which
-# puts vring near its running level, and the ring then drifts by only 0.2 % over 600 ns.
-START_PUSH = (1.2, 0.2)          # V on r0p and r0n at the operating point
 START_SETTLE = 30e-9
 BAND_SETTLE = 2.5e-9
 CODE_SETTLE = 20e-9
@@ -162,7 +156,7 @@ vdd vdd 0 %g
 vref ref_in 0 0
 %s
 %s
-.ic v(xcore.r0p)=%g v(xcore.r0n)=%g
+%s
 
 .control
 set num_threads=1
@@ -178,8 +172,8 @@ wrdata %s_wave.txt v(clk_out)
 .endc
 .end
 """ % (bench.header(environment, models, bench.write_ring_core(workdir)), RELATIVE_TOLERANCE, supply,
-       bench.line_sources(steps, supply), bench.core_instance("ring_core"), START_PUSH[0],
-       START_PUSH[1], time_step, stop,
+       bench.line_sources(steps, supply), bench.core_instance("ring_core"), bench.RING_PUSH,
+       time_step, stop,
        stop - 1e-9, name))
     return deck
 
@@ -210,11 +204,7 @@ def band_ends(environment, workdir, temperature, supply, models=None):
         seconds += run_seconds
         schedule = workdir / (name + "_schedule.txt")
         schedule.write_text("\n".join(rows) + "\n")
-        result = bench.measure("freq", workdir / (name + "_wave.txt"), "v(clk_out)", schedule)
-        frequencies = [float(line.split()[-1]) for line in result.splitlines() if line.strip()]
-        if len(frequencies) != 1:
-            bench.fail("%s: %d frequencies for one window" % (name, len(frequencies)))
-        found.append(frequencies[0])
+        found += bench.window_frequencies(workdir / (name + "_wave.txt"), schedule, 1)
     return found[0], found[1], seconds
 
 
@@ -234,10 +224,7 @@ def tuning_table(environment, workdir, supply):
     trimmed = [whole_periods(wave, row) for row in rows[-pairs:]]
     pair_schedule = workdir / "dco_pairs.txt"
     pair_schedule.write_text("\n".join(trimmed) + "\n")
-    result = bench.measure("freq", wave, "v(clk_out)", pair_schedule)
-    frequencies = [float(line.split()[-1]) for line in result.splitlines() if line.strip()]
-    if len(frequencies) != pairs:
-        bench.fail("%d pair frequencies for %d windows" % (len(frequencies), pairs))
+    frequencies = bench.window_frequencies(wave, pair_schedule, pairs)
 
     # SETTLING CHECK
     # A drift that bends within a pair's windows is not cancelled, and reads into the LSB.

@@ -59,19 +59,19 @@ cw_late late 0 2f
 .control
 set num_threads=1
 
-* Each run measures lead (ref_in rising minus prescaled falling, both at mid-supply, ps),
+* Each run measures advance (ref_in rising minus prescaled falling, both at mid-supply, ps),
 * resolve (ref_clk to a split of vdd/2 between the latch outputs, ps) and decision (1 for early).
-* Zero lead is the divider's nominal timing, where the reference edge at ref_in meets the
+* Zero advance is the divider's nominal timing, where the reference edge at ref_in meets the
 * prescaled edge that launches fb.
 * A 4 ps step moves the flip by under 0.01 ps against 2 ps at tt and ff, and halves the cost.
 set span = 80e-12
 set steps = 8
-let run_lead = vector(16)
+let run_advance = vector(16)
 let run_resolve = vector(16)
 
 * BISECTION
-* The first run has fb leading by the whole span and must decide early. The lead moves one for
-* one with the skew, so that run places the bracket between leads of 30 ps and -45 ps, which
+* The first run has fb ahead by the whole span and must decide early. The advance moves one for
+* one with the skew, so that run places the bracket between advances of 30 ps and -45 ps, which
 * hold the flip at every corner with a wide margin. An end counts only once a run has decided
 * there, and a flip outside the bracket stops the bench. Eight halvings leave 0.29 ps between
 * the ends, so the offset is read to within 0.15 ps.
@@ -94,24 +94,24 @@ while k < $steps + 1
   meas tran split_edge when split=$&half rise=1
   meas tran early_end find v(early) at=1590p
   meas tran late_end find v(late) at=1590p
-  let lead = (reference_edge - prescaled_edge)*1e12
+  let advance = (reference_edge - prescaled_edge)*1e12
   let resolve = (split_edge - clock_edge)*1e12
   let decision = early_end gt late_end
   if abs(early_end - late_end) lt half
     echo "Error: the decision at skew $&s is unresolved at the end of the run"
   end
-  let const.run_lead[k] = lead
+  let const.run_advance[k] = advance
   let const.run_resolve[k] = resolve
   if k = 0
     if decision = 0
-      echo "Error: fb leading the reference by the whole span gave late"
+      echo "Error: fb ahead of the reference by the whole span gave late"
     end
     set far_resolve = "$&resolve"
-    let bracket_low = s + (lead - 30)*1e-12
+    let bracket_low = s + (advance - 30)*1e-12
     if bracket_low lt -$span
       let bracket_low = -$span
     end
-    let bracket_high = s + (lead + 45)*1e-12
+    let bracket_high = s + (advance + 45)*1e-12
     set low = "$&bracket_low"
     set high = "$&bracket_high"
     set low_seen = 0
@@ -120,12 +120,12 @@ while k < $steps + 1
   if decision = 1
     if s ge $low
       set low = "$&s"
-      set low_lead = "$&lead"
+      set low_advance = "$&advance"
       set low_seen = 1
     end
   else
     set high = "$&s"
-    set high_lead = "$&lead"
+    set high_advance = "$&advance"
     set high_seen = 1
   end
   destroy all
@@ -137,13 +137,13 @@ end
 if $high_seen = 0
   echo "Error: no run decided late inside the bracket, so the flip lies above it"
 end
-let offset = ($low_lead + $high_lead)/2
+let offset = ($low_advance + $high_advance)/2
 set flip = "$&offset"
 
 * METASTABILITY
 * Near the flip the resolve time falls by tau for each e-fold of distance, so tau and the
 * intercept are fitted to the halvings that landed 1 to 16 ps from the flip, since closer runs
-* carry the 0.15 ps uncertainty of the flip. The window is the lead range in which the latch
+* carry the 0.15 ps uncertainty of the flip. The window is the advance range in which the latch
 * takes twice as long as in the first run.
 let count = 0
 let sum_x = 0
@@ -152,7 +152,7 @@ let sum_xx = 0
 let sum_xy = 0
 let index = 1
 while index < $steps + 1
-  let distance = abs(run_lead[index] - offset)
+  let distance = abs(run_advance[index] - offset)
   if distance ge 1
     if distance le 16
       let x = ln(distance)

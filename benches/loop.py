@@ -3,8 +3,8 @@ import subprocess
 import sys
 
 from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment, core_instance,
-                       fail, figures_in, header, line_sources, measure, need, place_band,
-                       run_bench, run_ngspice)
+                       RING_PUSH, fail, figures_in, header, line_sources, measure, need,
+                       place_band, run_bench, run_ngspice)
 
 COSIM = ROOT / "build" / "cosim" / "controller.vvp"
 RTL = ROOT / "rtl"
@@ -33,10 +33,6 @@ GAIN_OFFSET = 64                 # codes either side of the preset
 GAIN_ATTEMPTS = 2
 RING_START_WAIT = 30e-9
 
-# The operating point leaves the ring stalled with vring near vdd, and the fall of vring at
-# the start reaches the filtered header gate and holds the ring about 10 % fast for
-# microseconds. Stage 0 pushed apart at the operating point starts vring near its running level.
-RING_PUSH = ".ic v(xcore.r0p)=1.2 v(xcore.r0n)=0.2"
 TUNE_SETTLE = 5e-9
 TUNE_MEASURE = 10e-9
 GAIN_MEASURE = 15e-9

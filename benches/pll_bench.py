@@ -68,6 +68,19 @@ def measure(*arguments):
     return result.stdout
 
 
+def window_frequencies(wave, schedule, count):
+    """MHz of each row of a bg_measure schedule, which must hold exactly count rows."""
+    frequencies = []
+    for line in measure("freq", wave, "v(clk_out)", schedule).splitlines():
+        fields = line.split()
+        if len(fields) != 3:
+            fail("unexpected frequency line: %s" % line)
+        frequencies.append(float(fields[2]))
+    if len(frequencies) != count:
+        fail("%d frequencies for %d windows in %s" % (len(frequencies), count, Path(schedule).name))
+    return frequencies
+
+
 def need(figures, name):
     if name not in figures:
         fail("no figure %s was printed" % name)
@@ -81,6 +94,15 @@ def header(environment, models=None, core=None):
              ".include %s" % STANDARD_CELLS,
              ".include %s" % (core or ROOT / "analog" / "pll_core.spice")]
     return "\n".join(lines)
+
+
+# RING START
+# The operating point leaves the ring stalled with vring near vdd. Left there, the fall of
+# vring at the start reaches the filtered header gate through the header's overlap
+# capacitance, and the ring ran 11 % fast at 30 ns and still 6 % at 600 ns (tt, band 0, fine
+# 1023). Stage 0 pushed apart at the operating point starts vring near its running level,
+# and the ring then drifts by only 0.2 % over 600 ns.
+RING_PUSH = ".ic v(xcore.r0p)=1.2 v(xcore.r0n)=0.2"
 
 
 # RING ASSEMBLY
@@ -131,8 +153,8 @@ def write_ring_core(workdir):
 def shifted_models(environment, workdir, temperature, supply):
     """Copy of the corner's model header at another temperature and supply.
 
-    The drift and start benches run the corner's process and passives away from its own
-    temperature and supply, which signoff fixes for the run. The copy keeps everything else
+    The drift bench runs the corner's process and passives away from its own temperature
+    and supply, which signoff fixes for the run. The copy keeps everything else
     and fails if the header does not hold exactly one of each line it replaces.
     """
     text = Path(environment["SIGNOFF_HEADER"]).read_text()
