@@ -38,14 +38,14 @@ cw_nbias nbias vss 20f
 xctat_source ctat_gate core_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one core current biases the sense device
 xctat_sense ctat_gate ctat_foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so its VGS falls with temperature as in weak inversion
 xctat_follow pbias ctat_gate ctat_foot vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ saturated down to 0.1 V above ctat_foot
-xctat_resistor ctat_foot vss vss sky130_fd_pr__res_high_po_0p69 l=31.8 $ about 16 kohm, its length sets how fast the ring rises with temperature
+xctat_resistor ctat_foot vss vss sky130_fd_pr__res_high_po_0p69 l=29.6 $ about 15 kohm, its length and the PTAT share set how fast the ring rises with temperature
 xctat_compensation ctat_gate vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ about 1.6 pF, makes ctat_gate the dominant pole of the follower loop
 cw_ctat_gate ctat_gate vss 5f
 
 * PBIAS OUTPUT
 * pbias carries the sum of both branches. Its units are low-threshold PMOS at W/L 6, so pbias
 * stays 0.8 V or more above vss and every NMOS below a unit is saturated at 1.71 V.
-xsink_pbias sink_drain core_n vss vss sky130_fd_pr__nfet_01v8 w=55 l=4 m=3 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ PTAT share, three core currents less 8 %, which centres the unit current
+xsink_pbias sink_drain core_n vss vss sky130_fd_pr__nfet_01v8 w=49.7 l=4 m=3 ad=14.413 as=14.413 pd=99.98 ps=99.98 $ PTAT share, 2.5 core currents, so the unit current moves by 0.1 to 1.3 % from -40 to 125 C
 xsink_cascode pbias nbias sink_drain vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same cascode gate as the core
 xunit_pbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six units for a low pbias impedance
 xdecouple_pbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF to vdd, so ring kickback is filtered and VSG holds

@@ -7,9 +7,9 @@ xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * HEADER BIAS
 xheader_unit header_unit_drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ two pbias units, 20 uA
 xheader_unit_switch header_reference en_b header_unit_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off with the ring
-xheader_reference header_reference header_reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, for low flicker
+xheader_reference header_reference header_reference vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, for low flicker
 xheader_reference_clamp header_reference en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the sink off
-xheader_sink header_source header_reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 120 uA
+xheader_sink header_source header_reference vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 m=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 120 uA, l=6 so its drain swing with vdd moves the ring by under 1 % per 100 mV
 xheader_diode header_source header_source vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=3 m=6 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ same unit as the header, 20 uA each
 
 * HEADER FILTER
@@ -115,88 +115,90 @@ xfixed_r3p r3p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ about 8 fF
 xfixed_r3n r3n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ about 8 fF
 
 * BANK
-* Every bit is built from 1 um x 1 um units, the smallest MIM, so the bits stay binary at every
-* cap corner. Switches above bit 1 are narrower than the unit scaling, because their off-state
-* junction sets the speed of band 0. Bit 4 still reaches 20 ps of RC.
-xcap_r0p_0 r0p bank_r0p_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, 1 unit
+* Every bit is built from one 1.1 um x 1.1 um unit, so the bits stay binary at every cap corner.
+* The unit is sized for band 31 at fine 0 to reach 440 MHz at ff, 125 C, with low passives. Band 0
+* hardly sees it, because an open switch's junction is in series with the unit. Switches above
+* bit 1 are narrower than the unit scaling, because their off-state junction sets the speed of
+* band 0. Bit 4 still reaches about 25 ps of RC.
+xcap_r0p_0 r0p bank_r0p_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ bit 0, 1 unit
 xswitch_r0p_0 bank_r0p_0 band0_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r0p_1 r0p bank_r0p_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1, 2 units
+xcap_r0p_1 r0p bank_r0p_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 $ bit 1, 2 units
 xswitch_r0p_1 bank_r0p_1 band1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r0p_2 r0p bank_r0p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2, 4 units
+xcap_r0p_2 r0p bank_r0p_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 $ bit 2, 4 units
 xswitch_r0p_2 bank_r0p_2 band2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ bit 2
-xcap_r0p_3 r0p bank_r0p_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3, 8 units
+xcap_r0p_3 r0p bank_r0p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 $ bit 3, 8 units
 xswitch_r0p_3 bank_r0p_3 band3_gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ bit 3
-xcap_r0p_4 r0p bank_r0p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4, 16 units
+xcap_r0p_4 r0p bank_r0p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=16 $ bit 4, 16 units
 xswitch_r0p_4 bank_r0p_4 band4_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ bit 4
-xcap_r0n_0 r0n bank_r0n_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, 1 unit
+xcap_r0n_0 r0n bank_r0n_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ bit 0, 1 unit
 xswitch_r0n_0 bank_r0n_0 band0_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r0n_1 r0n bank_r0n_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1, 2 units
+xcap_r0n_1 r0n bank_r0n_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 $ bit 1, 2 units
 xswitch_r0n_1 bank_r0n_1 band1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r0n_2 r0n bank_r0n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2, 4 units
+xcap_r0n_2 r0n bank_r0n_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 $ bit 2, 4 units
 xswitch_r0n_2 bank_r0n_2 band2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ bit 2
-xcap_r0n_3 r0n bank_r0n_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3, 8 units
+xcap_r0n_3 r0n bank_r0n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 $ bit 3, 8 units
 xswitch_r0n_3 bank_r0n_3 band3_gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ bit 3
-xcap_r0n_4 r0n bank_r0n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4, 16 units
+xcap_r0n_4 r0n bank_r0n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=16 $ bit 4, 16 units
 xswitch_r0n_4 bank_r0n_4 band4_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ bit 4
-xcap_r1p_0 r1p bank_r1p_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, 1 unit
+xcap_r1p_0 r1p bank_r1p_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ bit 0, 1 unit
 xswitch_r1p_0 bank_r1p_0 band0_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r1p_1 r1p bank_r1p_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1, 2 units
+xcap_r1p_1 r1p bank_r1p_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 $ bit 1, 2 units
 xswitch_r1p_1 bank_r1p_1 band1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r1p_2 r1p bank_r1p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2, 4 units
+xcap_r1p_2 r1p bank_r1p_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 $ bit 2, 4 units
 xswitch_r1p_2 bank_r1p_2 band2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ bit 2
-xcap_r1p_3 r1p bank_r1p_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3, 8 units
+xcap_r1p_3 r1p bank_r1p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 $ bit 3, 8 units
 xswitch_r1p_3 bank_r1p_3 band3_gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ bit 3
-xcap_r1p_4 r1p bank_r1p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4, 16 units
+xcap_r1p_4 r1p bank_r1p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=16 $ bit 4, 16 units
 xswitch_r1p_4 bank_r1p_4 band4_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ bit 4
-xcap_r1n_0 r1n bank_r1n_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, 1 unit
+xcap_r1n_0 r1n bank_r1n_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ bit 0, 1 unit
 xswitch_r1n_0 bank_r1n_0 band0_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r1n_1 r1n bank_r1n_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1, 2 units
+xcap_r1n_1 r1n bank_r1n_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 $ bit 1, 2 units
 xswitch_r1n_1 bank_r1n_1 band1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r1n_2 r1n bank_r1n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2, 4 units
+xcap_r1n_2 r1n bank_r1n_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 $ bit 2, 4 units
 xswitch_r1n_2 bank_r1n_2 band2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ bit 2
-xcap_r1n_3 r1n bank_r1n_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3, 8 units
+xcap_r1n_3 r1n bank_r1n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 $ bit 3, 8 units
 xswitch_r1n_3 bank_r1n_3 band3_gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ bit 3
-xcap_r1n_4 r1n bank_r1n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4, 16 units
+xcap_r1n_4 r1n bank_r1n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=16 $ bit 4, 16 units
 xswitch_r1n_4 bank_r1n_4 band4_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ bit 4
-xcap_r2p_0 r2p bank_r2p_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, 1 unit
+xcap_r2p_0 r2p bank_r2p_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ bit 0, 1 unit
 xswitch_r2p_0 bank_r2p_0 band0_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r2p_1 r2p bank_r2p_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1, 2 units
+xcap_r2p_1 r2p bank_r2p_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 $ bit 1, 2 units
 xswitch_r2p_1 bank_r2p_1 band1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r2p_2 r2p bank_r2p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2, 4 units
+xcap_r2p_2 r2p bank_r2p_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 $ bit 2, 4 units
 xswitch_r2p_2 bank_r2p_2 band2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ bit 2
-xcap_r2p_3 r2p bank_r2p_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3, 8 units
+xcap_r2p_3 r2p bank_r2p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 $ bit 3, 8 units
 xswitch_r2p_3 bank_r2p_3 band3_gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ bit 3
-xcap_r2p_4 r2p bank_r2p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4, 16 units
+xcap_r2p_4 r2p bank_r2p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=16 $ bit 4, 16 units
 xswitch_r2p_4 bank_r2p_4 band4_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ bit 4
-xcap_r2n_0 r2n bank_r2n_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, 1 unit
+xcap_r2n_0 r2n bank_r2n_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ bit 0, 1 unit
 xswitch_r2n_0 bank_r2n_0 band0_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r2n_1 r2n bank_r2n_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1, 2 units
+xcap_r2n_1 r2n bank_r2n_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 $ bit 1, 2 units
 xswitch_r2n_1 bank_r2n_1 band1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r2n_2 r2n bank_r2n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2, 4 units
+xcap_r2n_2 r2n bank_r2n_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 $ bit 2, 4 units
 xswitch_r2n_2 bank_r2n_2 band2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ bit 2
-xcap_r2n_3 r2n bank_r2n_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3, 8 units
+xcap_r2n_3 r2n bank_r2n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 $ bit 3, 8 units
 xswitch_r2n_3 bank_r2n_3 band3_gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ bit 3
-xcap_r2n_4 r2n bank_r2n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4, 16 units
+xcap_r2n_4 r2n bank_r2n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=16 $ bit 4, 16 units
 xswitch_r2n_4 bank_r2n_4 band4_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ bit 4
-xcap_r3p_0 r3p bank_r3p_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, 1 unit
+xcap_r3p_0 r3p bank_r3p_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ bit 0, 1 unit
 xswitch_r3p_0 bank_r3p_0 band0_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r3p_1 r3p bank_r3p_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1, 2 units
+xcap_r3p_1 r3p bank_r3p_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 $ bit 1, 2 units
 xswitch_r3p_1 bank_r3p_1 band1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r3p_2 r3p bank_r3p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2, 4 units
+xcap_r3p_2 r3p bank_r3p_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 $ bit 2, 4 units
 xswitch_r3p_2 bank_r3p_2 band2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ bit 2
-xcap_r3p_3 r3p bank_r3p_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3, 8 units
+xcap_r3p_3 r3p bank_r3p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 $ bit 3, 8 units
 xswitch_r3p_3 bank_r3p_3 band3_gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ bit 3
-xcap_r3p_4 r3p bank_r3p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4, 16 units
+xcap_r3p_4 r3p bank_r3p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=16 $ bit 4, 16 units
 xswitch_r3p_4 bank_r3p_4 band4_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ bit 4
-xcap_r3n_0 r3n bank_r3n_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ bit 0, 1 unit
+xcap_r3n_0 r3n bank_r3n_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ bit 0, 1 unit
 xswitch_r3n_0 bank_r3n_0 band0_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r3n_1 r3n bank_r3n_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1, 2 units
+xcap_r3n_1 r3n bank_r3n_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 $ bit 1, 2 units
 xswitch_r3n_1 bank_r3n_1 band1_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
-xcap_r3n_2 r3n bank_r3n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2, 4 units
+xcap_r3n_2 r3n bank_r3n_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 $ bit 2, 4 units
 xswitch_r3n_2 bank_r3n_2 band2_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ bit 2
-xcap_r3n_3 r3n bank_r3n_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3, 8 units
+xcap_r3n_3 r3n bank_r3n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 $ bit 3, 8 units
 xswitch_r3n_3 bank_r3n_3 band3_gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ bit 3
-xcap_r3n_4 r3n bank_r3n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4, 16 units
+xcap_r3n_4 r3n bank_r3n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=16 $ bit 4, 16 units
 xswitch_r3n_4 bank_r3n_4 band4_gate vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ bit 4
 
 * WIRE LOADS

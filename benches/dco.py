@@ -3,18 +3,23 @@ import sys
 
 import pll_bench as bench
 
-# A 25 ps step left each ring period about 0.3 ps of numerical noise, 60 ppm on a 20-period
-# window and as much as the LSB on a pair. At 10 ps it is under 0.1 ps and repeats with the
-# time grid, so a window of whole divider cycles reads within about 5 ppm. With the default
-# reltol the 10 ps run stopped at ff, -40 C on a time step too small at the band 1 to 2 step,
-# so the deck tightens reltol to 5e-4, which passes it.
+# A 25 ps step leaves each ring period about 0.3 ps of numerical noise, 60 ppm on a 20-period
+# window and as much as the LSB on a pair, so the pairs run at 10 ps. There the noise is
+# under 0.1 ps and repeats with the time grid, and a window of whole divider cycles reads
+# within about 5 ppm. With the default reltol the table run stopped at ff, -40 C on a time
+# step too small at the band 1 to 2 step, so every deck tightens reltol to 5e-4.
 TIME_STEP = 10e-12
 RELATIVE_TOLERANCE = 5e-4
-ENDS_TIME_STEP = 25e-12          # the band ends need 0.1 %, not the LSB
+ENDS_TIME_STEP = 25e-12          # the band ends need a few tenths of a percent, not the LSB
+# At 25 ps the trapezoidal phase error reads the bands near 1 GHz 0.15 to 0.2 % slow against
+# 10 ps, less at lower frequencies. That is well inside the margins of the band rows, and the
+# band-end runs of the other benches read the same way.
+BAND_TIME_STEP = ENDS_TIME_STEP
 START_SETTLE = 30e-9
 BAND_SETTLE = 2.5e-9
 CODE_SETTLE = 20e-9
-STEP_SETTLE = 60e-9              # after a step of half the fine range
+PAIR_SETTLE = 8e-9               # after a one-LSB step
+STEP_SETTLE = 60e-9              # after the 32-code step between pairs
 WINDOW_PERIODS = 3.2             # bg_measure needs three rising edges
 PAIR_PERIODS = 24                # one divider cycle and room to slide
 PAIR_CURVATURE_LIMIT = 25        # ppm of drift that the order of a pair's windows cannot cancel
@@ -25,7 +30,7 @@ LAST_BAND = 31
 LAST_FINE = 1023
 # Each pair of adjacent codes is read in the order A, B, B, A at equal spacing, which cancels
 # a linear drift of the ring. The filtered header keeps the ring drifting by a few ppm a ns
-# for microseconds after the step to the first pair, far more than an LSB over a pair.
+# for microseconds after the start, far more than an LSB over a pair.
 PAIR_CODES = [(512, 511), (480, 479)]  # major and minor carry
 PAIR_SEQUENCE = [code for a, b in PAIR_CODES for code in (a, b, b, a)]
 DIVIDE_RATIO = 20                # sel0 low, sel1 high
@@ -36,9 +41,9 @@ DIVIDE_RATIO = 20                # sel0 low, sel1 high
 # without making every window as long as the slowest one. A corner slower than the estimate
 # fails in bg_measure with too few edges rather than giving a wrong figure.
 BAND0_PERIOD = 1.04e-9
-PERIOD_PER_BAND = 0.065
+PERIOD_PER_BAND = 0.08           # band 31 at 3.4 times the period of band 0 at tt, and room
 FINE_SPEEDUP = 0.08              # at fine 1023, against fine 0
-PROCESS_SLOWDOWN = {"tt": 1.0, "ss": 1.3, "ff": 0.9}
+PROCESS_SLOWDOWN = {"tt": 1.0, "ss": 1.3, "ff": 1.0}   # ff with high passives runs near tt
 PROCESS_TEMPERATURE = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 COLD_SLOWDOWN = 0.0025           # per degree below the corner's own temperature
 
@@ -63,14 +68,11 @@ def table_window(band, fine, stretch):
 
 # SCHEDULE
 def plan(stretch):
-    """Windows as (band, fine, settle, length), in the order they are simulated.
+    """Band windows as (band, fine, settle, length), in the order they are simulated.
 
     The DAC output mirror settles slowly after a large code step, most of all at low codes,
     so the fine code changes as seldom as possible. Fine 0 is swept over every band from
-    the operating point, fine 1023 back down, and the adjacent-code pairs close the run
-    at mid-code, where the mirror is fastest. The step from 1023 to 512 pulls steer down by
-    about 0.1 V, and the ring still runs 120 to 170 ppm fast 20 ns later, so the pairs wait
-    STEP_SETTLE.
+    the operating point, and fine 1023 back down.
     """
     windows = [(0, 0, START_SETTLE * stretch, table_window(0, 0, stretch))]
     for band in range(1, LAST_BAND + 1):
@@ -79,9 +81,25 @@ def plan(stretch):
         windows.append((LAST_BAND, fine, CODE_SETTLE * stretch, table_window(LAST_BAND, fine, stretch)))
     for band in range(LAST_BAND - 1, -1, -1):
         windows.append((band, LAST_FINE, BAND_SETTLE * stretch, table_window(band, LAST_FINE, stretch)))
+    return windows
+
+
+def pair_plan(stretch, band0_period):
+    """Pair windows, in a run of their own that starts from the operating point at the first
+    code. A one-LSB step settles within PAIR_SETTLE, but after the 32-code step into the next
+    pair the drift still bent by 31 ppm within the pair at ff after 18 ns, so the first window
+    of each later pair waits STEP_SETTLE. Note that the first window, which gives
+    f_band0_mhz, comes 30 ns after the start, and the ring there runs about 0.3 % faster than
+    700 ns into a run."""
+    windows = []
     for index, fine in enumerate(PAIR_SEQUENCE):
-        settle = STEP_SETTLE if index == 0 else CODE_SETTLE
-        windows.append((0, fine, settle * stretch, PAIR_PERIODS * period_estimate(0, fine, stretch)))
+        if index == 0:
+            settle = START_SETTLE
+        elif index % 4 == 0:
+            settle = STEP_SETTLE
+        else:
+            settle = PAIR_SETTLE
+        windows.append((0, fine, settle * stretch, PAIR_PERIODS * band0_period))
     return windows
 
 
@@ -151,7 +169,7 @@ def write_deck(environment, workdir, supply, steps, stop, name="dco", models=Non
     deck = workdir / (name + ".sp")
     deck.write_text("""Buttress-Gear DCO tuning curves through the code line drivers
 %s
-.options method=trap reltol=%g
+.options method=trap reltol=%g klu
 vdd vdd 0 %g
 vref ref_in 0 0
 %s
@@ -212,14 +230,52 @@ def own_temperature(environment):
     return PROCESS_TEMPERATURE.get(environment.get("SIGNOFF_PROCESS", "").lower())
 
 
+def shifted(row, offset):
+    start, stop, band, fine = row.split()
+    return "%.6e %.6e %s %s" % (float(start) + offset, float(stop) + offset, band, fine)
+
+
+def joined_wave(first, second, offset, path):
+    """One wave of two runs, the second shifted by offset, for bg_measure's single wave."""
+    lines = first.read_text().splitlines()
+    for line in second.read_text().splitlines()[1:]:
+        time, value = line.split()
+        lines.append(" %.12e  %s" % (float(time) + offset, value))
+    path.write_text("\n".join(lines) + "\n")
+
+
 # TUNING TABLE
 def tuning_table(environment, workdir, supply):
-    steps, rows, stop = timeline(plan(slowdown(environment)))
-    deck = write_deck(environment, workdir, supply, steps, stop)
+    stretch = slowdown(environment)
+
+    # BAND SWEEP
+    steps, rows, band_stop = timeline(plan(stretch))
+    deck = write_deck(environment, workdir, supply, steps, band_stop, "dco_bands",
+                      time_step=BAND_TIME_STEP)
     log, seconds = bench.run_ngspice(deck, workdir)
     check_bias(log, supply)
+    points = bench.need(log, "time_points")
 
+    # PAIRS
+    # The pair windows are sized from band 0 at fine 0 in the sweep, because a corner with
+    # its passives against its transistors (ff with high caps) runs far slower than the
+    # estimate and left a window without a whole divider cycle.
+    first = workdir / "dco_first.txt"
+    first.write_text(rows[0] + "\n")
+    band0_period = 1e-6 / bench.window_frequencies(workdir / "dco_bands_wave.txt", first, 1)[0]
+    steps, pair_rows, pair_stop = timeline(pair_plan(stretch, band0_period))
+    deck = write_deck(environment, workdir, supply, steps, pair_stop, "dco_lsb")
+    log, pair_seconds = bench.run_ngspice(deck, workdir)
+    check_bias(log, supply)
+    seconds += pair_seconds
+    points += bench.need(log, "time_points")
+
+    # The pair run is placed 10 ns after the end of the band sweep.
+    offset = band_stop + 10e-9
     wave = workdir / "dco_wave.txt"
+    joined_wave(workdir / "dco_bands_wave.txt", workdir / "dco_lsb_wave.txt", offset, wave)
+    rows += [shifted(row, offset) for row in pair_rows]
+
     pairs = len(PAIR_SEQUENCE)
     trimmed = [whole_periods(wave, row) for row in rows[-pairs:]]
     pair_schedule = workdir / "dco_pairs.txt"
@@ -247,7 +303,7 @@ def tuning_table(environment, workdir, supply):
     print("fine_lsb_ppm = %.2f" % fine_lsb)
     print("pair_curvature_ppm = %.2f" % curvature)
     print("cpu_s = %.1f" % seconds)
-    print("time_points = %d" % bench.need(log, "time_points"))
+    print("time_points = %d" % points)
 
 
 def main():

@@ -53,6 +53,11 @@ TRANSISTOR_RESET_RELEASE = 2e-9
 TRANSISTOR_STEP_CYCLE = 2
 TRANSISTOR_TRACKING_CYCLES = 12
 
+# ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. Here that rejected 30 % of
+# the time points and made the ring period no more accurate, since its error follows the step
+# bound. The transistor decks therefore set trtol back with xtrtol and bound the step instead.
+TRANSISTOR_MAX_STEP = 1 / (TARGET_MHZ * 1e6) / 80    # 80 points a ring period
+
 # WHOLE LOOP (make loop)
 WHOLE_GEAR_WINDOWS = [16, 8, 8, 8]
 WHOLE_BIAS_WAIT = 24             # 600 ns, over the bias settling seen at tt, ss and ff
@@ -138,7 +143,7 @@ def tuning_deck(environment, workdir, name, supply, windows, stop, sync=None):
     deck = workdir / (name + ".sp")
     deck.write_text("""Buttress-Gear open-loop tuning at the loop's corner
 %s
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 klu
 vdd vdd 0 %g
 vref ref_in 0 0
 %s
@@ -463,7 +468,7 @@ def transistor_deck(environment, workdir, name, supply, link, stop, step_time, s
     deck.write_text("""Buttress-Gear transistor loop
 %s
 .include %s
-.options method=trap minbreak=0.1p rshunt=1e9
+.options method=trap minbreak=0.1p rshunt=1e9 klu
 vdd vdd 0 %g
 %s
 %s
@@ -474,8 +479,9 @@ xcontroller vdd 0 %s
 %s
 .control
 set num_threads=1
+set xtrtol=7
 save v(ref_clk) v(xcore.fb) v(clk_out) v(early) v(lock) v(gear0) v(gear1) v(div_sync) v(bias_en) %s
-tran 25p %.5e
+tran 25p %.5e 0 %.4e
 let points = length(time)
 echo "time_points = $&points"
 meas tran release when v(div_sync)=%g fall=1
@@ -488,7 +494,7 @@ wrdata %s.txt v(ref_clk) v(xcore.fb) v(clk_out) v(early) v(lock) v(div_sync) cod
 .end
 """ % (header(environment), link, supply, reference_source(supply, stop, step_time, PHASE_STEP),
        bus_source(), ports, supply, core_instance(), RING_PUSH if start_running else "", start,
-       fine_bits, stop, supply / 2,
+       fine_bits, stop, TRANSISTOR_MAX_STEP, supply / 2,
        code_trace(supply), enable_check(start_running, supply), name))
     return deck
 

@@ -44,17 +44,18 @@ GAIN_START_WAIT = 50e-9          # the DAC and header settle over some 30 ns aft
 GAIN_ATTEMPTS = 2
 
 # IMPULSE SENSITIVITY
-# A kick of 0.6 fC is under 1 % of the node's charge swing (72 fC at tt). Each kick leaves a
+# A kick of 0.9 fC is about 1.3 % of the node's charge swing (68 to 82 fC). Each kick leaves a
 # slow tail, about 0.02 ps whatever the charge, that the following segments take up. Compared
 # kick by kick, the two signs then differed by 33 % of the peak at 0.15 fC and 9 % at 0.6 fC
-# at ss. The check therefore compares only kicks whose predecessors have their own sign, and
-# reads 5 % at tt and 9 % at ss.
+# at ss. The check therefore compares only kicks whose predecessors have their own sign. With
+# the 1.1 um bank at ss it still read 16 % at 0.4 fC, 11 % at 0.6 fC and 8 % at 0.9 fC, so the
+# tail, not the kick's size, sets what is left.
 ISF_POINTS_PER_PERIOD = 200
 ISF_SETTLE = 30e-9               # from the ring supply's initial condition to a steady cycle
 ISF_PHASES = 24
 CHECK_EVERY = 6                  # positive kicks in a block, before its negative pair
 CHECK_STEP = 2                   # phase of the checked kick within its block
-KICK_CHARGE = 0.6e-15
+KICK_CHARGE = 0.9e-15
 KICK_WIDTH = 10e-12
 CYCLES_PER_KICK = 4
 SETTLE_CYCLES = 2.0              # after a kick, before its edges are fitted
@@ -661,8 +662,7 @@ def isf_analysis(setup, tuned):
     peak = max(abs(value) for _, value in isf)
     linearity = max(abs(value - noise.periodic_interpolate(isf, phase)) for phase, value in check) / peak
     if linearity > LINEARITY_LIMIT:
-        fail("kicks of opposite sign differ by %.0f %% of the peak ISF, so the kick is too large"
-             % (100 * linearity))
+        fail("kicks of opposite sign differ by %.0f %% of the peak ISF" % (100 * linearity))
 
     # FROZEN PHASES AND NODE LAGS
     time_axis = columns["time"]

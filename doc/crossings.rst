@@ -35,29 +35,100 @@ and adds:
      - -40 C
      - high
 
-``make crossings`` runs each block's shortest bench there without mismatch
-(divider, detector, duty, bias, d2s, ref_buffer, standby, dco_start and dco)
-and leaves the tables under ``build/crossings/``. Every row of the main
-configuration is judged at these corners as well, so a block that stops
-working or misses a row there shows as a failed row.
+``make crossings`` runs each block's shortest bench there (divider, detector,
+duty, bias, d2s, ref_buffer, standby, dco_start and dco) with four mismatch
+samples for the rows that take samples, and leaves the tables under
+``build/crossings/``. Every row of the main configuration is judged at these
+corners as well, so a block that stops working or misses a row there shows
+as a failed row.
 
 Results
 -------
 
-The target has not been run on the present circuits yet, and stands in
-``signoff/pending`` until it is. What we have at the crossings so far comes
-from other runs:
+The figures below come from ``make crossings`` on this revision's schematics
+(wire loads, no extraction). The duty bench failed in that run at every
+corner (see below) and was run again at the four corners once mended. The
+``dco`` bench was stopped after its band ends at ``ss_cold`` and ``ff_hot``,
+and run again at the two passive skews with the committed bench (sweep at
+25 ps, KLU).
 
-- The ``dco_drift`` bench runs the band ends of every sign-off corner at both
-  temperature ends and both supply ends in CI, which covers the DCO at
-  ``ss_cold`` and at ff, 125 C (at 1.89 V rather than 1.71 V). Band 0 at fine
-  1023 reaches 844.5 MHz at ss, -40 C, and band 31 at fine 0 runs at 491 MHz
-  at ff, 125 C, 1.89 V (``dco_drift`` sim at tt, ss and ff).
-- The ring starts from its latched state in 903 ns at ss, -40 C and in
-  570 ns at ff, 125 C, 1.89 V (dev deck ``benches/dev/ring_start.sp``, with
-  a 100 kohm header filter that the start-up bypass shorts).
-- The divider counts right at ss, -40 C and ff, 125 C, with a fb duty of
-  50.00 % and a restart latency under 1.3 ns (``divider`` sim with
-  ``--at temp``).
-- The disabled core draws 0.011 uA at ss, -40 C and 9.1 uA at ff, 125 C
-  (``standby`` sim with ``--at temp``).
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - At the crossings
+     - Verdict
+   * - divider_count, duty, sync latency
+     - 0 errors, 48 to 52 %, 3 ns
+     - 0 errors, 49.99 to 50.02 %, 1.17 to 1.31 ns
+     - met
+   * - static_phase_error (4 samples)
+     - +/-50 ps, 3 sigma
+     - -34.4 to +19.4 ps
+     - met
+   * - duty_cycle and its frequency (4 samples)
+     - 46 to 54 %, 796 to 804 MHz
+     - 47.6 to 52.2 %, 798.8 to 801.9 MHz
+     - met
+   * - bias_unit_current
+     - 9 to 12 uA
+     - 8.58 uA (ff, high passives) to 12.46 uA (ss, low passives)
+     - missed, listed
+   * - bias_settling
+     - 2000 ns
+     - 1167 to 1716 ns
+     - met
+   * - d2s_duty, rise, fall
+     - 48 to 52 %, 120 ps
+     - 49.1 to 50.7 %, 72.9 ps, 70.1 ps
+     - met
+   * - reference_match
+     - +/-10 ps
+     - -5.4 to -2.2 ps
+     - met
+   * - standby_current (and at 125 C)
+     - 10 uA
+     - 0.011 to 6.65 uA (9.10 uA at 125 C)
+     - met
+   * - ring_start
+     - 2000 ns
+     - 678 to 952 ns
+     - met
+   * - band_low and band_high (band ends)
+     - 480 MHz or less, 800 MHz or more
+     - ss_cold 199.9 / 854.4 MHz, ff_hot 427.5 / 1261.7 MHz,
+       ss_low_passives 400.0 / 1133.0 MHz
+     - met
+   * - band_overlap, fine_range, fine_lsb (ss_low_passives)
+     - 20 %, 1.2, 200 ppm
+     - 64.2 %, 1.61, 93.8 ppm
+     - met
+
+The ``dco`` bench did not finish at ``ff_high_passives``. Its table windows
+are sized from a period estimate stretched by process only, and ff with high
+passives ran slower than the ff estimate, so a band window held two rising
+edges where three are needed, and in an earlier run a pair window held no
+whole divider cycle. The pair windows are now sized from band 0 in the sweep
+and the ff stretch is that of tt. That corner has not been run again since,
+and is listed in ``signoff/pending``. The ring starts there (708 ns) and the
+duty bench reaches 800 MHz there in band 1 or 2.
+
+What the run found and what was done:
+
+- The duty bench looked its starting codes up by corner name and had none for
+  the crossings. It now starts from the codes of the corner's process, and
+  where the fine range ends it estimates the band from the measured period,
+  which is close to linear in the band code, and probes again. With
+  passives against transistors the ring ran at 1090 MHz (ss, low passives)
+  in the band that gives 800 MHz at ss, and below 570 MHz at ff with high
+  passives, so the probes now need only two periods.
+- The unit current follows the resistor corner, because both the PTAT and the
+  CTAT share are set by res_high_po. At the passive skews it leaves the own
+  row's 9 to 12 uA. The ring's bands absorb it (the band rows hold there), so
+  the current is left as it is and the miss is listed in ``signoff/pending``.
+- Away from these four corners, the ``bias`` sim at 1.71 V with ``--at``
+  found the header current settling in 2061 to 3107 ns at tt and ff from
+  -40 to 27 C, over the 2000 ns of bias_settling. The start-up bypass ends
+  before the bias has settled there, and the filtered gate then follows with
+  a time constant near 1 us. This is listed in ``signoff/pending``.

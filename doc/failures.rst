@@ -531,6 +531,18 @@ DCO bench
    cycles, 60 ns after the half-range step, and a 50 ppm limit on the drift
    between the halves of a pair window.
 
+**Second pair read 119.6 ppm after the 32-code step**
+   *Cause.* With the pairs in a run of their own, the step from 512 to 480
+   was still settling 8 ns later, and the LSB of that pair read 119.6 ppm
+   at ff against 103.5 ppm before, while the curvature check read only
+   3.9 ppm. The check's statistic is exactly zero for a drift that is
+   quadratic in time, and such a drift biases the LSB by twice its
+   coefficient.
+
+   *Fix.* The second pair waits 60 ns after the step (20 ns still bent by
+   31 ppm at ff with the larger bank). The blind spot of the check stays
+   open and is listed in ``signoff/pending``.
+
 **10 ps transient stopped at ff**
    *Cause.* With the default reltol ngspice stopped on a time step too small
    at the band 1 to 2 step (41 ns, ff, -40 C).
@@ -654,6 +666,26 @@ Duty and detector cost
    *Fix.* Every timed code runs from its own operating point with 50 ns of
    settling.
 
+**CI over its CPU aim**
+   *Cause.* With the drift, start, noise and duty benches CI took about 270
+   CPU-minutes, against an aim of 180. The transistor run of the loop bench
+   took 90 points a ring period at a 25 ps limit, and 30 % of its points were
+   rejected, because ngspice cuts trtol from 7 to 1 in any deck with XSPICE
+   devices. The duty bench parsed its deck and solved the operating point
+   again for every probe and run of a sample. The DCO table ran the whole
+   sweep at the 10 ps step that only the LSB pairs need. A fault aimed at the
+   temperature rise reran the supply ends too.
+
+   *Fix.* The transistor deck sets ``xtrtol=7``, limits the step to 1/80 of
+   a ring period and uses KLU (27 to 51 % less CPU, the counted figures
+   unchanged). The duty bench runs every probe and run of a sample in one
+   interactive ngspice process and alters the code sources between them
+   (about 25 % less). The DCO table sweeps the bands at 25 ps and reads the
+   pairs in a 10 ps run of their own. ``dco_drift`` and ``dco_supply`` are
+   separate benches. The next CI run took 223 CPU-minutes, still over the
+   aim (listed in ``signoff/pending``), and the DCO and loop-tuning decks
+   then took KLU as well.
+
 Standby bench
 ~~~~~~~~~~~~~
 
@@ -693,6 +725,17 @@ Ring noise script
    cycle. That route agrees with the frequency step of a small DAC step to
    within 1 to 6 %.
 
+**Kicks of opposite sign disagreed by 11 % at ss with the larger bank**
+   *Cause.* With the 1.1 um bank units the ring reaches 800 MHz at ss in
+   band 1 near fine 820, and the check of negative against positive kicks
+   read 11 % of the peak ISF at 0.6 fC (limit 10 %). At 0.4 fC it read 16 %,
+   so the charge-independent slow tail of each kick, not the kick's size,
+   sets what is left.
+
+   *Fix.* Kicks of 0.9 fC, about 1.3 % of the node's charge swing. The check
+   reads 2.4, 7.9 and 6.7 % at tt, ss and ff, and L(1 MHz) moved by under
+   0.1 dB at tt and ff.
+
 **Search read 7 % fast on the filtered header**
    *Cause.* The drop of ``vring`` at the start reaches the filtered header
    gate through the header's overlap capacitance and recovers over
@@ -701,32 +744,91 @@ Ring noise script
    *Fix.* Every transient of the script starts with ``vring`` near its
    running level.
 
+Temperature crossings
+---------------------
+
+**Band 31 at 491 MHz at ff, 125 C**
+   *Cause.* Band 31 at fine 0 ran at 491 MHz at ff, 125 C, 1.89 V, against
+   480 MHz (``dco`` sim at ff, 125 C). The ring's speed at fixed codes
+   spreads by a factor of 1.85 between ss, -40 C with high passives and ff,
+   125 C with low passives, and the bank of 1 um by 1 um units covered 3.2
+   at one corner, fine range included.
+
+   *Fix.* Bank units of 1.1 um by 1.1 um (about 20 % more capacitance).
+   Band 31 at ff, 125 C fell to 437 MHz, and band 0 at ss, -40 C moved from
+   844.5 to 844.0 MHz, because an open switch's junction is in series with
+   its unit. The largest coarse step grows with the unit, to 6.8 % at tt and
+   8.1 % at ss against the plan's 6.5 %, while fine_range keeps the
+   specification's 1.2 (1.32 at ss).
+
+**Rise of 11.8 % from -40 to 125 C at ss**
+   *Cause.* Band 31 at ss rose by 11.8 % and band 0 at ff by 3.0 % (the
+   attempts before are in the next section). At a constant current the ring
+   itself rises by about -0.7 % (ff, band 0) to 9.4 % (ss, band 31), because
+   its supply falls with the threshold voltage hot. The unit current rose by
+   another 2.4 to 3.7 %, which put ss over 10 %.
+
+   *Fix.* The PTAT share went from 2.76 to 2.5 core currents and the CTAT
+   resistor from l=31.8 to l=29.6, so the unit current moves by 0.1 to
+   1.3 % from -40 to 125 C at the three corners (``bias`` sim at -40, 27
+   and 125 C). With the larger bank the rise is 1.0 to 9.5 % (``dco_drift``
+   sim at tt, ss and ff). A first step to 2.28 core currents and l=27.8
+   overshot to a unit current falling by 2.1 to 3.2 %.
+
+Crossing corners
+----------------
+
+**Duty bench without codes at the crossings**
+   *Cause.* The bench took its starting codes from the table by corner name,
+   and a one-band step from there took five runs to move from 1090 MHz (ss
+   with low passives) toward 800 MHz and gave up.
+
+   *Fix.* A corner outside the table starts from its process's codes, and
+   where the fine range ends the band is estimated from the measured period,
+   which is close to linear in the band code. Probes need two periods, not
+   four.
+
+**DCO table windows too short at ff with high passives**
+   *Cause.* The windows are sized from a period estimate stretched by process
+   only, and ff with high passives ran slower than the ff estimate.
+
+   *Fix.* The pair windows are sized from band 0 in the sweep, and the ff
+   stretch is that of tt. The corner has not been run again.
+
 Rows not met
 ------------
 
-**Temperature rise of 0 to 10 % at fixed codes**
+**Temperature rise of 0 to 10 % at fixed codes (met at the fourth attempt)**
    *Attempts.* (1) A PTAT and CTAT sum with the core at W/L 5 moved the
    unit current's rise by 2.4 % between the resistor corners. (2) At W/L 0.5
    the rise moved by 10 %. (3) The core in deep weak inversion (W/L 15) holds
    the current's rise within 0.8 % over the five corners, and the mix was
-   centred between the worst band ends: band 31 at ss rises by 11.1 % and
-   band 0 at ff by -1.2 % (dev deck ``benches/dev/ring_frequency.sp``).
+   centred between the worst band ends of a dev deck (band 31 at ss 11.1 %,
+   band 0 at ff -1.2 %). The bench then read 11.8 % and 3.0 % (``dco_drift``
+   sim). (4) A flatter mix, described above, met the row at 1.0 to 9.5 %.
 
-   *Cause.* At a constant current the ring itself moves by -3.0 to +6.6 %
-   from -40 to 125 C, depending on the MOS corner and the band end. A mix
-   weighted by resistors follows the resistor corner, not the MOS corner, so
-   no one weighting puts all six band ends inside 0 to 10 %. The rows that
-   the rise protects still hold (band 0 rises at ss, band 31 at ff).
+   *Cause of the third.* The dev deck set the temperature after reset and
+   read the ring's drift 1 to 5 % away from the bench, a spread of 12.3 %
+   where the bench reads 8.8 %, so the mix was centred on wrong figures.
 
-**Band ends with room for extraction (900 and 440 MHz)**
-   *Attempts.* One weighting of the mix, analysed against the bank. Band 0 at
-   fine 1023 reaches 845 MHz at ss, -40 C, and band 31 at fine 0 465 MHz at
-   ff, 125 C (dev deck).
+**Band 0 at 900 MHz at ss, -40 C (own row band_high_cold_margin)**
+   *Attempts.* (1) One weighting of the mix, analysed against the bank:
+   845 MHz. (2) Bank units of 1.1 um (above): band 31 at ff, 125 C fell to
+   437 MHz but band 0 at ss, -40 C stayed at 844 MHz. (3) The header at 27
+   units in place of 24 (12.5 % more ring current), with the bank of (2) and
+   the flatter mix: band 0 at ss, -40 C reached 931.5 MHz, but band 31 at ff,
+   125 C rose to 464 MHz (own row band_low_hot_margin, at most 440) and band
+   0 at ff fell by 0.3 % from -40 to 125 C (temperature_rise_low)
+   (``dco_drift`` sim at tt, ss and ff). The design keeps 24 units: 851.5 MHz
+   at ss, -40 C and 431.1 MHz at ff, 125 C.
 
-   *Cause.* The res_high_po spread (about 14 %) and the 1 um by 1 um MIM
-   units (about 28 % between cap corners) hold the ratio of those two band
-   ends to about 1.8, against 2.05 needed, and the 6.5 % step limit leaves
-   about 6 % more bank ratio. Larger or lower-spread bank units are needed.
+   *Cause.* Both margins together ask for a ratio of 900 to 440, 2.05,
+   between band 0 at ss, -40 C and band 31 at ff, 125 C. At fixed codes the
+   ring spreads by 1.85 between those corners, so the bank and fine range
+   must cover 3.8 at one corner against 3.2 with 1.1 um units. More bank
+   ratio at five bits means larger coarse steps, and fine_range then needs a
+   larger fine LSB than the noise window of the final gear was planned for
+   (about 100 ppm). A sixth bank bit or lower-spread units would be needed.
 
 **Supply pushing at ff, band 0, -40 C**
    *Attempts.* (1) Header at l=2 with the first bias: 1.2 to 1.5 % per

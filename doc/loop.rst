@@ -149,15 +149,19 @@ for that comparison.
 Simulation cost
 ---------------
 
-Each ring period gets at least 50 time points from the 25 ps step limit,
-which is what the toolchain notes ask for in frequency work. The step limit
-binds everywhere, so the reference cycles before the divider restart cost as
-much as the ones after it.
+ngspice cuts the truncation tolerance trtol from 7 to 1 in any deck with
+XSPICE devices. In the transistor run the error estimate, not the 25 ps
+limit, then set the step (median 12.7 ps, 90 points a ring period at tt),
+and 30 % of the time points were rejected. The ring period's error follows
+the step limit alone (T = 1248.87 ps + 0.00373 h^2 for a limit of h ps), so
+the tighter tolerance bought no accuracy. The transistor deck therefore sets
+``xtrtol=7``, limits the step to 1/80 of a ring period (15.6 ps) and uses the
+KLU solver. Against a 5 ps reference the ring period then reads 640, 860 and
+435 ppm long at tt, ss and ff (850, 1800 and 240 ppm before).
 
-The costs below are CPU seconds of one ngspice thread in the same local
-sign-off run, with eight runs sharing the eight cores. Alone, the same decks
-ran about a third faster (the transistor run at tt took 594 s for 29,582
-points, 20 ms a point).
+The costs below are CPU seconds of one ngspice thread in ``signoff sim`` of
+the loop bench at each corner with the machine shared by other runs (load
+near 8 on eight cores).
 
 .. list-table::
    :header-rows: 1
@@ -166,37 +170,30 @@ points, 20 ms a point).
      - tt
      - ss
      - ff
-   * - Tuning run, two or three transients (s)
-     - 266
-     - 293
-     - 396
-   * - Settling run, 164 reference cycles (points, s)
-     - 55,257, 49
-     - 54,759, 44
-     - 56,431, 40
-   * - Transistor run, 16 reference cycles (points, s)
-     - 29,593, 857
-     - 25,101, 670
-     - 33,538, 966
-   * - Points per ring period in the transistor run
-     - 90.9
-     - 77.1
-     - 103.0
-   * - Time per point in the transistor run (ms)
-     - 28.9
-     - 26.7
-     - 28.8
-   * - Whole bench, CPU (s)
-     - 1,172
-     - 1,006
-     - 1,402
-   * - Whole bench, wall time (s)
-     - 1,179
-     - 1,012
-     - 1,407
+   * - Transistor run, 16 reference cycles, before (points, s)
+     - 29,444, 1,052
+     - 25,002, 802
+     - 33,402, 1,249
+   * - Transistor run, 16 reference cycles, now (points, s)
+     - 26,315, 617
+     - 26,314, 586
+     - 26,610, 612
+   * - Points per ring period in the transistor run, now
+     - 80.8
+     - 80.8
+     - 81.7
+   * - Whole bench, CPU, now (s)
+     - 931
+     - 863
+     - 1,082
 
-The step limit gives 50 points a ring period, and the edges of the divider,
-the detector and the controller's events add the rest.
+The counted figures of the transistor run (cycles, count errors,
+corrections, code and period steps) are the same as before at every corner.
+At tt and ff the detector made the same decisions, and the phase readings
+moved by 21 to 74 ps with the shorter ring period. At ss the decisions part
+after cycle 3, and every correction is still judged right. The tuning decks
+keep the 25 ps limit at trtol 7, which reads the ring period about 0.2 %
+long at ss; the preset and the fine gain it gives were not rechecked.
 
 The whole loop from a cold start is about 107 reference cycles (22 before the
 divider restart and 85 after it), some 107,000 time points. At 30 to 45 ms a

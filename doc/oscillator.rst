@@ -12,17 +12,20 @@ Ring current
 The ring runs from a header PMOS mirrored from ``pbias``, and the fine DAC
 adds its current to the same node (``vring``). We set both by the bias.
 
-- ``pbias`` carries the sum of three PTAT sinks from the beta multiplier and
-  a CTAT branch, the VGS of a wide NMOS held across its own res_high_po by a
-  follower. The beta multiplier runs in deep weak inversion, where its
-  current goes as one over R, so the rise of the mix hardly moves with the
-  resistor corner. The CTAT resistor's length sets the mix.
+- ``pbias`` carries the sum of a PTAT sink of 2.5 core currents from the
+  beta multiplier and a CTAT branch, the VGS of a wide NMOS held across its
+  own res_high_po by a follower. The beta multiplier runs in deep weak
+  inversion, where its current goes as one over R, so the rise of the mix
+  hardly moves with the resistor corner. The PTAT share and the CTAT
+  resistor's length set the mix, which holds the unit current within 0.1 to
+  1.3 % from -40 to 125 C. The ring then rises by 1.0 to 9.5 %, because at a
+  constant current its supply falls with the threshold voltage when hot.
 - Every unit on ``pbias`` is a low-threshold PMOS at W/L 6, so ``pbias`` sits
   0.8 V or more above vss at 1.71 V and every sink below a unit stays
   saturated. NMOS cascodes on ``nbias`` hold the drains of the degenerated
   device and the PTAT sinks, which keeps the unit current within 0.2 % per
   100 mV.
-- The header chain uses long devices (l=4 sinks, l=3 diode and header) and a
+- The header chain uses long devices (l=6 sinks, l=3 diode and header) and a
   diode-to-header ratio of 4, and the header gate sits behind a 30 kohm
   res_high_po with 3 pF of MIM beside the header's own 29 pF, a corner near
   170 kHz. Without the filter, flicker of the chain set the ring's noise
@@ -45,7 +48,7 @@ same kind, a few percent of the step over about a microsecond.
 DCO benches
 -----------
 
-Four signoff command benches measure the oscillator. The first three build
+Five signoff command benches measure the oscillator. The first four build
 ``pll_core`` without its divider and detector (``ring_core``), because those
 do not load the ring and cost half of each run.
 
@@ -56,36 +59,43 @@ do not load the ring and cost half of each run.
      - What it runs
      - Rows
    * - ``dco``
-     - One transient at a 10 ps step through kit ``buf_2`` drivers: fine 0 over
-       every band, fine 1023 back down, bands 0 and 31 at fine 512, and the
-       pairs 512/511 and 480/479 of band 0. Away from the corner's own
-       temperature, only the two band ends.
+     - Two transients through kit ``buf_2`` drivers. At a 25 ps step, fine 0
+       over every band, fine 1023 back down and band 31 at fine 512 and 1023.
+       At a 10 ps step from the operating point, the pairs 512/511 and
+       480/479 of band 0. Away from the corner's own temperature, only the two
+       band ends.
      - band_low, band_high, band_high_cold, band_low_hot, band_overlap,
        fine_lsb, fine_range
    * - ``dco_drift``
      - Band 31 at fine 0 and band 0 at fine 1023, each a run of its own, at
-       -40 and 125 C at the corner's supply and at 1.71 and 1.89 V at the
-       corner's temperature
-     - temperature_rise_low, temperature_rise_high, supply_pushing,
-       band_high_cold_margin, band_low_hot_margin
+       -40 and 125 C at the corner's supply
+     - temperature_rise_low, temperature_rise_high, band_high_cold_margin,
+       band_low_hot_margin
+   * - ``dco_supply``
+     - The same two band ends at 1.71 and 1.89 V at the corner's temperature
+       (``benches/dco_drift.py supply``)
+     - supply_pushing
    * - ``dco_start``
      - The whole ``pll_core`` from its disabled state, bias and ring enables
        rising together, band 31 at fine 0, until the first swing and 80 ns
        on; the prescaler must halve the ring
      - ring_start
    * - ``ring_noise``
-     - ``benches/ring_noise.py``: 32 charge kicks of 0.6 fC on ``r0p`` in one
+     - ``benches/ring_noise.py``: 32 charge kicks of 0.9 fC on ``r0p`` in one
        transient for the ISF, and ``.noise`` at 16 frozen phases of the cycle
      - ring_phase_noise
 
 In the ``dco`` bench the LSB pairs are read as A, B, B, A at equal spacing.
-After the step to the first pair the ring drifts by a few ppm a ns for
+From the operating point the ring drifts by a few ppm a ns for
 microseconds, which that order cancels to first order, and the bench fails
 when the drift bends by more than 25 ppm within a pair. The pair windows are
 cut to whole divider cycles, because the divider copy loads the ring in a
-pattern that repeats every 20 periods. At the 25 ps step of the first bench
-each ring period carried about 0.3 ps of numerical noise, enough to misread a
-pair by the LSB itself, so the table runs at 10 ps.
+pattern that repeats every 20 periods. At a 25 ps step each ring period
+carries about 0.3 ps of numerical noise, enough to misread a pair by the LSB
+itself, so the pairs run at 10 ps. The band sweep runs at 25 ps, which reads
+the bands near 1 GHz 0.15 to 0.2 % slow against 10 ps. After the 32-code step
+from the first pair to the second the drift bent by 31 ppm within the pair at
+ff after 18 ns, so the second pair waits 60 ns.
 
 The carries have no DNL of their own. An operating point of ``bias`` and
 ``fine_dac`` into a fixed ``vring`` of 1.0, 1.2 and 1.4 V gives a 479/480 and
@@ -104,9 +114,9 @@ Results
 -------
 
 The figures below come from ``signoff sim`` of the ``dco_drift``,
-``dco_start`` and ``ring_noise`` benches at tt, ss and ff on this revision's
-schematics (wire loads, no extraction). Frequencies are in MHz, band 31 at
-fine 0 and band 0 at fine 1023.
+``dco_supply``, ``dco_start`` and ``ring_noise`` benches at tt, ss and ff on
+this revision's schematics (wire loads, no extraction). Frequencies are in
+MHz, band 31 at fine 0 and band 0 at fine 1023.
 
 .. list-table::
    :header-rows: 1
@@ -119,42 +129,40 @@ fine 0 and band 0 at fine 1023.
      - Rise, -40 to 125 C
      - Pushing (% per 100 mV)
    * - tt, 1.8 V, 27 C
-     - 311.7 / 1015.4
-     - 345.8 / 1071.9
-     - 329.6 / 1047.2
-     - 333.1 / 1064.6
-     - 10.9 / 5.6 %
-     - 0.92
+     - 279.8 / 1024.3
+     - 303.9 / 1058.5
+     - 293.1 / 1046.1
+     - 295.8 / 1062.3
+     - 8.6 / 3.3 %
+     - 0.85
    * - ss, 1.71 V, 125 C, passives high
-     - 221.5 / 844.5
-     - 247.6 / 895.7
-     - 247.6 / 895.7
-     - 250.1 / 910.7
-     - 11.8 / 6.1 %
-     - 0.92
+     - 199.9 / 854.4
+     - 218.2 / 885.1
+     - 218.2 / 885.1
+     - 220.2 / 899.3
+     - 9.2 / 3.6 %
+     - 0.88
    * - ff, 1.89 V, -40 C, passives low
-     - 454.6 / 1261.8
-     - 491.0 / 1299.5
-     - 449.3 / 1239.4
-     - 454.6 / 1261.8
-     - 8.0 / 3.0 %
-     - 1.00
+     - 406.8 / 1270.6
+     - 431.2 / 1281.3
+     - 402.8 / 1249.1
+     - 406.8 / 1270.6
+     - 6.0 / 0.8 %
+     - 0.95
 
-Band 0 now reaches 844.5 MHz at ss and -40 C (683 MHz before the mix), and
-band 31 runs at 491 MHz at ff and 125 C (574 MHz before). The second still
-misses 480 MHz, and neither reaches the 900 and 440 MHz margins that the
-plan keeps for extraction. The ring at a constant current moves by -3.0 to
-+6.6 % over temperature depending on the MOS corner and the band end, so a
-resistor-weighted mix cannot hold all six band ends inside 0 to 10 %, and
-the bank ratio is held to about 1.8 by the resistor and MIM spread, against
-2.05 needed (doc/failures.rst, rows not met).
+Band 0 reaches 854.4 MHz at ss and -40 C (683 MHz before the mix), and band
+31 runs at 431.2 MHz at ff and 125 C (574 MHz before the mix, 491 MHz with
+the 1 um bank units). Both rows at the crossings hold, and so does the
+440 MHz margin. The 900 MHz margin is not met: at fixed codes the ring
+spreads by a factor of 1.85 between those two corners, and the five-bit bank
+with the fine range covers 3.2 at one corner, against the 3.8 that both
+margins ask for (doc/failures.rst, rows not met).
 
 A development deck (``benches/dev/ring_frequency.sp``, which sets the
-temperature with ``option temp`` after a reset) read band 31 at ff, 125 C,
-1.89 V at 465 MHz and band 0 at tt, 125 C at 1058.6 MHz, 1 to 5 % below the
-bench, which takes the corner's model header with its ``.temp`` line
-replaced. The two agree at each corner's own temperature. We have not found
-the cause, and the rows are judged on the bench.
+temperature with ``option temp`` after a reset) read the band ends 1 to 5 %
+below the bench at temperatures away from each corner's own, and agrees at
+the corner's own temperature. We have not found the cause, and the rows are
+judged on the bench.
 
 .. list-table::
    :header-rows: 1
@@ -164,17 +172,17 @@ the cause, and the rows are judged on the bench.
      - L(1 MHz) at 800 MHz (dBc/Hz)
      - White part (dBc/Hz)
    * - tt
-     - 692.9
-     - -91.4
-     - -101.6
+     - 735.3
+     - -91.7
+     - -101.3
    * - ss
-     - 975.3
+     - 1034.2
      - -91.6
-     - -100.7
+     - -100.8
    * - ff
-     - 518.1
-     - -90.9
-     - -101.9
+     - 548.3
+     - -91.4
+     - -102.3
 
 The noise figures come from the ``ring_noise`` sim at tt, ss and ff. With a
 100 kohm filter
@@ -183,10 +191,42 @@ final bandwidth is sized to, so the filter resistor is 30 kohm. On the first
 ring the same script gives -71.7, -74.7 and -70.5 dBc/Hz, within 1.7 dB of the
 review's figures.
 
-The ``dco`` sim at tt gives band 31 at fine 0 at 330.9 MHz, band 0 at fine
-1023 at 1052.0 MHz, a least overlap of 87.8 % of a step, a fine range of
-1.85 times the largest step and a largest LSB of 111.9 ppm. The pairs
-512/511 and 480/479 give 105.7 and 111.9 ppm. Read from their first two
-windows alone they would give 164 and 166 ppm, the difference being the
-drift, and the drift bent by 8.2 ppm within a pair. That run cost 1309 CPU-s, 104,150
-points at the 10 ps step. The table at ss and ff is read in the CI run.
+The coarse-band table of a CI run of this revision (``.ci/run`` in a fresh
+clone, before the DCO decks took the KLU solver) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - band_low (MHz)
+     - band_high (MHz)
+     - Least overlap (% of a step)
+     - Fine range over the largest step
+     - Largest LSB (ppm)
+     - Curvature within a pair (ppm)
+   * - tt
+     - 293.9
+     - 1048.7
+     - 61.4
+     - 1.60
+     - 106.3
+     - 14.0
+   * - ss
+     - 217.9
+     - 880.5
+     - 34.2
+     - 1.32
+     - 110.0
+     - 3.7
+   * - ff
+     - 406.1
+     - 1266.1
+     - 87.1
+     - 1.85
+     - 109.1
+     - 11.1
+
+With the 1.1 um bank units the largest coarse step exceeds the plan's 6.5 %
+at tt and ss (6.8 and 8.1 %, from band 0 to band 1), and the fine range at ss
+is 1.32 steps against the plan's 1.5, while the specification's 1.2 holds. The table cost 1094, 1226 and 1145 CPU-s at
+tt, ss and ff with eight runs sharing the machine.

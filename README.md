@@ -21,27 +21,28 @@ Every figure below comes from the schematic (the transistor netlists of `analog/
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Band 0 at ss, -40 C (row 1 at the crossing) | at least 800 MHz | 844.5 MHz | dco_drift sim, tt/ss/ff |
-| Band 31 at ff, 125 C (row 1 at the crossing) | at most 480 MHz | 491 MHz, not met | dco_drift sim |
-| Margins for extraction (own rows) | 900 and 440 MHz | 844.5 and 491 MHz, not met | dco_drift sim |
-| Rise at fixed codes, -40 to 125 C (own rows) | 0 to 10 % | 3.0 to 11.8 %, not met at ss and tt | dco_drift sim |
-| Supply pushing (own row) | 1 % per 100 mV | 0.92 to 1.00 % | dco_drift sim |
-| Ring start from the latched state (own row) | 2000 ns | 518 to 975 ns | dco_start sim |
-| Ring L(1 MHz) at 800 MHz (own row) | -94 to -90 dBc/Hz | -91.6 to -90.9 dBc/Hz | ring_noise sim |
+| Band 0 at ss, -40 C (row 1 at the crossing) | at least 800 MHz | 854.4 MHz | dco_drift sim, tt/ss/ff |
+| Band 31 at ff, 125 C (row 1 at the crossing) | at most 480 MHz | 431.2 MHz | dco_drift sim |
+| Margins for extraction (own rows) | 900 and 440 MHz | 854.4 MHz (not met) and 431.2 MHz | dco_drift sim |
+| Rise at fixed codes, -40 to 125 C (own rows) | 0 to 10 % | 0.8 to 9.2 % | dco_drift sim |
+| Supply pushing (own row) | 1 % per 100 mV | 0.85 to 0.95 % | dco_supply sim |
+| Coarse bands (row 1): band_low, band_high, overlap, fine range, LSB | 480 MHz, 800 MHz, 20 %, 1.2, 200 ppm | 406.1 MHz, 880.5 MHz, 34.2 %, 1.32, 110.0 ppm | CI |
+| Ring start from the latched state (own row) | 2000 ns | 548 to 1034 ns | dco_start sim |
+| Ring L(1 MHz) at 800 MHz (own row) | -94 to -90 dBc/Hz | -91.7 to -91.4 dBc/Hz | ring_noise sim |
 | Disabled core current (own rows) | 10 uA | 0.016 to 0.35 uA, 9.1 uA at ff and 125 C | standby sim |
-| Static phase error, whole path (row 2) | +/-50 ps, 3 sigma | -33.5 to +13.8 ps | detector sim, 30 samples |
-| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.4 to 52.7 % at 798.4 to 800.8 MHz | duty sim, 20 samples |
-| Reference buffer against the real feedback stage | +/-10 ps | -5.4 to -2.0 ps | ref_buffer sim |
-| Bias unit current and settling | 9 to 12 uA, 2000 ns | 9.20 to 11.63 uA, 1529 to 1823 ns | bias sim |
+| Static phase error, whole path (row 2) | +/-50 ps, 3 sigma | -33.5 to +13.8 ps | CI, 30 samples |
+| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.4 to 52.7 % at 799.3 to 800.1 MHz | CI, 20 samples |
+| Reference buffer against the real feedback stage | +/-10 ps | -5.4 to -2.0 ps | CI |
+| Bias unit current and settling | 9 to 12 uA, 2000 ns | 9.02 to 11.73 uA, 1122 to 1803 ns (2061 to 3107 ns at 1.71 V, tt and ff, -40 to 27 C, not met) | CI; bias sim with --at |
 | Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | model |
 | Power at 800 MHz, tt (row 7) | 40 mW | not built | power |
 | Model agreement (row 8) | 20 % | not built | loop and model |
 
-The coarse-band table (band_low, band_high, band_overlap, fine_lsb, fine_range) and the loop bench's rows are read in the CI run, and their figures are in `doc/oscillator.rst` and `doc/loop.rst` with the run that made them. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`.
+The loop bench's rows are read in the CI run, and the figures of both tables are in `doc/oscillator.rst` and `doc/loop.rst` with the run that made them. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`.
 
 The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a 16-cycle run with every block on transistors, started at the operating point and judged cycle by cycle. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
 
-CI_COST_HERE
+A CI run of these sources (`.ci/run` in a fresh clone, before the DCO and loop-tuning decks took the KLU solver) took 34 minutes of wall time on eight cores and 223 CPU-minutes, summed over every process of the run with eight simulations sharing the cores. The benches printed dco 61, loop 45, duty 40, ring_noise 19, dco_drift 7, dco_supply 6 and dco_start 4 minutes, and the detector, the other block decks, the fault and the build took the rest. The same decks run about a third faster alone. This is over the aim of 180 CPU-minutes for CI, so it stays listed in `signoff/pending`; a 2-core machine would need about 75 to 110 minutes.
 
 ## Running it
 
@@ -64,7 +65,7 @@ The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit per block, and the assembly `pll_core` |
-| `benches/` | ngspice decks of the block benches and the command benches (`dco.py`, `dco_drift.py`, `dco_start.py`, `ring_noise.py`, `duty.py`, `loop.py`) |
+| `benches/` | ngspice decks of the block benches and the command benches (`dco.py`, `dco_drift.py` for the `dco_drift` and `dco_supply` benches, `dco_start.py`, `ring_noise.py`, `duty.py`, `loop.py`) |
 | `benches/dev/` | development decks (the behavioural loop, the fine DAC step), not part of the product |
 | `rtl/` | the controller in SystemVerilog, its co-simulation top and its unit testbench |
 | `meas/` | the C++ measurement tool `bg_measure` |
