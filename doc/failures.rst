@@ -683,8 +683,9 @@ Duty and detector cost
    (about 25 % less). The DCO table sweeps the bands at 25 ps and reads the
    pairs in a 10 ps run of their own. ``dco_drift`` and ``dco_supply`` are
    separate benches. The next CI run took 223 CPU-minutes, still over the
-   aim (listed in ``signoff/pending``), and the DCO and loop-tuning decks
-   then took KLU as well.
+   aim (listed in ``signoff/pending``). The DCO and loop-tuning decks then
+   took KLU as well, and a second CI run, with one crossing simulation
+   sharing the machine, took 229 CPU-minutes.
 
 Standby bench
 ~~~~~~~~~~~~~
@@ -793,7 +794,9 @@ Crossing corners
    only, and ff with high passives ran slower than the ff estimate.
 
    *Fix.* The pair windows are sized from band 0 in the sweep, and the ff
-   stretch is that of tt. The corner has not been run again.
+   stretch is that of tt. A second run still stopped at band 0, where the
+   ring runs slower than the tt estimate, so the sweep windows still need
+   sizing from a measured period (listed).
 
 Rows not met
 ------------

@@ -42,7 +42,7 @@ The loop bench's rows are read in the CI run, and the figures of both tables are
 
 The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a 16-cycle run with every block on transistors, started at the operating point and judged cycle by cycle. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
 
-A CI run of these sources (`.ci/run` in a fresh clone, before the DCO and loop-tuning decks took the KLU solver) took 34 minutes of wall time on eight cores and 223 CPU-minutes, summed over every process of the run with eight simulations sharing the cores. The benches printed dco 61, loop 45, duty 40, ring_noise 19, dco_drift 7, dco_supply 6 and dco_start 4 minutes, and the detector, the other block decks, the fault and the build took the rest. The same decks run about a third faster alone. This is over the aim of 180 CPU-minutes for CI, so it stays listed in `signoff/pending`; a 2-core machine would need about 75 to 110 minutes.
+A CI run of these sources (`.ci/run` in a fresh clone, before the DCO and loop-tuning decks took the KLU solver) took 34 minutes of wall time on eight cores and 223 CPU-minutes, summed over every process of the run with eight simulations sharing the cores. The benches printed dco 61, loop 45, duty 40, ring_noise 19, dco_drift 7, dco_supply 6 and dco_start 4 minutes, and the detector, the other block decks, the fault and the build took the rest. A second CI run, of the committed sources with KLU and while one crossing simulation shared the machine, took 43 minutes and 229 CPU-minutes (dco 57, loop 47, duty 45, ring_noise 21, dco_drift 8, dco_supply 6, dco_start 4), so KLU bought no clear saving at that load. The same decks run about a third faster alone. This is over the aim of 180 CPU-minutes for CI, so it stays listed in `signoff/pending`; a 2-core machine would need about 75 to 110 minutes.
 
 ## Running it
 
