@@ -43,7 +43,7 @@ DIVIDE_RATIO = 20                # sel0 low, sel1 high
 BAND0_PERIOD = 1.04e-9
 PERIOD_PER_BAND = 0.08           # band 31 at 3.4 times the period of band 0 at tt, and room
 FINE_SPEEDUP = 0.08              # at fine 1023, against fine 0
-PROCESS_SLOWDOWN = {"tt": 1.0, "ss": 1.3, "ff": 1.0}   # ff with high passives runs near tt
+PROCESS_SLOWDOWN = {"tt": 1.0, "ss": 1.3, "ff": 0.9}
 PROCESS_TEMPERATURE = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
 COLD_SLOWDOWN = 0.0025           # per degree below the corner's own temperature
 

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import dco
 import pll_bench as bench
 
 TARGET = 800e6
@@ -15,7 +16,6 @@ RUN_LIMIT = 3                    # full runs
 LAST_BAND = 31
 LAST_FINE = 1023
 MID_FINE = 512
-PERIOD_PER_BAND = 0.075          # band 31 at about 3.3 times the period of band 0
 TIME_STEP = 25e-12               # 50 points a period at 800 MHz, as the duty timing needs
 SETTLE = 50e-9
 STOP = 58e-9
@@ -262,8 +262,8 @@ def measured_gain(history, gain):
 def next_code(band, fine, frequency, gain, least_step):
     """Band and fine code for 800 MHz from a run at band and fine.
 
-    Where the fine range ends, the next band is tried from mid-code, as the controller's rail
-    guard would. Beyond band 0 or band 31, 800 MHz is out of reach.
+    Where the fine range ends, the band is estimated from the measured period and tried from
+    mid-code. Beyond band 0 or band 31, 800 MHz is out of reach.
     """
     step = round((TARGET - frequency) / gain)
     if abs(step) < least_step:
@@ -272,8 +272,8 @@ def next_code(band, fine, frequency, gain, least_step):
         return band, fine + step
 
     # The ring period is close to linear in the band code.
-    scale = 1 + PERIOD_PER_BAND * band
-    estimate = round((scale * frequency / TARGET - 1) / PERIOD_PER_BAND)
+    scale = 1 + dco.PERIOD_PER_BAND * band
+    estimate = round((scale * frequency / TARGET - 1) / dco.PERIOD_PER_BAND)
     if estimate == band:
         estimate = band - 1 if fine + step > LAST_FINE else band + 1
     if not 0 <= estimate <= LAST_BAND:

@@ -109,10 +109,10 @@ The ``dco`` bench did not finish at ``ff_high_passives``. Its table windows
 are sized from a period estimate stretched by process only, and ff with high
 passives ran slower than the ff estimate, so a band window held two rising
 edges where three are needed, and in an earlier run a pair window held no
-whole divider cycle. The pair windows are now sized from band 0 in the sweep
-and the ff stretch is that of tt, but a second run still stopped there: band 0
-at fine 0 gave two rising edges in its 3.3 ns window, so the ring there runs
-slower than the tt estimate. The sweep windows need sizing from a measured
+whole divider cycle. The pair windows are now sized from band 0 in the sweep.
+A second run with the tt stretch tried at ff still stopped there: band 0 at
+fine 0 gave two rising edges in its 3.3 ns window, so the ring there runs
+slower than the tt estimate, and the ff stretch was put back. The sweep windows need sizing from a measured
 period, and the corner is listed in ``signoff/pending``. The ring starts there
 (708 ns) and the duty bench reaches 800 MHz there in band 1 or 2.
 

@@ -290,7 +290,7 @@ temperature crossings (plain ngspice, schematic with wire loads).
        125 C).
      - Rows band_high_cold and band_low_hot (dco bench), with the margins as
        own rows of the dco_drift bench
-     - runs in CI; band_high_cold, band_low_hot and the 440 MHz margin met, the 900 MHz margin not met after three attempts (851.5 MHz, see signoff/pending)
+     - runs in CI; band_high_cold, band_low_hot and the 440 MHz margin met, the 900 MHz margin not met after three attempts (854.4 MHz, see signoff/pending)
    * - R-2
      - At +0.24 % a degree a part locked cold leaves the fine range after
        about 12 C of warming, and lock is lost with supply and temperature
@@ -462,7 +462,7 @@ circuit simulated.
      - The frequency at fixed codes rises by 0 to 10 % from -40 to 125 C.
      - dco_drift bench at both temperature ends of each corner, own rows
        temperature_rise_low and temperature_rise_high
-     - runs in CI, met (1.0 to 9.5 %, dco_drift sim at tt, ss and ff)
+     - runs in CI, met (0.8 to 9.2 %, dco_drift in CI)
    * - P-5
      - The loop bench's time left out its tuning run and the block
        measurements for the fit.

@@ -773,7 +773,8 @@ Temperature crossings
    resistor from l=31.8 to l=29.6, so the unit current moves by 0.1 to
    1.3 % from -40 to 125 C at the three corners (``bias`` sim at -40, 27
    and 125 C). With the larger bank the rise is 1.0 to 9.5 % (``dco_drift``
-   sim at tt, ss and ff). A first step to 2.28 core currents and l=27.8
+   sim at tt, ss and ff), and 0.8 to 9.2 % with the header sinks at l=6
+   (CI). A first step to 2.28 core currents and l=27.8
    overshot to a unit current falling by 2.1 to 3.2 %.
 
 Crossing corners
@@ -793,10 +794,10 @@ Crossing corners
    *Cause.* The windows are sized from a period estimate stretched by process
    only, and ff with high passives ran slower than the ff estimate.
 
-   *Fix.* The pair windows are sized from band 0 in the sweep, and the ff
-   stretch is that of tt. A second run still stopped at band 0, where the
-   ring runs slower than the tt estimate, so the sweep windows still need
-   sizing from a measured period (listed).
+   *Fix.* The pair windows are sized from band 0 in the sweep. A second run
+   with the tt stretch tried at ff still stopped at band 0, where the ring
+   runs slower than the tt estimate, so the ff stretch was put back and the
+   sweep windows still need sizing from a measured period (listed).
 
 Rows not met
 ------------
@@ -808,7 +809,7 @@ Rows not met
    the current's rise within 0.8 % over the five corners, and the mix was
    centred between the worst band ends of a dev deck (band 31 at ss 11.1 %,
    band 0 at ff -1.2 %). The bench then read 11.8 % and 3.0 % (``dco_drift``
-   sim). (4) A flatter mix, described above, met the row at 1.0 to 9.5 %.
+   sim). (4) A flatter mix, described above, met the row at 0.8 to 9.2 %.
 
    *Cause of the third.* The dev deck set the temperature after reset and
    read the ring's drift 1 to 5 % away from the bench, a spread of 12.3 %
@@ -822,8 +823,9 @@ Rows not met
    the flatter mix: band 0 at ss, -40 C reached 931.5 MHz, but band 31 at ff,
    125 C rose to 464 MHz (own row band_low_hot_margin, at most 440) and band
    0 at ff fell by 0.3 % from -40 to 125 C (temperature_rise_low)
-   (``dco_drift`` sim at tt, ss and ff). The design keeps 24 units: 851.5 MHz
-   at ss, -40 C and 431.1 MHz at ff, 125 C.
+   (``dco_drift`` sim at tt, ss and ff). The design keeps 24 units: 854.4 MHz
+   at ss, -40 C and 431.2 MHz at ff, 125 C with the header sinks at l=6
+   (CI).
 
    *Cause.* Both margins together ask for a ratio of 900 to 440, 2.05,
    between band 0 at ss, -40 C and band 31 at ff, 125 C. At fixed codes the

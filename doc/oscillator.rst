@@ -18,7 +18,7 @@ adds its current to the same node (``vring``). We set both by the bias.
   inversion, where its current goes as one over R, so the rise of the mix
   hardly moves with the resistor corner. The PTAT share and the CTAT
   resistor's length set the mix, which holds the unit current within 0.1 to
-  1.3 % from -40 to 125 C. The ring then rises by 1.0 to 9.5 %, because at a
+  1.3 % from -40 to 125 C. The ring then rises by 0.8 to 9.2 %, because at a
   constant current its supply falls with the threshold voltage when hot.
 - Every unit on ``pbias`` is a low-threshold PMOS at W/L 6, so ``pbias`` sits
   0.8 V or more above vss at 1.71 V and every sink below a unit stays
