@@ -6,6 +6,7 @@
 #include "error.hpp"
 #include "phase.hpp"
 #include "schedule.hpp"
+#include "step.hpp"
 #include "text.hpp"
 #include "wave.hpp"
 
@@ -23,6 +24,8 @@ constexpr double mega = 1e6;
 constexpr double default_limit_ps = 100;
 constexpr double default_band_ps = 100;
 constexpr double default_settle_ns = 2;
+constexpr double default_phase_limit_ps = 50;
+constexpr size_t default_baseline_cycles = 5;
 constexpr size_t freq_minimum_edges = 2;
 constexpr size_t dco_minimum_edges = 3;
 
@@ -58,12 +61,15 @@ double positive_option(const Invocation& call, const std::string& option, double
     return value;
 }
 
-size_t expected_count(const Invocation& call)
+size_t count_option(const Invocation& call, const std::string& option, size_t fallback)
 {
-    const std::string word = call.text("--expect").value_or("");
-    const auto value = parse_integer(word);
+    const auto word = call.text(option);
+    if (!word)
+        return fallback;
+
+    const auto value = parse_integer(*word);
     if (!value || *value <= 0)
-        throw UsageError("--expect: '" + word + "' is not a positive whole number");
+        throw UsageError(option + ": '" + *word + "' is not a positive whole number");
     return static_cast<size_t>(*value);
 }
 
@@ -145,9 +151,16 @@ LoopRecord loop_record(const Wave& wave, const Invocation& call)
     const Signal early = wave.signal(call.operand(2));
     const Signal code = wave.signal(call.operand(3));
     const Signal ring = wave.signal(call.operand(4));
-    const Edges ref_edges = find_edges(ref, window, std::nullopt);
-    return LoopRecord{ref_edges, early, midpoint_threshold(early, window), code, ring,
-                      midpoint_threshold(ring, window)};
+    const Signal fb = wave.signal(call.operand(5));
+    const Signal gear = wave.signal(*call.text("--gear"));
+
+    // EARLY is sliced at the midpoint of REF, because both swing rail to rail and an inverted
+    // detector can hold EARLY at one level through the whole window.
+    const double ref_threshold = midpoint_threshold(ref, window);
+    const Edges ref_edges = find_edges(ref, window, ref_threshold);
+    const Edges fb_edges = find_edges(fb, Window{}, midpoint_threshold(fb, window));
+    return LoopRecord{ref_edges, early, ref_threshold, code, ring, midpoint_threshold(ring, window),
+                      fb_edges, gear};
 }
 
 void write_decisions(const std::string& path, const std::vector<Decision>& decisions)
@@ -156,14 +169,17 @@ void write_decisions(const std::string& path, const std::vector<Decision>& decis
     if (!trace)
         throw MeasureError(path + ": cannot write trace");
 
-    trace << "cycle,t_ref_ns,early,code_before,code_after,period_before_ps,period_after_ps,"
-             "verdict\n";
+    trace << "cycle,t_ref_ns,gear,early,phase_ps,code_before,code_after,period_before_ps,"
+             "period_after_ps,phase_test,code_test,period_test\n";
     for (size_t cycle = 0; cycle < decisions.size(); ++cycle) {
         const Decision& decision = decisions[cycle];
-        trace << cycle << ',' << fixed(decision.ref_time / nano) << ',' << decision.early << ','
+        const Judgement& judgement = decision.judgement;
+        trace << cycle << ',' << fixed(decision.ref_time / nano) << ',' << decision.gear << ','
+              << decision.early << ',' << fixed(decision.phase_error / pico) << ','
               << fixed(decision.code_before) << ',' << fixed(decision.code_after) << ','
               << fixed(decision.period_before / pico) << ',' << fixed(decision.period_after / pico)
-              << ',' << verdict_name(decision.verdict) << '\n';
+              << ',' << verdict_name(judgement.phase) << ',' << verdict_name(judgement.code) << ','
+              << verdict_name(judgement.period) << '\n';
     }
 
     trace.close();
@@ -208,7 +224,7 @@ void run_count(const Invocation& call, std::ostream& out)
 {
     const std::string& fast_name = call.operand(1);
     const std::string& slow_name = call.operand(2);
-    const size_t expected = expected_count(call);
+    const size_t expected = count_option(call, "--expect", 0);
     const Wave wave = read_wave(call.operand(0), {fast_name, slow_name});
     const Window window = window_of(call);
 
@@ -330,19 +346,57 @@ void run_settle(const Invocation& call, std::ostream& out)
 void run_corrections(const Invocation& call, std::ostream& out)
 {
     const Wave wave = read_wave(call.operand(0), {call.operand(1), call.operand(2), call.operand(3),
-                                                  call.operand(4)});
+                                                  call.operand(4), call.operand(5),
+                                                  *call.text("--gear")});
     const double settle = positive_option(call, "--settle-ns", default_settle_ns) * nano;
+    const double limit = positive_option(call, "--phase-limit-ps", default_phase_limit_ps) * pico;
 
-    const std::vector<Decision> decisions = loop_decisions(loop_record(wave, call), settle);
+    const std::vector<Decision> decisions = loop_decisions(loop_record(wave, call), settle, limit);
     if (const auto trace = call.text("--trace"))
         write_decisions(*trace, decisions);
 
     const CorrectionFigures figures = tally_corrections(decisions);
     print_count(out, "decisions", static_cast<long>(figures.decisions));
-    print_count(out, "unchanged", static_cast<long>(figures.unchanged));
+    print_count(out, "judged", static_cast<long>(figures.judged));
+    print_count(out, "unjudged", static_cast<long>(figures.unjudged));
+    print_count(out, "unjudged_gear0", static_cast<long>(figures.unjudged_gear0));
+    print_count(out, "wrong_corrections", static_cast<long>(figures.wrong_corrections));
+    print_count(out, "wrong_phase_signs", static_cast<long>(figures.wrong_phase_signs));
     print_count(out, "wrong_code_steps", static_cast<long>(figures.wrong_code_steps));
     print_count(out, "wrong_period_steps", static_cast<long>(figures.wrong_period_steps));
-    print_count(out, "wrong_corrections", static_cast<long>(figures.wrong_corrections));
+}
+
+void print_step(std::ostream& out, const StepResponse& response)
+{
+    print_figure(out, "baseline_ps", response.baseline / pico);
+    print_figure(out, "baseline_spread_ps", response.baseline_spread / pico);
+    print_figure(out, "step_ps", response.step / pico);
+    print_figure(out, "first_crossing_ns", response.first_crossing / nano);
+    print_figure(out, "undershoot_ps", response.undershoot / pico);
+    print_figure(out, "second_crossing_ns", response.second_crossing / nano);
+    print_count(out, "response_cycles", static_cast<long>(response.cycles));
+}
+
+void run_step(const Invocation& call, std::ostream& out)
+{
+    const std::string& ref_name = call.operand(1);
+    const std::string& fb_name = call.operand(2);
+    const double step_time = *call.number("--step");
+    const size_t baseline = count_option(call, "--baseline-cycles", default_baseline_cycles);
+    const Wave wave = read_wave(call.operand(0), {ref_name, fb_name});
+
+    Window window;
+    if (const auto from = call.number("--from"))
+        window.from = *from;
+    const std::vector<PhaseSample> samples = measure_phase(wave, ref_name, fb_name, window);
+    print_step(out, step_response(samples, step_time, baseline));
+}
+
+void run_step_phases(const Invocation& call, std::ostream& out)
+{
+    const double step_time = *call.number("--step");
+    const size_t baseline = count_option(call, "--baseline-cycles", default_baseline_cycles);
+    print_step(out, step_response(read_phases(call.operand(0)), step_time, baseline));
 }
 
 }
@@ -360,8 +414,14 @@ const std::vector<Command>& command_table()
         {"lock", {"WAVE", "REF", "FB", "LOCK"},
          {{"--limit-ps", "PS"}, {"--lock-threshold", "V"}, {"--trace", "FILE"}}, run_lock},
         {"settle", {"WAVE", "REF", "FB"}, {{"--from", "T"}, {"--band-ps", "PS"}}, run_settle},
-        {"corrections", {"WAVE", "REF", "EARLY", "CODE", "RING"},
-         {{"--from", "T"}, {"--settle-ns", "NS"}, {"--trace", "FILE"}}, run_corrections},
+        {"corrections", {"WAVE", "REF", "EARLY", "CODE", "RING", "FB"},
+         {{"--gear", "GEAR"}, {"--from", "T"}, {"--settle-ns", "NS"}, {"--phase-limit-ps", "PS"},
+          {"--trace", "FILE"}},
+         run_corrections, {"--gear"}},
+        {"step", {"WAVE", "REF", "FB"},
+         {{"--step", "T"}, {"--baseline-cycles", "K"}, {"--from", "T"}}, run_step, {"--step"}},
+        {"step-phases", {"FILE"}, {{"--step", "T"}, {"--baseline-cycles", "K"}}, run_step_phases,
+         {"--step"}},
     };
     return table;
 }

@@ -8,7 +8,7 @@
 
 namespace meas {
 
-enum class Verdict { correct, unchanged, wrong_code, wrong_period, wrong_both };
+enum class Verdict { none, right, wrong };
 
 struct LoopRecord {
     Edges ref;
@@ -17,30 +17,47 @@ struct LoopRecord {
     Signal code;
     Signal ring;
     double ring_threshold;       // V
+    Edges fb;
+    Signal gear;
+};
+
+struct Judgement {
+    Verdict phase;
+    Verdict code;
+    Verdict period;
+
+    bool judged() const;
+    bool wrong() const;
 };
 
 struct Decision {
     double ref_time;             // s, rising REF edge
     int early;                   // +1 early, -1 late
+    int gear;
+    double phase_error;          // s, FB edge minus REF edge
     double code_before;
     double code_after;
     double period_before;        // s
     double period_after;         // s
-    Verdict verdict;
+    Judgement judgement;
 };
 
 struct CorrectionFigures {
     size_t decisions;
-    size_t unchanged;
+    size_t judged;
+    size_t unjudged;
+    size_t unjudged_gear0;
+    size_t wrong_corrections;
+    size_t wrong_phase_signs;
     size_t wrong_code_steps;
     size_t wrong_period_steps;
-    size_t wrong_corrections;
 };
 
-Verdict judge(int early, double code_step, double period_step);
+Judgement judge(int early, double phase_error, double phase_limit, double code_step,
+                double period_step);
 const char* verdict_name(Verdict verdict);
 
-std::vector<Decision> loop_decisions(const LoopRecord& record, double settle);
+std::vector<Decision> loop_decisions(const LoopRecord& record, double settle, double phase_limit);
 CorrectionFigures tally_corrections(const std::vector<Decision>& decisions);
 
 }

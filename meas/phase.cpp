@@ -12,21 +12,6 @@ namespace meas {
 
 namespace {
 
-std::optional<double> nearest(const std::vector<double>& times, double target)
-{
-    const auto after = std::lower_bound(times.begin(), times.end(), target);
-    std::optional<double> best;
-
-    if (after != times.end())
-        best = *after;
-    if (after != times.begin()) {
-        const double before = *(after - 1);
-        if (!best || target - before <= *best - target)
-            best = before;
-    }
-    return best;
-}
-
 bool inside(const PhaseSample& sample, double band)
 {
     return !sample.slip && std::fabs(sample.error) <= band;
@@ -51,6 +36,21 @@ double overshoot(const std::vector<PhaseSample>& samples)
 }
 
 // PHASE PER REFERENCE CYCLE
+std::optional<double> nearest_edge(const std::vector<double>& times, double target)
+{
+    const auto after = std::lower_bound(times.begin(), times.end(), target);
+    std::optional<double> best;
+
+    if (after != times.end())
+        best = *after;
+    if (after != times.begin()) {
+        const double before = *(after - 1);
+        if (!best || target - before <= *best - target)
+            best = before;
+    }
+    return best;
+}
+
 std::vector<PhaseSample> phase_errors(const Edges& ref, const Edges& fb, double record_start,
                                       double record_end)
 {
@@ -62,7 +62,7 @@ std::vector<PhaseSample> phase_errors(const Edges& ref, const Edges& fb, double 
         if (ref_time - half_period < record_start || ref_time + half_period > record_end)
             continue;
 
-        const auto fb_time = nearest(fb.rising, ref_time);
+        const auto fb_time = nearest_edge(fb.rising, ref_time);
         if (!fb_time || std::fabs(*fb_time - ref_time) > half_period)
             samples.push_back(PhaseSample{ref_time, true, 0});
         else

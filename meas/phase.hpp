@@ -3,6 +3,7 @@
 #include "edges.hpp"
 
 #include <cstddef>
+#include <optional>
 #include <vector>
 
 namespace meas {
@@ -24,6 +25,8 @@ struct Settling {
     double overshoot;            // s, magnitude
     double initial_error;        // s
 };
+
+std::optional<double> nearest_edge(const std::vector<double>& times, double target);
 
 std::vector<PhaseSample> phase_errors(const Edges& ref, const Edges& fb, double record_start,
                                       double record_end);

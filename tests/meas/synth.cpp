@@ -13,7 +13,10 @@ namespace {
 
 constexpr double early_delay = 0.3e-9;      // detector output after the rising REF edge
 constexpr double code_delay = 1.5e-9;       // controller output after the falling REF edge
+constexpr double gear_delay = 5e-9;        // register write after the rising REF edge
 constexpr double ring_start = 0.4e-9;
+constexpr double agreeing_phase_ps = 30;
+constexpr int final_gear = 3;
 constexpr double loop_tail = 15e-9;
 constexpr double loop_step = 20e-12;
 
@@ -44,6 +47,26 @@ Staircase loop_code(const Loop& loop)
         code.steps.emplace_back(ref_rise(cycle) + loop_ref_period / 2 + code_delay, value);
     }
     return code;
+}
+
+Staircase loop_gear(const Loop& loop)
+{
+    Staircase gear{"gear", static_cast<double>(loop.gears.front()), {}};
+    for (size_t cycle = 1; cycle < loop.gears.size(); ++cycle)
+        if (loop.gears[cycle] != loop.gears[cycle - 1])
+            gear.steps.emplace_back(ref_rise(cycle) + gear_delay, loop.gears[cycle]);
+    return gear;
+}
+
+// The last REF edge takes no decision, and its FB edge repeats the last phase.
+Trace loop_fb(const Loop& loop, size_t cycles)
+{
+    std::vector<double> rises;
+    for (size_t cycle = 0; cycle < cycles; ++cycle) {
+        const double phase = loop.phases_ps[std::min(cycle, loop.phases_ps.size() - 1)];
+        rises.push_back(ref_rise(cycle) + phase * 1e-12);
+    }
+    return Trace{"v(fb)", pulses(rises, loop_ref_period / 2)};
 }
 
 // Each ring period is set by the code at its rising edge.
@@ -91,8 +114,11 @@ Loop loop_of(const std::vector<int>& early, double code_step)
 {
     Loop loop;
     loop.early = early;
-    for (const int decision : early)
+    for (const int decision : early) {
         loop.code_steps.push_back(-code_step * decision);
+        loop.phases_ps.push_back(-agreeing_phase_ps * decision);
+        loop.gears.push_back(final_gear);
+    }
     return loop;
 }
 
@@ -107,6 +133,8 @@ LoopTraces loop_traces(const Loop& loop)
     traces.early = loop_early(loop);
     traces.code = loop_code(loop);
     traces.ring = loop_ring(loop, traces.code, stop);
+    traces.fb = loop_fb(loop, cycles);
+    traces.gear = loop_gear(loop);
     traces.stop = stop;
     return traces;
 }
@@ -226,7 +254,8 @@ std::string write_traces(const std::string& name, double stop, double step,
 
 std::string write_loop(const std::string& name, const LoopTraces& loop)
 {
-    return write_traces(name, loop.stop, loop_step, {loop.ref, loop.early, loop.ring}, {loop.code});
+    return write_traces(name, loop.stop, loop_step, {loop.ref, loop.early, loop.ring, loop.fb},
+                        {loop.code, loop.gear});
 }
 
 }

@@ -27,6 +27,8 @@ struct Staircase {
 struct Loop {
     std::vector<int> early;                 // +1 early, -1 late
     std::vector<double> code_steps;         // code change after each decision
+    std::vector<double> phases_ps;          // FB edge minus REF edge at each decision
+    std::vector<int> gears;                 // gear at each decision
     double code_start = 736;
     double ps_per_code = -1;                // ring period change per code, a higher code is faster
 };
@@ -36,6 +38,8 @@ struct LoopTraces {
     Trace early;
     Staircase code;
     Trace ring;
+    Trace fb;
+    Staircase gear;
     double stop;
 };
 
@@ -47,7 +51,8 @@ std::vector<double> clock_toggles(double first_rise, double period, double high_
                                   size_t cycles);
 std::vector<double> pulses(const std::vector<double>& rises, double high_time);
 
-Loop loop_of(const std::vector<int>& early, double code_step);    // code steps against EARLY
+// code steps against EARLY, phase errors of 30 ps that agree with it, gear 3 throughout
+Loop loop_of(const std::vector<int>& early, double code_step);
 LoopTraces loop_traces(const Loop& loop);
 
 double level(const Trace& trace, double time);

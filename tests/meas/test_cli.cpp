@@ -2,6 +2,8 @@
 #include "synth.hpp"
 #include "tool.hpp"
 
+#include <cmath>
+#include <cstdio>
 #include <string>
 #include <vector>
 
@@ -154,7 +156,15 @@ synth::Loop loop_of(double code_step)
 
 std::vector<std::string> corrections_call(const std::string& wave)
 {
-    return {"corrections", wave, "v(ref)", "v(early)", "code", "v(ring)"};
+    return {"corrections", wave, "v(ref)", "v(early)", "code", "v(ring)", "v(fb)", "--gear", "gear"};
+}
+
+void expect_failure(const std::vector<std::string>& arguments, const std::string& message_part)
+{
+    const auto result = tool::run(arguments);
+    if (result.status != 1 || !mentions(result.err, message_part) || !result.figures.empty())
+        check::fail(__FILE__, __LINE__, arguments.front() + " " + arguments[1] + ": status " +
+                                            std::to_string(result.status) + ", " + result.err);
 }
 
 const std::vector<std::pair<std::string, double>> dco_rows{
@@ -591,6 +601,7 @@ TEST_CASE(cli_corrections_right_polarity)
 {
     synth::Loop loop = loop_of(3);
     loop.code_steps[5] = 0;
+    loop.phases_ps[0] = -80;
     const std::string wave = synth::write_loop("corrections.txt", synth::loop_traces(loop));
     const std::string csv = synth::scratch_file("corrections_trace.csv");
 
@@ -599,17 +610,23 @@ TEST_CASE(cli_corrections_right_polarity)
     const auto result = tool::run(call);
     CHECK(result.status == 0);
     CHECK_NEAR(figure(result, "decisions"), 9, 0);
-    CHECK_NEAR(figure(result, "unchanged"), 1, 0);
+    CHECK_NEAR(figure(result, "judged"), 8, 0);
+    CHECK_NEAR(figure(result, "unjudged"), 1, 0);
+    CHECK_NEAR(figure(result, "unjudged_gear0"), 0, 0);
+    CHECK_NEAR(figure(result, "wrong_corrections"), 0, 0);
+    CHECK_NEAR(figure(result, "wrong_phase_signs"), 0, 0);
     CHECK_NEAR(figure(result, "wrong_code_steps"), 0, 0);
     CHECK_NEAR(figure(result, "wrong_period_steps"), 0, 0);
-    CHECK_NEAR(figure(result, "wrong_corrections"), 0, 0);
 
     const std::string text = tool::read_file(csv);
-    CHECK(text.rfind("cycle,t_ref_ns,early,code_before,code_after,period_before_ps,"
-                     "period_after_ps,verdict\n", 0) == 0);
-    CHECK(mentions(text, "\n0,20.000000,1,736.000000,733.000000,1250.000000,1253.000000,correct\n"));
-    CHECK(mentions(text, "\n2,70.000000,-1,730.000000,733.000000,1256.000000,1253.000000,correct\n"));
-    CHECK(mentions(text, "\n5,145.000000,-1,733.000000,733.000000,1253.000000,1253.000000,unchanged\n"));
+    CHECK(text.rfind("cycle,t_ref_ns,gear,early,phase_ps,code_before,code_after,period_before_ps,"
+                     "period_after_ps,phase_test,code_test,period_test\n", 0) == 0);
+    CHECK(mentions(text, "\n0,20.000000,3,1,-80.000000,736.000000,733.000000,1250.000000,"
+                         "1253.000000,right,right,right\n"));
+    CHECK(mentions(text, "\n2,70.000000,3,-1,30.000000,730.000000,733.000000,1256.000000,"
+                         "1253.000000,none,right,right\n"));
+    CHECK(mentions(text, "\n5,145.000000,3,-1,30.000000,733.000000,733.000000,1253.000000,"
+                         "1253.000000,none,none,none\n"));
 }
 
 TEST_CASE(cli_corrections_code_polarity_swapped)
@@ -619,7 +636,8 @@ TEST_CASE(cli_corrections_code_polarity_swapped)
     const auto result = tool::run(corrections_call(wave));
     CHECK(result.status == 0);
     CHECK_NEAR(figure(result, "decisions"), 9, 0);
-    CHECK_NEAR(figure(result, "unchanged"), 0, 0);
+    CHECK_NEAR(figure(result, "judged"), 9, 0);
+    CHECK_NEAR(figure(result, "wrong_phase_signs"), 0, 0);
     CHECK_NEAR(figure(result, "wrong_code_steps"), 9, 0);
     CHECK_NEAR(figure(result, "wrong_period_steps"), 9, 0);
     CHECK_NEAR(figure(result, "wrong_corrections"), 9, 0);
@@ -650,6 +668,102 @@ TEST_CASE(cli_corrections_one_wrong_step)
     CHECK_NEAR(figure(result, "wrong_corrections"), 1, 0);
 }
 
+TEST_CASE(cli_corrections_detector_inverted)
+{
+    // the feedback runs from 1676 to 5588 ps ahead while code and ring follow EARLY
+    std::vector<int> early(10, -1);
+    early[0] = 1;
+    synth::Loop loop = synth::loop_of(early, 3);
+    for (size_t cycle = 0; cycle < early.size(); ++cycle)
+        loop.phases_ps[cycle] = -1676 - (5588.0 - 1676) * static_cast<double>(cycle) / 9;
+    const std::string wave = synth::write_loop("corrections_inverted.txt", synth::loop_traces(loop));
+
+    const auto result = tool::run(corrections_call(wave));
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "decisions"), 10, 0);
+    CHECK_NEAR(figure(result, "judged"), 10, 0);
+    CHECK_NEAR(figure(result, "wrong_phase_signs"), 9, 0);
+    CHECK_NEAR(figure(result, "wrong_code_steps"), 0, 0);
+    CHECK_NEAR(figure(result, "wrong_period_steps"), 0, 0);
+    CHECK_NEAR(figure(result, "wrong_corrections"), 9, 0);
+
+    // EARLY that never changes has no midpoint of its own and must still be read
+    loop.early[0] = -1;
+    loop.code_steps[0] = 3;
+    const std::string stuck = synth::write_loop("corrections_stuck.txt", synth::loop_traces(loop));
+    const auto held = tool::run(corrections_call(stuck));
+    CHECK(held.status == 0);
+    CHECK_NEAR(figure(held, "wrong_phase_signs"), 10, 0);
+    CHECK_NEAR(figure(held, "wrong_code_steps"), 0, 0);
+    CHECK_NEAR(figure(held, "wrong_corrections"), 10, 0);
+}
+
+TEST_CASE(cli_corrections_unjudged_in_gear0)
+{
+    synth::Loop loop = loop_of(3);
+    loop.code_steps[3] = 0;
+    loop.code_steps[6] = 0;
+    loop.phases_ps[3] = 40;
+    loop.phases_ps[6] = -40;
+    for (size_t cycle = 5; cycle < loop.gears.size(); ++cycle)
+        loop.gears[cycle] = 0;
+    const std::string wave = synth::write_loop("corrections_gear0.txt", synth::loop_traces(loop));
+    const std::string csv = synth::scratch_file("corrections_gear0.csv");
+
+    auto call = corrections_call(wave);
+    call.insert(call.end(), {"--trace", csv});
+    const auto result = tool::run(call);
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "decisions"), 9, 0);
+    CHECK_NEAR(figure(result, "judged"), 7, 0);
+    CHECK_NEAR(figure(result, "unjudged"), 2, 0);
+    CHECK_NEAR(figure(result, "unjudged_gear0"), 1, 0);
+    CHECK_NEAR(figure(result, "wrong_corrections"), 0, 0);
+
+    const std::string text = tool::read_file(csv);
+    CHECK(mentions(text, "\n3,95.000000,3,1,40.000000,"));
+    CHECK(mentions(text, "\n6,170.000000,0,1,-40.000000,739.000000,739.000000,1247.000000,"
+                         "1247.000000,none,none,none\n"));
+}
+
+TEST_CASE(cli_corrections_phase_limit)
+{
+    // decision 3 is early with the feedback late, decision 5 late with the feedback early
+    synth::Loop loop = loop_of(3);
+    loop.code_steps[3] = 0;
+    loop.code_steps[5] = 0;
+    loop.phases_ps[3] = 49;
+    loop.phases_ps[5] = -51;
+    const std::string wave = synth::write_loop("corrections_limit.txt", synth::loop_traces(loop));
+
+    const auto standard = tool::run(corrections_call(wave));
+    CHECK(standard.status == 0);
+    CHECK_NEAR(figure(standard, "judged"), 8, 0);
+    CHECK_NEAR(figure(standard, "unjudged"), 1, 0);
+    CHECK_NEAR(figure(standard, "wrong_phase_signs"), 1, 0);
+    CHECK_NEAR(figure(standard, "wrong_corrections"), 1, 0);
+
+    auto tight = corrections_call(wave);
+    tight.insert(tight.end(), {"--phase-limit-ps", "48"});
+    const auto narrow = tool::run(tight);
+    CHECK(narrow.status == 0);
+    CHECK_NEAR(figure(narrow, "judged"), 9, 0);
+    CHECK_NEAR(figure(narrow, "wrong_phase_signs"), 2, 0);
+
+    auto loose = corrections_call(wave);
+    loose.insert(loose.end(), {"--phase-limit-ps", "52"});
+    const auto wide = tool::run(loose);
+    CHECK(wide.status == 0);
+    CHECK_NEAR(figure(wide, "judged"), 7, 0);
+    CHECK_NEAR(figure(wide, "wrong_phase_signs"), 0, 0);
+
+    for (const std::string value : {"0", "-50", "fifty"}) {
+        auto bad = corrections_call(wave);
+        bad.insert(bad.end(), {"--phase-limit-ps", value});
+        CHECK(tool::run(bad).status == 2);
+    }
+}
+
 TEST_CASE(cli_corrections_from_and_settle)
 {
     const std::string wave = synth::write_loop("corrections_from.txt", synth::loop_traces(loop_of(3)));
@@ -678,6 +792,7 @@ TEST_CASE(cli_corrections_nothing_to_judge_fails)
     const std::string still = synth::write_loop("corrections_still.txt", synth::loop_traces(loop_of(0)));
     const auto steady = tool::run(corrections_call(still));
     CHECK(steady.status == 1);
+    CHECK(mentions(steady.err, "none of the 9 decisions"));
     CHECK(!has(steady, "decisions"));
 
     const std::string wave = synth::write_loop("corrections_end.txt", synth::loop_traces(loop_of(3)));
@@ -686,6 +801,156 @@ TEST_CASE(cli_corrections_nothing_to_judge_fails)
     const auto last = tool::run(call);
     CHECK(last.status == 1);
     CHECK(!has(last, "decisions"));
+}
+
+TEST_CASE(cli_corrections_gear_and_fb_faults_fail)
+{
+    synth::LoopTraces traces = synth::loop_traces(loop_of(3));
+    traces.gear.initial = 2.5;
+    const auto halfway = tool::run(corrections_call(synth::write_loop("corrections_gear.txt", traces)));
+    CHECK(halfway.status == 1);
+    CHECK(mentions(halfway.err, "gear reads 2.500"));
+    CHECK(halfway.figures.empty());
+
+    traces = synth::loop_traces(loop_of(3));
+    traces.fb.toggles.resize(8);
+    const auto stopped = tool::run(corrections_call(synth::write_loop("corrections_fb.txt", traces)));
+    CHECK(stopped.status == 1);
+    CHECK(mentions(stopped.err, "v(fb)"));
+    CHECK(stopped.figures.empty());
+
+    const std::string wave = synth::write_loop("corrections_names.txt", synth::loop_traces(loop_of(3)));
+    auto no_gear = corrections_call(wave);
+    no_gear.resize(no_gear.size() - 2);
+    CHECK(tool::run(no_gear).status == 2);
+
+    auto other_gear = corrections_call(wave);
+    other_gear.back() = "v(gear)";
+    const auto unknown = tool::run(other_gear);
+    CHECK(unknown.status == 1);
+    CHECK(mentions(unknown.err, "unknown signal 'v(gear)'"));
+
+    auto old_call = corrections_call(wave);
+    old_call.erase(old_call.begin() + 6);
+    CHECK(tool::run(old_call).status == 2);
+}
+
+// STEP
+namespace {
+
+// three cycles of restart offset, five of baseline, then the damped response
+std::vector<double> step_phases(double sign)
+{
+    std::vector<double> phases{300, -250, 400, 12, 8, 15, 9, 11};
+    for (int cycle = 0; cycle < 20; ++cycle)
+        phases.push_back(11 - sign * 500 * std::exp(-cycle / 6.0) * std::cos(2 * M_PI * cycle / 14));
+    return phases;
+}
+
+// a quarter period after the REF edge of the last baseline cycle
+const std::string step_at = "201.25e-9";
+
+std::string phase_text_file(const std::string& name, const std::vector<double>& phases_ps)
+{
+    std::string text = "# time_s error_ps\n";
+    const std::vector<double> rises = ref_rises(phases_ps.size());
+    for (size_t cycle = 0; cycle < rises.size(); ++cycle) {
+        char line[96];
+        std::snprintf(line, sizeof line, "%.9e %.9f\n", rises[cycle], phases_ps[cycle]);
+        text += line;
+    }
+    const std::string path = synth::scratch_file(name);
+    synth::write_text(path, text);
+    return path;
+}
+
+void check_damped_cosine(const tool::Result& result, double sign)
+{
+    CHECK(result.status == 0);
+    CHECK_NEAR(figure(result, "baseline_ps"), 11, 1e-5);
+    CHECK_NEAR(figure(result, "baseline_spread_ps"), 7, 1e-5);
+    CHECK_NEAR(figure(result, "step_ps"), -500 * sign, 1e-5);
+    CHECK_NEAR(figure(result, "first_crossing_ns"), 107.289262, 2e-6);
+    CHECK_NEAR(figure(result, "undershoot_ps"), 165.723962 * sign, 2e-6);
+    CHECK_NEAR(figure(result, "second_crossing_ns"), 282.289262, 2e-6);
+    CHECK_NEAR(figure(result, "response_cycles"), 20, 0);
+}
+
+}
+
+TEST_CASE(cli_step_damped_cosine)
+{
+    for (const double sign : {1.0, -1.0}) {
+        const std::string wave = phase_wave("step.txt", step_phases(sign));
+        check_damped_cosine(tool::run({"step", wave, "v(ref)", "v(fb)", "--step", step_at}), sign);
+
+        const std::string text = phase_text_file("step_phases.txt", step_phases(sign));
+        check_damped_cosine(tool::run({"step-phases", text, "--step", step_at}), sign);
+    }
+}
+
+TEST_CASE(cli_step_baseline_options)
+{
+    const std::string wave = phase_wave("step_options.txt", step_phases(1));
+
+    const auto two = tool::run({"step", wave, "v(ref)", "v(fb)", "--step", step_at,
+                                "--baseline-cycles", "2"});
+    CHECK(two.status == 0);
+    CHECK_NEAR(figure(two, "baseline_ps"), 10, 1e-5);
+    CHECK_NEAR(figure(two, "baseline_spread_ps"), 2, 1e-5);
+    CHECK_NEAR(figure(two, "step_ps"), -499, 1e-5);
+
+    const auto cut = tool::run({"step", wave, "v(ref)", "v(fb)", "--step", step_at,
+                                "--from", "150e-9"});
+    CHECK(cut.status == 1);
+    CHECK(mentions(cut.err, "2 reference cycles before the step"));
+    CHECK(cut.figures.empty());
+
+    const auto cut_two = tool::run({"step", wave, "v(ref)", "v(fb)", "--step", step_at,
+                                    "--from", "150e-9", "--baseline-cycles", "2"});
+    CHECK(cut_two.status == 0);
+    CHECK_NEAR(figure(cut_two, "first_crossing_ns"), figure(two, "first_crossing_ns"), 1e-9);
+
+    for (const std::string count : {"0", "-5", "2.5", "five"})
+        CHECK(tool::run({"step", wave, "v(ref)", "v(fb)", "--step", step_at, "--baseline-cycles",
+                         count}).status == 2);
+    CHECK(tool::run({"step", wave, "v(ref)", "v(fb)"}).status == 2);
+    CHECK(tool::run({"step", wave, "v(ref)", "v(fb)", "--step", "soon"}).status == 2);
+    CHECK(tool::run({"step-phases", wave}).status == 2);
+}
+
+TEST_CASE(cli_step_without_second_crossing_fails)
+{
+    // the record stops while the response is still on the far side of zero
+    std::vector<double> phases = step_phases(1);
+    phases.resize(8 + 10);
+    const std::string wave = phase_wave("step_short.txt", phases);
+
+    const auto result = tool::run({"step", wave, "v(ref)", "v(fb)", "--step", step_at});
+    CHECK(result.status == 1);
+    CHECK(mentions(result.err, "does not cross zero a second time"));
+    CHECK(result.figures.empty());
+
+    const auto text = tool::run({"step-phases", phase_text_file("step_short_phases.txt", phases),
+                                 "--step", step_at});
+    CHECK(text.status == 1);
+    CHECK(text.figures.empty());
+
+    phases.resize(8 + 3);
+    const auto never = tool::run({"step", phase_wave("step_never.txt", phases), "v(ref)", "v(fb)",
+                                  "--step", step_at});
+    CHECK(never.status == 1);
+    CHECK(mentions(never.err, "never crosses zero"));
+}
+
+TEST_CASE(cli_step_phases_bad_file_fails)
+{
+    expect_failure({"step-phases", synth::case_file("no_such_phases.txt"), "--step", "1e-9"},
+                      "cannot open");
+    expect_failure({"step-phases", synth::case_file("step_phases_word.txt"), "--step", "1e-9"},
+                      "line 3");
+    expect_failure({"step-phases", synth::case_file("step_phases_three.txt"), "--step", "1e-9"},
+                      "line 4");
 }
 
 // BAD INPUT
@@ -703,15 +968,8 @@ std::vector<std::vector<std::string>> every_command(const std::string& wave, con
             {"phase", wave, "v(a)", last},
             {"lock", wave, "v(a)", "v(b)", last},
             {"settle", wave, "v(a)", last},
-            {"corrections", wave, "v(a)", "v(b)", "v(a)", last}};
-}
-
-void expect_failure(const std::vector<std::string>& arguments, const std::string& message_part)
-{
-    const auto result = tool::run(arguments);
-    if (result.status != 1 || !mentions(result.err, message_part) || !result.figures.empty())
-        check::fail(__FILE__, __LINE__, arguments.front() + " " + arguments[1] + ": status " +
-                                            std::to_string(result.status) + ", " + result.err);
+            {"corrections", wave, "v(a)", "v(b)", "v(a)", "v(a)", last, "--gear", "v(a)"},
+            {"step", wave, "v(a)", last, "--step", "1e-9"}};
 }
 
 }
@@ -757,6 +1015,7 @@ TEST_CASE(cli_usage_errors)
     CHECK(tool::run({"period", wave, "v(a)", "--threshold"}).status == 2);
     CHECK(tool::run({"lock", wave, "v(a)", "v(b)", "v(a)", "--limit-ps", "-5"}).status == 2);
     CHECK(tool::run({"count", wave, "v(b)", "v(a)", "--expect", "2", "--expect", "3"}).status == 2);
-    CHECK(tool::run({"corrections", wave, "v(a)", "v(b)", "v(a)"}).status == 2);
+    CHECK(tool::run({"corrections", wave, "v(a)", "v(b)", "v(a)", "v(b)", "v(a)"}).status == 2);
+    CHECK(tool::run({"corrections", wave, "v(a)", "v(b)", "v(a)", "v(b)", "--gear", "v(a)"}).status == 2);
     CHECK(tool::run({"help"}).status == 0);
 }
