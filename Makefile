@@ -61,3 +61,8 @@ ring-noise-test:
 .PHONY: dco-pairs-test
 dco-pairs-test:
 	python3 -B tests/test_dco_pairs.py
+
+.PHONY: duty-search-test
+test: duty-search-test
+duty-search-test:
+	python3 -B tests/test_duty_search.py

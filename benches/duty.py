@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import hashlib
 import os
 import re
 import resource
@@ -11,74 +10,32 @@ import dco
 import pll_bench as bench
 
 TARGET = 800e6
-TOLERANCE = 0.0025               # aim of a run, inside the 0.5 % of the own row
-RUN_LIMIT = 3                    # full runs
-LAST_BAND = 31
-LAST_FINE = 1023
+AIM = 0.0025                     # a run closer than this gives the figures, inside the 0.5 % of the own row
+RUN_LIMIT = 6
+START_BAND = 4
 MID_FINE = 512
-TIME_STEP = 25e-12               # 50 points a period at 800 MHz, as the duty timing needs
-SETTLE = 50e-9
-STOP = 58e-9
-LEAST_PERIODS = 4
+LAST_BAND = dco.LAST_BAND
+LAST_FINE = dco.LAST_FINE
+# Relative frequency a code until two runs in one band give the measured gain. Near 800 MHz
+# it read 0.8e-4 to 1.3e-4 over codes and samples at tt, ss and ff.
+FINE_GAIN = 1.1e-4
+GAIN_SPAN = 16                   # codes between two runs, below which their slope is not trusted
 
-# From the operating point the ring is within 0.05 % of its settled frequency after 5 ns at
-# tt, over mismatch, so a 12 ns probe sets the fine code before the one full run.
-PROBE_SETTLE = 5e-9
-PROBE_STOP = 12e-9
-PROBE_AIM = 0.001
-PROBE_PERIODS = 2                # a probe needs the frequency only, even in a slow band
-PROBE_LIMIT = 4                  # one more than a corner of the table needs, for a band step
-
-CODE_TABLE = bench.ROOT / "benches" / "duty_codes.txt"
-RING_SOURCES = ("bias", "dco_core", "fine_dac", "d2s_buffer", "tspc_div2")
-
-
-def ring_fingerprint():
-    digest = hashlib.sha256()
-    for cell in RING_SOURCES:
-        digest.update((bench.ROOT / "analog" / (cell + ".spice")).read_bytes())
-    return digest.hexdigest()[:16]
-
-
-# CODE TABLE
-def start_codes(corner, process):
-    """Band, fine code and fine gain (Hz a code) of the corner, from the generated table.
-
-    The table is only a starting point, but a table written for other netlists may start in
-    the wrong band, so the bench refuses it rather than search from there.
-    """
-    if not CODE_TABLE.is_file():
-        bench.fail("%s is missing; run python3 benches/duty_codes.py" % CODE_TABLE.name)
-    fingerprint = None
-    rows = {}
-    for line in CODE_TABLE.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] == "ring":
-            fingerprint = words[1]
-        else:
-            rows[words[0]] = (int(words[1]), int(words[2]), float(words[3]) * 1e6)
-    if fingerprint != ring_fingerprint():
-        bench.fail("%s was generated for other ring netlists; run python3 benches/duty_codes.py"
-                   % CODE_TABLE.name)
-    # A corner outside the table (the crossings) starts from its process corner's codes.
-    if corner not in rows:
-        corner = process
-    if corner not in rows:
-        bench.fail("%s holds no codes for corner %s" % (CODE_TABLE.name, corner))
-    return rows[corner]
+# Every run starts from its own operating point and is read over the same window, so the
+# search and the figures see the ring in the same state. The first three periods run up to
+# 5 % fast and the next two up to 0.4 % (ss), and from 6 ns on the ring is within 0.05 % of
+# where it is 100 ns later.
+TIME_STEP = 25e-12               # 50 points a period at 800 MHz
+SETTLE = 6e-9
+STOP = 11.5e-9                   # three whole periods down to 727 MHz
+SETTLE_LIMIT = 0.001             # between the first and last two periods
 
 
 # DECK
 def code_levels(band, fine):
-    levels = [("band%d" % bit, (band >> bit) & 1) for bit in range(5)]
-    return levels + fine_levels(fine)
-
-
-def fine_levels(fine):
-    levels = [("t%d" % line, 1 if line < fine >> 5 else 0) for line in range(31)]
-    return levels + [("b%d" % bit, (fine >> bit) & 1) for bit in range(5)]
+    """Levels of the band and fine-code lines, the controller's other lines left out."""
+    return [(name, level) for name, level in bench.code_lines(band, fine).items()
+            if re.fullmatch(r"(band|t|b)\d+", name)]
 
 
 def write_deck(environment, workdir, supply, band, fine):
@@ -91,12 +48,12 @@ def write_deck(environment, workdir, supply, band, fine):
     deck.write_text("""Buttress-Gear DCO and output buffer at 800 MHz into 100 fF
 .include %s
 .include %s
-.include %s
 * KLU is faster than Sparse on this transient, and the deck runs no .noise, which KLU breaks
 .options method=trap klu
 
 * SUPPLY
 vsupply vdd 0 %g
+* Stage 0 pushed apart at the operating point starts vring near its running level
 .ic v(r0p)=1.2 v(r0n)=0.2
 
 * CODE LINES
@@ -127,8 +84,8 @@ set wr_singlescale
 save v(clk_out)
 .endc
 .end
-""" % (environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], bench.STANDARD_CELLS,
-       supply, lines, thermometer, binary))
+""" % (environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], supply, lines,
+       thermometer, binary))
     return deck
 
 
@@ -145,7 +102,6 @@ class Simulator:
         self.supply = supply
         self.groups = 0
         self.log = deck.with_suffix(".log").open("w")
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.process = subprocess.Popen(["ngspice", "-i", deck.name], cwd=workdir, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT)
@@ -191,27 +147,42 @@ class Simulator:
             if name not in found or abs(float(found[name]) - level * self.supply) > 1e-6:
                 bench.fail("line %s did not take band %d, fine code %d" % (name, band, fine))
 
-    def transient(self, stop, name):
+    def transient(self, name):
         wave = self.workdir / (name + "_wave.txt")
         if wave.exists():
             wave.unlink()
-        self.send("destroy all", "tran %g %g" % (TIME_STEP, stop), "wrdata %s v(clk_out)" % wave.name)
+        self.send("destroy all", "tran %g %g" % (TIME_STEP, STOP), "wrdata %s v(clk_out)" % wave.name)
         if not wave.is_file():
             bench.fail("ngspice wrote no %s" % wave.name)
         return wave
 
     def close(self):
-        """CPU seconds of the whole ngspice process."""
         self.process.stdin.write("quit\n")
         self.process.stdin.close()
         self.log.write(self.process.stdout.read())
         if self.process.wait() != 0:
             bench.fail("ngspice quit with status %d" % self.process.returncode)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return (after.ru_utime + after.ru_stime) - (self.before.ru_utime + self.before.ru_stime)
 
 
-# TIMING
+# READING
+def read_wave(text, name):
+    times, values = [], []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            times.append(float(words[0]))
+            values.append(float(words[1]))
+        except ValueError:
+            bench.fail("%s holds an unreadable line: %s" % (name, line.strip()[:60]))
+    if not times:
+        bench.fail("%s is empty" % name)
+    return times, values
+
+
 def crossings(times, values, level, rising):
     found = []
     for index in range(1, len(times)):
@@ -221,128 +192,152 @@ def crossings(times, values, level, rising):
     return found
 
 
-def frequency_and_duty(wave, supply, settle=SETTLE, stop=STOP, least_periods=LEAST_PERIODS):
-    """Frequency and duty of clk_out over the whole periods after the settling time."""
-    times, values = [], []
-    for line in wave.read_text().splitlines():
-        words = line.split()
-        if len(words) == 2:
-            times.append(float(words[0]))
-            values.append(float(words[1]))
-    if not times or times[-1] < stop * 0.999:
-        bench.fail("%s stops before %.0f ns" % (wave.name, stop * 1e9))
+def clock_reading(times, values, level, settle=SETTLE, stop=STOP):
+    """Frequency and duty over an even number of whole periods from settle on, and the
+    frequencies of the first and of the last two periods.
+
+    The prescaler loads the divider copy differently on alternate periods, and neighbouring
+    periods differ by up to 0.1 % (ss), so every figure spans whole pairs of periods.
+    """
+    if times[-1] < stop * 0.999:
+        bench.fail("the wave stops at %.2f ns, before %.2f ns" % (times[-1] * 1e9, stop * 1e9))
     begin = next(index for index, time in enumerate(times) if time >= settle)
     times, values = times[begin:], values[begin:]
-    rises = crossings(times, values, supply / 2, True)
-    falls = crossings(times, values, supply / 2, False)
-    periods = len(rises) - 1
-    if periods < least_periods:
-        bench.fail("clk_out gave %d whole periods after %.0f ns, fewer than %d"
-                   % (max(periods, 0), settle * 1e9, least_periods))
+    rises = crossings(times, values, level, True)
+    falls = crossings(times, values, level, False)
+    if len(rises) < 3:
+        bench.fail("clk_out gave %d whole periods from %.1f ns, fewer than 2"
+                   % (max(len(rises) - 1, 0), settle * 1e9))
+    first = 2 / (rises[2] - rises[0])
+    last = 2 / (rises[-1] - rises[-3])
+    rises = rises[:len(rises) - (len(rises) - 1) % 2]
     high = 0.0
-    for start, stop in zip(rises, rises[1:]):
-        fall = next((time for time in falls if start < time < stop), None)
+    for start, end in zip(rises, rises[1:]):
+        fall = next((time for time in falls if start < time < end), None)
         if fall is None:
-            bench.fail("clk_out has no falling edge between %.4g and %.4g s" % (start, stop))
+            bench.fail("clk_out has no falling edge between %.4g and %.4g s" % (start, end))
         high += fall - start
     length = rises[-1] - rises[0]
-    return periods / length, 100 * high / length, periods
+    periods = len(rises) - 1
+    return periods / length, 100 * high / length, periods, first, last
 
 
-def measured_gain(history, gain):
-    """Gain between the last two runs, or the one before where they share a code."""
-    if len(history) < 2:
-        return gain
-    (last_code, last_frequency), (code, frequency) = history[-2], history[-1]
-    if code == last_code or (frequency - last_frequency) / (code - last_code) <= 0:
-        return gain
-    return (frequency - last_frequency) / (code - last_code)
+def check_settled(first, last):
+    change = abs(last - first) / min(first, last)
+    if change > SETTLE_LIMIT:
+        bench.fail("the ring moved %.3f %% within the window (%.3f and %.3f MHz)"
+                   % (100 * change, first / 1e6, last / 1e6))
 
 
-def next_code(band, fine, frequency, gain, least_step):
-    """Band and fine code for 800 MHz from a run at band and fine.
+# SEARCH
+def fine_gain(runs):
+    """Hz a code in the band of the last run, from the last run and the nearest earlier one
+    in that band at least GAIN_SPAN codes away, or from FINE_GAIN."""
+    band, fine, frequency = runs[-1]
+    others = [(other_fine, other_frequency) for other_band, other_fine, other_frequency in runs[:-1]
+              if other_band == band and abs(other_fine - fine) >= GAIN_SPAN]
+    if not others:
+        return FINE_GAIN * frequency
+    other_fine, other_frequency = others[-1]
+    gain = (frequency - other_frequency) / (fine - other_fine)
+    if gain <= 0:
+        bench.fail("band %d: fine code %d gave %.3f MHz and code %d %.3f MHz, no rise"
+                   % (band, other_fine, other_frequency / 1e6, fine, frequency / 1e6))
+    return gain
 
-    Where the fine range ends, the band is estimated from the measured period and tried from
-    mid-code. Beyond band 0 or band 31, 800 MHz is out of reach.
+
+def next_codes(runs, target=TARGET, period_per_band=dco.PERIOD_PER_BAND):
+    """Band and fine code of the next run, from the runs so far as (band, fine, Hz).
+
+    Within the fine range the code steps by the gain. Beyond it the band is estimated from
+    the period, taken as linear in the band code at the DCO bench's slope, for 800 MHz at
+    mid-code. A band beyond 0 or 31 means 800 MHz is out of reach.
     """
-    step = round((TARGET - frequency) / gain)
-    if abs(step) < least_step:
-        step = least_step if frequency < TARGET else -least_step
-    if 0 <= fine + step <= LAST_FINE:
-        return band, fine + step
+    band, fine, frequency = runs[-1]
+    if frequency <= 0 or not 0 <= band <= LAST_BAND or not 0 <= fine <= LAST_FINE:
+        bench.fail("no search from band %s, fine code %s at %s Hz" % (band, fine, frequency))
+    gain = fine_gain(runs)
+    code = fine + (target - frequency) / gain
+    if 0 <= code <= LAST_FINE:
+        return band, int(round(code))
 
-    # The ring period is close to linear in the band code.
-    scale = 1 + dco.PERIOD_PER_BAND * band
-    estimate = round((scale * frequency / TARGET - 1) / dco.PERIOD_PER_BAND)
-    if estimate == band:
-        estimate = band - 1 if fine + step > LAST_FINE else band + 1
+    # Band 0 and band 31 are tried at the end of their fine range before giving up.
+    end = LAST_FINE if code > LAST_FINE else 0
+    if (band, end) in ((0, LAST_FINE), (LAST_BAND, 0)) and fine != end:
+        return band, end
+
+    middle = frequency + gain * (MID_FINE - fine)
+    if middle <= 0:
+        bench.fail("band %d extrapolates to %.1f MHz at mid-code" % (band, middle / 1e6))
+    scale = 1 + period_per_band * band
+    estimate = int(round((middle * scale / target - 1) / period_per_band))
+    if code > LAST_FINE:
+        estimate = min(estimate, band - 1)
+    else:
+        estimate = max(estimate, band + 1)
     if not 0 <= estimate <= LAST_BAND:
+        if band in (0, LAST_BAND):
+            bench.fail("800 MHz is out of reach: band %d at fine code %d gives %.3f MHz"
+                       % (band, fine, frequency / 1e6))
         estimate = min(max(estimate, 0), LAST_BAND)
-        if estimate == band:
-            bench.fail("800 MHz is out of reach: band %d needs fine code %d, outside 0 to %d"
-                       % (band, fine + step, LAST_FINE))
-    return estimate, MID_FINE
+    ratio = scale / (1 + period_per_band * estimate)
+    code = MID_FINE + (target / ratio - middle) / gain
+    return estimate, int(round(min(max(code, 0), LAST_FINE)))
+
+
+def search(measure):
+    """Runs as (band, fine, Hz) up to the first within AIM of 800 MHz, measure giving the Hz
+    of a run at a band and fine code."""
+    band, fine = START_BAND, MID_FINE
+    runs = []
+    while True:
+        runs.append((band, fine, measure(band, fine)))
+        if abs(runs[-1][2] - TARGET) <= AIM * TARGET:
+            return runs
+        if len(runs) == RUN_LIMIT:
+            bench.fail("800 MHz not reached within %.2f %% in %d runs" % (100 * AIM, RUN_LIMIT))
+        band, fine = next_codes(runs)
 
 
 def main():
     environment = os.environ
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not environment.get(name):
             bench.fail("%s is not set" % name)
     workdir = Path(environment["SIGNOFF_DIR"])
     supply = float(environment["SIGNOFF_VDD"])
-    band, fine, gain = start_codes(environment["SIGNOFF_CORNER"], environment.get("SIGNOFF_PROCESS", ""))
 
-    # PROBES
-    # The fine gain falls toward code 0, so a step of 150 codes or more on the table's gain
-    # can land 1 % short. Probes repeat, each stepping by the gain measured between the last
-    # two, until one lands within PROBE_AIM.
-    deck = write_deck(environment, workdir, supply, band, fine)
+    # RUNS
+    deck = write_deck(environment, workdir, supply, START_BAND, MID_FINE)
+    readings = []
     with Simulator(deck, workdir, supply) as simulator:
-        history = []
-        for probe in range(1, PROBE_LIMIT + 1):
-            if probe > 1:
+        def measure(band, fine):
+            if readings:
                 simulator.set_codes(band, fine)
-            wave = simulator.transient(PROBE_STOP, "probe_%d" % probe)
-            frequency = frequency_and_duty(wave, supply, PROBE_SETTLE, PROBE_STOP, PROBE_PERIODS)[0]
-            print("probe %d: band %d, fine code %d: %.3f MHz" % (probe, band, fine, frequency / 1e6))
-            history.append((fine, frequency))
-            gain = measured_gain(history, gain)
-            next_band, fine = next_code(band, fine, frequency, gain, 0)
-            if next_band != band:
-                band, history = next_band, []
-                continue
-            if abs(frequency - TARGET) <= PROBE_AIM * TARGET:
-                break
+            wave = simulator.transient("run_%d" % (len(readings) + 1))
+            times, values = read_wave(wave.read_text(), wave.name)
+            frequency, duty, periods, first, last = clock_reading(times, values, supply / 2)
+            readings.append((frequency, duty))
+            print("run %d: band %d, fine code %d: %.3f MHz, duty %.2f %% over %d periods, "
+                  "first and last pair %.3f and %.3f MHz" % (len(readings), band, fine, frequency / 1e6,
+                                                             duty, periods, first / 1e6, last / 1e6))
+            check_settled(first, last)
+            return frequency
 
-        # FULL RUNS
-        # A full run that misses 800 MHz by more than the aim steps the code as a probe does.
-        runs = 0
-        while True:
-            runs += 1
-            simulator.set_codes(band, fine)
-            wave = simulator.transient(STOP, "duty_%d" % runs)
-            frequency, duty, periods = frequency_and_duty(wave, supply)
-            print("run %d: band %d, fine code %d: %.3f MHz, duty %.2f %% over %d periods"
-                  % (runs, band, fine, frequency / 1e6, duty, periods))
-            history.append((fine, frequency))
-            if abs(frequency - TARGET) <= TOLERANCE * TARGET:
-                break
-            if runs == RUN_LIMIT:
-                bench.fail("800 MHz not reached in %d full runs in band %d" % (RUN_LIMIT, band))
-            gain = measured_gain(history, gain)
-            next_band, fine = next_code(band, fine, frequency, gain, 1)
-            if next_band != band:
-                band, history = next_band, []
-        cpu = simulator.close()
+        runs = search(measure)
+        simulator.close()
 
     # FIGURES
+    band, fine, frequency = runs[-1]
+    duty = readings[-1][1]
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
     print("duty_pct = %.4f" % duty)
     print("frequency_mhz = %.4f" % (frequency / 1e6))
     print("band_used = %d" % band)
     print("fine_used = %d" % fine)
-    print("runs = %d" % runs)
-    print("cpu_s = %.1f" % cpu)
+    print("runs = %d" % len(runs))
+    print("cpu_s = %.1f" % (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime))
     return 0
 
 
