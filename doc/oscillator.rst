@@ -230,3 +230,108 @@ With the 1.1 um bank units the largest coarse step exceeds the plan's 6.5 %
 at tt and ss (6.8 and 8.1 %, from band 0 to band 1), and the fine range at ss
 is 1.32 steps against the plan's 1.5, while the specification's 1.2 holds. The table cost 1094, 1226 and 1145 CPU-s at
 tt, ss and ff with eight runs sharing the machine.
+
+Duty cycle
+----------
+
+The ``duty`` bench reads the duty cycle of ``clk_out`` at 800 MHz into the
+100 fF root-buffer load. Its deck holds ``bias``, ``dco_core``, ``fine_dac``,
+the output ``d2s_buffer`` and the divider copy with its prescaler, and the
+code lines sit at DC levels behind about 1 kohm of poly. Every corner and
+mismatch sample finds its own band and fine code, and nothing is kept from
+one run to the next.
+
+The runs of a sample share one interactive ngspice, which alters the code
+sources between them. Every run starts from its own operating point with
+stage 0 pushed apart and is read from 6 to 11.5 ns, so the search and the
+figures see the ring in the same state. The search goes as follows:
+
+- Band 4 at fine code 512 comes first. Its period, against the band slope of
+  the ``dco`` bench (8 % of the band-0 period a band), gives the band for
+  800 MHz at mid-code, and a fine code there from a start gain of 1.1e-4 of
+  the frequency a code.
+- Within a band the fine code steps by the gain measured between the last
+  two runs in that band. Where the code would leave the fine range, the band
+  is estimated again from the period.
+- The first run within 0.25 % of 800 MHz gives both figures. The bench fails
+  after six runs, and when band 0 at code 1023 is still below 800 MHz or band
+  31 at code 0 still above it.
+
+The prescaler loads the divider copy differently on alternate periods, and
+neighbouring periods differ by up to 0.1 % at ss, so frequency and duty are
+taken over whole pairs of periods. A run fails when the first and the last
+pair of its window differ by more than 0.1 %. The first three periods after
+the start run up to 5 % fast, and at ss the next two are still 0.4 % fast,
+which is why the window starts at 6 ns.
+
+The window does not show the ring settled over microseconds. One run of
+100 ns near 800 MHz for one sample of each corner, in plain ngspice with the
+project's start-up file and the bench's deck, reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample, codes
+     - 6 to 11.5 ns
+     - 90 to 100 ns
+   * - tt, sample 2, band 4, fine 863
+     - 799.550 MHz, 50.459 %
+     - 799.152 MHz, 50.470 %
+   * - ss, sample 1, band 1, fine 609
+     - 795.546 MHz, 51.057 %
+     - 795.107 MHz, 51.094 %
+   * - ff, sample 2, band 8, fine 312
+     - 799.857 MHz, 49.567 %
+     - 799.386 MHz, 49.559 %
+
+The ring slows by 0.05 to 0.06 % over those 90 ns, and the duty moves by
+less than 0.04 points. The header keeps drifting for microseconds after that
+(about 0.2 % over 600 ns at tt, see Ring current above).
+
+The figures below come from ``signoff sim signoff/buttress_gear.toml duty``
+at tt, ss and ff with 20 mismatch samples each, one sample at a time, on this
+revision's schematics (wire loads, no extraction). The duty bounds are the
+mean plus and minus 3 sigma. CPU time is that of ngspice and the script
+together, taken while other simulations loaded the machine (load 8 to 15 on
+8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Duty, 3 sigma (%)
+     - Duty, samples (%)
+     - Frequency (MHz)
+     - Bands
+     - Runs a sample
+     - CPU-s a sample (mean, most)
+   * - tt
+     - 48.20 to 51.66
+     - 48.43 to 50.75
+     - 798.21 to 801.26
+     - 4
+     - 2.05
+     - 19.9, 31.4
+   * - ss
+     - 48.61 to 52.70
+     - 49.04 to 51.68
+     - 798.72 to 801.42
+     - 0 and 1
+     - 2.95
+     - 26.1, 32.3
+   * - ff
+     - 47.40 to 50.73
+     - 47.61 to 49.87
+     - 798.43 to 801.68
+     - 8 and 9
+     - 3.70
+     - 54.3, 85.9
+
+The rows duty_cycle and duty_frequency hold at all three corners, every
+sample inside 796 to 804 MHz. The 60 samples took 33.4 CPU-minutes
+(6.6, 8.7 and 18.1 at tt, ss and ff), against 20 in the CI budget. At ff the
+band slope of the ``dco`` bench is too steep (the period there grows by about
+5.7 % of the band-0 period a band), so the first band move lands about 4 %
+fast and most samples need four runs. Each run also costs about twice as much
+as at tt, because the operating point needs true gmin stepping and the
+transient about 6.5 iterations a point against 4.4.
