@@ -13,7 +13,7 @@ xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * sample per instance and scales it by the area times mult, not by m.
 xreference reference_drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23.7 l=4 m=4 mult=4 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ narrower than a pbias unit, trims the full scale
 xreference_switch nref en_b reference_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreference_diode nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 80 pF of unit gates hang on nref, so with the bias enabled together the DAC reaches 99 % after 1.8 us at tt
+xreference_diode nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 80 pF of unit gates hang on nref, so with the bias enabled together the DAC reaches 99 % after 1.83 us at tt
 xreference_clamp nref en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STEERING LEVEL

@@ -240,7 +240,7 @@ def main():
     frequencies, ring_currents, vring, gain_seconds = gain_run(environment, workdir, supply)
     thermometer, binary, cell_seconds = cell_run(environment, workdir, supply, vring)
 
-    # The two decks draw their own mismatch, bias included, so the cells may run a few percent
+    # The two decks draw their own mismatch, bias included, so the cells may run some 15 %
     # above or below the ring's own DAC. The gain is therefore taken per ampere of the cells'
     # own current between the two codes, which keeps a step's share of that span.
     cell_currents = [code_current(code, thermometer, binary) for code in GAIN_CODES]

@@ -45,6 +45,169 @@ starts ``vring`` near its running level. The ring then reads 1054.4 MHz at
 30 ns and 1052.1 MHz at 600 ns. A fine-code step leaves a small tail of the
 same kind, a few percent of the step over about a microsecond.
 
+Fine DAC
+--------
+
+``fine_dac`` adds its current to ``vring``. It has 31 thermometer cells of
+32 units (``t0`` to ``t30``), five binary cells of 1 to 16 units (``b0`` to
+``b4``), and an offset cell of 32 units that is on whenever ``en`` is high.
+Every cell sinks its current from ``sum``, the diode of a PMOS mirror that
+divides the sum by 6.5 into ``iout``. At tt the full scale is 84.0 uA into
+1.4 V, the same as the first DAC to within 0.1 %.
+
+Matching sets the unit. A segment carry turns one thermometer cell on and all
+31 binary units off, so 63 units switch at once, and the sigma of that step
+is the unit sigma times the square root of 63. The units are long sources
+(w=1, l=8) at about 0.5 uA, in moderate inversion.
+
+- 200 separate units at 0.6 uA on one diode read 1.35 % sigma at tt
+  (``benches/dev/dac_unit_sigma.sp``), against 16 % for the first unit
+  (w=0.5, l=1, 150 nA in weak inversion). A carry then has a sigma near
+  0.1 LSB instead of 1.2 LSB.
+- Every device of m units also gives mult=m. The PDK draws one mismatch
+  sample per instance and scales it by 1/sqrt(l w mult), so an instance
+  with m alone gets the mismatch of a single unit. mult does not change the
+  current: at tt a device with m=32 and one with m=32 mult=32 both carry
+  18.72 uA, 32 times a single instance (``benches/dev/dac_mult.sp``).
+- The reference diode has 63 units (253 before) for the same reference
+  current, so a unit carries four times the first DAC's current. The mirror
+  diode has 36 units instead of 9, which keeps ``sum`` at the same voltage
+  (0.86 V at code 512, tt). The DAC draws about 0.48 mA more.
+- The steering level and the cancel devices work as before. The replica of
+  ``sum`` and the dump replica are rescaled to the new unit current (62 sink
+  units and 49 replica units).
+- The reference PMOS is 23.7 um wide instead of 23 um, which brings the full
+  scale at tt back to the first DAC's. Long units change less with
+  temperature, so the full scale moves less than before.
+
+.. list-table:: Full scale into 1.4 V (``benches/dev/dac_full_scale.sp``, no mismatch)
+   :header-rows: 1
+
+   * - Corner
+     - First DAC (uA)
+     - This DAC (uA)
+   * - tt, 1.8 V, 27 C
+     - 83.99
+     - 84.00
+   * - ss, 1.71 V, 125 C
+     - 75.87
+     - 74.95
+   * - ss, 1.71 V, -40 C
+     - 60.63
+     - 63.35
+   * - ff, 1.89 V, -40 C
+     - 96.88
+     - 97.33
+   * - ff, 1.89 V, 125 C
+     - 113.11
+     - 109.64
+
+Note that ``nref`` now carries about 80 pF of unit gates. With the bias and
+DAC enables rising together at tt, ``iout`` reaches 99 % of its final value
+1.83 us after the enable (1.38 us with the first DAC) and 99.9 % after
+2.16 us (1.61 us). At ss, 1.71 V and -40 C it reaches 99 % after 1.99 us
+(1.59 us) and 99.9 % after 2.32 us (1.84 us). These come from
+``benches/dev/dac_enable.sp`` (``bias`` and ``fine_dac`` alone at code 512,
+``iout`` held near ``vring``), and the controller's bias wait must cover
+them.
+
+We checked code steps in the ring with ``benches/dev/dac_step.sp`` (band 2,
+steps of 144 and 16 codes down and up, each line behind a kit buffer). The
+wrong-way excursion is at most 0.8 % of the step at ss and 3.8 % at tt
+(2 and 13 % with the first DAC), and the period reaches 80 % of its change
+3.1 to 3.5 ns after the step.
+
+DAC bench
+~~~~~~~~~
+
+The ``dac`` bench (``benches/dac.py``) runs twice for each corner and
+mismatch sample:
+
+- The gain run starts ``ring_core`` at band 0 and code 32 from the
+  operating point, steps to code 288, and reads one window of four periods
+  at each code (6 ns after the start and 10 ns after the step). A zero-volt
+  probe in the DAC output gives the ring's own DAC current, and ``vring`` is
+  averaged over the windows. Only the lines that step have kit buffers.
+- The cell run holds the output of ``bias`` and ``fine_dac`` at that
+  ``vring`` and sweeps 37 DC points, the base code 512 and each of the 36
+  lines toggled alone. Each cell's current is its difference from the base.
+
+Every code step, 1023 of them with the carries, is the sum of the cells
+that change, and the gain turns it into ppm. The two runs draw their own
+mismatch, bias included, so the gain is the ring's rise between the two
+codes divided by the cells' own current between them. The bench fails if
+that differs from the ring's own DAC by more than 25 %. The ring's gain in
+ppm per ampere is largest where its total current is least, so the gain is
+read in the lowest quarter of the code range and applied to every step,
+which reads the high codes a little large. The windows read the response
+within about 10 ns, like the LSB pairs of the ``dco`` bench, and leave out
+the slow tail through the header filter. At a 25 ps step the gain read
+0.85 % lower than at 10 ps (tt, one sample).
+
+The step arithmetic has its own tests (``make dac-steps-test``).
+
+DAC results
+~~~~~~~~~~~
+
+The figures below come from ``signoff sim`` of the ``dac`` bench with 10
+mismatch samples at each corner, on this revision's schematics (wire loads,
+no extraction). The rows take the mean plus 3 sigma of the largest step and
+the mean minus 3 sigma of the smallest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step, mean + 3 sigma (ppm)
+     - Smallest step, mean - 3 sigma (ppm)
+     - Largest step, range (ppm)
+     - Smallest step, range (ppm)
+     - Mean step (ppm)
+     - CPU per sample (s)
+   * - tt
+     - 136.8
+     - 61.3
+     - 114.5 to 131.2
+     - 74.7 to 99.1
+     - 100.4 to 113.4
+     - 26.9 to 35.4
+   * - ss
+     - 132.8
+     - 67.8
+     - 111.5 to 127.5
+     - 78.3 to 97.6
+     - 101.1 to 111.1
+     - 27.4 to 40.1
+   * - ff
+     - 138.4
+     - 50.9
+     - 111.9 to 131.6
+     - 67.6 to 96.6
+     - 99.6 to 110.4
+     - 28.6 to 39.9
+
+Both rows hold at every corner (at most 200 ppm, at least 0 ppm). The
+smallest step falls at a segment carry in most samples (95 to 96, 159 to 160
+and so on). With the first DAC, 39 of 40 samples at tt had a step over
+200 ppm and 38 had a negative one. The CPU times were taken with seven to
+ten simulations sharing the machine.
+
+The ring keeps its tuning with this DAC. The ``dco`` sim at tt reads
+band_low 293.9 MHz, band_high 1048.7 MHz, a least overlap of 61.4 % of a
+step, a fine range of 1.60 largest steps and fine_lsb 107.7 ppm (first DAC
+293.9 MHz, 1048.7 MHz, 61.4 %, 1.60 and 106.3 ppm), and band 0 at fine 1023
+reads 1026.3 MHz at -40 C and 1056.1 MHz at 125 C. That sim cost 1610 CPU-s.
+The ``ring_noise`` sims read -91.6 dBc/Hz at 1 MHz at tt and -91.7 dBc/Hz
+at ss (first DAC -91.7 and -91.6 dBc/Hz), and the DAC's part of the
+``vring`` current noise is 1 % of the header's at tt and 5 % at ss.
+
+The flatter full scale lowers the ring's rise from -40 to 125 C at band 0
+and fine 1023. The ``dco_drift`` sims read
+it as 0.43 % at ff (0.8 % with the first DAC) and 3.0 % at ss (3.6 %), and
+band 0 at fine 1023 at ss and -40 C reads 858.3 MHz (854.4 MHz). Band 31 at
+fine 0 is unchanged at both corners. The ``dco_supply`` sims read 0.73 %
+per 100 mV at tt and 0.86 % at ff (0.85 and 0.95 %).
+
 DCO benches
 -----------
 
