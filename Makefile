@@ -54,7 +54,7 @@ loop-bench: all
 ring-noise:
 	python3 benches/ring_noise.py --corner $(CORNER) --out $(BUILD)/ring_noise/$(CORNER)
 
-test: ring-noise-test dco-pairs-test
+test: ring-noise-test dco-pairs-test dac-steps-test
 ring-noise-test:
 	python3 -B tests/test_ring_noise.py
 
@@ -66,3 +66,7 @@ dco-pairs-test:
 test: duty-search-test
 duty-search-test:
 	python3 -B tests/test_duty_search.py
+
+.PHONY: dac-steps-test
+dac-steps-test:
+	python3 -B tests/test_dac_steps.py
