@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import resource
@@ -20,6 +21,13 @@ LAST_FINE = dco.LAST_FINE
 # it read 0.8e-4 to 1.3e-4 over codes and samples at tt, ss and ff.
 FINE_GAIN = 1.1e-4
 GAIN_SPAN = 16                   # codes between two runs, below which their slope is not trusted
+# First band slope, per second of band-0 period at mid-code. The slope grows with that period
+# because the sign-off corners pair slow devices with the high MIM corner, and the dco bench's
+# band ends give 0.071, 0.085 and 0.058 at tt, ss and ff, within 1.5 % of this line.
+SLOPE_SCALE = 7.07e7
+# Expected relative errors of a first and a measured gain and band slope
+GAIN_SPREAD = {False: 0.25, True: 0.05}
+SLOPE_SPREAD = {False: 0.1, True: 0.03}
 
 # Every run starts from its own operating point and is read over the same window, so the
 # search and the figures see the ring in the same state. The first three periods run up to
@@ -232,12 +240,12 @@ def check_settled(first, last):
 # SEARCH
 def fine_gain(runs):
     """Hz a code in the band of the last run, from the last run and the nearest earlier one
-    in that band at least GAIN_SPAN codes away, or from FINE_GAIN."""
+    in that band at least GAIN_SPAN codes away, or None."""
     band, fine, frequency = runs[-1]
     others = [(other_fine, other_frequency) for other_band, other_fine, other_frequency in runs[:-1]
               if other_band == band and abs(other_fine - fine) >= GAIN_SPAN]
     if not others:
-        return FINE_GAIN * frequency
+        return None
     other_fine, other_frequency = others[-1]
     gain = (frequency - other_frequency) / (fine - other_fine)
     if gain <= 0:
@@ -246,43 +254,98 @@ def fine_gain(runs):
     return gain
 
 
-def next_codes(runs, target=TARGET, period_per_band=dco.PERIOD_PER_BAND):
+def relative_gain(runs):
+    """Frequency step a code over the band's mid-code frequency, from the latest band with
+    two runs far enough apart, and whether it was measured."""
+    for last in range(len(runs), 1, -1):
+        gain = fine_gain(runs[:last])
+        if gain is not None:
+            band, fine, frequency = runs[last - 1]
+            middle = frequency - gain * (fine - MID_FINE)
+            if middle <= 0:
+                bench.fail("band %d extrapolates to %.1f MHz at mid-code" % (band, middle / 1e6))
+            return gain / middle, True
+    return FINE_GAIN, False
+
+
+def band_slope(runs, gain):
+    """Period growth a band over the band-0 period, and whether it was measured.
+
+    Runs in two bands give it from their mid-code periods, with the period linear in the
+    band. Before that it is the first estimate from the band-0 period of the first run.
+    """
+    band, fine, frequency = runs[-1]
+    period = (1 + gain * (fine - MID_FINE)) / frequency
+    others = [run for run in runs[:-1] if run[0] != band]
+    if not others:
+        first_band, first_fine, first_frequency = runs[0]
+        first_period = (1 + gain * (first_fine - MID_FINE)) / first_frequency
+        if first_band == 0:
+            return SLOPE_SCALE * first_period, False
+        product = SLOPE_SCALE * first_band
+        band0_period = (math.sqrt(1 + 4 * product * first_period) - 1) / (2 * product)
+        return SLOPE_SCALE * band0_period, False
+
+    other_band, other_fine, other_frequency = others[-1]
+    ratio = period * other_frequency / (1 + gain * (other_fine - MID_FINE))
+    spread = band - ratio * other_band
+    if spread == 0 or (ratio - 1) / spread <= 0:
+        bench.fail("band %d at fine code %d gave %.3f MHz and band %d at code %d %.3f MHz, "
+                   "no band slope" % (other_band, other_fine, other_frequency / 1e6, band, fine,
+                                      frequency / 1e6))
+    return (ratio - 1) / spread, True
+
+
+def next_codes(runs, target=TARGET):
     """Band and fine code of the next run, from the runs so far as (band, fine, Hz).
 
-    Within the fine range the code steps by the gain. Beyond it the band is estimated from
-    the period, taken as linear in the band code at the DCO bench's slope, for 800 MHz at
-    mid-code. A band beyond 0 or 31 means 800 MHz is out of reach.
+    Every band whose fine range holds the target is a candidate, and the one with the least
+    expected miss wins. Staying in the band of the last run misses by the error of its gain
+    times the step. A move misses by the error of the band slope times the period change,
+    plus the gain error over the codes from mid-code at both ends.
     """
     band, fine, frequency = runs[-1]
     if frequency <= 0 or not 0 <= band <= LAST_BAND or not 0 <= fine <= LAST_FINE:
         bench.fail("no search from band %s, fine code %s at %s Hz" % (band, fine, frequency))
-    gain = fine_gain(runs)
-    code = fine + (target - frequency) / gain
+    gain, gain_measured = relative_gain(runs)
+    slope, slope_measured = band_slope(runs, gain)
+    gain_spread = GAIN_SPREAD[gain_measured]
+    slope_spread = SLOPE_SPREAD[slope_measured]
+    middle = frequency / (1 + gain * (fine - MID_FINE))
+
+    candidates = []
+    own_gain = fine_gain(runs)
+    if own_gain is None:
+        own_gain = gain * middle
+        own_spread = gain_spread
+    else:
+        own_spread = GAIN_SPREAD[True]
+    code = fine + (target - frequency) / own_gain
     if 0 <= code <= LAST_FINE:
+        candidates.append((own_spread * abs(target / frequency - 1), band, code))
+    for other in range(LAST_BAND + 1):
+        if other == band:
+            continue
+        ratio = (1 + slope * other) / (1 + slope * band)
+        code = MID_FINE + (target * ratio / middle - 1) / gain
+        if 0 <= code <= LAST_FINE:
+            miss = (slope_spread * abs(ratio - 1)
+                    + gain_spread * gain * (abs(code - MID_FINE) + abs(fine - MID_FINE)))
+            candidates.append((miss, other, code))
+    if candidates:
+        miss, band, code = min(candidates)
         return band, int(round(code))
 
     # Band 0 and band 31 are tried at the end of their fine range before giving up.
-    end = LAST_FINE if code > LAST_FINE else 0
-    if (band, end) in ((0, LAST_FINE), (LAST_BAND, 0)) and fine != end:
-        return band, end
-
-    middle = frequency + gain * (MID_FINE - fine)
-    if middle <= 0:
-        bench.fail("band %d extrapolates to %.1f MHz at mid-code" % (band, middle / 1e6))
-    scale = 1 + period_per_band * band
-    estimate = int(round((middle * scale / target - 1) / period_per_band))
-    if code > LAST_FINE:
-        estimate = min(estimate, band - 1)
-    else:
-        estimate = max(estimate, band + 1)
-    if not 0 <= estimate <= LAST_BAND:
-        if band in (0, LAST_BAND):
-            bench.fail("800 MHz is out of reach: band %d at fine code %d gives %.3f MHz"
-                       % (band, fine, frequency / 1e6))
-        estimate = min(max(estimate, 0), LAST_BAND)
-    ratio = scale / (1 + period_per_band * estimate)
-    code = MID_FINE + (target / ratio - middle) / gain
-    return estimate, int(round(min(max(code, 0), LAST_FINE)))
+    if target > frequency:
+        if (band, fine) == (0, LAST_FINE):
+            bench.fail("800 MHz is out of reach: band 0 at fine code %d gives %.3f MHz"
+                       % (fine, frequency / 1e6))
+        return 0, LAST_FINE
+    if (band, fine) == (LAST_BAND, 0):
+        bench.fail("800 MHz is out of reach: band %d at fine code 0 gives %.3f MHz"
+                   % (band, frequency / 1e6))
+    return LAST_BAND, 0
 
 
 def search(measure):

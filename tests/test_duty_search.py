@@ -84,19 +84,31 @@ fails(lambda: duty.clock_reading(times, values, 0.9, settle=10.5e-9), "too few p
 
 
 # SEARCH
-def ring(slope=duty.dco.PERIOD_PER_BAND, gain=duty.FINE_GAIN, mid_band0=1000e6, bend=0.0):
-    """f(band, fine) with the period linear in the band and a fine gain that may bend."""
+def ring(slope=None, gain=duty.FINE_GAIN, mid_band0=1000e6, bend=0.0):
+    """f(band, fine) with the period linear in the band and a fine gain that may bend. The
+    slope defaults to the search's own first estimate."""
+    if slope is None:
+        slope = duty.SLOPE_SCALE / mid_band0
+
     def frequency(band, fine):
         offset = fine - duty.MID_FINE
         return mid_band0 * (1 + gain * offset + bend * gain * offset * abs(offset) / 512) / (1 + slope * band)
     return frequency
 
 
-# One run on a ring that matches the search's own model lands on 800 MHz.
-model = ring()
-band, fine = duty.next_codes([(duty.START_BAND, 512, model(duty.START_BAND, 512))])
-check(abs(model(band, fine) / 800e6 - 1) < 2e-4,
-      "model ring in one step: band %d, code %d, %.3f MHz" % (band, fine, model(band, fine) / 1e6))
+# One run on a ring that matches the search's own model lands on 800 MHz, from above and
+# from below.
+for mid_band0 in (1000e6, 1200e6, 840e6):
+    model = ring(mid_band0=mid_band0)
+    band, fine = duty.next_codes([(duty.START_BAND, 512, model(duty.START_BAND, 512))])
+    check(abs(model(band, fine) / 800e6 - 1) < 2e-4,
+          "model ring in one step: band %d, code %d, %.3f MHz" % (band, fine, model(band, fine) / 1e6))
+
+# The first slope comes from the band-0 period of the first run, wherever it ran.
+for band in (0, 4, 9):
+    slope, measured = duty.band_slope([(band, 700, ring(mid_band0=1150e6)(band, 700))], duty.FINE_GAIN)
+    check(not measured and abs(slope / (duty.SLOPE_SCALE / 1150e6) - 1) < 1e-6,
+          "first slope from band %d reads %.5f" % (band, slope))
 
 # Two runs in one band give the measured gain, which is twice the start value here. The
 # answer is the same whichever run came first, and missing the factor of 2 would miss by 2 %.
@@ -104,6 +116,8 @@ model = ring(gain=2 * duty.FINE_GAIN, mid_band0=1048e6)
 expected = None
 for order in ((300, 700), (700, 300)):
     runs = [(4, code, model(4, code)) for code in order]
+    gain, measured = duty.relative_gain(runs)
+    check(measured and abs(gain / (2 * duty.FINE_GAIN) - 1) < 1e-6, "relative gain reads %.3g" % gain)
     band, fine = duty.next_codes(runs)
     check(band == 4, "secant stays in band 4 (%d)" % band)
     check(abs(model(band, fine) / 800e6 - 1) < 2e-4,
@@ -111,9 +125,24 @@ for order in ((300, 700), (700, 300)):
     expected = expected or fine
     check(fine == expected, "same code in both orders (%d, %d)" % (expected, fine))
 
-# Runs closer than GAIN_SPAN fall back to the start gain.
+# Runs closer than GAIN_SPAN leave the start gain.
 runs = [(4, 500, 790e6), (4, 505, 790.5e6)]
-check(duty.fine_gain(runs) == duty.FINE_GAIN * 790.5e6, "close runs use the start gain")
+check(duty.fine_gain(runs) is None, "close runs give no gain")
+check(duty.relative_gain(runs) == (duty.FINE_GAIN, False), "close runs use the start gain")
+
+# Two bands give the measured slope, 0.057 here against a first estimate near 0.085, in
+# both orders. A move that missed by 4 % then lands within 0.05 % in the next band.
+model = ring(slope=0.057, mid_band0=1200e6)
+for order in ((4, 8), (8, 4)):
+    runs = [(band, 600, model(band, 600)) for band in order]
+    slope, measured = duty.band_slope(runs, duty.FINE_GAIN)
+    check(measured and abs(slope / 0.057 - 1) < 1e-6, "slope from bands %d, %d reads %.5f" % (order + (slope,)))
+runs = [(4, 512, model(4, 512)), (8, 512, model(8, 512))]
+band, fine = duty.next_codes(runs)
+check(abs(model(band, fine) / 800e6 - 1) < 5e-4,
+      "measured slope: band %d, code %d, %.3f MHz" % (band, fine, model(band, fine) / 1e6))
+fails(lambda: duty.band_slope([(4, 512, 800e6), (8, 512, 800e6)], duty.FINE_GAIN), "bands of equal period")
+fails(lambda: duty.band_slope([(4, 512, 800e6), (8, 512, 850e6)], duty.FINE_GAIN), "higher band faster")
 
 # Rings off the search's model still converge, in four runs where the gain is within 30 %
 # of the start value and bends by 15 %, and within the run limit where it bends by 30 %.
