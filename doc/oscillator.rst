@@ -246,16 +246,28 @@ sources between them. Every run starts from its own operating point with
 stage 0 pushed apart and is read from 6 to 11.5 ns, so the search and the
 figures see the ring in the same state. The search goes as follows:
 
-- Band 4 at fine code 512 comes first. Its period, against the band slope of
-  the ``dco`` bench (8 % of the band-0 period a band), gives the band for
-  800 MHz at mid-code, and a fine code there from a start gain of 1.1e-4 of
-  the frequency a code.
-- Within a band the fine code steps by the gain measured between the last
-  two runs in that band. Where the code would leave the fine range, the band
-  is estimated again from the period.
+- Band 4 at fine code 512 comes first.
+- The period is taken as linear in the band, and the fine code as a
+  relative step of the band's mid-code frequency. Every band whose fine range
+  holds 800 MHz is a candidate, and the bench takes the one with the least
+  expected miss. Staying in the band of the last run misses by the error of
+  the gain times the step, and a move misses by the error of the slope times
+  the period change plus the gain error over the codes from mid-code.
+- Until two bands have run, the slope is 7.07e7 times the band-0 period (in
+  seconds) of the first run. The band ends of the ``dco`` bench give slopes of
+  0.071, 0.085 and 0.058 of the band-0 period a band at tt, ss and ff, within
+  1.5 % of that line, because the sign-off corners pair slow devices with the
+  high MIM corner. After a second band the slope is measured between the two.
+- The gain starts at 1.1e-4 of the frequency a code, with an expected error
+  of 25 %. Two runs at least 16 codes apart in one band measure it, and its
+  relative value then serves every band.
 - The first run within 0.25 % of 800 MHz gives both figures. The bench fails
   after six runs, and when band 0 at code 1023 is still below 800 MHz or band
   31 at code 0 still above it.
+
+The crossing corners that pair fast devices with the high MIM corner, or slow
+ones with the low, start from a poorer slope and can take a run more. The
+tests in ``tests/test_duty_search.py`` cover slopes from 0.055 to 0.09.
 
 The prescaler loads the divider copy differently on alternate periods, and
 neighbouring periods differ by up to 0.1 % at ss, so frequency and duty are
@@ -263,6 +275,18 @@ taken over whole pairs of periods. A run fails when the first and the last
 pair of its window differ by more than 0.1 %. The first three periods after
 the start run up to 5 % fast, and at ss the next two are still 0.4 % fast,
 which is why the window starts at 6 ns.
+
+In the one case we checked, a run did not depend on the runs before it. At
+ff without mismatch, band 8 at fine 256 read 801.479 MHz and 49.002 % both
+in a fresh session and after runs at band 4, fine 512 and band 8, fine 636,
+the same as the bench read.
+
+The operating point at ff needs true gmin stepping after dynamic gmin
+stepping fails, and costs about 1.9 of the 8.4 CPU-s of that run. Source
+stepping (``option gminsteps=0``) took 9.5 CPU-s against 8.7 for the default
+in the same session and started the ring 5 ppm and 0.03 points of duty
+apart. Skipping the first Newton attempt (``option noopiter``) gave the same
+start and saved nothing. The bench keeps the default operating point.
 
 The window does not show the ring settled over microseconds. One run of
 100 ns near 800 MHz for one sample of each corner, in plain ngspice with the
@@ -292,7 +316,7 @@ The figures below come from ``signoff sim signoff/buttress_gear.toml duty``
 at tt, ss and ff with 20 mismatch samples each, one sample at a time, on this
 revision's schematics (wire loads, no extraction). The duty bounds are the
 mean plus and minus 3 sigma. CPU time is that of ngspice and the script
-together, taken while other simulations loaded the machine (load 8 to 15 on
+together, taken while other simulations loaded the machine (load 7 to 12 on
 8 cores).
 
 .. list-table::
@@ -303,35 +327,46 @@ together, taken while other simulations loaded the machine (load 8 to 15 on
      - Duty, samples (%)
      - Frequency (MHz)
      - Bands
-     - Runs a sample
+     - Runs a sample (mean, range)
      - CPU-s a sample (mean, most)
+     - CPU-min, 20 samples
    * - tt
      - 48.20 to 51.66
      - 48.43 to 50.75
      - 798.21 to 801.26
      - 4
-     - 2.05
-     - 19.9, 31.4
+     - 2.05, 1 to 3
+     - 19.0, 31.0
+     - 6.3
    * - ss
-     - 48.61 to 52.70
-     - 49.04 to 51.68
-     - 798.72 to 801.42
-     - 0 and 1
-     - 2.95
-     - 26.1, 32.3
+     - 48.60 to 52.69
+     - 49.01 to 51.67
+     - 798.25 to 801.91
+     - 1
+     - 2.40, 2 to 3
+     - 20.5, 27.6
+     - 6.8
    * - ff
-     - 47.40 to 50.73
-     - 47.61 to 49.87
-     - 798.43 to 801.68
+     - 47.45 to 50.67
+     - 47.64 to 49.82
+     - 798.39 to 801.68
      - 8 and 9
-     - 3.70
-     - 54.3, 85.9
+     - 2.55, 2 to 4
+     - 28.5, 41.8
+     - 9.5
 
 The rows duty_cycle and duty_frequency hold at all three corners, every
-sample inside 796 to 804 MHz. The 60 samples took 33.4 CPU-minutes
-(6.6, 8.7 and 18.1 at tt, ss and ff), against 20 in the CI budget. At ff the
-band slope of the ``dco`` bench is too steep (the period there grows by about
-5.7 % of the band-0 period a band), so the first band move lands about 4 %
-fast and most samples need four runs. Each run also costs about twice as much
-as at tt, because the operating point needs true gmin stepping and the
-transient about 6.5 iterations a point against 4.4.
+sample inside 796 to 804 MHz. The 60 samples took 1360 CPU-s (22.7 minutes)
+against about 20 in the CI budget. At tt the search never leaves band 4 and
+takes the same steps as the bench with the fixed slope of 0.08 did. At ss and
+ff the second run now lands within 1.1 % of 800 MHz, and within 0.25 % for 12
+and 10 of the 20 samples. In the 20-sample runs of the previous search, with
+the fixed slope, it landed 3.7 to 4.6 % fast at ff, ss and ff took 2.95 and
+3.70 runs a sample, and the 60 samples took 33.4 CPU-minutes.
+
+The third runs that remain come from the fine gain. Between runs 23 to 98
+codes apart in one band it read 0.7e-4 to 1.7e-4 at ff and 0.7e-4 to 1.5e-4
+at ss, so no start value lands every sample within 0.25 %. We have not
+separated the cause, but every 32-code segment of the DAC carries its own
+mismatch. A sample of one run took about 12 CPU-s at tt, and each further
+run added about 7 CPU-s at tt and 11 at ff.
