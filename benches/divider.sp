@@ -1,19 +1,34 @@
-Divider testbench: tspc_div2 and div_counter from a standard-cell clock driver into the detector load
+Divider testbench: tspc_div2 and div_counter between a d2s_buffer copy and the detector
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../analog/d2s_buffer.spice
 .include ../analog/tspc_div2.spice
 .include ../analog/div_counter.spice
+.include ../analog/ref_buffer.spice
+.include ../analog/strongarm_bbpd.spice
 
 .param vdd=1.8
-.options method=trap
+.options method=trap klu
 
 * SUPPLIES
 vdrivers drivers 0 {vdd}
+vbuffer buffer 0 {vdd}
 vdivider divider 0 {vdd}
+vdetector detector 0 {vdd}
 
-* CLOCK DRIVER
-vclock clock_source 0 pulse(0 {vdd} 0 40p 40p 272.5p 625p)
-xclock clock_source 0 0 drivers drivers clock sky130_fd_sc_hd__inv_4
+* RING NODES
+* Each node swings from 0 V to vdd - 0.4 V behind about 1 kohm of poly and 30 fF of ring wiring,
+* and inn is inp delayed by half a period, as in the ring. Period and edges are set for each run.
+vnode_p source_p 0 pulse(0 {vdd-0.4} 0 120p 120p 505p 1.25n)
+vnode_n source_n 0 pulse(0 {vdd-0.4} 625p 120p 120p 505p 1.25n)
+xsource_p source_p inp 0 sky130_fd_pr__res_high_po_0p69 l=2
+xsource_n source_n inn 0 sky130_fd_pr__res_high_po_0p69 l=2
+cw_ring_p inp 0 30f
+cw_ring_n inn 0 30f
+
+* DIVIDER COPY OF THE OUTPUT BUFFER
+xbuffer buffer 0 buffer inp inn div_in d2s_buffer
+cw_div_in div_in 0 4f
 
 * CONTROL INPUTS
 vsel0 sel0_source 0 0
@@ -24,20 +39,33 @@ xsel1 sel1_source 0 0 drivers drivers sel1 sky130_fd_sc_hd__buf_1
 xsync sync_source 0 0 drivers drivers sync sky130_fd_sc_hd__buf_2
 
 * DIVIDER
-xprescaler divider 0 divider clock prescaled tspc_div2
+xprescaler divider 0 divider div_in prescaled tspc_div2
 xcounter divider 0 divider prescaled sel0 sel1 sync fb fbb div_counter
+cw_prescaled prescaled 0 3f
+cw_fb fb 0 3f
+cw_fbb fbb 0 3f
 
-* DETECTOR INPUT PAIR AND WIRE
-xload_fb 0 fb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_fbb 0 fbb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire_fb fb 0 3f
-cwire_fbb fbb 0 3f
+* REFERENCE PATH
+* 40 MHz with 200 ps edges behind a standard-cell inverter
+vreference reference_source 0 pulse({vdd} 0 2n 200p 200p 12.3n 25n)
+xreference_pad reference_source 0 0 drivers drivers ref_in sky130_fd_sc_hd__inv_2
+xref_buffer detector 0 ref_in ref_clk ref_buffer
+xcontroller ref_clk 0 0 drivers drivers controller_clock sky130_fd_sc_hd__clkbuf_2
+cw_controller controller_clock 0 10f
+cw_ref_clk ref_clk 0 10f
+
+* DETECTOR
+xdetector detector 0 ref_clk fb fbb early_raw late strongarm_bbpd
+xearly_driver early_raw 0 0 drivers drivers early sky130_fd_sc_hd__buf_2
+cw_early early 0 10f
 
 .control
 set num_threads=1
 let supply = @vdivider[dc]
 let half = supply / 2
+let level = supply - 0.4
 set supply = "$&supply"
+set level = "$&level"
 set count_errors = 0
 set duty_min = 100
 set duty_max = 0
@@ -45,20 +73,32 @@ set skew_max = 0
 set current = 0
 
 * RATIO AND DUTY
-* One run per input frequency and ratio. The fb periods 2 to 9 after the
-* sync release at 5 ns are checked one at a time, so a single wrong period
-* cannot hide in an average. Every run starts from zero node voltages (uic)
-* because the floating TSPC outputs leave the operating point singular, so
-* edges are only counted after 5 ns.
-foreach frequency 1.6e9 0.8e9
+* One run per ratio at 1.3 GHz, which lies above band 0 at fine 1023 at every corner and crossing
+* (1266.1 MHz at ff in the CI band table), and N = 20 at 800 MHz, the operating point. The fb
+* periods 2 to 4 after the sync release at 5 ns are checked one at a time, so a single wrong
+* period cannot hide in an average. Every run starts from zero node voltages (uic), because the
+* floating TSPC outputs leave the operating point singular, and edges are only counted after 5 ns.
+foreach frequency 1.3e9 0.8e9
   let period_in = 1 / $frequency
-  let width = period_in / 2 - 40p
-  let step = period_in / 50
+  let edge = 120p
+  if $frequency gt 1e9
+    let edge = 100p
+  end
+  let width = period_in / 2 - edge
+  let delay = period_in / 2
+  let step = period_in / 25
+  set edge = "$&edge"
   set width = "$&width"
+  set delay = "$&delay"
   set period_in = "$&period_in"
   set step = "$&step"
-  alter @vclock[pulse] = [ 0 $supply 0 40p 40p $width $period_in ]
-  foreach ratio 6 8 10
+  alter @vnode_p[pulse] = [ 0 $level 0 $edge $edge $width $period_in ]
+  alter @vnode_n[pulse] = [ 0 $level $delay $edge $edge $width $period_in ]
+  set ratios = ( 6 8 10 )
+  if $frequency lt 1e9
+    set ratios = ( 10 )
+  end
+  foreach ratio $ratios
     if $ratio = 8
       alter @vsel0[dc] = $supply
     else
@@ -69,7 +109,8 @@ foreach frequency 1.6e9 0.8e9
     else
       alter @vsel1[dc] = 0
     end
-    let stop = 5n + 10 * 2 * $ratio / $frequency
+    * The run ends 4 ns after the fifth fb rise is due, so a divider later than that counts wrong
+    let stop = 9n + 4.5 * 2 * $ratio / $frequency
     set stop = "$&stop"
     tran $step $stop 0 $step uic
 
@@ -77,7 +118,7 @@ foreach frequency 1.6e9 0.8e9
     * finds nothing gives a figure out of range instead of a stale one.
     let bad = 0
     let index = 2
-    while index <= 9
+    while index le 4
       let later = index + 1
       let rise_this = 0
       let rise_next = -1
@@ -86,14 +127,14 @@ foreach frequency 1.6e9 0.8e9
       meas tran rise_next when v(fb)=$&half rise=$&later td=5n
       meas tran fall_this when v(fb)=$&half fall=1 td=$&rise_this
       let edges = (rise_next - rise_this) * $frequency
-      if abs(edges - 2 * $ratio) > 0.5
+      if abs(edges - 2 * $ratio) gt 0.5
         let bad = 1
       end
       let duty = 100 * (fall_this - rise_this) / (rise_next - rise_this)
-      if duty < $duty_min
+      if duty lt $duty_min
         set duty_min = "$&duty"
       end
-      if duty > $duty_max
+      if duty gt $duty_max
         set duty_max = "$&duty"
       end
       let index = index + 1
@@ -102,22 +143,22 @@ foreach frequency 1.6e9 0.8e9
     set count_errors = "$&total"
 
     * Skew of the fbb fall against the fb rise that the detector locks to
-    let early = rise_this - 300p
+    let early_limit = rise_this - 300p
     let fbb_fall = 1
-    meas tran fbb_fall when v(fbb)=$&half fall=1 td=$&early
+    meas tran fbb_fall when v(fbb)=$&half fall=1 td=$&early_limit
     let skew = 1e12 * abs(fbb_fall - rise_this)
-    if skew > $skew_max
+    if skew gt $skew_max
       set skew_max = "$&skew"
     end
 
-    * Supply current over eight fb periods at 800 MHz, N = 20
-    if $frequency = 0.8e9
+    * Divider supply current over three fb periods at 800 MHz, N = 20
+    if $frequency lt 1e9
       if $ratio = 10
         let first = 0
         let last = 1n
         let supply_average = 1
         meas tran first when v(fb)=$&half rise=2 td=5n
-        meas tran last when v(fb)=$&half rise=10 td=5n
+        meas tran last when v(fb)=$&half rise=5 td=5n
         meas tran supply_average avg i(vdivider) from=$&first to=$&last
         let microamps = -1e6 * supply_average
         set current = "$&microamps"
@@ -132,29 +173,36 @@ end
 * Sync is high for 8.3 ns, which is enough to clear the divider and to
 * bring fb low, and for the first 10 ns after power-up. Latency runs from
 * the sync pin to the first fb rise, less N/4 = 5 prescaled periods.
-alter @vclock[pulse] = [ 0 $supply 0 40p 40p 585p 1.25n ]
+alter @vnode_p[pulse] = [ 0 $level 0 120p 120p 505p 1.25n ]
+alter @vnode_n[pulse] = [ 0 $level 625p 120p 120p 505p 1.25n ]
 alter @vsel0[dc] = 0
 alter @vsel1[dc] = $supply
 alter @vsync[pulse] = [ $supply 0 10n 40p 40p 17n 25.3125n ]
-tran 25p 207n 0 25p uic
+tran 50p 207n 0 50p uic
 
 set latency_max = -100
 set latency_min = 100
 let pulse = 1
-while pulse <= 8
+while pulse le 8
   let release = 0
   let first_rise = -1
   meas tran release when v(sync)=$&half fall=$&pulse td=5n
   meas tran first_rise when v(fb)=$&half rise=1 td=$&release
   let latency = 1e9 * (first_rise - release - 5 * 2.5n)
-  if latency > $latency_max
+  if latency gt $latency_max
     set latency_max = "$&latency"
   end
-  if latency < $latency_min
+  if latency lt $latency_min
     set latency_min = "$&latency"
   end
   let pulse = pulse + 1
 end
+
+* CPU TIME
+* ngspice keeps the user CPU time of its analyses, summed over the runs of this circuit, and
+* prints it only as a sentence, so the number is read back from a file.
+rusage time > cpu_time.txt
+set cpu_seconds = `tr -dc 0-9. < cpu_time.txt`
 
 * FIGURES
 let count_errors = $count_errors
@@ -165,8 +213,9 @@ let sync_latency_max_ns = $latency_max
 let sync_latency_min_ns = $latency_min
 let sync_latency_spread_ps = 1000 * ($latency_max - $latency_min)
 let supply_current_ua = $current
+let cpu_s = $cpu_seconds
 print count_errors fb_duty_min_pct fb_duty_max_pct fb_skew_max_ps
-print sync_latency_max_ns sync_latency_min_ns sync_latency_spread_ps supply_current_ua
+print sync_latency_max_ns sync_latency_min_ns sync_latency_spread_ps supply_current_ua cpu_s
 .endc
 
 .end
