@@ -50,6 +50,12 @@ let delay = rise_at - input_cross
 let delay_ps = 1e12 * (delay + cycle * (abs(delay) - delay) / (2 * abs(delay)))
 print duty_pct rise_ps fall_ps i_avg_ua delay_ps
 
+* CPU TIME
+* ngspice keeps the user CPU time of its analyses and prints it only as a sentence, so the number
+* is read back from a file, once before the reset clears it and once at the end.
+rusage time > cpu_time.txt
+set cpu_first = `tr -dc 0-9. < cpu_time.txt`
+
 * 1.6 GHZ
 alterparam period=0.625n
 alterparam edge=100p
@@ -73,5 +79,10 @@ let rise_1600_ps = rise_time_1600 * 1e12
 let fall_1600_ps = fall_time_1600 * 1e12
 let i_avg_1600_ua = -supply_avg_1600 * 1e6
 print duty_1600_pct rise_1600_ps fall_1600_ps i_avg_1600_ua
+
+rusage time > cpu_time.txt
+set cpu_second = `tr -dc 0-9. < cpu_time.txt`
+let cpu_s = $cpu_first + $cpu_second
+print cpu_s
 .endc
 .end

@@ -75,5 +75,12 @@ let fb_rise_ps = fb_rise_time * 1e12
 let fbb_fall_ps = fbb_fall_time * 1e12
 let delay_mismatch_ps = ref_delay_ps - fb_delay_ps
 print ref_delay_ps ref_fall_delay_ps ref_rise_ps ref_fall_ps fb_delay_ps fbb_delay_ps fb_rise_ps fbb_fall_ps delay_mismatch_ps
+
+* CPU TIME
+* ngspice keeps the user CPU time of its analyses, summed over the runs of this circuit, and
+* prints it only as a sentence, so the number is read back from a file.
+rusage time > cpu_time.txt
+set cpu_seconds = `tr -dc 0-9. < cpu_time.txt`
+echo "cpu_s = $cpu_seconds"
 .endc
 .end

@@ -80,5 +80,12 @@ tran 1n 1u
 meas tran standby_avg avg i(vsupply) from=500n to=1u
 let current_ua = -standby_avg * 1e6
 print current_ua
+
+* CPU TIME
+* ngspice keeps the user CPU time of its analyses, summed over the runs of this circuit, and
+* prints it only as a sentence, so the number is read back from a file.
+rusage time > cpu_time.txt
+set cpu_seconds = `tr -dc 0-9. < cpu_time.txt`
+echo "cpu_s = $cpu_seconds"
 .endc
 .end
