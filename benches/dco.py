@@ -5,110 +5,96 @@ import pll_bench as bench
 
 # A 25 ps step leaves each ring period about 0.3 ps of numerical noise, 60 ppm on a 20-period
 # window and as much as the LSB on a pair, so the pairs run at 10 ps. There the noise is
-# under 0.1 ps and repeats with the time grid, and a window of whole divider cycles reads
-# within about 5 ppm. With the default reltol the table run stopped at ff, -40 C on a time
+# under 0.1 ps and repeats with the time grid, and a window of whole periods reads within
+# about 5 ppm. With the default reltol the table run stopped at ff, -40 C on a time
 # step too small at the band 1 to 2 step, so every deck tightens reltol to 5e-4.
 TIME_STEP = 10e-12
 RELATIVE_TOLERANCE = 5e-4
-ENDS_TIME_STEP = 25e-12          # the band ends need a few tenths of a percent, not the LSB
 # At 25 ps the trapezoidal phase error reads the bands near 1 GHz 0.15 to 0.2 % slow against
-# 10 ps, less at lower frequencies. That is well inside the margins of the band rows, and the
-# band-end runs of the other benches read the same way.
-BAND_TIME_STEP = ENDS_TIME_STEP
-START_SETTLE = 30e-9
+# 10 ps, less at lower frequencies. That is well inside the margins of the band rows.
+BAND_TIME_STEP = 25e-12
+
+# SETTLING
+START_SETTLE = 120e-9            # from the settled start to the first window
+HOLD_BUDGET = 380e-9             # the bypass timer nears its threshold 400 ns after the start at ff, 125 C
+END_GAP = 40e-9                  # between the two windows of a band end
+END_WINDOW = 15e-9               # two periods of the slowest band at any corner
+END_AGREEMENT = 1000             # ppm between the two windows of a band end
 BAND_SETTLE = 2.5e-9
 CODE_SETTLE = 20e-9
-PAIR_SETTLE = 8e-9               # after a one-LSB step
-STEP_SETTLE = 60e-9              # after the 32-code step between pairs
+SWEEP_TO_END = 1500              # ppm between a sweep window and the settled band end
 WINDOW_PERIODS = 3.2             # bg_measure needs three rising edges
-PAIR_PERIODS = 24                # one divider cycle and room to slide
-PAIR_CURVATURE_LIMIT = 25        # ppm of drift that the order of a pair's windows cannot cancel
+PAIR_START_SETTLE = 150e-9
+PAIR_SETTLE = 6e-9               # after a one-LSB step
+PAIR_PERIODS = 14                # whole periods and room to slide
+PAIR_AGREEMENT = 25              # ppm between the LSB of the two halves of a pair
 BIAS_DRIFT_LIMIT = 0.01          # V on pbias over the whole run
 BIAS_MINIMUM_VSG = 0.5           # V, below which the bias carries no current
 
 LAST_BAND = 31
 LAST_FINE = 1023
-# Each pair of adjacent codes is read in the order A, B, B, A at equal spacing, which cancels
-# a linear drift of the ring. The filtered header keeps the ring drifting by a few ppm a ns
-# for microseconds after the start, far more than an LSB over a pair.
-PAIR_CODES = [(512, 511), (480, 479)]  # major and minor carry
-PAIR_SEQUENCE = [code for a, b in PAIR_CODES for code in (a, b, b, a)]
-DIVIDE_RATIO = 20                # sel0 low, sel1 high
+# Each pair of adjacent codes is read in the order A B B A B A A B at equal spacing, which
+# cancels a drift of the ring that is linear or quadratic in time. Its halves (A B B A and
+# B A A B) carry the quadratic part with opposite signs, so their agreement bounds what is left.
+PAIR_CODES = [(512, 511)]        # the major carry
+PAIR_ORDER = (0, 1, 1, 0, 1, 0, 0, 1)
+PAIR_SEQUENCE = [codes[index] for codes in PAIR_CODES for index in PAIR_ORDER]
 
 # PERIOD ESTIMATE
-# Table windows and settling times are sized from an estimate of the ring period, fitted
-# at tt and stretched for the corner, so that the slow bands get their three edges
-# without making every window as long as the slowest one. A corner slower than the estimate
-# fails in bg_measure with too few edges rather than giving a wrong figure.
-BAND0_PERIOD = 1.04e-9
-PERIOD_PER_BAND = 0.08           # band 31 at 3.4 times the period of band 0 at tt, and room
-FINE_SPEEDUP = 0.08              # at fine 1023, against fine 0
-PROCESS_SLOWDOWN = {"tt": 1.0, "ss": 1.3, "ff": 0.9}
-PROCESS_TEMPERATURE = {"tt": 27.0, "ss": 125.0, "ff": -40.0}
-COLD_SLOWDOWN = 0.0025           # per degree below the corner's own temperature
+# The ends are read first, on their own, and the sweep's windows are sized from their
+# periods. 1/f is close to linear in the band code, and fine 0 runs at most FINE_SLOWDOWN
+# longer than fine 1023 at any corner, so the estimate is never short of the period.
+FINE_SLOWDOWN = 1.2
+ESTIMATE_MARGIN = 1.03
 
 
-def slowdown(environment, temperature=None):
-    process = environment.get("SIGNOFF_PROCESS", "").lower()
-    if temperature is None:
-        temperature = float(environment.get("SIGNOFF_TEMP", "27"))
-    if process not in PROCESS_SLOWDOWN:
-        return 1.5 * (1 + COLD_SLOWDOWN * max(0.0, 27.0 - temperature))
-    cold = max(0.0, PROCESS_TEMPERATURE[process] - temperature)
-    return PROCESS_SLOWDOWN[process] * (1 + COLD_SLOWDOWN * cold)
-
-
-def period_estimate(band, fine, stretch):
-    return BAND0_PERIOD * (1 + PERIOD_PER_BAND * band) * (1 - FINE_SPEEDUP * fine / LAST_FINE) * stretch
-
-
-def table_window(band, fine, stretch):
-    return WINDOW_PERIODS * period_estimate(band, fine, stretch)
+def period_estimate(band, fine, ends):
+    """Upper estimate of the period from the measured band ends (band 31 at fine 0, band 0 at
+    fine 1023, both in seconds)."""
+    slowest, fastest = ends
+    band0 = fastest * (FINE_SLOWDOWN if fine < LAST_FINE else 1.0)
+    return ESTIMATE_MARGIN * (band0 + (slowest - band0) * band / LAST_BAND)
 
 
 # SCHEDULE
-def plan(stretch):
-    """Band windows as (band, fine, settle, length), in the order they are simulated.
+def sweep_plans(ends):
+    """Band windows as (band, fine, settle, length), cut into runs that each end within
+    HOLD_BUDGET of their settled start.
 
     The DAC output mirror settles slowly after a large code step, most of all at low codes,
-    so the fine code changes as seldom as possible. Fine 0 is swept over every band from
-    the operating point, and fine 1023 back down.
+    so the fine code changes as seldom as possible. Fine 0 is swept over every band, and
+    band 31 at fine 512 and fine 1023 back down.
     """
-    windows = [(0, 0, START_SETTLE * stretch, table_window(0, 0, stretch))]
-    for band in range(1, LAST_BAND + 1):
-        windows.append((band, 0, BAND_SETTLE * stretch, table_window(band, 0, stretch)))
-    for fine in (512, LAST_FINE):
-        windows.append((LAST_BAND, fine, CODE_SETTLE * stretch, table_window(LAST_BAND, fine, stretch)))
-    for band in range(LAST_BAND - 1, -1, -1):
-        windows.append((band, LAST_FINE, BAND_SETTLE * stretch, table_window(band, LAST_FINE, stretch)))
-    return windows
-
-
-def pair_plan(stretch, band0_period):
-    """Pair windows, in a run of their own that starts from the operating point at the first
-    code. A one-LSB step settles within PAIR_SETTLE, but after the 32-code step into the next
-    pair the drift still bent by 31 ppm within the pair at ff after 18 ns, so the first window
-    of each later pair waits STEP_SETTLE. Note that the first window, which gives
-    f_band0_mhz, comes 30 ns after the start, and the ring there runs about 0.3 % faster than
-    700 ns into a run."""
-    windows = []
-    for index, fine in enumerate(PAIR_SEQUENCE):
-        if index == 0:
+    codes = [(band, 0) for band in range(LAST_BAND + 1)]
+    codes += [(LAST_BAND, 512), (LAST_BAND, LAST_FINE)]
+    codes += [(band, LAST_FINE) for band in range(LAST_BAND - 1, -1, -1)]
+    runs = []
+    used = HOLD_BUDGET
+    for index, (band, fine) in enumerate(codes):
+        length = WINDOW_PERIODS * period_estimate(band, fine, ends)
+        settle = CODE_SETTLE if index and fine != codes[index - 1][1] else BAND_SETTLE
+        if used + settle + length > HOLD_BUDGET:
+            runs.append([])
+            used = 0.0
             settle = START_SETTLE
-        elif index % 4 == 0:
-            settle = STEP_SETTLE
-        else:
-            settle = PAIR_SETTLE
-        windows.append((0, fine, settle * stretch, PAIR_PERIODS * band0_period))
+        runs[-1].append((band, fine, settle, length))
+        used += settle + length
+    return runs
+
+
+def pair_plan(band0_period):
+    """Pair windows, in a run of their own from the settled start at the first code."""
+    return [(0, fine, PAIR_SETTLE if index else PAIR_START_SETTLE, PAIR_PERIODS * band0_period)
+            for index, fine in enumerate(PAIR_SEQUENCE)]
+
+
+def ends_plan():
+    """Band 31 at fine 0, then band 0 at fine 1023, each read twice a gap apart."""
+    windows = []
+    for band, fine in ((LAST_BAND, 0), (0, LAST_FINE)):
+        windows.append((band, fine, START_SETTLE, END_WINDOW))
+        windows.append((band, fine, END_GAP, END_WINDOW))
     return windows
-
-
-def ends_plan(stretch):
-    """Band 31 at fine 0 and band 0 at fine 1023, the two ends of the coarse range, each as a
-    run of its own from the operating point. After a step between them the filtered header
-    moved the second by 1 to 2 % for longer than the run."""
-    return [[(LAST_BAND, 0, START_SETTLE * stretch, table_window(LAST_BAND, 0, stretch))],
-            [(0, LAST_FINE, START_SETTLE * stretch, table_window(0, LAST_FINE, stretch))]]
 
 
 def timeline(windows):
@@ -125,21 +111,16 @@ def timeline(windows):
 
 # PAIR WINDOWS
 def whole_periods(wave, row):
-    """Cut a pair's window to whole divider cycles of the ring.
-
-    The divider copy loads the ring in a pattern that repeats every DIVIDE_RATIO periods and
-    moves single periods by about 0.1 %, so a window holding a part of that pattern misreads
-    the mean period by tens of ppm. The window is trimmed to k divider cycles plus half a
-    period and slid by a fraction of a period until it holds exactly one edge more than
-    periods.
-    """
+    """Cut a pair's window to a whole number of ring periods plus half a period, slid by a
+    fraction of a period until it holds exactly one edge more than periods. A window that
+    ends part-way through a period misreads the mean by tens of ppm."""
     start, stop, band, fine = row.split()
     start, stop = float(start), float(stop)
     found = bench.figures_in(bench.measure("period", wave, "v(clk_out)", "--from", start, "--to", stop))
     period = 1e-6 / bench.need(found, "freq_mhz")
-    cycles = DIVIDE_RATIO * int((stop - start - 1.25 * period) / (DIVIDE_RATIO * period))
-    if cycles == 0:
-        bench.fail("band %s fine %s: window too short for one divider cycle" % (band, fine))
+    cycles = int((stop - start - 1.25 * period) / period)
+    if cycles < PAIR_PERIODS // 2:
+        bench.fail("band %s fine %s: window too short, %d whole periods" % (band, fine, cycles))
 
     for shift in (0.0, 0.5, 0.25, 0.75):
         begin = start + shift * period
@@ -150,21 +131,32 @@ def whole_periods(wave, row):
     bench.fail("band %s fine %s: no window with %d whole periods" % (band, fine, cycles))
 
 
-def pair_step(first, second, third, fourth):
-    """LSB and leftover drift, both in ppm, of windows read as codes A, B, B, A.
+def pair_step(readings):
+    """LSB and the spread of its two halves, both in ppm, of windows read as A B B A B A A B.
 
-    With a linear drift of d a window, the windows read A, B + d, B + 2d and A + 3d, so
-    half the sum of the inner pair less the outer pair is B - A exactly. What is left of
-    the drift after that, the curvature, is the inner difference less a third of the outer.
+    A drift of a + b t + c t^2 over the window index t cancels in the whole sequence. Each
+    half alone cancels the linear part, and the quadratic part reads as -2c in A B B A and
+    +2c in B A A B.
     """
-    mean = (first + second + third + fourth) / 4
-    step = (second + third - first - fourth) / 2
-    curvature = (third - second) - (fourth - first) / 3
-    return 1e6 * abs(step) / mean, 1e6 * abs(curvature) / mean
+    if len(readings) != len(PAIR_ORDER):
+        bench.fail("a pair needs %d windows, not %d" % (len(PAIR_ORDER), len(readings)))
+    mean = sum(readings) / len(readings)
+
+    def step(part):
+        codes = PAIR_ORDER[part]
+        values = readings[part]
+        high = [value for code, value in zip(codes, values) if code == 1]
+        low = [value for code, value in zip(codes, values) if code == 0]
+        return sum(high) / len(high) - sum(low) / len(low)
+
+    whole = step(slice(0, 8))
+    first = step(slice(0, 4))
+    second = step(slice(4, 8))
+    return 1e6 * abs(whole) / mean, 1e6 * abs(first - second) / mean
 
 
 # DECK
-def write_deck(environment, workdir, supply, steps, stop, name="dco", models=None,
+def write_deck(environment, workdir, supply, steps, stop, name, models=None,
                time_step=TIME_STEP):
     deck = workdir / (name + ".sp")
     deck.write_text("""Buttress-Gear DCO tuning curves through the code line drivers
@@ -178,22 +170,32 @@ vref ref_in 0 0
 
 .control
 set num_threads=1
-save v(clk_out) v(xcore.pbias)
+save v(clk_out) v(xcore.pbias) v(%s)
 tran %g %.6e
 let points = length(time)
 echo "time_points = $&points"
 meas tran pbias_start find v(xcore.pbias) at=0
 meas tran pbias_stop find v(xcore.pbias) at=%.6e
+%s
 set wr_singlescale
 set wr_vecnames
 wrdata %s_wave.txt v(clk_out)
 .endc
 .end
 """ % (bench.header(environment, models, bench.write_ring_core(workdir)), RELATIVE_TOLERANCE, supply,
-       bench.line_sources(steps, supply), bench.core_instance("ring_core"), bench.RING_PUSH,
-       time_step, stop,
-       stop - 1e-9, name))
+       bench.line_sources(steps, supply), bench.core_instance("ring_core"), bench.SETTLED_START,
+       bench.BYPASS, time_step, stop, stop - 1e-9, bench.bypass_measure(stop), name))
     return deck
+
+
+def run_deck(environment, workdir, supply, windows, name, models=None, time_step=TIME_STEP):
+    """Simulate a plan; return its wave, schedule rows, stop time, CPU seconds and points."""
+    steps, rows, stop = timeline(windows)
+    deck = write_deck(environment, workdir, supply, steps, stop, name, models, time_step)
+    log, seconds = bench.run_ngspice(deck, workdir)
+    check_bias(log, supply)
+    bench.check_bypass(log, supply)
+    return workdir / (name + "_wave.txt"), rows, stop, seconds, bench.need(log, "time_points")
 
 
 def check_bias(log, supply):
@@ -207,27 +209,35 @@ def check_bias(log, supply):
         bench.fail("pbias moved %.1f mV during the run, so the bias was not settled" % (drift * 1e3))
 
 
+def read_rows(workdir, wave, rows, name):
+    schedule = workdir / (name + ".txt")
+    schedule.write_text("\n".join(rows) + "\n")
+    return bench.window_frequencies(wave, schedule, len(rows))
+
+
 # BAND ENDS
+def settled_ends(environment, workdir, temperature, supply, models=None):
+    """Band 31 at fine 0 and band 0 at fine 1023 in MHz, the larger spread of their two
+    windows in ppm, and the run's CPU seconds."""
+    name = "ends_%g_%g" % (temperature, supply)
+    wave, rows, _, seconds, _ = run_deck(environment, workdir, supply, ends_plan(), name, models,
+                                         BAND_TIME_STEP)
+    readings = read_rows(workdir, wave, rows, name + "_schedule")
+    band31, spread31 = bench.agreeing(readings[0], readings[1], END_AGREEMENT,
+                                      "band 31 at fine 0")
+    band0, spread0 = bench.agreeing(readings[2], readings[3], END_AGREEMENT,
+                                    "band 0 at fine 1023")
+    return band31, band0, max(spread31, spread0), seconds
+
+
 def band_ends(environment, workdir, temperature, supply, models=None):
-    """Band 31 at fine 0 and band 0 at fine 1023 in MHz, and the runs' CPU seconds."""
-    found = []
-    seconds = 0.0
-    for windows in ends_plan(slowdown(environment, temperature)):
-        band, fine = windows[0][:2]
-        name = "ends_%g_%g_%d" % (temperature, supply, band)
-        steps, rows, stop = timeline(windows)
-        deck = write_deck(environment, workdir, supply, steps, stop, name, models, ENDS_TIME_STEP)
-        log, run_seconds = bench.run_ngspice(deck, workdir)
-        check_bias(log, supply)
-        seconds += run_seconds
-        schedule = workdir / (name + "_schedule.txt")
-        schedule.write_text("\n".join(rows) + "\n")
-        found += bench.window_frequencies(workdir / (name + "_wave.txt"), schedule, 1)
-    return found[0], found[1], seconds
+    """Band 31 at fine 0 and band 0 at fine 1023 in MHz, settled, and the run's CPU seconds."""
+    band31, band0, _, seconds = settled_ends(environment, workdir, temperature, supply, models)
+    return band31, band0, seconds
 
 
 def own_temperature(environment):
-    return PROCESS_TEMPERATURE.get(environment.get("SIGNOFF_PROCESS", "").lower())
+    return {"tt": 27.0, "ss": 125.0, "ff": -40.0}.get(environment.get("SIGNOFF_PROCESS", "").lower())
 
 
 def shifted(row, offset):
@@ -235,75 +245,108 @@ def shifted(row, offset):
     return "%.6e %.6e %s %s" % (float(start) + offset, float(stop) + offset, band, fine)
 
 
-def joined_wave(first, second, offset, path):
-    """One wave of two runs, the second shifted by offset, for bg_measure's single wave."""
-    lines = first.read_text().splitlines()
-    for line in second.read_text().splitlines()[1:]:
-        time, value = line.split()
-        lines.append(" %.12e  %s" % (float(time) + offset, value))
+def joined_runs(workdir, runs, name):
+    """One wave of several runs, each placed 10 ns after the one before, for bg_measure's
+    single wave; runs holds (wave, schedule rows, stop time)."""
+    lines = []
+    rows = []
+    offset = 0.0
+    for wave, run_rows, stop in runs:
+        text = wave.read_text().splitlines()
+        if not lines:
+            lines.append(text[0])
+        for line in text[1:]:
+            time, value = line.split()
+            lines.append(" %.12e  %s" % (float(time) + offset, value))
+        rows += [shifted(row, offset) for row in run_rows]
+        offset += stop + 10e-9
+    path = workdir / name
     path.write_text("\n".join(lines) + "\n")
+    return path, rows, offset - 10e-9
 
 
 # TUNING TABLE
 def tuning_table(environment, workdir, supply):
-    stretch = slowdown(environment)
+    """Print the table's figures, then fail if a reading was not settled."""
+    temperature = float(environment.get("SIGNOFF_TEMP", "27"))
+    unsettled = []
+
+    def settled(first, second, limit, what):
+        try:
+            return bench.agreeing(first, second, limit, what)
+        except bench.BenchError as error:
+            unsettled.append(str(error))
+            return second, 1e6 * abs(second - first) / second
+
+    # SETTLED ENDS
+    name = "ends_%g_%g" % (temperature, supply)
+    wave, rows, _, seconds, points = run_deck(environment, workdir, supply, ends_plan(), name,
+                                              time_step=BAND_TIME_STEP)
+    readings = read_rows(workdir, wave, rows, name + "_schedule")
+    fmin, spread_min = settled(readings[0], readings[1], END_AGREEMENT, "band 31 at fine 0")
+    fmax, spread_max = settled(readings[2], readings[3], END_AGREEMENT, "band 0 at fine 1023")
+    ends = (1e-6 / fmin, 1e-6 / fmax)
 
     # BAND SWEEP
-    steps, rows, band_stop = timeline(plan(stretch))
-    deck = write_deck(environment, workdir, supply, steps, band_stop, "dco_bands",
-                      time_step=BAND_TIME_STEP)
-    log, seconds = bench.run_ngspice(deck, workdir)
-    check_bias(log, supply)
-    points = bench.need(log, "time_points")
+    waves = []
+    rows = []
+    for index, plan in enumerate(sweep_plans(ends)):
+        wave, plan_rows, stop, run_seconds, run_points = run_deck(
+            environment, workdir, supply, plan, "dco_bands%d" % index, time_step=BAND_TIME_STEP)
+        waves.append((wave, plan_rows, stop))
+        seconds += run_seconds
+        points += run_points
+    wave, rows, band_stop = joined_runs(workdir, waves, "dco_bands_wave.txt")
+    swept = dict(zip(((int(row.split()[2]), int(row.split()[3])) for row in rows),
+                     read_rows(workdir, wave, rows, "dco_sweep")))
+    sweep_to_end = 0.0
+    for code, end in (((LAST_BAND, 0), fmin), ((0, LAST_FINE), fmax)):
+        _, spread = settled(end, swept[code], SWEEP_TO_END,
+                            "band %d at fine %d, sweep against its settled end" % code)
+        sweep_to_end = max(sweep_to_end, spread)
 
     # PAIRS
-    # The pair windows are sized from band 0 at fine 0 in the sweep, because a corner with
-    # its passives against its transistors (ff with high caps) runs far slower than the
-    # estimate and left a window without a whole divider cycle.
-    first = workdir / "dco_first.txt"
-    first.write_text(rows[0] + "\n")
-    band0_period = 1e-6 / bench.window_frequencies(workdir / "dco_bands_wave.txt", first, 1)[0]
-    steps, pair_rows, pair_stop = timeline(pair_plan(stretch, band0_period))
-    deck = write_deck(environment, workdir, supply, steps, pair_stop, "dco_lsb")
-    log, pair_seconds = bench.run_ngspice(deck, workdir)
-    check_bias(log, supply)
+    # The pair windows are sized from band 0 at fine 1023 and the slowest a mid code can be.
+    band0_period = ESTIMATE_MARGIN * 0.5 * (1 + FINE_SLOWDOWN) * ends[1]
+    pair_wave, pair_rows, _, pair_seconds, pair_points = run_deck(
+        environment, workdir, supply, pair_plan(band0_period), "dco_lsb")
     seconds += pair_seconds
-    points += bench.need(log, "time_points")
+    points += pair_points
 
-    # The pair run is placed 10 ns after the end of the band sweep.
-    offset = band_stop + 10e-9
-    wave = workdir / "dco_wave.txt"
-    joined_wave(workdir / "dco_bands_wave.txt", workdir / "dco_lsb_wave.txt", offset, wave)
-    rows += [shifted(row, offset) for row in pair_rows]
+    joined, all_rows, _ = joined_runs(workdir, [(wave, rows, band_stop),
+                                                (pair_wave, pair_rows, 0.0)], "dco_wave.txt")
+    pair_rows = [whole_periods(joined, row) for row in all_rows[len(rows):]]
+    frequencies = read_rows(workdir, joined, pair_rows, "dco_pairs")
+    length = len(PAIR_ORDER)
+    steps = [pair_step(frequencies[index:index + length])
+             for index in range(0, len(frequencies), length)]
+    fine_lsb = max(step for step, spread in steps)
+    pair_spread = max(spread for step, spread in steps)
+    if pair_spread > PAIR_AGREEMENT:
+        unsettled.append("the halves of a pair read LSBs %.1f ppm apart against %g ppm, so the "
+                         "ring was not settled" % (pair_spread, PAIR_AGREEMENT))
 
-    pairs = len(PAIR_SEQUENCE)
-    trimmed = [whole_periods(wave, row) for row in rows[-pairs:]]
-    pair_schedule = workdir / "dco_pairs.txt"
-    pair_schedule.write_text("\n".join(trimmed) + "\n")
-    frequencies = bench.window_frequencies(wave, pair_schedule, pairs)
-
-    # SETTLING CHECK
-    # A drift that bends within a pair's windows is not cancelled, and reads into the LSB.
-    steps = [pair_step(*frequencies[index:index + 4]) for index in range(0, pairs, 4)]
-    fine_lsb = max(step for step, curvature in steps)
-    curvature = max(curvature for step, curvature in steps)
-    if curvature > PAIR_CURVATURE_LIMIT:
-        bench.fail("a pair's drift bent by %.0f ppm, so the ring was not settled" % curvature)
-
-    # The table keeps the first window of each code for the other figures.
-    rows[-pairs:] = [row for index, row in enumerate(trimmed) if index % 4 in (0, 1)]
+    # TABLE
+    # The sweep's band ends stay in the table for the overlap and the fine range, and the
+    # first A and B window of each pair give its codes.
+    table = rows + [row for index, row in enumerate(pair_rows) if index % length in (0, 1)]
     schedule = workdir / "dco_schedule.txt"
-    schedule.write_text("\n".join(rows) + "\n")
-    result = bench.measure("dco", wave, "v(clk_out)", schedule)
+    schedule.write_text("\n".join(table) + "\n")
+    result = bench.measure("dco", joined, "v(clk_out)", schedule)
     (workdir / "dco_table.txt").write_text(result)
     figures = bench.figures_in(result)
-    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct", "fine_range_ratio", "f_band0_mhz",
-                 "f_band31_mhz"):
+    print("fmin_mhz = %.4f" % fmin)
+    print("fmax_mhz = %.4f" % fmax)
+    for name in ("overlap_pct", "fine_range_ratio", "f_band0_mhz", "f_band31_mhz"):
         print("%s = %.4f" % (name, bench.need(figures, name)))
     print("fine_lsb_ppm = %.2f" % fine_lsb)
-    print("pair_curvature_ppm = %.2f" % curvature)
+    print("pair_half_spread_ppm = %.2f" % pair_spread)
+    print("end_spread_ppm = %.1f" % max(spread_min, spread_max))
+    print("sweep_to_end_ppm = %.1f" % sweep_to_end)
     print("cpu_s = %.1f" % seconds)
     print("time_points = %d" % points)
+    if unsettled:
+        bench.fail("; ".join(unsettled))
 
 
 def main():
@@ -315,9 +358,10 @@ def main():
     if own_temperature(environment) in (None, temperature):
         tuning_table(environment, workdir, supply)
         return 0
-    fmin, fmax, seconds = band_ends(environment, workdir, temperature, supply)
+    fmin, fmax, spread, seconds = settled_ends(environment, workdir, temperature, supply)
     print("fmin_mhz = %.4f" % fmin)
     print("fmax_mhz = %.4f" % fmax)
+    print("end_spread_ppm = %.1f" % spread)
     print("cpu_s = %.1f" % seconds)
     return 0
 

@@ -28,12 +28,14 @@ def main():
         ends = ((temperature, LOW_SUPPLY), (temperature, HIGH_SUPPLY))
     cases = []
     seconds = 0.0
+    spread = 0.0
     for case_temperature, case_supply in ends:
         models = bench.shifted_models(environment, workdir, case_temperature, case_supply)
-        band31, band0, run_seconds = dco.band_ends(environment, workdir, case_temperature,
-                                                   case_supply, models)
+        band31, band0, end_spread, run_seconds = dco.settled_ends(environment, workdir,
+                                                               case_temperature, case_supply, models)
         cases.append((band31, band0))
         seconds += run_seconds
+        spread = max(spread, end_spread)
         print("f_band31_%s = %.4f" % (label(case_temperature, case_supply), band31))
         print("f_band0_%s = %.4f" % (label(case_temperature, case_supply), band0))
 
@@ -50,6 +52,7 @@ def main():
         pushing = [100.0 * abs(second[code] - first[code]) / (0.5 * (second[code] + first[code]))
                    / span for code in (0, 1)]
         print("supply_pushing_pct = %.3f" % max(pushing))
+    print("end_spread_ppm = %.1f" % spread)
     print("cpu_s = %.1f" % seconds)
     return 0
 

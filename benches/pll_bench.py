@@ -104,6 +104,43 @@ def header(environment, models=None, core=None):
 # and the ring then drifts by only 0.2 % over 600 ns.
 RING_PUSH = ".ic v(xcore.r0p)=1.2 v(xcore.r0n)=0.2"
 
+# SETTLED START
+# Stage 0 pushed apart still leaves a jump of vring, and the filtered header gate took
+# microseconds to recover from it: band 0 at fine 1023 read 3 % fast 55 ns after the operating
+# point at ss, -40 C. A reading start therefore also starts the bypass timer from vss, as
+# after en rises, so the filter resistor stays shorted for about a microsecond and the gate
+# follows within tens of ns. The filter passes no DC, so a settled reading is the same with the
+# bypass open or shorted. Decks that judge a loop's dynamics keep RING_PUSH alone, because the
+# shorted filter also removes the slow tail of a code step.
+BYPASS_TIMER = "xcore.xdco.timer"
+BYPASS = "xcore.xdco.bypass"
+SETTLED_START = RING_PUSH + "\n.ic v(%s)=0" % BYPASS_TIMER
+
+
+def bypass_measure(stop):
+    """Control line that prints the lowest level of the bypass gate up to stop."""
+    return ("meas tran bypass_gate min v(%s) from=0 to=%.6e\necho \"bypass_low = $&bypass_gate\""
+            % (BYPASS, stop))
+
+
+def check_bypass(figures, supply):
+    """The bypass must stay on to the last window, or the gate was filtered again before it."""
+    low = need(figures, "bypass_low")
+    if low < supply / 2:
+        fail("the header bypass opened during the run (its gate fell to %.2f V), so the last "
+             "windows are not settled" % low)
+
+
+def agreeing(first, second, limit_ppm, what):
+    """The later of two readings of one code, which must agree within limit_ppm."""
+    if first <= 0 or second <= 0:
+        fail("%s: reading of %.4g and %.4g MHz" % (what, first, second))
+    spread = 1e6 * abs(second - first) / second
+    if spread > limit_ppm:
+        fail("%s: two windows read %.4f and %.4f MHz, %.0f ppm apart against %g ppm, so the "
+             "ring was not settled" % (what, first, second, spread, limit_ppm))
+    return second, spread
+
 
 # RING ASSEMBLY
 # The DCO benches judge the ring with exactly the loads it has in pll_core, the two

@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dco
+import pll_bench
 
 failures = 0
 
@@ -16,29 +17,76 @@ def check(condition, name):
         print("FAIL %s" % name)
 
 
-# LINEAR DRIFT
-# A step of 100 ppm under a drift of 300 ppm a window reads exactly 100 ppm.
+def readings(step, drift):
+    """Windows in the bench's order, code B one step above A, under a drift of the window index."""
+    return [base + step * code + drift(index) for index, code in enumerate(dco.PAIR_ORDER)]
+
+
 base = 1000.0
 step = base * 100e-6
-drift = base * 300e-6
-windows = [base, base + step + drift, base + step + 2 * drift, base + 3 * drift]
-lsb, curvature = dco.pair_step(*windows)
-check(abs(lsb - 100) < 1, "linear drift cancels (%.3f ppm)" % lsb)
-check(curvature < 0.01, "no curvature on a linear drift (%.4f ppm)" % curvature)
-
-# BENT DRIFT
-# A drift that stops after the second window leaves curvature, and the LSB reads wrong.
-windows = [base, base + step + drift, base + step + drift, base + drift]
-lsb, curvature = dco.pair_step(*windows)
-check(abs(curvature - 100) < 1, "bent drift shows as a third of it (%.1f ppm)" % curvature)
-check(abs(lsb - 250) < 1, "and reads half of it into the step (%.1f ppm)" % lsb)
 
 # ORDER
-# A falling step reads as the same LSB, and a factor of 2 in the step shows.
-windows = [base, base - step, base - step, base]
-check(abs(dco.pair_step(*windows)[0] - 100) < 1, "falling step")
-windows = [base, base + 2 * step, base + 2 * step, base]
-check(abs(dco.pair_step(*windows)[0] - 200) < 1, "twice the step")
+check(dco.PAIR_ORDER == (0, 1, 1, 0, 1, 0, 0, 1), "A B B A B A A B")
+check(dco.PAIR_SEQUENCE[:8] == [512, 511, 511, 512, 511, 512, 512, 511], "major carry first")
+
+# LINEAR DRIFT
+# A step of 100 ppm under a drift of 300 ppm a window reads exactly 100 ppm.
+lsb, spread = dco.pair_step(readings(step, lambda t: base * 300e-6 * t))
+check(abs(lsb - 100) < 0.5, "linear drift cancels (%.4f ppm)" % lsb)
+check(spread < 0.01, "halves agree on a linear drift (%.4f ppm)" % spread)
+
+# QUADRATIC DRIFT
+# A B B A alone reads 2c off under c t^2; the whole order cancels it, and the halves show 4c.
+curve = base * 20e-6
+lsb, spread = dco.pair_step(readings(step, lambda t: curve * t * t))
+check(abs(lsb - 100) < 0.5, "quadratic drift cancels (%.4f ppm)" % lsb)
+check(abs(spread - 80) < 0.5, "halves differ by four times the curvature (%.4f ppm)" % spread)
+first_half = readings(step, lambda t: curve * t * t)[:4]
+abba = (first_half[1] + first_half[2] - first_half[0] - first_half[3]) / 2
+check(abs(1e6 * abba / base - 60) < 0.1, "A B B A alone reads 2c low (%.2f ppm)" % (1e6 * abba / base))
+
+# STEP SIZE AND SIGN
+lsb, _ = dco.pair_step(readings(-step, lambda t: 0.0))
+check(abs(lsb - 100) < 0.5, "falling step reads as the same LSB (%.4f ppm)" % lsb)
+lsb, _ = dco.pair_step(readings(2 * step, lambda t: 0.0))
+check(abs(lsb - 200) < 0.5, "twice the step (%.4f ppm)" % lsb)
+
+# SWAPPED ORDER
+# Windows fed in the order B A A B read the step with the wrong sign, and its size stays.
+swapped = [base + step * (1 - code) for code in dco.PAIR_ORDER]
+lsb, spread = dco.pair_step(swapped)
+check(abs(lsb - 100) < 0.5 and spread < 0.01, "swapped codes keep the size")
+
+# GARBLED INPUT
+for wrong in ([base] * 4, [base] * 9):
+    try:
+        dco.pair_step(wrong)
+        check(False, "%d windows must fail" % len(wrong))
+    except pll_bench.BenchError:
+        pass
+
+# AGREEMENT
+value, spread = pll_bench.agreeing(1000.0, 1000.1, 300, "test")
+check(value == 1000.1 and abs(spread - 100) < 0.1, "later reading kept, 100 ppm apart")
+for first, second in ((1000.0, 1000.5), (1000.5, 1000.0)):
+    try:
+        pll_bench.agreeing(first, second, 300, "test")
+        check(False, "500 ppm apart must fail (%g, %g)" % (first, second))
+    except pll_bench.BenchError:
+        pass
+try:
+    pll_bench.agreeing(0.0, 1000.0, 300, "test")
+    check(False, "a zero reading must fail")
+except pll_bench.BenchError:
+    pass
+
+# PERIOD ESTIMATE
+# The sweep's windows come from the measured ends and must never be shorter than a period.
+ends = (1 / 200e6, 1 / 850e6)
+check(dco.period_estimate(31, 0, ends) >= ends[0], "band 31 at fine 0 covered")
+check(dco.period_estimate(0, 1023, ends) >= ends[1], "band 0 at fine 1023 covered")
+check(dco.period_estimate(0, 0, ends) >= 1.2 * ends[1], "band 0 at fine 0 covered")
+check(dco.period_estimate(16, 0, ends) > dco.period_estimate(15, 0, ends), "slower bands get longer windows")
 
 print("%d failures" % failures)
 sys.exit(1 if failures else 0)
