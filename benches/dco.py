@@ -46,6 +46,7 @@ PAIR_SEQUENCE = [codes[index] for codes in PAIR_CODES for index in PAIR_ORDER]
 # longer than fine 1023 at any corner, so the estimate is never short of the period.
 FINE_SLOWDOWN = 1.2
 ESTIMATE_MARGIN = 1.03
+PERIOD_PER_BAND = 0.08           # rough slope for other benches, band 31 near 3.4 times band 0 at tt
 
 
 def period_estimate(band, fine, ends):

@@ -106,12 +106,12 @@ RING_PUSH = ".ic v(xcore.r0p)=1.2 v(xcore.r0n)=0.2"
 
 # SETTLED START
 # Stage 0 pushed apart still leaves a jump of vring, and the filtered header gate took
-# microseconds to recover from it: band 0 at fine 1023 read 3 % fast 55 ns after the operating
-# point at ss, -40 C. A reading start therefore also starts the bypass timer from vss, as
-# after en rises, so the filter resistor stays shorted for about a microsecond and the gate
-# follows within tens of ns. The filter passes no DC, so a settled reading is the same with the
-# bypass open or shorted. Decks that judge a loop's dynamics keep RING_PUSH alone, because the
-# shorted filter also removes the slow tail of a code step.
+# microseconds to recover from it (band 0 at fine 1023 read 3 % fast 55 ns after the start at
+# ss, -40 C). A reading therefore also starts the bypass timer at vss, as just after en rises.
+# The gate then follows within about 150 ns, and since the filter passes no DC the settled
+# frequency is the same. The timer opens the bypass again 400 ns (ff, 125 C) to 1 us after the
+# start, so a run must end before that. Loop decks keep RING_PUSH alone, because the shorted
+# filter also removes the slow tail of a code step.
 BYPASS_TIMER = "xcore.xdco.timer"
 BYPASS = "xcore.xdco.bypass"
 SETTLED_START = RING_PUSH + "\n.ic v(%s)=0" % BYPASS_TIMER
