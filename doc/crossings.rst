@@ -45,12 +45,15 @@ as a failed row.
 Results
 -------
 
-The figures below come from ``make crossings`` on this revision's schematics
-(wire loads, no extraction). The duty bench failed in that run at every
-corner (see below) and was run again at the four corners once mended. The
-``dco`` bench was stopped after its band ends at ``ss_cold`` and ``ff_hot``,
-and run again at the two passive skews with the committed bench (sweep at
-25 ps, KLU).
+The figures below come from ``make crossings`` on the schematics before the
+DCO readings were settled and before the fixed ring load went from 1.8 to
+1.55 um (wire loads, no extraction). The duty bench failed in that run at
+every corner (see below) and was run again at the four corners once mended.
+The ``dco`` bench was stopped after its band ends at ``ss_cold`` and
+``ff_hot``, and run again at the two passive skews (sweep at 25 ps, KLU).
+The band ends at ``ss_cold`` are also given settled, on this revision, from
+the cold case of the ``dco_drift`` sim at ss, which runs exactly that
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +101,8 @@ and run again at the two passive skews with the committed bench (sweep at
    * - band_low and band_high (band ends)
      - 480 MHz or less, 800 MHz or more
      - ss_cold 199.9 / 854.4 MHz, ff_hot 427.5 / 1261.7 MHz,
-       ss_low_passives 400.0 / 1133.0 MHz
+       ss_low_passives 400.0 / 1133.0 MHz; settled on this revision,
+       ss_cold 198.4 / 875.7 MHz
      - met
    * - band_overlap, fine_range, fine_lsb (ss_low_passives)
      - 20 %, 1.2, 200 ppm
@@ -106,15 +110,15 @@ and run again at the two passive skews with the committed bench (sweep at
      - met
 
 The ``dco`` bench did not finish at ``ff_high_passives``. Its table windows
-are sized from a period estimate stretched by process only, and ff with high
+were sized from a period estimate stretched by process only, and ff with high
 passives ran slower than the ff estimate, so a band window held two rising
-edges where three are needed, and in an earlier run a pair window held no
-whole divider cycle. The pair windows are now sized from band 0 in the sweep.
-A second run with the tt stretch tried at ff still stopped there: band 0 at
-fine 0 gave two rising edges in its 3.3 ns window, so the ring there runs
-slower than the tt estimate, and the ff stretch was put back. The sweep windows need sizing from a measured
-period, and the corner is listed in ``signoff/pending``. The ring starts there
-(708 ns) and the duty bench reaches 800 MHz there in band 1 or 2.
+edges where three are needed. The bench now reads the two band ends first,
+settled, and sizes every sweep window from their measured periods (1/f is
+close to linear in the band code, and fine 0 is allowed to run 20 % slower
+than fine 1023), so a corner's speed no longer enters through an estimate.
+The crossing has not been run again on this revision, and it stays listed in
+``signoff/pending``. The ring starts there (708 ns) and the duty bench
+reaches 800 MHz there in band 1 or 2.
 
 What the run found and what was done:
 
