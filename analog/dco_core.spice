@@ -77,7 +77,7 @@ xstage0_cross_p_n r0p r0n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362
 xstage0_cross_p_p r0p r0n vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage0_cross_n_n r0n r0p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xstage0_cross_n_p r0n r0p vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xstage1_main_p_n r1p r0p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ minimum length, band 0 needs the speed at ss
+xstage1_main_p_n r1p r0p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage1_main_p_p r1p r0p vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstage1_main_n_n r1n r0n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage1_main_n_p r1n r0n vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -85,7 +85,7 @@ xstage1_cross_p_n r1p r1n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362
 xstage1_cross_p_p r1p r1n vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage1_cross_n_n r1n r1p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xstage1_cross_n_p r1n r1p vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xstage2_main_p_n r2p r1p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ minimum length, band 0 needs the speed at ss
+xstage2_main_p_n r2p r1p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage2_main_p_p r2p r1p vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstage2_main_n_n r2n r1n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage2_main_n_p r2n r1n vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -93,7 +93,7 @@ xstage2_cross_p_n r2p r2n vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362
 xstage2_cross_p_p r2p r2n vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage2_cross_n_n r2n r2p vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xstage2_cross_n_p r2n r2p vring vring sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xstage3_main_p_n r3p r2p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ minimum length, band 0 needs the speed at ss
+xstage3_main_p_n r3p r2p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage3_main_p_p r3p r2p vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstage3_main_n_n r3n r2n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xstage3_main_n_p r3n r2n vring vring sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
