@@ -184,8 +184,7 @@ Results
 
 The figures below are settled readings from ``signoff sim`` runs of this
 revision's schematics (fixed load 1.55 um, wire loads, no extraction).
-Frequencies are in MHz, band 31 at fine 0 and band 0 at fine 1023. The tt
-corner was not run again on this revision.
+Frequencies are in MHz, band 31 at fine 0 and band 0 at fine 1023.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +196,13 @@ corner was not run again on this revision.
      - 1.89 V
      - Rise, -40 to 125 C
      - Pushing (% per 100 mV)
+   * - tt, 1.8 V, 27 C
+     - 281.4 / 1064.3
+     - 307.8 / 1103.1
+     - 294.9 / 1083.6
+     - 298.7 / 1108.3
+     - 9.4 / 3.6 %
+     - 1.26
    * - ss, 1.71 V, 125 C, passives high
      - 198.4 / 875.7
      - 220.4 / 925.3
@@ -212,11 +218,11 @@ corner was not run again on this revision.
      - 6.9 / 1.2 %
      - 1.46
 
-The temperature columns come from the ``dco_drift`` sim at ss and ff, the
-supply columns from the ``dco_supply`` sim. Every band end agreed with its
-second window within 450 ppm. The ``dco_drift`` runs took 746 and 935 CPU-s
-at ss and ff, and the ``dco_supply`` runs 667 and 981 CPU-s, with about ten
-simulations sharing eight cores.
+The temperature columns come from the ``dco_drift`` sim at tt, ss and ff,
+the supply columns from the ``dco_supply`` sim. Every band end agreed with its
+second window within 450 ppm. The ``dco_drift`` runs took 754, 746 and 935
+CPU-s at tt, ss and ff, and the ``dco_supply`` runs 817, 667 and 981 CPU-s,
+with about ten simulations sharing eight cores.
 
 Settled, the rise of band 31 at ss from -40 to 125 C is 11.1 %, over the
 10 % of temperature_rise_high, where the earlier bench read 9.2 %. The
@@ -229,11 +235,12 @@ ss), a spread of 9.9 % against the 10 % window. Shifting the mix of the
 ring current so that every rise falls by about 1.1 % would meet both rows
 with almost no room, which is a change to ``bias``.
 
-Supply pushing also reads higher settled: 1.46 % per 100 mV at ff (band 0)
-and 1.04 % at ss, against 1 % and the earlier 0.95 and 0.88 %. The ring with
+Supply pushing also reads higher settled: 1.46 % per 100 mV at ff, 1.26 %
+at tt and 1.04 % at ss (band 0 each time), against 1 % and the earlier 0.95,
+0.85 and 0.88 %. The ring with
 the 1.8 um fixed load reads 1.41 % at ff settled (``dco_supply`` sim of that
 netlist), so the settled reading moved the figure and the trim adds only
-0.05 %. The row is not met at ff and ss.
+0.05 %. The row is not met at any of the three corners.
 
 Band 0 reaches 875.7 MHz at ss and -40 C and band 31 runs at 438.8 MHz at ff
 and 125 C. Both rows at the crossings hold, and so does the 440 MHz margin.
