@@ -11,9 +11,9 @@ module controller #(
     parameter logic [15:0] GEAR3_RESET    = 16'h47C0,
 
     // Start for simulation from preset voltages. When set, the controller
-    // resets into the SYNC state of a gear-0 start with bias and ring on,
-    // BAND_RESET on band and FINE_RESET in the filter. CTRL_RESET must then
-    // hold an enabled gear-0 start, or the sequencer drops to idle.
+    // resets into the SYNC state with bias and ring on, BAND_RESET on band
+    // and FINE_RESET in the filter. CTRL_RESET must then hold an enabled
+    // gear-0 or final-gear start, or the sequencer drops to idle.
     parameter bit          START_AT_RESET = 1'b0
 ) (
     input  logic        ref_clk,
@@ -43,7 +43,9 @@ module controller #(
 
     // monitors
     output logic [1:0]  gear,
-    output logic [9:0]  fine
+    output logic [9:0]  fine,
+    output logic [11:0] integral,       // fine LSB / 4
+    output logic [5:0]  window_cycles   // updates into the gear window
 );
 
     logic        rst_sync_n;
@@ -63,6 +65,9 @@ module controller #(
 
     logic [15:0] gear_config;
     logic [11:0] integral_next;
+    logic        gear_select;
+    logic [1:0]  gear_selected;
+    logic [1:0]  start_gear;
 
     // RESET
     reset_sync reset_sync (
@@ -95,6 +100,8 @@ module controller #(
         .band_preset   (band_preset),
         .fine_preset   (fine_preset),
         .gear_table    (gear_table),
+        .gear_select   (gear_select),
+        .gear_selected (gear_selected),
         .state         (state),
         .gear          (gear),
         .band          (band),
@@ -147,8 +154,12 @@ module controller #(
         .beta_shift    (gear_config[2:0]),
         .alpha_shift   (gear_config[5:3]),
         .integral_next (integral_next),
+        .integral      (integral),
         .fine          (fine)
     );
+
+    // Start state 3 enters tracking in the final gear
+    assign start_gear = start_state == 2'd3 ? 2'd3 : 2'd0;
 
     gear_control gear_control (
         .clk           (ref_clk),
@@ -161,7 +172,11 @@ module controller #(
         .alpha_shift   (gear_config[5:3]),
         .window_last   (gear_config[11:6]),
         .threshold     (gear_config[15:12]),
+        .start_gear    (start_gear),
+        .select        (gear_select),
+        .selected_gear (gear_selected),
         .gear          (gear),
+        .count         (window_cycles),
         .lock          (lock)
     );
 

@@ -34,7 +34,9 @@ module controller_cosim #(
     output logic        cal_fail,
     output logic [1:0]  gear,
     output logic [9:0]  fine,
-    output logic [15:0] reg_rdata
+    output logic [15:0] reg_rdata,
+    output logic [11:0] integral,
+    output logic [5:0]  window_cycles
 );
 
     controller #(

@@ -11,14 +11,17 @@ module gear_control (
     input  logic [2:0]  alpha_shift,
     input  logic [5:0]  window_last,    // window length minus one
     input  logic [3:0]  threshold,      // in units of alpha
+    input  logic [1:0]  start_gear,
+    input  logic        select,
+    input  logic [1:0]  selected_gear,
 
     output logic [1:0]  gear,
+    output logic [5:0]  count,
     output logic        lock
 );
 
     localparam int RAIL_MARGIN = 32;
 
-    logic [5:0]  count;
     logic [11:0] minimum, maximum;
     logic        seen_early, seen_late;
 
@@ -73,7 +76,14 @@ module gear_control (
             count <= 6'd0;
             seen_early <= 1'b0;
             seen_late <= 1'b0;
-            gear <= 2'd0;
+            gear <= start_gear;
+            lock <= 1'b0;
+        end else if (select) begin
+            // A selected gear starts a fresh window and keeps the integral
+            count <= 6'd0;
+            seen_early <= 1'b0;
+            seen_late <= 1'b0;
+            gear <= selected_gear;
             lock <= 1'b0;
         end else if (run) begin
             minimum <= minimum_next;

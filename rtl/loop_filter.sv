@@ -13,13 +13,13 @@ module loop_filter #(
     input  logic [2:0]  alpha_shift,    // alpha = 2^alpha_shift / 4
 
     output logic [11:0] integral_next,  // fine LSB / 4
+    output logic [11:0] integral,
     output logic [9:0]  fine
 );
 
     localparam logic signed [13:0] INTEGRAL_MAX = 14'sd4095;
     localparam logic signed [11:0] FINE_MAX = 12'sd1023;
 
-    logic [11:0]        integral;
     logic signed [13:0] alpha_step;
     logic signed [13:0] integral_sum;
     logic signed [11:0] beta_step;

@@ -26,6 +26,8 @@ module register_file #(
     output logic [4:0]  band_preset,
     output logic [9:0]  fine_preset,
     output logic [63:0] gear_table,    // GEAR3 in the top word
+    output logic        gear_select,   // one cycle after a GEAR_SELECT write
+    output logic [1:0]  gear_selected,
 
     // status
     input  logic [2:0]  state,
@@ -47,6 +49,7 @@ module register_file #(
     localparam logic [3:0] ADDR_GEAR3  = 4'd6;
     localparam logic [3:0] ADDR_STATUS = 4'd7;
     localparam logic [3:0] ADDR_CODE   = 4'd8;
+    localparam logic [3:0] ADDR_GEAR_SELECT = 4'd9;
 
     logic [6:0]  ctrl;
     logic [15:0] gear0, gear1, gear2, gear3;
@@ -80,6 +83,20 @@ module register_file #(
     end
 
     assign gear_table = {gear3, gear2, gear1, gear0};
+
+    // GEAR SELECT
+    // The write is held as a pulse for one whole cycle, so the gear logic on
+    // the falling edge sees it once.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gear_select <= 1'b0;
+            gear_selected <= 2'd0;
+        end else begin
+            gear_select <= write && addr == ADDR_GEAR_SELECT;
+            if (write && addr == ADDR_GEAR_SELECT)
+                gear_selected <= wdata[1:0];
+        end
+    end
 
     assign enable = ctrl[0];
     assign n_select = ctrl[2:1];

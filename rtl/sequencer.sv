@@ -32,16 +32,19 @@ module sequencer #(
     // START STATE FIELD
     localparam logic [1:0] START_ACQUIRE = 2'd1;
     localparam logic [1:0] START_GEAR0   = 2'd2;
+    localparam logic [1:0] START_FINAL   = 2'd3;
 
     logic [7:0] wait_count;
     logic       wait_done;
     logic       preset_band;
+    logic       preset_start;
 
     // BIAS WAIT
     // Greater-or-equal lets a write that shortens the wait end it on the next
     // edge. A wait of 0 takes one cycle, as a wait of 1 does.
     assign wait_done = {1'b0, wait_count} + 9'd1 >= {1'b0, bias_wait};
-    assign preset_band = band_override || start_state == START_GEAR0;
+    assign preset_start = start_state == START_GEAR0 || start_state == START_FINAL;
+    assign preset_band = band_override || preset_start;
 
     // STATE MACHINE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -69,7 +72,7 @@ module sequencer #(
                         ring_en <= 1'b1;
                         if (preset_band)
                             band <= band_preset;
-                        if (start_state == START_GEAR0)
+                        if (preset_start)
                             state <= SYNC;
                         else if (start_state == START_ACQUIRE)
                             state <= ACQUIRE;

@@ -14,11 +14,13 @@ module controller_tb;
     localparam logic [3:0] GEAR0 = 4'd3;
     localparam logic [3:0] STATUS = 4'd7;
     localparam logic [3:0] CODE = 4'd8;
+    localparam logic [3:0] GEAR_SELECT = 4'd9;
 
     // CTRL values (N = 20, bias wait 8)
     localparam logic [15:0] RUN_SEARCH = 16'h080D;
     localparam logic [15:0] RUN_GEAR0 = 16'h084D;
     localparam logic [15:0] STOP_GEAR0 = 16'h084C;
+    localparam logic [15:0] RUN_FINAL = 16'h086D;
 
     // Preset start (gear-0 start, bias wait 80)
     localparam logic [15:0] PRESET_CTRL = 16'h504D;
@@ -40,6 +42,8 @@ module controller_tb;
     logic        lock, loss_of_lock, cal_fail;
     logic [1:0]  gear;
     logic [9:0]  fine;
+    logic [11:0] integral;
+    logic [5:0]  window_cycles;
 
     int passed = 0;
     int failed = 0;
@@ -58,6 +62,8 @@ module controller_tb;
     logic [1:0]  preset_gear;
     logic [9:0]  preset_fine;
     logic [15:0] preset_rdata;
+    logic [11:0] preset_integral;
+    logic [5:0]  preset_window_cycles;
 
     controller_cosim #(
         .CTRL_RESET     (PRESET_CTRL),
@@ -65,25 +71,27 @@ module controller_tb;
         .FINE_RESET     (PRESET_FINE),
         .START_AT_RESET (1'b1)
     ) preset_dut (
-        .rst_n        (preset_rst_n),
-        .ref_clk      (ref_clk),
-        .early        (preset_early),
-        .reg_write    (1'b0),
-        .reg_addr     (CTRL),
-        .reg_wdata    (16'd0),
-        .bias_en      (preset_bias_en),
-        .ring_en      (preset_ring_en),
-        .band         (preset_band),
-        .fine_therm   (preset_fine_therm),
-        .fine_bin     (preset_fine_bin),
-        .n_sel        (preset_n_sel),
-        .div_sync     (preset_div_sync),
-        .lock         (preset_lock),
-        .loss_of_lock (preset_loss_of_lock),
-        .cal_fail     (preset_cal_fail),
-        .gear         (preset_gear),
-        .fine         (preset_fine),
-        .reg_rdata    (preset_rdata)
+        .rst_n         (preset_rst_n),
+        .ref_clk       (ref_clk),
+        .early         (preset_early),
+        .reg_write     (1'b0),
+        .reg_addr      (CTRL),
+        .reg_wdata     (16'd0),
+        .bias_en       (preset_bias_en),
+        .ring_en       (preset_ring_en),
+        .band          (preset_band),
+        .fine_therm    (preset_fine_therm),
+        .fine_bin      (preset_fine_bin),
+        .n_sel         (preset_n_sel),
+        .div_sync      (preset_div_sync),
+        .lock          (preset_lock),
+        .loss_of_lock  (preset_loss_of_lock),
+        .cal_fail      (preset_cal_fail),
+        .gear          (preset_gear),
+        .fine          (preset_fine),
+        .reg_rdata     (preset_rdata),
+        .integral      (preset_integral),
+        .window_cycles (preset_window_cycles)
     );
 
     always #(HALF_PERIOD) ref_clk = !ref_clk;
@@ -549,6 +557,7 @@ module controller_tb;
         .beta_shift    (filter_beta),
         .alpha_shift   (filter_alpha),
         .integral_next (filter_integral_next),
+        .integral      (),
         .fine          (filter_fine)
     );
 
@@ -778,6 +787,63 @@ module controller_tb;
         gear_checking = 1'b0;
     endtask
 
+    // FINAL-GEAR START AND GEAR SELECT
+    task automatic test_final_start();
+        logic [11:0] integral_before;
+
+        apply_reset();
+        gear_checking = 1'b0;
+        write_register(GEAR0, gear_word(6, 6, 64, 4));
+        write_register(GEAR0 + 4'd3, gear_word(0, 0, 32, 4));
+        write_register(FINE, 16'd530);
+        write_register(BAND, 16'd9);
+        lock_code = 530;
+        theta_start = 30.0;
+        model_mode = 0;
+        model_on = 1'b0;
+        sync_pulses = 0;
+        write_register(CTRL, RUN_FINAL);
+        wait (div_sync === 1'b1);
+        check(gear == 2'd3 && fine == 10'd530 && band == 5'd9,
+              "final start holds gear 3, band and preset before restart");
+
+        // first update from early, beta 1 and alpha 1/4
+        @(negedge div_sync);
+        @(negedge ref_clk);
+        #1;
+        check(gear == 2'd3 && fine == 10'd528 && integral == 12'd2119 && window_cycles == 6'd1,
+              "final start first update");
+        repeat (6) @(negedge ref_clk);
+        #1;
+        check(gear == 2'd3 && window_cycles == 6'd7 && fine > 10'd520 && fine < 10'd540,
+              "final start tracks in gear 3");
+
+        // gear 0 selected while tracking
+        @(negedge ref_clk);
+        reg_addr = GEAR_SELECT;
+        reg_wdata = 16'd0;
+        reg_write = 1'b1;
+        @(posedge ref_clk);
+        #1;
+        integral_before = integral;
+        @(negedge ref_clk);
+        #1;
+        reg_write = 1'b0;
+        check(gear == 2'd0 && window_cycles == 6'd0 && !lock
+              && (integral == integral_before + 12'd1 || integral == integral_before - 12'd1),
+              "gear select takes gear 0 and keeps the integral");
+        integral_before = integral;
+        @(negedge ref_clk);
+        #1;
+        check(gear == 2'd0 && window_cycles == 6'd1
+              && (integral == integral_before + 12'd64 && fine == integral[11:2] + 10'd64
+                  || integral == integral_before - 12'd64 && fine == integral[11:2] - 10'd64),
+              "gear 0 steps after the select");
+        read_register(STATUS, integral_before);
+        check(integral_before[2:0] == 3'd5 && integral_before[4:3] == 2'd0, "STATUS after the select");
+        check(sync_pulses == 1, "gear select makes no restart");
+    endtask
+
     task automatic test_other_starts();
         write_register(BAND, 16'd3);
         write_register(CTRL, RUN_SEARCH);
@@ -811,6 +877,7 @@ module controller_tb;
         test_decoder();
         test_filter();
         test_loop();
+        test_final_start();
         apply_reset();
         sync_pulses = 0;
         test_other_starts();
