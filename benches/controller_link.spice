@@ -5,10 +5,15 @@
 + t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 b0
 + b1 b2 b3 b4 sel0 sel1 div_sync lock loss_of_lock cal_fail gear0 gear1 fine0 fine1 fine2
 + fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ integral0 integral1 integral2 integral3 integral4 integral5 integral6 integral7 integral8
++ integral9 integral10 integral11 window0 window1 window2 window3 window4 window5
 + supply=1.8
 
-* INPUT BRIDGES
-ainput [ref_clk early] [ref_clk_d early_d] link_input
+* INPUT CELLS
+* An adc_bridge draws no current, so the clock and detector inputs are
+* loaded by the cells that receive them on silicon and bridged behind them.
+xinputs vdd vss ref_clk early ref_clk_cell early_cell controller_inputs
+ainput [ref_clk_cell early_cell] [ref_clk_d early_d] link_input
 
 * CONTROLLER
 * d_cosim maps its vectors onto the ports of controller_cosim in declaration
@@ -23,7 +28,10 @@ acontroller [rst_n ref_clk_d early_d reg_write
 + t5_d t4_d t3_d t2_d t1_d t0_d b4_d b3_d b2_d b1_d b0_d sel1_d sel0_d div_sync_d lock_d
 + loss_of_lock_d cal_fail_d gear1_d gear0_d fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d
 + fine3_d fine2_d fine1_d fine0_d rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8
-+ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0] controller_model
++ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
++ integral11_d integral10_d integral9_d integral8_d integral7_d integral6_d integral5_d
++ integral4_d integral3_d integral2_d integral1_d integral0_d window5_d window4_d window3_d
++ window2_d window1_d window0_d] controller_model
 
 * DRIVERS
 adrive [bias_en_d ring_en_d
@@ -84,6 +92,11 @@ xdiv_sync div_sync_a vss vss vdd vdd div_sync sky130_fd_sc_hd__buf_2
 * MONITORS
 amonitor [lock_d loss_of_lock_d cal_fail_d gear1_d gear0_d fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d]
 + [lock loss_of_lock cal_fail gear1 gear0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] link_output
+astate [integral11_d integral10_d integral9_d integral8_d integral7_d integral6_d integral5_d
++ integral4_d integral3_d integral2_d integral1_d integral0_d window5_d window4_d window3_d
++ window2_d window1_d window0_d]
++ [integral11 integral10 integral9 integral8 integral7 integral6 integral5 integral4 integral3
++ integral2 integral1 integral0 window5 window4 window3 window2 window1 window0] link_output
 
 * The adc_bridge reports a crossing at the first time point after it, so an
 * input edge can move by up to one time step. The d_cosim delay stands for the
@@ -92,4 +105,9 @@ amonitor [lock_d loss_of_lock_d cal_fail_d gear1_d gear0_d fine9_d fine8_d fine7
 .model link_input adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=1p fall_delay=1p
 .model link_output dac_bridge out_low=0 out_high={supply} t_rise=100p t_fall=100p
 .model controller_model d_cosim simulation="ivlng" sim_args=["build/cosim/controller.vvp"] delay=300p
+.ends
+
+.subckt controller_inputs vdd vss ref_clk early ref_clk_cell early_cell
+xref_clk_root ref_clk vss vss vdd vdd ref_clk_cell sky130_fd_sc_hd__clkbuf_4
+xearly_input early vss vss vdd vdd early_cell sky130_fd_sc_hd__buf_1
 .ends

@@ -51,6 +51,13 @@ A window that fails is followed by a new one in the same gear. In gear 3 a
 passing window sets ``lock``. Clearing ``enable`` returns to idle, clears
 gear and lock, and reloads the presets.
 
+The final-gear start (start state 3) runs exactly as the gear-0 start, except
+that tracking begins in gear 3 with the FINE preset in the integral. It is
+meant for runs that begin in lock. A write to GEAR_SELECT while tracking puts
+the gear in its data field on the next falling edge, starts a new window and
+clears ``lock``. The integral register is kept, and the filter update on
+that edge still uses the old gear, so the new gains act from the next update.
+
 Registers
 ---------
 
@@ -89,7 +96,7 @@ read 0.
    * -
      -
      - 6:5
-     - start state: 0 band search, 1 acquisition, 2 gear 0 (3 as 0)
+     - start state: 0 band search, 1 acquisition, 2 gear 0, 3 final gear
      -
    * -
      -
@@ -157,6 +164,11 @@ read 0.
      - 9:0
      - fine code
      - FINE while idle
+   * - 9
+     - GEAR_SELECT (write)
+     - 1:0
+     - gear to enter while tracking, reads 0
+     -
 
 The gear reset values give (beta, alpha) = (64, 16), (16, 4), (4, 1) and
 (1, 1/4), a threshold of 4 alpha, and windows of 16, 16, 16 and 32 updates.
@@ -191,6 +203,10 @@ Outputs
    * - ``gear``, ``fine``
      - 2, 10
      - monitors for the testbenches
+   * - ``integral``, ``window_cycles``
+     - 12, 6
+     - monitors: the integral register in quarter LSB, and the updates into
+       the present gear window
 
 Not built yet
 -------------
@@ -216,8 +232,11 @@ within 32 bits. The Verilator route was not taken because its shim cannot
 carry an output vector wider than 32 bits.
 
 ``benches/controller_link.spice`` wraps the d_cosim instance for decks.
-``ref_clk`` and ``early`` enter through adc_bridges at half the supply with a
-1 ps delay. Note that an adc_bridge reports a crossing at the first time
+An adc_bridge draws no current, so ``ref_clk`` is loaded by a
+``sky130_fd_sc_hd__clkbuf_4`` (the root of the controller's clock tree) and
+``early`` by a ``sky130_fd_sc_hd__buf_1`` (its input buffer), as on silicon.
+These two cells form the subcircuit ``controller_inputs``, and their outputs
+enter the adc_bridges at half the supply with a 1 ps delay. Note that an adc_bridge reports a crossing at the first time
 point after it, so an edge can move by up to one time step. The d_cosim
 output delay is 300 ps, and every output that reaches an analog block goes
 through a dac_bridge (100 ps edges) and a ``sky130_fd_sc_hd__buf_2``. The
@@ -257,17 +276,18 @@ in the register table.
 
 ``START_AT_RESET`` is meant for transistor runs that start every block at its
 operating point from preset voltages. When it is set, the controller stands
-in reset where a gear-0 start reaches SYNC:
+in reset where a gear-0 or final-gear start reaches SYNC:
 
 - ``bias_en`` and ``ring_en`` are high and ``band`` is ``BAND_RESET``,
 - the integral is ``FINE_RESET`` times 4 and the fine code is ``FINE_RESET``,
 - the gear is 0 and ``div_sync`` is low.
 
 On the first falling edge after the synchronised release ``div_sync`` rises
-for one reference cycle, and tracking starts as it does after a normal gear-0
-start. ``CTRL_RESET`` must hold an enabled gear-0 start (0x504D for N = 20),
-because the sequencer otherwise drops to idle on the first edge after the
-release. With ``START_AT_RESET`` clear, ``band`` resets to 16 and the fine
+for one reference cycle, and tracking starts as it does after a normal start,
+in gear 0 or in gear 3 as the start state in ``CTRL_RESET`` says.
+``CTRL_RESET`` must hold an enabled gear-0 or final-gear start (0x504D or
+0x506D for N = 20), because the sequencer otherwise drops to idle on the
+first edge after the release. With ``START_AT_RESET`` clear, ``band`` resets to 16 and the fine
 code to 0 whatever the other parameters are.
 
 Verification
@@ -285,7 +305,10 @@ rail and park it inside the rail margin, and none of them may leave gear 0.
 The reset test fails on any unknown output. A second instance, built through
 ``controller_cosim`` with ``START_AT_RESET`` set, checks the outputs, the
 state and the integral in reset, the ``div_sync`` pulse after the release and
-the gear steps to lock. The last line reads ``N passed, N failed`` and the
+the gear steps to lock. A final-gear start is checked for its first update
+(one quarter LSB on the integral and one code of proportional step), and a
+GEAR_SELECT write while tracking for the gear, the window count and the
+integral on the edge that takes it and for the gear-0 steps after it. The last line reads ``N passed, N failed`` and the
 exit code is non-zero on a failure.
 ``make rtl-lint`` runs Verilator ``--lint-only -Wall`` and a Yosys read and
 synthesis through ``read_slang``.
