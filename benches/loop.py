@@ -46,6 +46,7 @@ TUNE_MEASURE = 10e-9
 # step are fitted together with the curve. The tail step is large because a few percent of
 # a small step is lost in the reading noise within 100 ns. Every table code is a multiple
 # of 32, the first code of a thermometer segment.
+DRIFT_START = 30e-9              # after the quick rise that follows the lines' switch
 DRIFT_TIME = 80e-9
 TAIL_TIME = 100e-9
 TAIL_STEP = 160
@@ -53,7 +54,9 @@ CURVE_SPAN = 192
 CURVE_SETTLE = 4e-9
 CURVE_MEASURE = 8e-9
 SAMPLE_WINDOW = 10e-9
-TAU_GRID = numpy.geomspace(100e-9, 5e-6, 41)
+# A few hundred ns of record cannot tell a slow time constant from a longer one, so the grid
+# stops at 2 us, about twice the header filter's own.
+TAU_GRID = numpy.geomspace(100e-9, 2e-6, 31)
 QUICK_TAU_GRID = [2e-9, 4e-9, 8e-9, 16e-9]
 
 # SETTLING RUN
@@ -315,7 +318,7 @@ def curve_plan(start_code):
     table = sorted(set(range(low, high + 1, 32)) | {start_code}, reverse=True)
     steps = [(0.0, start_code), (DRIFT_TIME, start_code + TAIL_STEP)]
     samples = []
-    time = SAMPLE_WINDOW
+    time = DRIFT_START
     while time + SAMPLE_WINDOW <= DRIFT_TIME:
         samples.append((time, time + SAMPLE_WINDOW, start_code))
         time += SAMPLE_WINDOW
@@ -857,7 +860,22 @@ def run_transistor(environment, workdir, supply, tuned, placed):
         fail("no first feedback edge in the transistor run")
     return {"figures": figures, "count": counted, "corrections": judged, "step": step,
             "first_edge_ps": float(first_line[2]), "state": state_at(wave, step_time),
+            "final_judged": final_gear_judged(workdir / "transistor_corrections.csv"),
             "cpu_s": seconds, "release": release, "stop": stop}
+
+
+def final_gear_judged(path):
+    """Decisions in the final gear that at least one test judged, from the corrections trace."""
+    with open(path) as trace:
+        names = trace.readline().strip().split(",")
+        gear = names.index("gear")
+        tests = [names.index(name) for name in ("phase_test", "code_test", "period_test")]
+        count = 0
+        for line in trace:
+            fields = line.strip().split(",")
+            if int(float(fields[gear])) == 3 and any(fields[test] != "none" for test in tests):
+                count += 1
+    return count
 
 
 def lock_run(workdir, name, fb, supply, figures, seconds, release, stop):
@@ -929,6 +947,7 @@ def report_transistor(transistor, unjudged_gear0):
         print("transistor_cycles = %d" % need(judged, "judged"))
     print("transistor_decisions = %d" % need(judged, "decisions"))
     print("unjudged = %d" % need(judged, "unjudged"))
+    print("final_gear_judged = %d" % transistor["final_judged"])
     print("unjudged_gear0 = %d" % unjudged_gear0)
     print("count_errors = %d" % need(transistor["count"], "count_errors"))
     print("count_min = %d" % need(transistor["count"], "count_min"))
