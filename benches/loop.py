@@ -878,6 +878,15 @@ def final_gear_judged(path):
     return count
 
 
+def register_start(workdir, tuned, windows, bias_wait, step_cycle, tracking_cycles):
+    """Bus vectors of a gear-0 start; returns the divider restart, the step and the stop."""
+    rows, ctrl_cycle = bus_vectors(tuned["band"], tuned["fine"], windows, bias_wait)
+    (workdir / "register_bus.vec").write_text("\n".join(rows) + "\n")
+    release = release_time(ctrl_cycle, bias_wait)
+    step_time = release + (step_cycle + 0.25) * REFERENCE_PERIOD
+    return release, step_time, release + tracking_cycles * REFERENCE_PERIOD
+
+
 def lock_run(workdir, name, fb, supply, figures, seconds, release, stop):
     lock = figures_in(measure("lock", workdir / (name + ".txt"), "v(ref_clk)", fb, "v(lock)",
                               "--limit-ps", LOCK_LIMIT_PS, "--lock-threshold", supply / 2,
