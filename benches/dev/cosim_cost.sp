@@ -30,7 +30,9 @@ acontroller [rst_n ref_clk early reg_write
 + t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b4 b3 b2 b1 b0 sel1 sel0 div_sync
 + lock loss_of_lock cal_fail gear1 gear0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2
 + fine1 fine0 rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6
-+ rdata5 rdata4 rdata3 rdata2 rdata1 rdata0] controller_model
++ rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 integral11 integral10 integral9 integral8
++ integral7 integral6 integral5 integral4 integral3 integral2 integral1 integral0 window5
++ window4 window3 window2 window1 window0] controller_model
 .endif
 
 .model cost_input adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p

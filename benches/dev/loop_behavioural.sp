@@ -43,6 +43,8 @@ xcontroller vdd 0 ref early rst_n reg_write
 + band4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 b0 b1 b2 b3 b4 sel0 sel1 div_sync lock loss_of_lock
 + cal_fail gear0 gear1 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
++ integral0 integral1 integral2 integral3 integral4 integral5 integral6 integral7 integral8
++ integral9 integral10 integral11 window0 window1 window2 window3 window4 window5
 + controller_link supply={supply}
 
 * ANALOG BLOCKS
