@@ -330,17 +330,23 @@ run at tt.
      - 12,496 (slipping)
      - 204
    * - Transistor run: decisions, judged
-     - @@SW_DEC@@
+     - 20, 15
      - 20, 16
    * - Transistor run: wrong corrections (phase sign, code step, period step)
-     - @@SW_WRONG@@
+     - 13 (13, 0, 0)
      - 0 (0, 0, 0)
 
 With the inputs swapped every decision drives the phase further off. The
-settling run ran the code into the top rail and slipped cycles, and the
-transistor run counted wrong corrections against the phase at the detector.
-The tuning and placement figures were the same as the run as drawn, since
-the swap is behind the detector's inputs.
+settling run ran the code into the top rail and slipped cycles. In the
+transistor run the phase went from -534 ps at the step to -4889 ps 12 cycles
+later, and every decision with more than 50 ps at the detector was judged
+wrong against that phase, while the code and period steps followed the
+decisions as they should. The bench itself stopped with an error there,
+because ``bg_measure step`` finds no zero crossing after the step, so its
+rows fail. The correction figures above are from ``bg_measure corrections``
+run by hand, with the bench's own arguments, on that run's record. The
+tuning and placement figures were the same as in the run as drawn, since the
+swap lies behind the detector's inputs.
 
 
 Simulation cost
