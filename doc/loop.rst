@@ -236,51 +236,51 @@ Transistor run:
    * - First feedback edge less its reference edge (ps)
      - 0.2
      - 0.1
-     - not printed
+     - 0.4
    * - Decisions, judged (``transistor_cycles``)
      - 20, 16
      - 20, 16
-     - not printed
+     - 20, 15
    * - Judged decisions in the final gear (of 7)
      - 3
      - 3
-     - not printed
+     - 2
    * - Unjudged decisions, of them in gear 0
      - 4, 0
      - 4, 0
-     - not printed
+     - 5, 0
    * - Feedback periods not 20 ring periods
      - 0
      - 0
-     - not printed
+     - 0
    * - Wrong corrections (phase sign, code step, period step)
      - 0 (0, 0, 0)
      - 0 (0, 0, 0)
-     - not printed
+     - 0 (0, 0, 0)
    * - Baseline before the step, spread (ps)
      - 5.5, 18.7
      - 20.2, 17.9
-     - not printed
+     - 5.7, 19.0
    * - Step seen at the detector (ps)
      - -487
      - -491
-     - not printed
+     - -484
    * - First zero crossing after the step (ns)
      - 77.09
      - 80.94
-     - not printed
+     - 73.89
    * - Undershoot before the second crossing (ps)
      - 241
      - 187
-     - not printed
+     - 287
    * - Second zero crossing (ns)
      - 166.79
      - 157.41
-     - not printed
+     - 174.09
    * - Integral at the step (LSB), gear, window count
      - 757.25, 0, 0
      - 785.25, 0, 0
-     - not printed
+     - 588.75, 0, 0
 
 Notes on these figures:
 
@@ -289,15 +289,15 @@ Notes on these figures:
   807 over cycles 60 to 140) while the phase error grows to 271 ps. The
   fitted drift from the operating point starts at -3.15 ppm a ns, about
   0.9 code a cycle, and with its time constant at the fit's 2 us limit it
-  outruns the final gear's integral path for the whole run. At ss the drift
-  is 0.21 ppm a ns and the run locks. The drift comes from starting the ring
+  outruns the final gear's integral path for the whole run. At ss (0.21 ppm a ns) and ff
+  (-3.71 ppm a ns with an 814 ns time constant) the run locks. The drift comes from starting the ring
   from preset voltages, so rows lock_transistors_tt and lock_transistors are
   not met at tt in this revision.
 - In the final gear the placed reference keeps the phase within 28 ps, so
   each decision there is judged only by the code step that follows it. With
-  alpha 1/4 the code moves on only some of them, and 3 of the 7 final-gear
-  decisions were judged at tt and ss, fewer than the 5 the transistor run
-  aims at. Every gear-0 decision was judged.
+  alpha 1/4 the code moves on only some of them, and 3, 3 and 2 of the 7
+  final-gear decisions were judged at tt, ss and ff, fewer than the 5 the
+  transistor run aims at. Every gear-0 decision was judged.
 - The curve and its tails are referred to the transistor run's final-gear
   cycles, so the slow tail and the drift beyond a few hundred ns are
   extrapolations of the fit (see `Tuning run`_).
@@ -387,15 +387,15 @@ inflates them by a third or more.
    * - Transistor run (points, s)
      - 38,982, 1,158
      - 39,021, 1,109
-     - not printed
+     - 39,372, 1,269
    * - Points per ring period, transistor run
      - 80.8
      - 80.8
-     - not printed
+     - 81.6
    * - Whole bench (s)
      - 2,036
      - 2,101
-     - not printed
+     - 2,368
 
 The architecture's budget for the loop bench is about 45 CPU-minutes over
 the three corners, and these runs take well over twice that. Most of it is
