@@ -372,30 +372,30 @@ inflates them by a third or more.
      - tt
      - ss
      - ff
-   * - Tuning run (points, s)
-     - 27,525, 584
-     - 26,637, 523
-     - 28,175, 624
+   * - Tuning run 
+     - 27525 points, 584 s
+     - 26637 points, 523 s
+     - 28175 points, 624 s
    * - Placement (s)
      - 214
      - 407
      - 401
-   * - Settling run (points, s)
-     - 50,820, 81
-     - 49,652, 63
-     - 50,908, 72
-   * - Transistor run (points, s)
-     - 38,982, 1,158
-     - 39,021, 1,109
-     - 39,372, 1,269
+   * - Settling run 
+     - 50820 points, 81 s
+     - 49652 points, 63 s
+     - 50908 points, 72 s
+   * - Transistor run 
+     - 38982 points, 1158 s
+     - 39021 points, 1109 s
+     - 39372 points, 1269 s
    * - Points per ring period, transistor run
      - 80.8
      - 80.8
      - 81.6
    * - Whole bench (s)
-     - 2,036
-     - 2,101
-     - 2,368
+     - 2036
+     - 2101
+     - 2368
 
 The architecture's budget for the loop bench is about 45 CPU-minutes over
 the three corners, and these runs take well over twice that. Most of it is
