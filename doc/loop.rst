@@ -372,7 +372,7 @@ inflates them by a third or more.
      - tt
      - ss
      - ff
-   * - Tuning run 
+   * - Tuning run
      - 27525 points, 584 s
      - 26637 points, 523 s
      - 28175 points, 624 s
@@ -380,11 +380,11 @@ inflates them by a third or more.
      - 214
      - 407
      - 401
-   * - Settling run 
+   * - Settling run
      - 50820 points, 81 s
      - 49652 points, 63 s
      - 50908 points, 72 s
-   * - Transistor run 
+   * - Transistor run
      - 38982 points, 1158 s
      - 39021 points, 1109 s
      - 39372 points, 1269 s
