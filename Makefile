@@ -54,10 +54,14 @@ loop-bench: all
 ring-noise:
 	python3 benches/ring_noise.py --corner $(CORNER) --out $(BUILD)/ring_noise/$(CORNER)
 
-test: ring-noise-test dco-pairs-test
+test: ring-noise-test dco-pairs-test bias-settle-test
 ring-noise-test:
 	python3 -B tests/test_ring_noise.py
 
 .PHONY: dco-pairs-test
 dco-pairs-test:
 	python3 -B tests/test_dco_pairs.py
+
+.PHONY: bias-settle-test
+bias-settle-test:
+	python3 -B tests/test_bias_settle.py

@@ -60,7 +60,7 @@ TRANSISTOR_MAX_STEP = 1 / (TARGET_MHZ * 1e6) / 80    # 80 points a ring period
 
 # WHOLE LOOP (make loop)
 WHOLE_GEAR_WINDOWS = [16, 8, 8, 8]
-WHOLE_BIAS_WAIT = 24             # 600 ns, over the bias settling seen at tt, ss and ff
+WHOLE_BIAS_WAIT = 96             # 2.4 us, over the ring settling to 0.2 % at tt
 WHOLE_STEP_CYCLE = 6
 WHOLE_TRACKING_CYCLES = 85
 
