@@ -20,13 +20,17 @@ divider was held, so it is skipped and the first filter update is on the
 next falling edge. Until then the integral register
 holds the FINE preset and the fine code equals it.
 
-The bias wait is set in reference cycles by the CTRL field. Its reset value
-of 80 cycles (2 us) covers the bias block at the worst corner, which settles
-in about 490 ns at the sign-off corners. ``ring_en`` rises exactly that number
-of cycles after ``bias_en``, except that a wait of 0 takes one cycle like a
-wait of 1. The count is compared with greater-or-equal, so a shorter wait
-written during the count ends it on the next edge and a longer one extends
-it.
+The bias wait is set in reference cycles by the CTRL field. ``ring_en``
+rises exactly that number of cycles after ``bias_en``, except that a wait of
+0 takes one cycle like a wait of 1. The count is compared with
+greater-or-equal, so a shorter wait written during the count ends it on the
+next edge and a longer one extends it.
+
+The reset value of 120 cycles (3 us) covers the ring's start from its latched
+state and its frequency settling to 0.2 % when ``bias_en`` and ``ring_en``
+rise together (own row ``ring_settling``). Because ``ring_en`` rises only at
+the end of the wait, the wait covers the bias alone for now, and the ring
+still starts after the divider release.
 
 On every update the detector bit gives e = -1 when ``early`` is high and +1
 otherwise, and we compute
@@ -99,7 +103,7 @@ read 0.
    * -
      -
      - 15:8
-     - bias wait in reference cycles, reset 80
+     - bias wait in reference cycles, reset 120
      -
    * - 1
      - BAND

@@ -6,7 +6,7 @@
 // then the output vector onto the outputs, each port MSB first. Ports must stay
 // within 32 bits for the Icarus shim.
 module controller_cosim #(
-    parameter logic [15:0] CTRL_RESET     = 16'h500C,
+    parameter logic [15:0] CTRL_RESET     = 16'h780C,
     parameter logic [4:0]  BAND_RESET     = 5'd16,
     parameter logic [9:0]  FINE_RESET     = 10'd512,
     parameter logic [15:0] GEAR0_RESET    = 16'h43F6,

@@ -1,7 +1,7 @@
 // Control and status registers on the reference-domain write bus.
 
 module register_file #(
-    parameter logic [15:0] CTRL_RESET  = 16'h500C,
+    parameter logic [15:0] CTRL_RESET  = 16'h780C,
     parameter logic [4:0]  BAND_RESET  = 5'd16,
     parameter logic [9:0]  FINE_RESET  = 10'd512,
     parameter logic [15:0] GEAR0_RESET = {4'd4, 6'd15, 3'd6, 3'd6},
