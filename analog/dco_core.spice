@@ -25,8 +25,8 @@ xheader_gate_clamp header_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=
 * The timer charges from a copy of the header diode, so it starts only once the bias chain
 * carries current, and it starts from vss after power-up as after en rises.
 xtimer_reset timer en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the timer at vss while en is low
-xtimer_source timer header_source vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.14 uA on average from the enables to the trip
-xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.27 pF, the bypass opens 1.5 us after the enables at tt and 1.7 us at ss, -40 C
+xtimer_source timer header_source vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.14 to 0.16 uA on average from the enables to the trip
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.27 pF, the bypass opens 1.1 to 1.7 us after the enables (1.5 us at tt)
 xbypass_p_en bypass_stack en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor of en_b and timer
 xbypass_p_timer bypass timer bypass_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor of en_b and timer
 xbypass_n_en bypass en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of en_b and timer

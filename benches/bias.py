@@ -6,7 +6,7 @@ import pll_bench as bench
 RELEASE = 2e-9                   # bias and ring enables rise together
 STOP = 5e-6
 TIME_STEP = 1e-9                 # edges cut the step, the stalled ring needs no finer one
-MAX_STEP = 50e-12                # about 40 points a ring period in band 31
+MAX_STEP = 50e-12
 WINDOW = 50e-9                   # averaging window of current and frequency
 FINAL = 0.8e-6                   # the last part of the run, taken as final
 CURRENT_BAND = 0.02
@@ -25,8 +25,8 @@ FINE = 512
 def code_ties():
     """The enables through kit buffers, and the fixed code lines tied through 1 kohm.
 
-    Kit buffers on the 41 fixed lines would add a third to the cost of every time point
-    and change nothing the bench measures.
+    Kit buffers on the 41 fixed lines cost time at every point and change nothing that
+    the bench measures.
     """
     lines = []
     for name, level in bench.code_lines(BAND, FINE).items():
@@ -127,14 +127,21 @@ def settling_time(series, band, final_start):
     """Centre of the last window outside band (relative) of the mean from final_start on.
 
     The series is (time, value) pairs. A series that never leaves the band settles at its
-    first window, and a final mean of zero fails.
+    first window. A final mean of zero fails, and so does a final part whose first and last
+    quarters differ by more than half the band, because its mean is then no final value.
     """
     final_values = [value for time, value in series if time >= final_start]
-    if not final_values:
-        bench.fail("no window after %.4g s to take as final" % final_start)
+    if len(final_values) < 4:
+        bench.fail("fewer than four windows after %.4g s to take as final" % final_start)
     final = sum(final_values) / len(final_values)
     if final == 0:
         bench.fail("the final value is zero")
+    quarter = len(final_values) // 4
+    early = sum(final_values[:quarter]) / quarter
+    late = sum(final_values[-quarter:]) / quarter
+    if abs(late - early) > band / 2 * abs(final):
+        bench.fail("still drifting by %.3g %% in the final part of the run"
+                   % (100 * (late - early) / final))
     outside = [time for time, value in series if abs(value / final - 1) > band]
     if outside and outside[-1] >= final_start:
         bench.fail("still outside the band in the final part of the run")

@@ -65,6 +65,11 @@ bumped = [(time, value * (1.05 if 3e-6 < time < 3.1e-6 else 1.0)) for time, valu
 bumped = [(time, value * (1.03 if 6e-6 < time < 6.1e-6 else 1.0)) for time, value in bumped]
 check(abs(bias.settling_time(bumped, 0.02, 9e-6)[0] - 6.075e-6) < 1e-9, "last excursion counts")
 check(fails(lambda: bias.settling_time(series[:10], 0.02, 9e-6)), "no final part fails")
+
+# A tail still moving through the final part fails, rising or falling.
+check(fails(lambda: bias.settling_time(series[:80], 0.002, 3e-6)), "rising tail in the final part")
+check(fails(lambda: bias.settling_time(above[:80], 0.002, 3e-6)), "falling tail in the final part")
+check(not fails(lambda: bias.settling_time(series, 0.002, 9e-6)), "a settled final part passes")
 check(fails(lambda: bias.settling_time([(time, 0.0) for time, _ in series], 0.02, 9e-6)),
       "a zero final fails")
 
