@@ -26,11 +26,14 @@ rises exactly that number of cycles after ``bias_en``, except that a wait of
 greater-or-equal, so a shorter wait written during the count ends it on the
 next edge and a longer one extends it.
 
-The reset value of 120 cycles (3 us) covers the ring's start from its latched
-state and its frequency settling to 0.2 % when ``bias_en`` and ``ring_en``
-rise together (own row ``ring_settling``). Because ``ring_en`` rises only at
-the end of the wait, the wait covers the bias alone for now, and the ring
-still starts after the divider release.
+The reset value of 120 cycles (3 us) is the limit of the own row
+``ring_settling``. It covers the ring's start from its latched state and its
+frequency settling to 0.2 % with ``bias_en`` and ``ring_en`` rising together
+at tt (2150 ns) and at ss, -40 C, 1.71 V with high passives (2500 ns), but not
+at ff, -40 C, 1.71 V, where the ring still drifts after 4.2 us (``signoff
+sim`` of the bias bench, schematic). Because ``ring_en`` rises only at the
+end of the wait, the wait covers the bias alone for now, and the ring still
+starts after the divider release.
 
 On every update the detector bit gives e = -1 when ``early`` is high and +1
 otherwise, and we compute
