@@ -54,7 +54,7 @@ loop-bench: all
 ring-noise:
 	python3 benches/ring_noise.py --corner $(CORNER) --out $(BUILD)/ring_noise/$(CORNER)
 
-test: ring-noise-test dco-pairs-test dac-steps-test
+test: ring-noise-test dco-pairs-test dac-steps-test bias-settle-test duty-search-test
 ring-noise-test:
 	python3 -B tests/test_ring_noise.py
 
@@ -63,10 +63,13 @@ dco-pairs-test:
 	python3 -B tests/test_dco_pairs.py
 
 .PHONY: duty-search-test
-test: duty-search-test
 duty-search-test:
 	python3 -B tests/test_duty_search.py
 
 .PHONY: dac-steps-test
 dac-steps-test:
 	python3 -B tests/test_dac_steps.py
+
+.PHONY: bias-settle-test
+bias-settle-test:
+	python3 -B tests/test_bias_settle.py
