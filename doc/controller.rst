@@ -12,16 +12,17 @@ Normal operation
 ----------------
 
 With the start state set to gear 0 and ``enable`` written, the sequencer
-raises ``bias_en``, waits for the bias to settle, raises ``ring_en`` with
-the BAND preset on ``band``, and passes through SYNC into tracking. In SYNC,
+raises ``bias_en`` and ``ring_en`` together with the BAND preset on
+``band``, waits for the bias and the ring to settle, and passes through SYNC
+into tracking. In SYNC,
 ``div_sync`` is high for exactly one reference cycle and falls on a falling
 edge. The decision that the release edge would take was made while the
 divider was held, so it is skipped and the first filter update is on the
 next falling edge. Until then the integral register
 holds the FINE preset and the fine code equals it.
 
-The bias wait is set in reference cycles by the CTRL field. ``ring_en``
-rises exactly that number of cycles after ``bias_en``, except that a wait of
+The bias wait is set in reference cycles by the CTRL field. The sequencer
+leaves the wait exactly that number of cycles after ``bias_en`` rises, except that a wait of
 0 takes one cycle like a wait of 1. The count is compared with
 greater-or-equal, so a shorter wait written during the count ends it on the
 next edge and a longer one extends it.
@@ -31,9 +32,10 @@ The reset value of 120 cycles (3 us) is the limit of the own row
 frequency settling to 0.2 % with ``bias_en`` and ``ring_en`` rising together
 at tt (2150 ns) and at ss, -40 C, 1.71 V with high passives (2500 ns), but not
 at ff, -40 C, 1.71 V, where the ring still drifts after 4.2 us (``signoff
-sim`` of the bias bench, schematic). Because ``ring_en`` rises only at the
-end of the wait, the wait covers the bias alone for now, and the ring still
-starts after the divider release.
+sim`` of the bias bench, schematic). The ring is enabled with the bias, so
+the wait covers the ring's start and its settling, and the divider is
+released only after it. A check that the feedback count advances before the
+release is not built yet.
 
 On every update the detector bit gives e = -1 when ``early`` is high and +1
 otherwise, and we compute
@@ -84,7 +86,7 @@ read 0.
      - CTRL
      - 0
      - enable
-     - 0x500C
+     - 0x780C
    * -
      -
      - 2:1
@@ -267,7 +269,7 @@ in the register table.
      - Default
    * - ``CTRL_RESET``
      - ``logic [15:0]``
-     - 0x500C
+     - 0x780C
    * - ``BAND_RESET``
      - ``logic [4:0]``
      - 16
@@ -304,7 +306,7 @@ Verification
 register reset values and writes, every fine code through the decoder, the
 filter against a real-valued model and hand-worked values in each gear
 (including both rails), the ``div_sync`` pulse and the first update after
-it, the bias wait for 0, 1, 13, 80 and 255 cycles and for writes during
+it, the bias wait for 0, 1, 13, 120 (reset) and 255 cycles and for writes during
 the count, and closed-loop gear stepping against a phase-domain loop model
 with 98 ppm a code. A shadow of the gear rule checks the gear and lock at every
 update. Negative cases hold the detector at one sign, pin the integral at the

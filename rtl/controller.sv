@@ -2,7 +2,7 @@
 
 module controller #(
     // Reset values of CTRL, BAND, FINE and GEAR0 to GEAR3
-    parameter logic [15:0] CTRL_RESET     = 16'h500C,
+    parameter logic [15:0] CTRL_RESET     = 16'h780C,
     parameter logic [4:0]  BAND_RESET     = 5'd16,
     parameter logic [9:0]  FINE_RESET     = 10'd512,
     parameter logic [15:0] GEAR0_RESET    = 16'h43F6,

@@ -61,17 +61,21 @@ module sequencer #(
             ring_en <= 1'b0;
         end else begin
             case (state)
+                // The ring is enabled with the bias, so the wait covers the
+                // ring's start from its latched state and the settling of its
+                // filtered header as well as the bias. The band is set first,
+                // because a band change moves vring and restarts that tail.
                 IDLE: begin
                     state <= BIAS_WAIT;
                     bias_en <= 1'b1;
+                    ring_en <= 1'b1;
+                    if (preset_band)
+                        band <= band_preset;
                 end
 
                 BIAS_WAIT: begin
                     wait_count <= wait_count + 1'b1;
                     if (wait_done) begin
-                        ring_en <= 1'b1;
-                        if (preset_band)
-                            band <= band_preset;
                         if (preset_start)
                             state <= SYNC;
                         else if (start_state == START_ACQUIRE)

@@ -314,7 +314,7 @@ module controller_tb;
         check_outputs_known("after release");
 
         read_register(CTRL, value);
-        check(value == 16'h500C, "CTRL reset value");
+        check(value == 16'h780C, "CTRL reset value");
         read_register(BAND, value);
         check(value == 16'd16, "BAND reset value");
         read_register(FINE, value);
@@ -361,23 +361,28 @@ module controller_tb;
 
     // BIAS WAIT
     time bias_rise = 0;
-    time ring_rise = 0;
+    time wait_end = 0;
+    logic [2:0] last_state = 3'd0;
 
     always @(posedge bias_en) bias_rise = $time;
-    always @(posedge ring_en) ring_rise = $time;
+    always @(dut.state) begin
+        if (last_state == 3'd1 && dut.state != 3'd1)
+            wait_end = $time;
+        last_state = dut.state;
+    end
 
-    // A band-search start avoids a restart. The result is -1 when ring_en does
-    // not rise a whole number of cycles after bias_en.
+    // A band-search start avoids a restart. The result is -1 when the wait
+    // does not end a whole number of cycles after bias_en rises.
     task automatic measure_bias_wait(input logic [15:0] ctrl_word, output int cycles);
         write_register(CTRL, 16'h0000);
-        ring_rise = 0;
+        wait_end = 0;
         write_register(CTRL, ctrl_word);
-        for (int cycle = 0; cycle < 300 && ring_rise == 0; cycle++)
+        for (int cycle = 0; cycle < 300 && wait_end == 0; cycle++)
             @(posedge ref_clk);
-        if (ring_rise == 0 || (ring_rise - bias_rise) % (2 * HALF_PERIOD) != 0)
+        if (wait_end == 0 || (wait_end - bias_rise) % (2 * HALF_PERIOD) != 0)
             cycles = -1;
         else
-            cycles = int'((ring_rise - bias_rise) / (2 * HALF_PERIOD));
+            cycles = int'((wait_end - bias_rise) / (2 * HALF_PERIOD));
     endtask
 
     function automatic logic [15:0] search_word(input int wait_cycles);
@@ -387,7 +392,7 @@ module controller_tb;
     task automatic test_bias_wait();
         logic [15:0] value;
         int          cycles;
-        bit          ring_before;
+        bit          waiting_before;
 
         write_register(CTRL, 16'hFFFE);
         read_register(CTRL, value);
@@ -396,9 +401,9 @@ module controller_tb;
 
         read_register(CTRL, value);
         measure_bias_wait(value | 16'h0001, cycles);
-        check(cycles == 80, $sformatf("reset bias wait of 80 cycles (%0d)", cycles));
+        check(cycles == 120, $sformatf("reset bias wait of 120 cycles (%0d)", cycles));
         measure_bias_wait(search_word(0), cycles);
-        check(cycles == 1, $sformatf("bias wait 0 enables the ring on the next cycle (%0d)", cycles));
+        check(cycles == 1, $sformatf("bias wait 0 ends on the next cycle (%0d)", cycles));
         measure_bias_wait(search_word(1), cycles);
         check(cycles == 1, $sformatf("bias wait 1 (%0d)", cycles));
         measure_bias_wait(search_word(13), cycles);
@@ -411,20 +416,21 @@ module controller_tb;
         write_register(CTRL, search_word(100));
         repeat (20) @(posedge ref_clk);
         read_register(STATUS, value);
-        check(value[2:0] == 3'd1 && bias_en && !ring_en, "STATUS shows the bias wait");
+        check(value[2:0] == 3'd1 && bias_en && ring_en, "STATUS shows the bias wait, ring running");
         write_register(CTRL, search_word(10));
-        ring_before = ring_en;
+        waiting_before = dut.state == 3'd1;
         @(posedge ref_clk);
         #1;
-        check(!ring_before && ring_en, "shorter wait written while counting ends it on the next edge");
+        check(waiting_before && dut.state != 3'd1,
+              "shorter wait written while counting ends it on the next edge");
 
         write_register(CTRL, 16'h0000);
-        ring_rise = 0;
+        wait_end = 0;
         write_register(CTRL, search_word(10));
         repeat (4) @(posedge ref_clk);
         write_register(CTRL, search_word(40));
-        wait (ring_rise != 0);
-        check(ring_rise - bias_rise == 40 * 2 * HALF_PERIOD, "longer wait written while counting extends it");
+        wait (wait_end != 0);
+        check(wait_end - bias_rise == 40 * 2 * HALF_PERIOD, "longer wait written while counting extends it");
 
         apply_reset();
     endtask
@@ -680,7 +686,7 @@ module controller_tb;
         // start-up and the restart pulse
         start_loop(512, 530, 500.0, 0, reset_gears);
         repeat (3) @(posedge ref_clk);
-        check(bias_en && !ring_en, "bias enabled first");
+        check(bias_en && ring_en && band == 5'd9, "bias and ring enabled together in the preset band");
         wait (div_sync === 1'b1);
         check(ring_en && band == 5'd9, "ring enabled with the preset band before restart");
         check(fine == 10'd512, "fine holds the preset before restart");
