@@ -5,7 +5,8 @@ The architecture plan was reviewed twice against the specification alone, by
 hand calculation and with no simulation. Each finding is a fault shown by a
 concrete case worked through the plan, and the plan was revised after the
 first review (DR-1 to DR-9). A third review measured the first landed blocks
-(R-1 to R-15), and a fourth worked the revised plan by hand (P-1 to P-5).
+(R-1 to R-15), a fourth worked the revised plan by hand (P-1 to P-5), and a
+fifth measured the first loop and the corners (L-1 to L-15).
 
 The status column tells whether the test or run exists. Planned means it is
 not built yet. Runs in CI means its rows are judged by every sign-off run,
@@ -471,6 +472,149 @@ circuit simulated.
        run's CPU time printed.
      - Loop bench CPU times recorded at each corner
      - runs in CI (CPU times in doc/loop.rst)
+
+Review of the first loop and the corners
+----------------------------------------
+
+The fifth review read the landed netlists, benches, loop bench and
+measurement code, measured the landed blocks with decks of its own, ran the
+whole transistor loop at tt and ran the loop bench with the detector's
+inputs swapped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L-1
+     - The transistor run never compared a decision with the phase it saw,
+       so a detector with fb and fbb swapped passed with no wrong
+       correction, and the settling run typed its own detector wiring.
+     - major
+     - Each decision is also judged against the sign of the phase error at
+       the detector inputs where it exceeds 50 ps. The settling deck takes
+       the detector path from ``pll_core``'s own statements.
+     - Row transistor_correction; measurement tests with an inverted
+       detector and a swapped code polarity
+     - runs in CI, met (0 wrong at tt, ss, ff). A scratch copy with fb and
+       fbb swapped gave 13 wrong phase signs at tt, and its settling run
+       went to the rail.
+   * - L-2
+     - The transistor run started a divider delay away from lock and judged
+       only gear-0 steps.
+     - major
+     - The reference is placed from the measured divider delay (first edge
+       within 0.4 ps), final-gear decisions come first, then a gear-0 select
+       and the 500 ps step.
+     - Rows transistor_cycles, transistor_correction
+     - runs in CI, met. Only 2 to 3 of the 7 final-gear decisions are
+       judged, against the 5 aimed at (listed).
+   * - L-3
+     - The settling run's phase model left out the code-step tail, the
+       drift from the operating point, the fine curve and the time step's
+       period error.
+     - major
+     - The curve deck of the tuning run measures the fine curve as a table,
+       the drift and two tails at the transistor run's step.
+     - Row lock_transistors
+     - runs in CI. Locks at ss and ff, not at tt, where the fitted drift
+       of the preset start outruns the final gear (listed).
+   * - L-4
+     - Row 8 could not use the transistor record (no baseline, no
+       controller state, no second crossing).
+     - major
+     - Baseline, controller state at the step and the response through the
+       second crossing, read by ``bg_measure step``.
+     - Rows model_agreement and model_overshoot_agreement
+     - transistor side runs in CI. The model is not built yet.
+   * - L-5
+     - The fine DAC broke the 200 ppm LSB and was not monotonic under
+       mismatch, and instances of m units drew one unit's mismatch.
+     - major
+     - Units of w=1 l=8 near 0.5 uA (1.35 % sigma), mult = m on every
+       multi-unit device in the DAC and the bias.
+     - Rows fine_lsb_mismatch and fine_monotonic (dac bench, 10 samples)
+     - runs in CI, met (largest step 132.8 to 138.4 ppm, smallest 50.9 to
+       67.8 ppm, dac sims)
+   * - L-6
+     - Bias settling was measured on a frozen ring through a behavioural
+       copy of the header gate.
+     - major
+     - The bias bench runs the ring from the enables and reads the header
+       current and the ring frequency. The sequencer enables the ring with
+       the bias, so the bias wait covers the ring's start.
+     - Rows bias_settling and ring_settling (own)
+     - runs in CI, see the pending list for the corners not met
+   * - L-7
+     - The duty bench started from a committed table of codes.
+     - major
+     - Each run finds its own band and fine code.
+     - Rows duty_cycle and duty_frequency
+     - runs in CI, met (duty sims, 20 samples)
+   * - L-8
+     - ref_clk and early carried no load from the controller's inputs.
+     - minor
+     - Loaded by kit cells in the controller link.
+     - Transistor run
+     - runs in CI
+   * - L-9
+     - The divider bench had a gate and a capacitor for the detector and an
+       inverter for the D2S driver.
+     - minor
+     - Loaded by ``strongarm_bbpd`` and driven from a ``d2s_buffer`` copy.
+     - Divider rows
+     - runs in CI, met, also at the four crossings
+   * - L-10
+     - Comments that did not hold, a file header, routine device comments.
+     - minor
+     - Figures read from runs, comments only on unusual sizes.
+     - Reading
+     - done for every netlist
+   * - L-11
+     - locked_cycles was printed without its run, and lock was not counted
+       from the release.
+     - minor
+     - Figures of the settling run carry the prefix ``settle_``, lock is
+       counted from the release.
+     - Reading of doc/loop.rst
+     - done
+   * - L-12
+     - CI took 319 CPU-minutes alone, before the model, logic, flow, power
+       and layout.
+     - major
+     - A budget of about 200 CPU-minutes, each bench printing its CPU time.
+     - ci_cpu in the pending list
+     - not met (the settled DCO readings, the running-ring bias bench and
+       the longer transistor run cost more, see the README)
+   * - L-13
+     - DCO readings were taken before the header gate had settled.
+     - major
+     - Every DCO run holds the start-up bypass from a preset timer, and two
+       windows must agree. The fixed load trims the band ends.
+     - Rows 1, drift and pushing rows
+     - runs in CI. Settled, supply_pushing and temperature_rise_high at ss
+       fail (listed), and band_high_cold_margin stays unmet.
+   * - L-14
+     - The whole loop at tt did not lock, released before the ring ran.
+     - major
+     - Ring enabled with the bias, a wait of 96 cycles in the whole loop.
+       The ring-alive check and frequency acquisition belong to the
+       controller's next step.
+     - ``make loop CORNER=tt`` recorded in doc/loop.rst
+     - rerun on the revision before the sequencer change (doc/loop.rst)
+   * - L-15
+     - The detector's flip point moved with the solver's tolerance by more
+       than the bench resolved.
+     - minor
+     - reltol 1e-3 with a 6 ps step limit, shown within 0.002 ps of 1e-4 and
+       0.3 ps of 1e-5.
+     - Row static_phase_error
+     - runs in CI, met
 
 Not reviewed
 ------------

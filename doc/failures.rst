@@ -79,6 +79,53 @@ bias
 
    *Fix.* A 1.6 pF MIM on ctat_gate makes it the dominant pole.
 
+**Bias settling measured on a frozen ring**
+   *Cause.* The bias bench held every ring node with 1 nF and read the
+   header current through a behavioural copy of the header gate. The ring
+   never swung and ``vring`` never stepped, so the start of the ring and the
+   tail of the filtered header gate were missing.
+
+   *Fix.* The bench runs the ring, the DAC at code 512 and both d2s copies
+   from the enables, latched, and reads the header's own device current and
+   the ring frequency from ``clk_out``. At tt the header settles to 2 % in
+   1350 ns and the ring to 0.2 % in 2150 ns, and at ss, -40 C, 1.71 V with
+   high passives in 1550 and 2500 ns.
+
+**Bypass opens before the bias has settled at ff, -40 C**
+   *Cause.* The bypass timer charges from the chain current, which is
+   largest at ff and cold, so the bypass opened 1110 ns after the enables
+   while the unit current was still about 19 % low and the header current
+   25 % low. The rest of the error
+   drained through the 30 kohm filter with a time constant near 1 us, and
+   the header took 3200 ns to reach 2 %, the ring over 4200 ns to reach
+   0.2 % (ff, -40 C, 1.71 V).
+
+   *Attempt.* None simulated yet. The timer must follow the settling of the
+   bias, since a longer timer alone trips 1.5 times later at ss and -40 C
+   and would put that corner over 2000 ns.
+
+**Running-ring bias bench over its time limit**
+   *Cause.* Seven microseconds of running ring with 43 kit buffers on the
+   code lines and without KLU cost 16 ms a time point, and the bench did not
+   finish within 30 minutes at tt.
+
+   *Fix.* The fixed code lines are tied through 1 kohm, only the two
+   enables keep their buffers, the deck uses KLU and the run is 5 us. A run
+   now costs 20 to 26 CPU-minutes for about 105,000 time points, which is
+   still large for CI.
+
+**Unit current outside 9 to 12 uA at the passive crossings**
+   *Cause.* Both shares of the unit current go as one over a
+   ``res_high_po`` resistance, whose corner alone moves the current by a
+   ratio of 1.32 against the window's 1.33.
+
+   *Attempts.* An n-diffusion CTAT resistor (8.89 to 11.74 uA, the unit
+   current falling 7.8 % from -40 to 125 C), n-diffusion for both resistors
+   (9.25 to 11.12 uA, falling 14.6 %), and the first attempt with the PTAT
+   share raised (8.74 to 12.03 uA, falling 3.9 %). None keeps the flat
+   temperature behaviour that the ring's rows need, so the design is kept
+   and the row stays unmet (8.57 and 12.46 uA).
+
 dco_core
 --------
 
@@ -184,6 +231,26 @@ fine_dac
    tt (``benches/dev/dac_step.sp``), and the transistor run counts no wrong
    correction at tt, ss or ff. The DAC has 232 devices instead of 123 and
    draws 138 uA more.
+
+**Code steps not monotonic under mismatch**
+   *Cause.* The units (w=0.5 l=1, 150 nA, weak inversion) had 16 % current
+   sigma, and a segment carry switches 63 of them, so the carry had a sigma
+   of about 1.2 LSB. The kit also drew one mismatch sample for each
+   instance of m units, which made the netlist read 8.8 LSB.
+
+   *Fix.* Units of w=1 l=8 near 0.5 uA (1.35 % sigma) with the reference
+   and mirror diodes rescaled, and mult=m on every multi-unit device. The
+   dac bench reads 136.8, 132.8 and 138.4 ppm for the largest step (mean
+   plus 3 sigma) and 61.3, 67.8 and 50.9 ppm for the smallest (mean minus
+   3 sigma) at tt, ss and ff.
+
+**DAC reaches its current about 0.45 us later after enable**
+   *Cause.* The long units put about 80 pF on nref, which the 33 uA
+   reference charges.
+
+   *Fix.* None in the DAC. With the bias enabled together, iout reaches
+   99 % 1.83 us after enable at tt instead of 1.38 us, and the bias wait must
+   cover it.
 
 d2s_buffer
 ----------
@@ -484,6 +551,59 @@ Transistor loop
    *Fix.* The subcircuit and its instances give ``supply=1.8`` without the
    keyword.
 
+**Transistor run drifted out of lock in the final gear**
+   *Cause.* The preset came from ring_core started at its own codes, while the
+   transistor run's lines leave the operating point at band 0 and code 0
+   (d_cosim gives no output before its first event). At tt the whole core ran
+   0.17 % slow at the preset (798.62 MHz against 800), so the phase climbed
+   about 50 ps a cycle in the final gear, from 0.2 ps at the first edge to
+   300 ps after 7 cycles, and the pre-step baseline spread over 197 ps.
+
+   *Fix.* The curve deck leaves the operating point as the transistor run
+   does (code 0 and band 0, switched at 1.5 ns), and the placement deck's ring
+   reading scales the curve and, where that moves the preset, places again.
+
+**Curve fit with one time constant read a 243 % tail at ss**
+   *Cause.* The first window after a 160-code step read 0.4 MHz low, a quick
+   settling of about 8 ns that the slow tail could not follow, and the fit
+   ran its time constant to the grid's end (rms 95 ppm). Starting the deck at
+   band 0 and code 0 then added a quick rise of about 0.05 % over the first
+   20 ns (rms 68 and 100 ppm at tt and ss).
+
+   *Fix.* A quick tail with its own time constant (2 to 16 ns) and drift
+   windows from 30 ns on, which bring the rms to 16 and 9 ppm on the same
+   records.
+
+**Settling run left the fitted curve at ss**
+   *Cause.* The table spanned 128 codes either side of the band placement's
+   estimate (831), which lay 74 codes above the preset, and the settling run
+   reached code 645 against a table from 672.
+
+   *Fix.* The table spans 192 codes either side of the estimate, and a run
+   that leaves it gives no locked_cycles.
+
+**Correction test blind to an inverted detector**
+   *Cause.* The transistor run judged each decision only by the code step
+   and the ring period that followed it. Both follow EARLY, so a detector
+   with early and late (or fb and fbb) swapped passed with no wrong
+   correction while the phase ran away. A record in which EARLY never
+   changed stopped on the reader's swing guard instead of failing a row.
+
+   *Fix.* Each decision is also judged against the sign of the phase error
+   at the detector inputs wherever that error exceeds 50 ps, and EARLY is
+   sliced at the midpoint of REF. The inverted-detector records of the
+   measurement tests give 9 and 10 wrong phase signs.
+
+**Undershoot taken over the whole record**
+   *Cause.* The settling reader took the largest excursion of the opposite
+   sign anywhere in the record, and the record had no baseline before the
+   step and no check that it reached the second zero crossing.
+
+   *Fix.* The step reader subtracts the mean of the last 5 cycles before
+   the step, interpolates the first and second zero crossings, bounds the
+   undershoot by the second crossing, and fails when the record ends before
+   it.
+
 Benches
 -------
 
@@ -514,6 +634,25 @@ Divider bench
 
    *Fix.* Every run starts with uic, and ``fb`` and sync edges are counted only
    after 5 ns.
+
+**Real driver and load cost more than the old bench**
+   *Cause.* With the d2s_buffer copy, the detector and the reference path the
+   deck has about 300 devices, and its seven runs took 303.9 CPU-s at tt
+   against 283.6 for the old bench (shell user time).
+
+   *Fix.* Three checked periods a run instead of eight, and N = 12 and 16
+   only at the upper frequency (32,300 time points and 226.6 CPU-s at tt, from
+   40,100 points), with KLU.
+
+
+**ngspice prints its CPU time only as a sentence**
+   *Cause.* ``rusage time`` prints "Total analysis time (seconds) = ..." and no
+   vector holds the figure. Reading it from the shell failed three ways:
+   ``$PPID`` is an ngspice error, ``//`` starts a comment inside a control
+   line, and ``=`` inside a backquote is split off by ``set``.
+
+   *Fix.* The decks write ``rusage time`` to a file in the run folder and read
+   the number back with ``tr -dc 0-9.`` in a backquote.
 
 DCO bench
 ~~~~~~~~~
@@ -586,6 +725,43 @@ DCO bench
    *Fix.* The loop bench's decks add 1 Gohm from every node to ground
    (rshunt), which draws a few nA from each node.
 
+**DCO readings taken before the header gate had settled**
+   *Cause.* Every DCO bench read the ring tens of nanoseconds after the
+   operating point, with stage 0 pushed apart. The jump of ``vring`` at the
+   start still reached the filtered header gate through the header's overlap
+   capacitance, and the gate recovers through 30 kohm with a time constant
+   near 1 us. Band 0 at fine 1023 at ss, -40 C, 1.71 V read 854.5 MHz at
+   55 ns against 830.7 MHz settled.
+
+   *Fix.* Every DCO run starts the bypass timer at vss as well, as it is
+   just after ``en`` rises, so the filter resistor stays shorted and the gate
+   follows ``vring`` with a time constant near 32 ns. Band 0 there read
+   839.2 MHz at 30 ns, 831.7 MHz at 100 ns and 830.45 MHz from 340 to 510 ns
+   (one 1.5 us run with the bypass held). The bypass opens again when the
+   timer trips (600 to 1000 ns at ss, -40 C, near 400 ns at ff, 125 C), so
+   every run ends within 380 ns of its start and the bench checks the bypass
+   gate to the last window. Each band end is read in two windows 40 ns apart
+   that must agree within 1000 ppm.
+
+**Bypass held to the end of a long run**
+   *Cause.* A first plan read the whole band sweep (about 1 us at ss) in one
+   run from the settled start. The bypass opened between 600 and 1000 ns at
+   ss, -40 C (gate at 1.709 V at 600 ns, at 0 V at 1000 ns), and the reading
+   after the release moved by 0.06 % as the released switch nudged the gate.
+
+   *Fix.* The sweep is cut into runs of at most 380 ns, each from its own
+   settled start.
+
+**Pair check blind to a quadratic drift**
+   *Cause.* The A B B A order cancels a linear drift, and its curvature
+   statistic reads zero for a drift that is quadratic in time, which biases
+   the LSB by twice the quadratic coefficient.
+
+   *Fix.* The pair is read as A B B A B A A B from the settled start. The
+   whole order cancels linear and quadratic drift, and its halves carry the
+   quadratic part with opposite signs, so the bench fails when their LSBs
+   differ by more than 25 ppm.
+
 Start bench
 ~~~~~~~~~~~
 
@@ -630,6 +806,43 @@ Detector bench
 
    *Fix.* Plain runs point ``SPICE_USERINIT_DIR`` at a ``.spiceinit`` with the
    same settings as signoff.
+
+**Shorter detector runs left decisions unresolved at ss**
+   *Cause.* With every run ending at 1250 ps in place of 1600 ps, two runs near
+   the flip at ss (skews of -30.1 and -30.7 ps) had not resolved, because the
+   ss clock edge comes at 612 ps and tau is 39 ps there. The bench's error line
+   voided the run.
+
+   *Fix.* Each run after the first ends a multiple of the first run's resolve
+   time after the clock.
+
+**A sample voided at tt with runs ending 3.5 resolve times after the clock**
+   *Cause.* In 30 samples at tt with reltol 1e-3, sample 5 had a run at a skew
+   of 11.2 ps whose latch split 460 ps after the clock, about 0.004 ps from
+   the flip by the fitted tau, and its SR latch was still switching (early
+   0.51 V, late 0.03 V) at the end of the run, 1181 ps. The row then had no
+   value at tt. The 90 samples at reltol 1e-4 had not met such a run.
+
+   *Fix.* The runs end five times the first run's resolve time after the
+   clock, which leaves only a run within about 1e-5 ps of the flip
+   unresolved, for about 21 % more time points.
+
+**Stopping each run at the decision cost more than it saved**
+   *Cause.* Runs stopped 150 ps after ``set`` or ``reset`` passed 0.9 vdd ended
+   at 1.0 to 1.1 ns at tt against 1.17 ns, under a tenth of the points, and
+   the sample read 10.2 CPU-s against 9.5 in runs minutes apart, with the same
+   offset. The gain was within the noise that the machine's load puts on CPU
+   time.
+
+   *Fix.* Not kept; the runs end at the time set from the first run.
+
+**Coarser step limit moved the flip and tau**
+   *Cause.* At a 10 ps limit the flip at ff read 3.75 ps at reltol 1e-4 and
+   3.22 ps at 1e-5, 0.8 ps off the 4 ps runs. At 8 ps tau at ff read 27.3 ps
+   against 24.0 to 24.5 ps.
+
+   *Fix.* A 6 ps limit at reltol 1e-3, within 0.002 ps of reltol 1e-4 and
+   0.3 ps of reltol 1e-5 at tt, ss and ff.
 
 Duty and detector cost
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -745,6 +958,69 @@ Ring noise script
    *Fix.* Every transient of the script starts with ``vring`` near its
    running level.
 
+DAC bench
+~~~~~~~~~
+
+**Gain per ampere taken from two decks with different bias samples**
+   *Cause.* The first dac bench multiplied the cell currents of the DC deck
+   by the ring's gain per ampere of its own DAC current. Each deck draws its
+   own mismatch, bias included, and the two DAC currents differed by up to
+   13 % in a sample, which read straight into the steps. That version read
+   145.5 and 60.8 ppm for the two rows at tt.
+
+   *Fix.* The gain is the ring's rise between the two codes divided by the
+   cells' own current between the same codes. The ring's own DAC current is
+   kept as a check, and the bench fails if the two differ by more than 25 %.
+
+**A deck rerun by hand drew another mismatch sample**
+   *Cause.* A dac run folder rerun with plain ngspice read the ring's DAC
+   current 10 % higher than the signoff run of the same seed. signoff's own
+   .spiceinit sets ngbehavior=hsa, and without it the draws came out
+   different.
+
+   *Fix.* Reruns set SPICE_USERINIT_DIR to the spice folder of the signoff
+   run, and then reproduce the run exactly.
+
+Duty bench
+~~~~~~~~~~
+
+**Start codes from a table at a development corner**
+   *Cause.* Each sample started from band and fine codes that a separate script
+   wrote at the nominal corners of a development library and that were kept in
+   the tree, keyed by a fingerprint of the ring netlists. The codes were a cache
+   shared between runs, at corners other than the sign-off ones.
+
+   *Fix.* Every run finds its own codes. Band 4 at mid-code gives the band from
+   its period and the band slope of the ``dco`` bench, and the fine code then
+   steps by the gain measured in the band. The table and its script are gone.
+
+**Settling check read the prescaler's pattern**
+   *Cause.* The first check compared the first half of the window with the
+   second, one period against two. The prescaler loads the divider copy
+   differently on alternate periods, so neighbouring periods differ by up to
+   0.1 %, and a settled ring at tt read 0.108 %.
+
+   *Fix.* Frequency, duty and the check all use whole pairs of periods.
+
+**Ring still fast at the start of the window at ss**
+   *Cause.* With the window from 5 ns, the first pair of periods at ss read
+   796.4 MHz against 795.5 MHz for the last (0.12 %), because the fourth and
+   fifth periods after the start still run 0.4 % fast there.
+
+   *Fix.* The window starts at 6 ns, and the pairs then agree within 0.03 %.
+
+**First band move four percent fast at ff**
+   *Cause.* The search took the band slope of the ``dco`` bench's plan (8 % of
+   the band-0 period a band) at every corner. At ff the period grows by about
+   5.8 % a band, so the move from band 4 landed 3.7 to 4.6 % fast and most ff
+   samples needed four runs.
+
+   *Fix.* The first slope scales with the band-0 period of the first run, as
+   the band ends of the ``dco`` bench show at tt, ss and ff, and after a second
+   band the slope is measured. The bench then runs the band whose expected
+   miss is least. The ff samples took 2.55 runs against 3.70, and the 60
+   samples 22.7 CPU-minutes against 33.4.
+
 Temperature crossings
 ---------------------
 
@@ -835,6 +1111,23 @@ Rows not met
    larger fine LSB than the noise window of the final gear was planned for
    (about 100 ppm). A sixth bank bit or lower-spread units would be needed.
 
+   *Settled readings and the balance.* Read settled, the ring with the 8 fF
+   fixed load gave 830.6 MHz (band 0, ss, -40 C, 1.71 V) and 432.7 MHz
+   (band 31, ff, 125 C, 1.89 V), margins of 3.8 % over 800 MHz and 10.9 %
+   under 480 MHz (``dco`` sim at ss with ``--at temp=-40`` and at ff with
+   ``--at temp=125``). Extraction slows the ring, so band 0 keeps at least
+   the margin of band 31, and the fixed MIM load on each ring node is the
+   trim. (4) Fixed load at 1.5 um: 884.8 and 439.95 MHz, margins of 10.6 and
+   9.1 % (same sims). (5) Fixed load at 1.55 um, kept: 875.7 MHz
+   (``dco_drift`` sim at ss) and 438.8 MHz (``dco`` sim at ff with
+   ``--at temp=125``, and the ``dco_drift`` sim at ff), margins of 9.5 and
+   9.4 %. band_low_hot_margin holds and band_high_cold_margin misses by
+   24.3 MHz. Both margins ask for a ratio of 2.05 between the two corners,
+   and the settled ring gives 2.00. A larger bank ratio would help both
+   ends, but a smaller fixed load already raises the largest coarse step by
+   the fraction that it raises band 0, and fine_range had about 10 %
+   headroom at ss before the trim.
+
 **Supply pushing at ff, band 0, -40 C**
    *Attempts.* (1) Header at l=2 with the first bias: 1.2 to 1.5 % per
    100 mV. (2) Header at l=3 and cascodes in the bias: 0.96 to 1.05 % per
@@ -842,3 +1135,29 @@ Rows not met
 
    *Cause.* What is left comes mostly from the DAC's output mirror at
    l=0.25.
+
+**Supply pushing of 1.46 % per 100 mV at ff, settled (supply_pushing)**
+   *Cause.* Read settled, band 0 at fine 1023 at ff, -40 C moves from
+   1283.4 to 1317.7 MHz between 1.71 and 1.89 V, 1.46 % per 100 mV, and at
+   ss, 125 C by 1.04 % (``dco_supply`` sim at ff and ss), where the earlier
+   bench read 0.95 and 0.88 %. The ring with the 1.8 um fixed load reads
+   1.41 % at ff settled (``dco_supply`` sim of that netlist), so the settled
+   reading, not the trim, moved the figure. The earlier readings were taken
+   while the header gate still recovered from the start, by an amount that
+   depends on the supply.
+
+   *Fix.* None yet. The earlier attempts (header at l=2 and l=3, cascodes in
+   the bias) point at the DAC's output mirror at l=0.25 and the header's
+   drain swing with vdd.
+
+**Rise of 11.1 % from -40 to 125 C at ss, settled (temperature_rise_high)**
+   *Cause.* Read settled, band 31 at fine 0 at ss rises from 198.4 to
+   220.4 MHz (11.1 %) against 10 %, where the earlier bench read 9.2 %. The
+   earlier reading at -40 C was fast by up to 3 %, so the rise read low.
+   The least rise is 1.2 % (band 0 at ff, 1317.7 to 1334.1 MHz), so the
+   spread over the corners is 9.9 % against the 10 % window (``dco_drift``
+   sim at tt, ss and ff; tt reads 3.6 to 9.4 %).
+
+   *Fix.* None yet. The mix of PTAT and CTAT current in ``bias`` sets the
+   rise, and lowering every rise by about 1.1 % would meet both rows with
+   almost no room.
