@@ -123,9 +123,9 @@ reaches 800 MHz there in band 1 or 2.
 What the run found and what was done:
 
 - The duty bench looked its starting codes up by corner name and had none for
-  the crossings. It now starts from the codes of the corner's process, and
-  where the fine range ends it estimates the band from the measured period,
-  which is close to linear in the band code, and probes again. With
+  the crossings. It has since dropped the table and finds its own band and
+  fine code in every run, and that search has not been run at the crossings
+  yet. With
   passives against transistors the ring ran at 1090 MHz (ss, low passives)
   in the band that gives 800 MHz at ss, and below 570 MHz at ff with high
   passives, so the probes now need only two periods.
