@@ -40,7 +40,7 @@ Every figure below comes from the schematic (the transistor netlists of `analog/
 
 The loop bench's rows are read in the CI run, and the figures of both tables are in `doc/oscillator.rst` and `doc/loop.rst` with the run that made them. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`.
 
-The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a 16-cycle run with every block on transistors, started at the operating point and judged cycle by cycle. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
+The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a run of about 20 reference cycles with every block on transistors, started in lock in the final gear and then stepped by 500 ps in gear 0, each detector decision judged against the phase it saw, the code step that follows and the ring period. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
 
 A CI run of these sources (`.ci/run` in a fresh clone, before the DCO and loop-tuning decks took the KLU solver) took 34 minutes of wall time on eight cores and 223 CPU-minutes, summed over every process of the run with eight simulations sharing the cores. The benches printed dco 61, loop 45, duty 40, ring_noise 19, dco_drift 7, dco_supply 6 and dco_start 4 minutes, and the detector, the other block decks, the fault and the build took the rest. A second CI run, of the committed sources with KLU and while one crossing simulation shared the machine, took 43 minutes and 229 CPU-minutes (dco 57, loop 47, duty 45, ring_noise 21, dco_drift 8, dco_supply 6, dco_start 4), so KLU bought no clear saving at that load. The same decks run about a third faster alone. This is over the aim of 180 CPU-minutes for CI, so it stays listed in `signoff/pending`; a 2-core machine would need about 75 to 110 minutes.
 
@@ -56,7 +56,7 @@ Run the unit tests and then the whole sign-off:
 
     make check
 
-The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt`. The ring's phase noise at one corner is `make ring-noise CORNER=tt`, and `make crossings` runs each block's shortest bench at the crossing corners of `benches/crossings.toml`. The duty bench starts from the codes in `benches/duty_codes.txt`, which `python3 benches/duty_codes.py` writes again after any change to the ring's blocks (the bench fails until it does).
+The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt`. The ring's phase noise at one corner is `make ring-noise CORNER=tt`, and `make crossings` runs each block's shortest bench at the crossing corners of `benches/crossings.toml`.
 
 `bash .ci/run` does both on a fresh machine, after installing the Debian packages it uses, and prints `signoff/pending`.
 
@@ -65,7 +65,7 @@ The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit per block, and the assembly `pll_core` |
-| `benches/` | ngspice decks of the block benches and the command benches (`dco.py`, `dco_drift.py` for the `dco_drift` and `dco_supply` benches, `dco_start.py`, `ring_noise.py`, `duty.py`, `loop.py`) |
+| `benches/` | ngspice decks of the block benches and the command benches (`dco.py`, `dco_drift.py` for the `dco_drift` and `dco_supply` benches, `dco_start.py`, `dac.py`, `bias.py`, `ring_noise.py`, `duty.py`, `loop.py`) |
 | `benches/dev/` | development decks (the behavioural loop, the fine DAC step), not part of the product |
 | `rtl/` | the controller in SystemVerilog, its co-simulation top and its unit testbench |
 | `meas/` | the C++ measurement tool `bg_measure` |
