@@ -4,9 +4,13 @@ import sys
 import pll_bench as bench
 
 RELEASE = 2e-9                   # bias and ring enables rise together
-STOP = 5e-6
+STOP = 4e-6                      # final part from 3.2 us, after the 3000 ns of ring_settling
 TIME_STEP = 1e-9                 # edges cut the step, the stalled ring needs no finer one
-MAX_STEP = 50e-12
+
+# A 200 ps step scatters the 50 ns frequency windows by about 0.2 %, the whole band, and
+# trips the drift check at tt. At 100 ps the scatter is near 0.04 %.
+MAX_STEP = 100e-12
+
 WINDOW = 50e-9                   # averaging window of current and frequency
 FINAL = 0.8e-6                   # the last part of the run, taken as final
 CURRENT_BAND = 0.02
