@@ -1,22 +1,11 @@
 #!/usr/bin/env python3
 import math
-import sys
 import tempfile
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
+from checks import check, finish
 import bias
 import pll_bench
-
-failures = 0
-
-
-def check(condition, name):
-    global failures
-    if not condition:
-        failures += 1
-        print("FAIL %s" % name)
 
 
 def fails(action):
@@ -98,5 +87,4 @@ with tempfile.TemporaryDirectory() as folder:
     path.write_text("time v(clk_out) header_current\n0 0 1\n1e-9 1.8\n")
     check(fails(lambda: bias.read_columns(path, ["header_current"])), "a short line fails")
 
-print("%d failures" % failures)
-sys.exit(1 if failures else 0)
+finish()

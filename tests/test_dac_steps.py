@@ -1,19 +1,6 @@
 #!/usr/bin/env python3
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
+from checks import check, finish
 import dac
-
-failures = 0
-
-
-def check(condition, name):
-    global failures
-    if not condition:
-        failures += 1
-        print("FAIL %s" % name)
 
 
 def fails(function, *arguments):
@@ -87,5 +74,4 @@ check(fails(dac.ring_gain, frequencies + [1002.0], currents + [12e-6]), "three w
 check(fails(dac.span_ppm, ["999.0", "1001,0"]), "an unparsed frequency fails")
 check(fails(dac.span_ppm, [0.0, 1001.0]), "a dead ring fails")
 
-print("%d failures" % failures)
-sys.exit(1 if failures else 0)
+finish()

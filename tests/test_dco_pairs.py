@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
+from checks import check, finish
 import dco
 import pll_bench
-
-failures = 0
-
-
-def check(condition, name):
-    global failures
-    if not condition:
-        failures += 1
-        print("FAIL %s" % name)
 
 
 def readings(step, drift):
@@ -88,5 +75,4 @@ check(dco.period_estimate(0, 1023, ends) >= ends[1], "band 0 at fine 1023 covere
 check(dco.period_estimate(0, 0, ends) >= 1.2 * ends[1], "band 0 at fine 0 covered")
 check(dco.period_estimate(16, 0, ends) > dco.period_estimate(15, 0, ends), "slower bands get longer windows")
 
-print("%d failures" % failures)
-sys.exit(1 if failures else 0)
+finish()

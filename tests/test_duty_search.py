@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
+from checks import check, finish
 import duty
 import pll_bench as bench
-
-failures = 0
-
-
-def check(condition, name):
-    global failures
-    if not condition:
-        failures += 1
-        print("FAIL %s" % name)
 
 
 def fails(action, name):
@@ -169,5 +156,4 @@ fails(lambda: duty.next_codes([(40, 512, 700e6)]), "band 40")
 fails(lambda: duty.next_codes([(4, 1100, 700e6)]), "code 1100")
 fails(lambda: duty.next_codes([(4, 300, 790e6), (4, 700, 780e6)]), "falling fine gain")
 
-print("%d failures" % failures)
-sys.exit(1 if failures else 0)
+finish()
