@@ -3,16 +3,10 @@
 #include "error.hpp"
 #include "text.hpp"
 
-#include <fstream>
 
 namespace meas {
 
 namespace {
-
-std::string strip_comment(const std::string& line)
-{
-    return line.substr(0, line.find('#'));
-}
 
 ScheduleRow parse_row(const std::vector<std::string>& fields, const std::string& context)
 {
@@ -36,27 +30,13 @@ ScheduleRow parse_row(const std::vector<std::string>& fields, const std::string&
 
 std::vector<ScheduleRow> read_schedule(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError(path + ": cannot open schedule");
-
     std::vector<ScheduleRow> rows;
-    std::string line;
-    size_t line_number = 0;
-
-    while (std::getline(file, line)) {
-        ++line_number;
-        const std::vector<std::string> fields = split_fields(strip_comment(line));
-        if (fields.empty())
-            continue;
-
-        const std::string context = path + " line " + std::to_string(line_number) + ": ";
+    read_rows(path, "schedule", [&](const std::vector<std::string>& fields, size_t line,
+                                     const std::string& context) {
         ScheduleRow row = parse_row(fields, context);
-        row.line = line_number;
+        row.line = line;
         rows.push_back(row);
-    }
-    if (file.bad())
-        throw MeasureError(path + ": read error");
+    });
 
     if (rows.empty())
         throw MeasureError(path + ": schedule holds no rows");

@@ -4,7 +4,6 @@
 #include "text.hpp"
 
 #include <algorithm>
-#include <fstream>
 
 namespace meas {
 
@@ -16,11 +15,6 @@ struct Point {
     double time;
     double value;
 };
-
-std::string strip_comment(const std::string& line)
-{
-    return line.substr(0, line.find('#'));
-}
 
 void require_phase(const PhaseSample& sample, const std::string& part)
 {
@@ -114,21 +108,9 @@ StepResponse step_response(const std::vector<PhaseSample>& samples, double step_
 // PHASE FILE
 std::vector<PhaseSample> read_phases(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError(path + ": cannot open phase file");
-
     std::vector<PhaseSample> samples;
-    std::string line;
-    size_t line_number = 0;
-
-    while (std::getline(file, line)) {
-        ++line_number;
-        const std::vector<std::string> fields = split_fields(strip_comment(line));
-        if (fields.empty())
-            continue;
-
-        const std::string context = path + " line " + std::to_string(line_number) + ": ";
+    read_rows(path, "phase file", [&](const std::vector<std::string>& fields, size_t,
+                                       const std::string& context) {
         if (fields.size() != 2)
             throw MeasureError(context + "expected 'time error_ps', found " +
                                std::to_string(fields.size()) + " fields");
@@ -139,9 +121,7 @@ std::vector<PhaseSample> read_phases(const std::string& path)
         if (!samples.empty() && *time <= samples.back().ref_time)
             throw MeasureError(context + "time does not increase");
         samples.push_back(PhaseSample{*time, false, *error * pico});
-    }
-    if (file.bad())
-        throw MeasureError(path + ": read error");
+    });
 
     if (samples.empty())
         throw MeasureError(path + ": file holds no phases");

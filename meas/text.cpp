@@ -1,11 +1,14 @@
 #include "text.hpp"
 
+#include "error.hpp"
+
 #include <cctype>
 #include <cerrno>
 #include <charconv>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 
 namespace meas {
 
@@ -70,6 +73,29 @@ std::string time_text(double seconds)
     char text[64];
     std::snprintf(text, sizeof text, "%.9g s", seconds);
     return text;
+}
+
+// ROW FILES
+size_t read_rows(const std::string& path, const std::string& what, const RowReader& row)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open " + what);
+
+    std::string line;
+    size_t line_number = 0;
+    size_t rows = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        const std::vector<std::string> fields = split_fields(line.substr(0, line.find('#')));
+        if (fields.empty())
+            continue;
+        row(fields, line_number, path + " line " + std::to_string(line_number) + ": ");
+        ++rows;
+    }
+    if (file.bad())
+        throw MeasureError(path + ": read error");
+    return rows;
 }
 
 }
