@@ -91,6 +91,16 @@ bias
    1350 ns and the ring to 0.2 % in 2150 ns, and at ss, -40 C, 1.71 V with
    high passives in 1550 and 2500 ns.
 
+**Bias bench too costly for every corner**
+   *Cause.* The running-ring bench cost 20 to 30 CPU-minutes a corner
+   (5 us at a 50 ps step bound, 13 to 26 ms a time point).
+
+   *Fix.* The run is 4 us at a 100 ps step bound, which reads 1350 ns and
+   2000 ns at tt (1350 and 2150 before) in 661 CPU-seconds, and 620 s at
+   ss. A 200 ps bound scattered the ring windows by the whole 0.2 % band.
+   At ff, -40 C, 1.71 V a point costs 26 ms, and the run still takes about
+   26 minutes there.
+
 **Bypass opens before the bias has settled at ff, -40 C**
    *Cause.* The bypass timer charges from the chain current, which is
    largest at ff and cold, so the bypass opened 1110 ns after the enables
@@ -100,9 +110,21 @@ bias
    the header took 3200 ns to reach 2 %, the ring over 4200 ns to reach
    0.2 % (ff, -40 C, 1.71 V).
 
-   *Attempt.* None simulated yet. The timer must follow the settling of the
-   bias, since a longer timer alone trips 1.5 times later at ss and -40 C
-   and would put that corner over 2000 ns.
+   *Attempt.* The timer must follow the settling of the bias, since a
+   longer timer alone trips 1.5 times later at ss and -40 C. One attempt
+   follows. A trip that waits for the header current to reach its level is
+   the next one.
+
+**Larger bypass timer capacitor**
+   *Attempt.* The timer capacitor was enlarged 1.6 times to hold the bypass
+   until the bias has settled at ff, -40 C, 1.71 V. The bypass opened at
+   1379 ns instead of 1112 ns, and the header reached 2 % at 2050 ns, with
+   the ring still drifting by 0.21 % over the last 0.8 us of a 4 us run.
+   At ss, 125 C, 1.71 V the same timer opened the bypass at 3167 ns, after
+   the 3 us bias wait.
+   The committed timer already opens at 2384 ns at ss, 125 C, 1.71 V, so a
+   timer scaled from the chain current cannot serve both ends. The
+   capacitor is kept at w=11 l=11.
 
 **Running-ring bias bench over its time limit**
    *Cause.* Seven microseconds of running ring with 43 kit buffers on the
