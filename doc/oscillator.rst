@@ -18,8 +18,10 @@ adds its current to the same node (``vring``). We set both by the bias.
   inversion, where its current goes as one over R, so the rise of the mix
   hardly moves with the resistor corner. The PTAT share and the CTAT
   resistor's length set the mix, which holds the unit current within 0.1 to
-  1.3 % from -40 to 125 C. The ring then rises by 0.8 to 9.2 %, because at a
-  constant current its supply falls with the threshold voltage when hot.
+  1.3 % from -40 to 125 C. The ring then rises with temperature, because at
+  a constant current its supply falls with the threshold voltage when hot.
+  Read settled, the rise is 1.2 to 11.1 % over the corners (``dco_drift``
+  sims), over the 10 % of temperature_rise_high at ss.
 - Every unit on ``pbias`` is a low-threshold PMOS at W/L 6, so ``pbias`` sits
   0.8 V or more above vss at 1.71 V and every sink below a unit stays
   saturated. NMOS cascodes on ``nbias`` hold the drains of the degenerated
@@ -31,8 +33,8 @@ adds its current to the same node (``vring``). We set both by the bias.
   170 kHz. Without the filter, flicker of the chain set the ring's noise
   (-72 dBc/Hz at 1 MHz at tt).
 - An NMOS switch shorts the filter resistor after enable, until a timer
-  charged from a copy of the header diode crosses the NOR threshold, about
-  1.1 us at tt. The bias and header then settle within 2 us.
+  charged from a copy of the header diode crosses the NOR threshold, 1.5 us
+  at tt, 2.4 us at ss and 1.1 us at ff, -40 C, 1.71 V (``bias`` sims).
 
 The filter has one side effect that every bench must respect. The header's
 gate-drain overlap couples ``vring`` into the filtered gate, so a jump of
@@ -56,6 +58,63 @@ agreement with the review's 830.7 MHz. The timer opened the bypass between
 600 and 1000 ns there, and was near its threshold 400 ns after the start at
 ff, 125 C. Every run of the DCO benches must end before that, and the benches
 check that the bypass gate stayed high to the last window.
+
+Settling from the enables
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The controller raises ``bias_en`` and ``ring_en`` together and waits 120
+reference cycles (3 us) before it releases the divider. The ``bias`` bench
+times that start on the real ring, DAC (code 512) and both D2S copies,
+latched, with no held node. It reads the header's own device current and the
+ring frequency from ``clk_out`` in 50 ns windows over 4 us at a 100 ps step
+bound, takes the last 0.8 us as final, and fails when that part still
+drifts. Band 31 is used because it runs slowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Unit current (uA)
+     - Header within 2 % (ns)
+     - Ring within 0.2 % (ns)
+     - Bypass opens (ns)
+     - CPU (s)
+   * - tt
+     - 10.08
+     - 1350
+     - 2000
+     - 1525
+     - 661
+   * - ss
+     - 8.96
+     - 1700
+     - 1950
+     - 2384
+     - 620
+   * - ss, -40 C, 1.71 V, high passives (5 us bench)
+     - 8.93
+     - 1550
+     - 2500
+     - 1713
+     - 1208
+   * - ff, -40 C, 1.71 V
+     - 11.52
+     - fails (about 2900 from the wave)
+     - fails (1 % low at 3030)
+     - 1112
+     - about 1570
+
+These are ``signoff sim`` runs of the bench on the schematics (the tt run
+was the same deck run by hand on the files that ``signoff sim`` wrote). The
+unit current is read in place on the header's own unit, whose drain sits on
+the NMOS reference diode, 0.7 to 1.7 % below a unit at vdd/2, so ss reads
+8.96 uA against 9 uA. At ff and cold the timer trips while the unit current
+is still about 20 % low, and the rest of the error then drains through the
+filter with a time constant near 1 us. A timer scaled from the chain current
+opens 2.15 times later at ss than there, so it cannot serve both ends, and a
+trip on the header current reaching its level is the next step. The run at
+the ff sign-off corner had not finished after 36 CPU-minutes while other
+simulations loaded the machine, and its figures come from the CI run.
 
 Decks that judge the loop's dynamics keep ``RING_PUSH`` alone, because the
 shorted filter also removes the slow tail of a fine-code step (a few percent
