@@ -420,16 +420,16 @@ Whole loop
 ----------
 
 ``make loop CORNER=tt`` runs ``benches/loop.py --whole`` through
-``benches/loop.toml``: the same tuning run, then the whole loop from a cold
-start with every block on transistors. The controller is started by register
-writes with a bias wait of 24 cycles (600 ns), gear windows of 16, 8, 8 and 8
-cycles, and the 500 ps step 6 cycles after the divider restart, for 85
-reference cycles after the restart.
+``benches/loop.toml``: the tuning run, then the whole loop from a cold start
+with every block on transistors and the controller in d_cosim. The
+controller is started by register writes with a bias wait of 96 cycles
+(2.4 us, over the 2000 to 2150 ns the ring takes at tt to settle within
+0.2 %), gear windows of 16, 8, 8 and 8 cycles, and the 500 ps step 6 cycles
+after the divider restart.
 
-One whole loop has been run, at tt, with plain ngspice and an earlier
-revision of ``dco_core`` and ``fine_dac`` than the one now in ``analog/``. It
-took 83 minutes of CPU for 165,466 time points, which is 30 ms a point, and
-did not lock.
+We ran it once at tt on this revision's circuits, but with the sequencer of
+the revision before, which raised ``ring_en`` at the end of the bias wait
+rather than with ``bias_en``. It did not lock.
 
 .. list-table::
    :header-rows: 1
@@ -437,17 +437,61 @@ did not lock.
    * - Figure
      - Value
    * - Tuned band and fine preset
-     - band 5, code 736 (799.99 MHz predicted)
-   * - Reference cycles measured
-     - 105
-   * - Locked cycles
-     - 0 (no lock flag, gear 0 throughout)
-   * - Phase swing at the detector
-     - about +5 ns to -9.8 ns, with a period of about 47 cycles
+     - band 4, code 743 (fine gain 95.8 ppm, divider delay 852 ps)
+   * - Divider release (``div_sync`` falling)
+     - 2739 ns
+   * - First ``clk_out`` edge
+     - 2771 ns
+   * - Reference cycles measured, locked cycles
+     - 193, 0 (no lock flag, gear 0 throughout)
+   * - Time points, points a ring period
+     - 313,877, 80.7
+   * - CPU
+     - 7230 s for the loop, 327 s for the tuning
 
-The fine code climbed from 736 to the rail at 1023 over the first 18 cycles
-after the restart and then swung down to 319 and back. The sequencer enabled
-the ring after a fixed 8-cycle bias wait (200 ns), while the bias block needs
-480 to 490 ns, so the ring started slow and the integral ran into the rail.
-The bias wait is now a CTRL field, and the whole loop programs 24 cycles. The
-whole loop has not been run again since that fix.
+The trace (``whole_trace.csv`` and the wave of the run, read by reference
+cycle) shows the ring started after the release, as in the first whole
+loop. It ran near 140 MHz at cycle 112 and 341 MHz at cycle 118, so the
+detector saw slips until cycle 118. From there gear 0 swung the phase from
+-11.0 ns (cycle 124) through +6.3 ns (cycle 160) to -2.3 ns (cycle 190), a
+period near 60 cycles, while the code ran from 471 to 1015 and the ring from
+771 to 818 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Phase (ps)
+     - Code
+     - Ring (MHz)
+   * - 124
+     - -10,971
+     - 663
+     - 780.7
+   * - 136
+     - -3,958
+     - 471
+     - 775.2
+   * - 148
+     - +4,711
+     - 631
+     - 787.0
+   * - 160
+     - +6,312
+     - 823
+     - 802.5
+   * - 172
+     - +2,253
+     - 1015
+     - 817.6
+   * - 184
+     - -2,346
+     - 823
+     - 804.4
+
+Gear 0 did not pull in the start, and no window passed. The sequencer now
+enables the ring with the bias, so the 96-cycle wait covers the ring's start
+and most of its settling at tt. The whole loop has not been run with that
+sequencer. A start that leaves the ring a few percent off still needs the
+frequency acquisition of the controller's next step, because gear 0's
+integral path alone rings with a period near 60 cycles here.
