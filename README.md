@@ -17,32 +17,34 @@ Buttress-Gear is a 480 to 800 MHz integer-N bang-bang digital PLL in SKY130 at 1
 
 ## Results
 
-Every figure below comes from the schematic (the transistor netlists of `analog/` with junction areas and estimated wire loads). Nothing comes from an extracted layout or from the loop model yet. The column "Run" names where each figure was read: "sim" is a `signoff sim` of that bench on this revision's circuits, "CI" the sign-off run of `.ci/run`, and "dev deck" a development deck under `benches/dev/`.
+Every figure below comes from the schematic (the transistor netlists of `analog/` with junction areas and estimated wire loads). Nothing comes from an extracted layout or from the loop model yet. The column "Run" names where each figure was read: "CI" is the sign-off run of `.ci/run` on a fresh clone of this revision, and "sim" a `signoff sim` of that bench. Every oscillator frequency is a settled reading (the start-up bypass held from a preset timer, two windows agreeing).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Band 0 at ss, -40 C (row 1 at the crossing) | at least 800 MHz | 854.4 MHz | dco_drift sim, tt/ss/ff |
-| Band 31 at ff, 125 C (row 1 at the crossing) | at most 480 MHz | 431.2 MHz | dco_drift sim |
-| Margins for extraction (own rows) | 900 and 440 MHz | 854.4 MHz (not met) and 431.2 MHz | dco_drift sim |
-| Rise at fixed codes, -40 to 125 C (own rows) | 0 to 10 % | 0.8 to 9.2 % | dco_drift sim |
-| Supply pushing (own row) | 1 % per 100 mV | 0.85 to 0.95 % | dco_supply sim |
-| Coarse bands (row 1): band_low, band_high, overlap, fine range, LSB | 480 MHz, 800 MHz, 20 %, 1.2, 200 ppm | 406.1 MHz, 880.5 MHz, 34.2 %, 1.32, 110.0 ppm | CI |
-| Ring start from the latched state (own row) | 2000 ns | 548 to 1034 ns | dco_start sim |
-| Ring L(1 MHz) at 800 MHz (own row) | -94 to -90 dBc/Hz | -91.7 to -91.4 dBc/Hz | ring_noise sim |
-| Disabled core current (own rows) | 10 uA | 0.016 to 0.35 uA, 9.1 uA at ff and 125 C | standby sim |
-| Static phase error, whole path (row 2) | +/-50 ps, 3 sigma | -33.5 to +13.8 ps | CI, 30 samples |
-| Duty cycle at 800 MHz (row 3) | 46 to 54 %, 3 sigma | 47.4 to 52.7 % at 799.3 to 800.1 MHz | CI, 20 samples |
+| Coarse bands (row 1): band_low, band_high, overlap, fine range, LSB | 480 MHz, 800 MHz, 20 %, 1.2, 200 ppm | 410.4 MHz (ff), 924.1 MHz (ss), 31.1 % (ss), 1.29 (ss), 103.3 to 111.5 ppm | CI |
+| Band 0 at ss, -40 C and band 31 at ff, 125 C (row 1 at the crossings) | 800 MHz, 480 MHz | 879.9 MHz, 438.7 MHz | CI |
+| Margins for extraction (own rows) | 900 and 440 MHz | 879.9 MHz (not met) and 438.7 MHz | CI |
+| Fine DAC steps under mismatch (row 1, 10 samples, 3 sigma) | largest 200 ppm, smallest 0 | largest 134.4 to 139.0 ppm, smallest 52.3 to 66.3 ppm | CI |
+| Rise at fixed codes, -40 to 125 C (own rows) | 0 to 10 % | 0.94 to 11.08 % (11.08 % at ss, not met) | CI |
+| Supply pushing (own row) | 1 % per 100 mV | 0.93 to 1.32 % (tt and ff not met) | CI |
+| Ring start from the latched state (own row) | 2000 ns | 551 to 1038 ns | CI |
+| Ring L(1 MHz) at 800 MHz (own row) | -94 to -90 dBc/Hz | -91.9 to -91.2 dBc/Hz | CI |
+| Disabled core current (own rows) | 10 uA | 0.012 to 0.32 uA, 8.97 uA at ff and 125 C | CI |
+| Static phase error, whole path (row 2, 30 samples) | +/-50 ps, 3 sigma | -33.5 to +14.0 ps | CI |
+| Duty cycle at 800 MHz (row 3, 20 samples) | 46 to 54 %, 3 sigma | 47.4 to 52.8 % at 799.3 to 801.3 MHz | CI |
 | Reference buffer against the real feedback stage | +/-10 ps | -5.4 to -2.0 ps | CI |
-| Bias unit current and settling | 9 to 12 uA, 2000 ns | 9.02 to 11.73 uA, 1122 to 1803 ns (2061 to 3107 ns at 1.71 V, tt and ff, -40 to 27 C, not met) | CI; bias sim with --at |
+| Bias unit current, header and ring settling from the enables (own rows) | 9 to 12 uA, 2000 ns, 3000 ns | 10.08 uA and 1350 / 2100 ns at tt, 8.96 uA (not met) and 1700 / 2150 ns at ss; ff, -40 C fails (bias sim at 1.71 V, listed) | CI |
+| Transistor run (judged cycles, count errors, wrong corrections) | at least 10, 0, 0 | 16, 16, 15; 0; 0 (final-gear decisions judged 3, 3, 2, listed) | CI |
+| Settling run, locked cycles (lock_transistors) | at least 16 | 0 (tt, not met), 45 (ss), 77 (ff) | CI |
 | Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | model |
 | Power at 800 MHz, tt (row 7) | 40 mW | not built | power |
-| Model agreement (row 8) | 20 % | not built | loop and model |
+| Model agreement (row 8) | 20 % | transistor side only | loop |
 
 The loop bench's rows are read in the CI run, and the figures of both tables are in `doc/oscillator.rst` and `doc/loop.rst` with the run that made them. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`.
 
 The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a run of about 20 reference cycles with every block on transistors, started in lock in the final gear and then stepped by 500 ps in gear 0, each detector decision judged against the phase it saw, the code step that follows and the ring period. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
 
-A CI run of these sources (`.ci/run` in a fresh clone, before the DCO and loop-tuning decks took the KLU solver) took 34 minutes of wall time on eight cores and 223 CPU-minutes, summed over every process of the run with eight simulations sharing the cores. The benches printed dco 61, loop 45, duty 40, ring_noise 19, dco_drift 7, dco_supply 6 and dco_start 4 minutes, and the detector, the other block decks, the fault and the build took the rest. A second CI run, of the committed sources with KLU and while one crossing simulation shared the machine, took 43 minutes and 229 CPU-minutes (dco 57, loop 47, duty 45, ring_noise 21, dco_drift 8, dco_supply 6, dco_start 4), so KLU bought no clear saving at that load. The same decks run about a third faster alone. This is over the aim of 180 CPU-minutes for CI, so it stays listed in `signoff/pending`; a 2-core machine would need about 75 to 110 minutes.
+The CI run of this revision (`.ci/run` in a fresh clone on eight cores, with up to four other simulations sharing the machine for its first 20 minutes) took about 85 minutes of wall time. Its benches printed 493 CPU-minutes in all: dco 128, loop 121, dco_drift 44, dco_supply 42, ring_noise 34, duty 33, detector 27, bias 25 (without its ff run), dac 17, divider 13, dco_start 6 and the small decks 2. The settled DCO readings, the longer transistor run and the running-ring bias bench more than doubled the cost, so CI is far over the budget of about 200 CPU-minutes for the whole specification and stays listed in `signoff/pending`.
 
 ## Running it
 
