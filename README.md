@@ -33,7 +33,7 @@ Every figure below comes from the schematic (the transistor netlists of `analog/
 | Static phase error, whole path (row 2, 30 samples) | +/-50 ps, 3 sigma | -33.5 to +14.0 ps | CI |
 | Duty cycle at 800 MHz (row 3, 20 samples) | 46 to 54 %, 3 sigma | 47.4 to 52.8 % at 799.3 to 801.3 MHz | CI |
 | Reference buffer against the real feedback stage | +/-10 ps | -5.4 to -2.0 ps | CI |
-| Bias unit current, header and ring settling from the enables (own rows) | 9 to 12 uA, 2000 ns, 3000 ns | 10.08 uA and 1350 / 2100 ns at tt, 8.96 uA (not met) and 1700 / 2150 ns at ss; ff, -40 C fails (bias sim at 1.71 V, listed) | CI |
+| Bias unit current, header and ring settling from the enables (own rows) | 9 to 12 uA, 2000 ns, 3000 ns | 10.08 uA and 1350 / 2100 ns at tt, 8.96 uA (not met) and 1700 / 2150 ns at ss, 11.63 uA and 1100 / 2500 ns at ff; ff, -40 C, 1.71 V fails (bias sim, listed) | CI |
 | Transistor run (judged cycles, count errors, wrong corrections) | at least 10, 0, 0 | 16, 16, 15; 0; 0 (final-gear decisions judged 3, 3, 2, listed) | CI |
 | Settling run, locked cycles (lock_transistors) | at least 16 | 0 (tt, not met), 45 (ss), 77 (ff) | CI |
 | Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | model |
@@ -44,7 +44,7 @@ The loop bench's rows are read in the CI run, and the figures of both tables are
 
 The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a run of about 20 reference cycles with every block on transistors, started in lock in the final gear and then stepped by 500 ps in gear 0, each detector decision judged against the phase it saw, the code step that follows and the ring period. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
 
-The CI run of this revision (`.ci/run` in a fresh clone on eight cores, with up to four other simulations sharing the machine for its first 20 minutes) took about 85 minutes of wall time. Its benches printed 493 CPU-minutes in all: dco 128, loop 121, dco_drift 44, dco_supply 42, ring_noise 34, duty 33, detector 27, bias 25 (without its ff run), dac 17, divider 13, dco_start 6 and the small decks 2. The settled DCO readings, the longer transistor run and the running-ring bias bench more than doubled the cost, so CI is far over the budget of about 200 CPU-minutes for the whole specification and stays listed in `signoff/pending`.
+The CI run of this revision (`.ci/run` in a fresh clone on eight cores, with up to four other simulations sharing the machine for its first 20 minutes) took about 85 minutes of wall time. Its benches printed 530 CPU-minutes in all: dco 128, loop 121, dco_drift 44, dco_supply 42, ring_noise 34, duty 33, detector 27, bias 62, dac 17, divider 13, dco_start 6 and the small decks 2. The settled DCO readings, the longer transistor run and the running-ring bias bench more than doubled the cost, so CI is far over the budget of about 200 CPU-minutes for the whole specification and stays listed in `signoff/pending`.
 
 ## Running it
 
