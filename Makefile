@@ -50,26 +50,13 @@ loop-bench: all
 
 # RING NOISE
 # L(1 MHz) of the ring at 800 MHz at one corner of benches/dev/dac_corners.lib
-.PHONY: ring-noise ring-noise-test
+.PHONY: ring-noise
 ring-noise:
 	python3 benches/ring_noise.py --corner $(CORNER) --out $(BUILD)/ring_noise/$(CORNER)
 
-test: ring-noise-test dco-pairs-test dac-steps-test bias-settle-test duty-search-test
-ring-noise-test:
-	python3 -B tests/test_ring_noise.py
-
-.PHONY: dco-pairs-test
-dco-pairs-test:
-	python3 -B tests/test_dco_pairs.py
-
-.PHONY: duty-search-test
-duty-search-test:
-	python3 -B tests/test_duty_search.py
-
-.PHONY: dac-steps-test
-dac-steps-test:
-	python3 -B tests/test_dac_steps.py
-
-.PHONY: bias-settle-test
-bias-settle-test:
-	python3 -B tests/test_bias_settle.py
+# BENCH ARITHMETIC TESTS
+PYTHON_TESTS = ring-noise dco-pairs dac-steps bias-settle duty-search
+.PHONY: $(PYTHON_TESTS:%=%-test)
+test: $(PYTHON_TESTS:%=%-test)
+$(PYTHON_TESTS:%=%-test): %-test:
+	python3 -B tests/test_$(subst -,_,$*).py
