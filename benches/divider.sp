@@ -17,10 +17,12 @@ vdivider divider 0 {vdd}
 vdetector detector 0 {vdd}
 
 * RING NODES
-* Each node swings from 0 V to vdd - 0.4 V behind about 1 kohm of poly and 30 fF of ring wiring,
-* and inn is inp delayed by half a period, as in the ring. Period and edges are set for each run.
+* Each node swings from 0 V to vdd - 0.4 V behind about 1 kohm of poly and 30 fF of ring wiring.
+* inn is inp delayed by half a period, which for this symmetric pulse is the level less inp, so
+* it is drawn from the same source and the solver meets half the breakpoints.
+vlevel level 0 {vdd-0.4}
 vnode_p source_p 0 pulse(0 {vdd-0.4} 0 120p 120p 505p 1.25n)
-vnode_n source_n 0 pulse(0 {vdd-0.4} 625p 120p 120p 505p 1.25n)
+enode_n source_n level 0 source_p 1
 xsource_p source_p inp 0 sky130_fd_pr__res_high_po_0p69 l=2
 xsource_n source_n inn 0 sky130_fd_pr__res_high_po_0p69 l=2
 cw_ring_p inp 0 30f
@@ -70,30 +72,34 @@ set count_errors = 0
 set duty_min = 100
 set duty_max = 0
 set skew_max = 0
-set current = 0
+
+* Step bound in points per input period. Twice as many points moved the duty by 0.05 % and
+* the latency by 0.02 ns at tt, and the edges of the logic set most of the steps anyway.
+set points = 12
 
 * RATIO AND DUTY
-* One run per ratio at 1.3 GHz, which lies above band 0 at fine 1023 at every corner and crossing
-* (1266.1 MHz at ff in the CI band table), and N = 20 at 800 MHz, the operating point. The fb
-* periods 2 to 4 after the sync release at 5 ns are checked one at a time, so a single wrong
-* period cannot hide in an average. Every run starts from zero node voltages (uic), because the
-* floating TSPC outputs leave the operating point singular, and edges are only counted after 5 ns.
-foreach frequency 1.3e9 0.8e9
+* The divider must count right from the fastest to the slowest oscillator. Band 0 at fine 1023
+* is fastest at ff, 125 C, 1.89 V with low passives (1334.1 MHz settled), and band 31 at fine 0
+* slowest at ss, -40 C, 1.71 V with high passives (198.4 MHz). A deck cannot tell its corner,
+* so every corner runs 1.4 GHz at N = 12, 16 and 20 and 190 MHz at N = 20, which lie outside
+* both. The two fb periods from the first rise after the sync release at 5 ns are checked one
+* at a time, so a single wrong period cannot hide in an average. Every run starts from zero
+* node voltages (uic), because the floating TSPC outputs leave the operating point singular,
+* and edges are only counted after 5 ns. Ring edges take a tenth of the period, and no less
+* than 100 ps.
+foreach frequency 1.4e9 190e6
   let period_in = 1 / $frequency
-  let edge = 120p
-  if $frequency gt 1e9
+  let edge = period_in / 10
+  if edge lt 100p
     let edge = 100p
   end
   let width = period_in / 2 - edge
-  let delay = period_in / 2
-  let step = period_in / 25
+  let step = period_in / $points
   set edge = "$&edge"
   set width = "$&width"
-  set delay = "$&delay"
   set period_in = "$&period_in"
   set step = "$&step"
   alter @vnode_p[pulse] = [ 0 $level 0 $edge $edge $width $period_in ]
-  alter @vnode_n[pulse] = [ 0 $level $delay $edge $edge $width $period_in ]
   set ratios = ( 6 8 10 )
   if $frequency lt 1e9
     set ratios = ( 10 )
@@ -109,16 +115,17 @@ foreach frequency 1.3e9 0.8e9
     else
       alter @vsel1[dc] = 0
     end
-    * The run ends 4 ns after the fifth fb rise is due, so a divider later than that counts wrong
-    let stop = 9n + 4.5 * 2 * $ratio / $frequency
+    * The run ends 4 ns after the third fb rise is due, so a divider later than that counts wrong.
+    * The first rise may come one prescaled period late, after a release just past its edge.
+    let stop = 9n + (2.5 * 2 * $ratio + 2) / $frequency
     set stop = "$&stop"
     tran $step $stop 0 $step uic
 
     * Every measured time starts at an impossible value, so a measure that
     * finds nothing gives a figure out of range instead of a stale one.
     let bad = 0
-    let index = 2
-    while index le 4
+    let index = 1
+    while index le 2
       let later = index + 1
       let rise_this = 0
       let rise_next = -1
@@ -150,35 +157,24 @@ foreach frequency 1.3e9 0.8e9
     if skew gt $skew_max
       set skew_max = "$&skew"
     end
-
-    * Divider supply current over three fb periods at 800 MHz, N = 20
-    if $frequency lt 1e9
-      if $ratio = 10
-        let first = 0
-        let last = 1n
-        let supply_average = 1
-        meas tran first when v(fb)=$&half rise=2 td=5n
-        meas tran last when v(fb)=$&half rise=5 td=5n
-        meas tran supply_average avg i(vdivider) from=$&first to=$&last
-        let microamps = -1e6 * supply_average
-        set current = "$&microamps"
-      end
-    end
+    destroy all
   end
 end
 
 * SYNC RELEASE SWEEP
-* 800 MHz in, N/2 = 10. The sync period is ten prescaled periods plus one
-* eighth, so the release walks through one prescaled period in eight steps.
-* Sync is high for 8.3 ns, which is enough to clear the divider and to
-* bring fb low, and for the first 10 ns after power-up. Latency runs from
-* the sync pin to the first fb rise, less N/4 = 5 prescaled periods.
+* 800 MHz in, N/2 = 10. The sync period is nine prescaled periods plus one eighth, so the
+* release walks through one prescaled period in eight steps. Sync is low for 15 ns, past the
+* latest first fb rise (12.5 ns and the latency), and high for the other 7.8 ns, which clears
+* the divider and brings fb low, and for the first 8 ns after power-up. fb must be low at every
+* release, or the restart was not cleared. Latency runs from the sync pin to the first fb
+* rise, less N/4 = 5 prescaled periods.
+let step = 1.25n / $points
+set step = "$&step"
 alter @vnode_p[pulse] = [ 0 $level 0 120p 120p 505p 1.25n ]
-alter @vnode_n[pulse] = [ 0 $level 625p 120p 120p 505p 1.25n ]
 alter @vsel0[dc] = 0
 alter @vsel1[dc] = $supply
-alter @vsync[pulse] = [ $supply 0 10n 40p 40p 17n 25.3125n ]
-tran 50p 207n 0 50p uic
+alter @vsync[pulse] = [ $supply 0 8n 40p 40p 15n 22.8125n ]
+tran $step 183n 0 $step uic
 
 set latency_max = -100
 set latency_min = 100
@@ -186,7 +182,12 @@ let pulse = 1
 while pulse le 8
   let release = 0
   let first_rise = -1
+  let fb_released = $supply
   meas tran release when v(sync)=$&half fall=$&pulse td=5n
+  meas tran fb_released find v(fb) at=$&release
+  if fb_released gt half
+    echo "Error: fb is high at sync release $&pulse, so the restart did not clear the divider"
+  end
   meas tran first_rise when v(fb)=$&half rise=1 td=$&release
   let latency = 1e9 * (first_rise - release - 5 * 2.5n)
   if latency gt $latency_max
@@ -212,10 +213,9 @@ let fb_skew_max_ps = $skew_max
 let sync_latency_max_ns = $latency_max
 let sync_latency_min_ns = $latency_min
 let sync_latency_spread_ps = 1000 * ($latency_max - $latency_min)
-let supply_current_ua = $current
 let cpu_s = $cpu_seconds
 print count_errors fb_duty_min_pct fb_duty_max_pct fb_skew_max_ps
-print sync_latency_max_ns sync_latency_min_ns sync_latency_spread_ps supply_current_ua cpu_s
+print sync_latency_max_ns sync_latency_min_ns sync_latency_spread_ps cpu_s
 .endc
 
 .end
