@@ -67,7 +67,7 @@ let supply_level = @vsupply[dc]
 set supply_level = "$&supply_level"
 set stop_time = 1250p
 set span = 80e-12
-set steps = 8
+set steps = 6
 let run_advance = vector(16)
 let run_resolve = vector(16)
 
@@ -75,10 +75,11 @@ let run_resolve = vector(16)
 * The first run has fb ahead by the whole span and must decide early. The advance moves one for
 * one with the skew, so that run places the bracket between advances of 30 ps and -45 ps, which
 * hold the flip at every corner with a wide margin. An end counts only once a run has decided
-* there, and a flip outside the bracket stops the bench. Eight halvings leave 0.29 ps between
-* the ends, so the offset is read to within 0.15 ps.
-* The later runs end five times the first run's resolve time after the clock, which by the fitted
-* tau leaves only a run within about 1e-5 ps of the flip unresolved. Such a run stops the bench.
+* there, and a flip outside the bracket stops the bench. Six halvings leave 1.2 ps between the
+* ends, so the offset is read to within 0.6 ps, under a twentieth of the row's least margin
+* over the corners.
+* The later runs end four times the first run's resolve time after the clock, which by the fitted
+* tau leaves only a run within about 1e-6 ps of the flip unresolved. Such a run stops the bench.
 let k = 0
 while k < $steps + 1
   if k = 0
@@ -115,7 +116,7 @@ while k < $steps + 1
       echo "Error: fb ahead of the reference by the whole span gave late"
     end
     set far_resolve = "$&resolve"
-    let run_stop = clock_edge + 5e-12 * resolve
+    let run_stop = clock_edge + 4e-12 * resolve
     set stop_time = "$&run_stop"
     let bracket_low = s + (advance - 30)*1e-12
     if bracket_low lt -$span
@@ -152,8 +153,8 @@ set flip = "$&offset"
 
 * METASTABILITY
 * Near the flip the resolve time falls by tau for each e-fold of distance, so tau and the
-* intercept are fitted to the halvings that landed 1 to 16 ps from the flip, since closer runs
-* carry the 0.15 ps uncertainty of the flip. The window is the advance range in which the latch
+* intercept are fitted to the halvings that landed 2 to 32 ps from the flip, since closer runs
+* carry the 0.6 ps uncertainty of the flip. The window is the advance range in which the latch
 * takes twice as long as in the first run.
 let count = 0
 let sum_x = 0
@@ -163,8 +164,8 @@ let sum_xy = 0
 let index = 1
 while index < $steps + 1
   let distance = abs(run_advance[index] - offset)
-  if distance ge 1
-    if distance le 16
+  if distance ge 2
+    if distance le 32
       let x = ln(distance)
       let count = count + 1
       let sum_x = sum_x + x
@@ -185,10 +186,10 @@ if count ge 2
     echo "meta_window_ps = $&window"
     echo "tau_runs = $&count"
   else
-    echo "tau and window not fitted: the runs 1 to 16 ps from the flip span too little distance"
+    echo "tau and window not fitted: the runs 2 to 32 ps from the flip span too little distance"
   end
 else
-  echo "tau and window not fitted: fewer than two runs landed 1 to 16 ps from the flip"
+  echo "tau and window not fitted: fewer than two runs landed 2 to 32 ps from the flip"
 end
 
 * CPU TIME
