@@ -17,7 +17,7 @@ BASE_CODE = 512                  # cells are toggled one at a time from here
 GAIN_BAND = 0
 GAIN_CODES = (32, 288)
 TIME_STEP = 25e-12
-RELATIVE_TOLERANCE = 5e-4
+RELATIVE_TOLERANCE = 1e-3        # 5e-4 read the gain 1.1 % higher with 14 % more points (tt, one sample)
 START_SETTLE = 6e-9              # the ring holds its period within 0.05 % from 6 ns at tt
 STEP_SETTLE = 10e-9              # the DAC mirror after the step, within 1 %
 WINDOW_PERIODS = 4
@@ -260,6 +260,8 @@ def main():
     print("ring_gain_ppm_per_ua = %.3f" % (ring_own_gain * 1e-6))
     print("vring_v = %.4f" % vring)
     print("f_low_mhz = %.3f" % frequencies[0])
+    print("cpu_gain_s = %.1f" % gain_seconds)
+    print("cpu_cells_s = %.1f" % cell_seconds)
     print("cpu_s = %.1f" % (gain_seconds + cell_seconds))
     return 0
 
