@@ -583,6 +583,9 @@ def kick_plan(start, period):
     kick of each negative pair is checked against the positive kick at its phase, which
     follows a positive kick one phase earlier. The positive kick after a pair is left out.
     """
+    if ISF_PHASES % CHECK_EVERY or not 1 <= CHECK_STEP < CHECK_EVERY:
+        raise ValueError("%d phases do not split into blocks of %d checked at step %d"
+                         % (ISF_PHASES, CHECK_EVERY, CHECK_STEP))
     order = []
     for block in range(ISF_PHASES // CHECK_EVERY):
         first = block * CHECK_EVERY
@@ -788,9 +791,14 @@ def phase_noise_figures(tuned, measured, nodes, vring, charge, supply_isf):
     ]
 
 
-def measure_ring_noise(setup, block_text):
-    """Every figure of the bench, as (name, value) in print order."""
-    tuned = tune(setup)
+def measure_ring_noise(setup, block_text, tuned=None):
+    """Every figure of the bench, as (name, value) in print order.
+
+    A bench that has placed the 800 MHz code from its own DCO table passes it as tuned, with
+    the keys that tune returns, and the search and gain runs are left out.
+    """
+    if tuned is None:
+        tuned = tune(setup)
     measured = isf_run(setup, tuned)
     frequency = 1.0 / measured["period"]
     if abs(frequency / (TARGET_MHZ * 1e6) - 1.0) > TARGET_TOLERANCE:

@@ -145,6 +145,32 @@ class RawFiles(unittest.TestCase):
                 noise.read_raw(path)
 
 
+class KickPlan(unittest.TestCase):
+    def test_every_phase_once_and_the_checks(self):
+        period = 1.25e-9
+        kicks = ring_noise.kick_plan(10e-9, period)
+        blocks = ring_noise.ISF_PHASES // ring_noise.CHECK_EVERY
+        self.assertEqual(len(kicks), ring_noise.ISF_PHASES + 2 * blocks)
+        uses = [use for _, _, use in kicks]
+        self.assertEqual(uses.count("isf"), ring_noise.ISF_PHASES - (blocks - 1))
+        self.assertEqual(uses.count("check"), blocks)
+        for (time, charge, use), (later, _, _) in zip(kicks, kicks[1:]):
+            self.assertGreaterEqual(later - time, ring_noise.CYCLES_PER_KICK * period - 1e-18)
+            self.assertEqual(charge < 0, use in ("lead", "check"))
+        phases = sorted(round(((time - 10e-9) / period) % 1.0 * ring_noise.ISF_PHASES) % ring_noise.ISF_PHASES
+                        for time, _, use in kicks if use in ("isf", "after"))
+        self.assertEqual(phases, list(range(ring_noise.ISF_PHASES)))
+
+    def test_uneven_blocks_fail(self):
+        saved = ring_noise.CHECK_EVERY
+        ring_noise.CHECK_EVERY = 5
+        try:
+            with self.assertRaises(ValueError):
+                ring_noise.kick_plan(0.0, 1.25e-9)
+        finally:
+            ring_noise.CHECK_EVERY = saved
+
+
 BLOCKS = """.subckt bias vdd vss en pbias nbias
 .ends bias
 .subckt dco_core vdd vss en pbias vring r0p r0n r1p r1n
