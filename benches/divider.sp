@@ -79,14 +79,14 @@ set points = 12
 
 * RATIO AND DUTY
 * The divider must count right from the fastest to the slowest oscillator. Band 0 at fine 1023
-* is fastest at ff, 125 C, 1.89 V with low passives (1334.1 MHz settled), and band 31 at fine 0
-* slowest at ss, -40 C, 1.71 V with high passives (198.4 MHz). A deck cannot tell its corner,
-* so every corner runs 1.4 GHz at N = 12, 16 and 20 and 190 MHz at N = 20, which lie outside
-* both. The two fb periods from the first rise after the sync release at 5 ns are checked one
-* at a time, so a single wrong period cannot hide in an average. Every run starts from zero
-* node voltages (uic), because the floating TSPC outputs leave the operating point singular,
-* and edges are only counted after 5 ns. Ring edges take a tenth of the period, and no less
-* than 100 ps.
+* is fastest at ff, 125 C, 1.89 V with low passives (1334.1 MHz), and band 31 at fine 0 slowest
+* at ss, -40 C, 1.71 V with high passives (198.4 MHz, both settled in the dco_drift sims). A
+* deck cannot tell its corner, so every corner runs 1.4 GHz at N = 12, 16 and 20 and 190 MHz
+* at N = 20, which lie outside both. The two fb periods from the first rise after the sync
+* release at 5 ns are checked one at a time, so a single wrong period cannot hide in an
+* average. Every run starts from zero node voltages (uic), because the floating TSPC outputs
+* leave the operating point singular, and edges are only counted after 5 ns. Ring edges take
+* a tenth of the period, and no less than 100 ps.
 foreach frequency 1.4e9 190e6
   let period_in = 1 / $frequency
   let edge = period_in / 10
