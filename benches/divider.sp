@@ -73,8 +73,8 @@ set duty_min = 100
 set duty_max = 0
 set skew_max = 0
 
-* Step bound in points per input period. Twice as many points moved the duty by 0.05 % and
-* the latency by 0.02 ns at tt, and the edges of the logic set most of the steps anyway.
+* Step bound in points per input period. Twice as many points moved the duty by up to 0.12 %
+* and the latency by 0.02 ns at tt and ff, and the edges of the logic set most steps anyway.
 set points = 12
 
 * RATIO AND DUTY
