@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy
 
-from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment, core_instance,
-                       RING_PUSH, fail, figures_in, header, line_sources, measure, need,
-                       place_band, run_bench, run_ngspice, window_frequencies, write_ring_core)
+from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment, code_lines,
+                       core_instance, RING_PUSH, fail, figures_in, header, line_sources, measure,
+                       need, place_band, run_bench, run_ngspice, window_frequencies,
+                       write_ring_core)
 
 COSIM = ROOT / "build" / "cosim" / "controller.vvp"
 RTL = ROOT / "rtl"
@@ -40,6 +41,16 @@ RING_START_WAIT = 30e-9
 TUNE_SETTLE = 5e-9
 TUNE_MEASURE = 10e-9
 
+# RING START
+# At the operating point the ring is stalled and vring sits near 1.43 V at tt. When the ring
+# starts, vring falls by some 90 mV, which pulls the filtered header gate down by 0.7 mV
+# through the header's overlap capacitance. The gate then recovers through the filter over
+# microseconds, and the ring drifts by about -5 ppm a ns (tt, band 4, code 441). On silicon
+# this happens in the bias wait, so every deck of this bench starts with vring preset to its
+# running level, read from the tuning windows and, for the transistor decks, from the curve
+# deck at the start code.
+RING_SUPPLY = "xcore.vring"
+
 # FINE CURVE, DRIFT AND TAIL
 # The ring starts at the band's estimated preset, steps up by TAIL_STEP codes and then
 # walks the table down, so the drift from the operating point and the slow tail of a code
@@ -70,17 +81,26 @@ EDGE_SHARPNESS = 80              # tanh gain on sin(2 pi phase), about 80 ps edg
 # on the fourth falling edge and the first decision is taken at the next rising edge.
 TRANSISTOR_RESET_RELEASE = 2e-9
 TRANSISTOR_RELEASE = 3.5 * REFERENCE_PERIOD + 1e-9
-FINAL_DECISIONS = 7
-STEP_DECISIONS = 13
+FINAL_DECISIONS = 6
+STEP_DECISIONS = 12
 HOLD_WINDOW = 64                 # longer than the run, so no gear changes by itself
 PLACEMENT_END = 4e-9             # after the first feedback edge
-LINE_SWITCH = 1.5e-9             # controller lines leave the operating point
+LINE_DROP = 10e-12               # preset lines fall to the controller's idle outputs
+LINE_SWITCH = 1.5e-9             # and come back when d_cosim gives its first outputs
+# The first feedback edge is placed this late, so the final-gear decisions see more than
+# PHASE_LIMIT_PS and are judged against the phase, not only by the code steps that follow.
+START_PHASE_ERROR = 85e-12
+FIRST_EDGE_LIMIT = 100e-12
+# A new preset moves the first feedback edge by a few ps a code, so the placement is moved by
+# the fitted ring and run again only for a larger move.
+PLACEMENT_MOVE_LIMIT = 50e-12
 
 # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. Here that rejected 30 % of
 # the time points and made the ring period no more accurate, since its error follows the step
 # bound. The transistor decks therefore set trtol back with xtrtol and bound the step instead.
-# The curve deck has no XSPICE device and runs at the same bound.
-TRANSISTOR_MAX_STEP = 1 / (TARGET_MHZ * 1e6) / 80    # 80 points a ring period
+# The curve deck has no XSPICE device and runs at the same bound, so the curve and the
+# transistor run read the period equally long (about 0.1 % at 64 points a ring period).
+TRANSISTOR_MAX_STEP = 1 / (TARGET_MHZ * 1e6) / 64
 
 # WHOLE LOOP (make loop)
 WHOLE_GEAR_WINDOWS = [16, 8, 8, 8]
@@ -156,7 +176,8 @@ def reference_source(supply, stop, shifts):
 
 
 # TUNING DECKS
-def tuning_deck(environment, workdir, name, supply, windows, stop, max_step=None):
+def tuning_deck(environment, workdir, name, supply, windows, stop, max_step=None,
+                ring_supply=None):
     """Ring, DAC and bias of ring_core at fixed codes, started with stage 0 pushed apart.
 
     The operating point converges only with 1 Gohm from every node to ground (rshunt, a few
@@ -164,6 +185,7 @@ def tuning_deck(environment, workdir, name, supply, windows, stop, max_step=None
     """
     core = write_ring_core(workdir)
     bound = "" if max_step is None else " 0 %.4e" % max_step
+    start = RING_PUSH if ring_supply is None else running_start(ring_supply)
     deck = workdir / (name + ".sp")
     deck.write_text("""Buttress-Gear open-loop tuning at the loop's corner
 %s
@@ -175,18 +197,51 @@ vref ref_in 0 0
 %s
 .control
 set num_threads=1
-save v(clk_out)
+save v(clk_out) v(%s)
 tran 25p %.4e%s
 let points = length(time)
 echo "time_points = $&points"
 set wr_singlescale
 set wr_vecnames
-wrdata %s_wave.txt v(clk_out)
+wrdata %s_wave.txt v(clk_out) v(%s)
 .endc
 .end
 """ % (header(environment, core=core), supply, line_sources(windows, supply),
-       core_instance("ring_core"), RING_PUSH, stop, bound, name))
+       core_instance("ring_core"), start, RING_SUPPLY, stop, bound, name, RING_SUPPLY))
     return deck
+
+
+def running_start(ring_supply):
+    """Stage 0 pushed apart, with vring at its running level."""
+    return RING_PUSH + "\n.ic v(%s)=%.5f" % (RING_SUPPLY, ring_supply)
+
+
+def window_means(path, name, windows):
+    """Mean of a wave column over each (start, stop) window."""
+    sums = [[0.0, 0] for _ in windows]
+    for time, level in wave_columns(path, [name]):
+        for index, (start, stop) in enumerate(windows):
+            if start <= time < stop:
+                sums[index][0] += level
+                sums[index][1] += 1
+    if any(count == 0 for _, count in sums):
+        fail("a window of %s holds no point of %s" % (Path(path).name, name))
+    return [total / count for total, count in sums]
+
+
+def ring_supply_estimate(tune_means, band, fine):
+    """vring of the running ring at a band and code, from the tuning windows."""
+    def at_band(code_band):
+        value = 0.0
+        for index, node in enumerate(TUNE_BANDS):
+            weight = 1.0
+            for other in TUNE_BANDS[:index] + TUNE_BANDS[index + 1:]:
+                weight *= (code_band - other) / (node - other)
+            value += weight * tune_means[(node, 512)]
+        return value
+
+    slope = (tune_means[(SLOPE_BAND, 1023)] - tune_means[(SLOPE_BAND, 0)]) / 1023
+    return at_band(band) + slope * (fine - 512)
 
 
 def tune_windows(plan, measure_time):
@@ -342,20 +397,29 @@ def run_tuning(environment, workdir, supply):
     points = need(figures, "time_points")
     band, estimate = place_band(read_table(workdir, "tune", schedule), TARGET_MHZ,
                                 tuple(TUNE_BANDS), SLOPE_BAND)
+    spans = [tuple(float(field) for field in row.split()[:2]) for row in schedule]
+    tune_means = dict(zip(plan, window_means(workdir / "tune_wave.txt", "v(%s)" % RING_SUPPLY,
+                                             spans)))
 
     # FINE CURVE
     # The curve deck runs at the transistor run's step bound, because a 25 ps step reads the
-    # period about 0.2 % long. Its lines leave the operating point at code 0 and band 0 as the
-    # controller's do in the transistor run, so the drift that follows is the same.
+    # period about 0.2 % long. Its operating point is at the start code with vring at its
+    # running level, and its lines drop to band 0 and code 0 until LINE_SWITCH, as the
+    # controller's do in the transistor run.
     estimate = min(max(estimate, CURVE_SPAN), 1023 - TAIL_STEP)
+    start_supply = ring_supply_estimate(tune_means, band, estimate)
     steps, samples, stop = curve_plan(estimate)
-    windows = [(0.0, 0, 0, 1)] + [(max(time, LINE_SWITCH), band, code, 1) for time, code in steps]
+    windows = [(0.0, band, estimate, 1), (LINE_DROP, 0, 0, 1)]
+    windows += [(max(time, LINE_SWITCH), band, code, 1) for time, code in steps]
     schedule = ["%.4e %.4e %d %d" % (start, end, band, code) for start, end, code in samples]
     (workdir / "curve_schedule.txt").write_text("\n".join(schedule) + "\n")
     figures, curve_seconds = run_ngspice(tuning_deck(environment, workdir, "curve", supply, windows,
-                                                     stop, TRANSISTOR_MAX_STEP), workdir)
+                                                     stop, TRANSISTOR_MAX_STEP, start_supply),
+                                         workdir)
     seconds += curve_seconds
     points += need(figures, "time_points")
+    ring_supply = window_means(workdir / "curve_wave.txt", "v(%s)" % RING_SUPPLY,
+                               [(DRIFT_START, DRIFT_TIME)])[0]
     frequencies = window_frequencies(workdir / "curve_wave.txt", workdir / "curve_schedule.txt",
                                      len(samples))
     middle = TRANSISTOR_RELEASE + (FINAL_DECISIONS / 2 + 1) * REFERENCE_PERIOD
@@ -373,7 +437,8 @@ def run_tuning(environment, workdir, supply):
     if slope <= 0:
         fail("the fine code does not raise the frequency near code %d in band %d" % (fine, band))
     return {"band": band, "fine": fine, "estimate": estimate, "fit": fit, "slope_mhz": slope,
-            "cpu_s": seconds, "time_points": points}
+            "cpu_s": seconds, "time_points": points, "start_supply": start_supply,
+            "ring_supply": ring_supply}
 
 
 # CONTROLLER IMAGE
@@ -664,8 +729,20 @@ def state_at(path, time):
 
 
 # TRANSISTOR DECKS
+def preset_lines(band, fine, supply):
+    """Operating point of the controller's lines at the preset codes.
+
+    d_cosim gives its outputs only after its first input event, so without this the operating
+    point has band 0 and code 0, and the ring starts from a vring far from the preset vring.
+    """
+    levels = code_lines(band, fine)
+    names = ["band%d" % bit for bit in range(5)] + ["t%d" % line for line in range(31)]
+    names += ["b%d" % bit for bit in range(5)] + ["sel0", "sel1"]
+    return ".ic " + " ".join("v(%s)=%g" % (name, levels[name] * supply) for name in names)
+
+
 def transistor_deck(environment, workdir, name, supply, link, stop, step_time, start_running,
-                    placement=0.0, placement_time=0.0):
+                    placement=0.0, placement_time=0.0, preset=None):
     """Every analog block on transistors and the controller in d_cosim through kit buffers."""
     ports = " ".join(["ref_clk", "early", "rst_n", "reg_write"]
                      + ["reg_addr%d" % bit for bit in range(4)]
@@ -689,6 +766,9 @@ def transistor_deck(environment, workdir, name, supply, link, stop, step_time, s
                            "xbias_en_tie tie 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2",
                            "xring_en_tie tie 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2"])
         saves += " v(bias_en_controller) v(ring_en_controller)"
+        if preset is not None:
+            start += "\n" + preset_lines(*preset[:2], supply)
+            start += "\n.ic v(%s)=%.5f" % (RING_SUPPLY, preset[2])
     shifts = [(placement_time, placement), (step_time, placement + PHASE_STEP)]
     deck = workdir / (name + ".sp")
     deck.write_text("""Buttress-Gear transistor loop
@@ -761,7 +841,8 @@ def run_placement(environment, workdir, supply, tuned):
     link = link_with_image(workdir, image)
     reset_vectors(workdir)
     stop = TRANSISTOR_RELEASE + REFERENCE_PERIOD / 2 + PLACEMENT_END
-    deck = transistor_deck(environment, workdir, "placement", supply, link, stop, 1.0, True)
+    deck = transistor_deck(environment, workdir, "placement", supply, link, stop, 1.0, True,
+                           preset=(tuned["band"], tuned["fine"], tuned["ring_supply"]))
     figures, seconds = run_ngspice(deck, workdir)
     check_release(figures, TRANSISTOR_RELEASE)
     check_enables(figures, supply)
@@ -773,6 +854,7 @@ def run_placement(environment, workdir, supply, tuned):
     schedule.write_text("%.4e %.4e %d %d\n" % (RING_START_WAIT, release, tuned["band"], tuned["fine"]))
     ring_mhz = window_frequencies(wave, schedule, 1)[0]
     return {"placement": feedback - reference, "release": release,
+            "feedback_after_release": feedback - release,
             "divider_delay": feedback - release - (DIVIDE / 2) / (ring_mhz * 1e6),
             "ring_mhz": ring_mhz, "window": (RING_START_WAIT, release), "cpu_s": seconds,
             "time_points": need(figures, "time_points")}
@@ -791,7 +873,7 @@ def place(environment, workdir, supply, tuned):
     The curve comes from ring_core, while the placement deck runs the whole core with the
     controller. Its ring reading before the release scales the curve, and the preset is
     taken again from the scaled curve. A new preset moves the ring's phase at the release,
-    so the placement is then run again.
+    so the placement is then moved, or run again where the move is large.
     """
     fit = tuned["fit"]
     placed = run_placement(environment, workdir, supply, tuned)
@@ -802,14 +884,40 @@ def place(environment, workdir, supply, tuned):
     runs = 1
     if fine != tuned["fine"]:
         tuned["first_fine"] = tuned["fine"]
+        moved = moved_placement(placed, fit, tuned["fine"], fine)
         tuned["fine"] = fine
-        placed = run_placement(environment, workdir, supply, tuned)
-        seconds += placed["cpu_s"]
-        runs = 2
+        if moved is None:
+            placed = run_placement(environment, workdir, supply, tuned)
+            seconds += placed["cpu_s"]
+            runs = 2
+        else:
+            placed = moved
     tuned["scale"] = scale
     placed.update({"cpu_s": seconds, "runs": runs, "scale": scale,
                    "predicted_mhz": model_frequency(fit, fine, *placed["window"], scale)})
     return placed
+
+
+def moved_placement(placed, fit, old, new):
+    """Placement at a new preset from the old one, or None where it must be run again.
+
+    The ring runs from time 0 at the new code, so every ring edge up to the first feedback edge
+    moves in proportion to its time. The divider counts the same edges unless one of them
+    crosses its restart, which a small move makes unlikely and the transistor run's first-edge
+    check would show.
+    """
+    ratio = model_frequency(fit, new, *placed["window"]) / model_frequency(fit, old, *placed["window"])
+    feedback = placed["release"] + placed["feedback_after_release"]
+    shift = feedback * (1 / ratio - 1)
+    if abs(shift) > PLACEMENT_MOVE_LIMIT:
+        return None
+    moved = dict(placed)
+    moved["placement"] = placed["placement"] + shift
+    moved["ring_mhz"] = placed["ring_mhz"] * ratio
+    moved["divider_delay"] = (placed["feedback_after_release"] + shift
+                              - (DIVIDE / 2) / (moved["ring_mhz"] * 1e6))
+    moved["moved_ps"] = shift * 1e12
+    return moved
 
 
 def first_rise_time(path, name, after, threshold):
@@ -838,7 +946,8 @@ def run_transistor(environment, workdir, supply, tuned, placed):
     step_time = select_fall + 3e-9 + placed["placement"]
     stop = select_fall + placed["placement"] + (STEP_DECISIONS + 0.5) * REFERENCE_PERIOD + 2e-9
     deck = transistor_deck(environment, workdir, "transistor", supply, link, stop, step_time, True,
-                           placed["placement"], release + 1e-9)
+                           placed["placement"] - START_PHASE_ERROR, release + 1e-9,
+                           (tuned["band"], tuned["fine"], tuned["ring_supply"]))
     figures, seconds = run_ngspice(deck, workdir)
     check_release(figures, release)
     check_enables(figures, supply)
@@ -858,6 +967,9 @@ def run_transistor(environment, workdir, supply, tuned, placed):
     first_line = phases.splitlines()[0].split() if phases.strip() else []
     if len(first_line) != 3 or first_line[2] == "slip":
         fail("no first feedback edge in the transistor run")
+    if abs(float(first_line[2]) * 1e-12) > FIRST_EDGE_LIMIT:
+        fail("the first feedback edge lands %s ps from its reference edge, so the transistor run "
+             "does not start in lock" % first_line[2])
     return {"figures": figures, "count": counted, "corrections": judged, "step": step,
             "first_edge_ps": float(first_line[2]), "state": state_at(wave, step_time),
             "final_judged": final_gear_judged(workdir / "transistor_corrections.csv"),
@@ -946,6 +1058,8 @@ def report_tuning(tuned):
     print("tail_tau_ns = %.0f" % (fit["tau"] * 1e9))
     print("quick_tail_pct = %.2f" % (100 * fit["quick"]))
     print("quick_tail_tau_ns = %.0f" % (fit["quick_tau"] * 1e9))
+    print("ring_supply_estimate_v = %.4f" % tuned["start_supply"])
+    print("ring_supply_v = %.4f" % tuned["ring_supply"])
     print("tuning_time_points = %d" % tuned["time_points"])
     print("tuning_cpu_s = %.1f" % tuned["cpu_s"])
 
@@ -1001,8 +1115,11 @@ def main():
     print("fine_lock = %d" % tuned["fine"])
     print("curve_scale_ppm = %.0f" % (1e6 * (placed["scale"] - 1)))
     print("placement_runs = %d" % placed["runs"])
-    print("placement_model_error_ppm = %.0f"
-          % (1e6 * (placed["predicted_mhz"] / placed["ring_mhz"] - 1)))
+    if "moved_ps" in placed:
+        print("placement_moved_ps = %.1f" % placed["moved_ps"])
+    else:
+        print("placement_model_error_ppm = %.0f"
+              % (1e6 * (placed["predicted_mhz"] / placed["ring_mhz"] - 1)))
     print("divider_delay_ps = %.1f" % (placed["divider_delay"] * 1e12))
     print("reference_placement_ps = %.1f" % (placed["placement"] * 1e12))
     print("placement_ring_mhz = %.3f" % placed["ring_mhz"])
