@@ -33,16 +33,17 @@ buffers, with stage 0 pushed apart at the operating point.
 
 - The first deck places 800 MHz. Bands 0, 16 and 31 at fine code 512 and
   band 16 at codes 0 and 1023 give the band, because 1/f is close to linear
-  in the band code, and an estimate of the preset code.
+  in the band code, and an estimate of the preset code. Its windows also
+  give the running level of ``vring`` in each band.
 - The second deck (the curve deck) runs at the transistor run's step bound
-  of 1/80 of a ring period, because a 25 ps step reads the period about
-  0.2 % long. Its code lines leave the operating point at band 0 and code 0
-  1.5 ns into the run, as the controller's lines do in the transistor run,
-  so the drift that follows is the same. It holds the estimated code for
-  80 ns, steps up by 160 codes for 100 ns and then walks down through every
-  multiple of 32 within 192 codes of the estimate, 12 ns a code. The lines'
-  switch is followed by a quick rise of about 0.05 % over 20 ns, so the fit
-  takes the drift from 30 ns on.
+  of 1/64 of a ring period, because a 25 ps step reads the period about
+  0.2 % long. Its operating point is at the estimated code with ``vring``
+  preset to its running level (see `Ring start`_), and its lines drop to
+  band 0 and code 0 for the first 1.5 ns, as the controller's lines do in
+  the transistor run. It holds the estimated code for 80 ns, steps up by
+  160 codes for 100 ns and then walks down through every multiple of 32
+  within 192 codes of the estimate, 12 ns a code. The fit takes the drift
+  from 30 ns on.
 
 A joint least-squares fit over the windows of the curve deck gives:
 
@@ -54,13 +55,52 @@ A joint least-squares fit over the windows of the curve deck gives:
 - a quick tail of every code step, with a time constant of 2 to 16 ns.
 
 The curve is referred to the middle of the transistor run's final-gear
-cycles (213.5 ns), because a few hundred ns of record fix its value there far
+cycles (188.5 ns), because a few hundred ns of record fix its value there far
 better than after the drift has died out. For the same reason a 100 ns step
 does not separate the slow tail's fraction from its time constant. The fit
 looks for that time constant between 100 ns and 2 us, about twice the header
 filter's own, and the phase model extrapolates drift and tail beyond the
 record with it. The preset is the code where the curve, with both tails
 settled, reads 800 MHz.
+
+Ring start
+~~~~~~~~~~
+
+At the operating point the ring is stalled, and ``vring`` sits well above its
+running level (1.427 V against 1.340 V at tt, band 4, code 441). When the ring
+starts, ``vring`` falls and pulls the filtered header gate down by about
+0.7 mV through the header's overlap capacitance. The gate recovers through
+the 30 kohm filter over microseconds, so a ring started this way runs fast
+and drifts down. On silicon this happens during the bias wait, long before
+the loop is released.
+
+Every deck of the bench therefore presets ``vring`` at the operating point:
+the curve deck to the level read in the tuning windows, and the placement and
+transistor decks to the level that the curve deck reads at its start code
+over 30 to 80 ns. The transistor decks also preset the controller's lines to
+the preset codes, because d_cosim gives no output before its first input
+event. Scratch decks at tt (band 4, code 441, 200 ns, outside the bench)
+compared the starts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Ring from 10 to 200 ns (MHz)
+     - Drift (ppm a ns)
+   * - Stage 0 pushed apart
+     - 803.49 to 802.78
+     - -4.9
+   * - Header bypass held (the DCO benches' settled start)
+     - 801.95 to 799.12, settled after about 130 ns
+     - about -2 at 150 ns
+   * - Stage 0 pushed apart, ``vring`` preset to 1.3404 V
+     - 799.51 to 799.50, within 0.03 MHz
+     - under 0.1
+
+The held bypass settles the gate, but it also shorts the filter for 400 ns to
+1 us, and with it the slow tail of a code step, so the loop decks do not use
+it.
 
 Placement
 ~~~~~~~~~
@@ -71,7 +111,10 @@ phase at the divider restart is the one the transistor run will have.
 
 - The ring frequency before the release, against the fit, scales the curve
   to the whole core with the controller. If the scaled curve moves the
-  preset, the preset is taken again and the placement is run once more.
+  preset, the preset is taken again. Every ring edge up to the first
+  feedback edge then moves in proportion to its time, so the first feedback
+  edge is moved by the fitted frequency ratio, and the placement is run once
+  more only if that move exceeds 50 ps.
 - The first edges of ``fb`` and ``ref_clk`` after the release give the shift
   that the transistor run applies to every reference edge after the release.
 - The same edges and the ring frequency give the divider delay beyond N/2
@@ -111,16 +154,21 @@ compiled in the run folder with ``START_AT_RESET``, the tuned codes and a
 final-gear start. The bench ties ``bias_en`` and ``ring_en`` high through kit
 buffers of its own, because d_cosim gives its outputs only after its first
 input event, and requires the controller's own enables to stay high from
-10 ns on. The band and fine lines switch to the preset about 1.5 ns into the
+10 ns on. The band and fine lines start at the preset, fall to the
+controller's idle outputs at the start and come back about 1.5 ns into the
 run.
 
 - The divider restarts 89 ns into the run and the reference is placed from
-  the placement deck, so the first feedback edge lands near its reference
-  edge (``first_edge_error_ps``, feedback minus reference).
-- Seven decisions are taken in the final gear (beta 1, alpha 1/4).
+  the placement deck, so that the first feedback edge lands 85 ps after its
+  reference edge (``first_edge_error_ps``, feedback minus reference). The
+  bench fails if it lands more than 100 ps away. The offset keeps the phase
+  error of the final-gear decisions above the 50 ps at which a decision is
+  judged against the phase, because the final gear moves the code on only
+  some of its decisions.
+- Six decisions are taken in the final gear (beta 1, alpha 1/4).
 - A GEAR_SELECT write then puts the controller in gear 0 with its integral
   kept, and the reference steps 500 ps late on the next rising edge.
-- Thirteen decisions follow in gear 0, which is held by a 64-update window.
+- Twelve decisions follow in gear 0, which is held by a 64-update window.
   The controller's integral, gear and window count at the step are read from
   its monitor outputs.
 
@@ -154,45 +202,53 @@ Tuning run and placement:
      - ss
      - ff
    * - Band, estimated code, curve preset
-     - 4, 784, 758
-     - 1, 831, 781
-     - 9, 609, 588
+     - 4, 441, 450
+     - 1, 383, 367
+     - 9, 354, 369
+   * - Running vring, from the tuning windows and the curve deck (V)
+     - 1.3432, 1.3383
+     - 1.3134, 1.3098
+     - 1.3530, 1.3497
    * - Fine gain of the curve at the preset (ppm a code)
-     - 89.5
-     - 84.7
-     - 103.8
+     - 105.5
+     - 103.3
+     - 63.7
+   * - The same with both tails settled (ppm a code)
+     - 115.7
+     - 108.9
+     - 114.9
    * - Fit residual, rms (ppm)
-     - 15.8
-     - 9.1
-     - 11.0
+     - 6.6
+     - 6.6
+     - 32.2
    * - Drift at the start of the run (ppm a ns)
-     - -3.15
-     - 0.21
-     - -3.71
+     - -0.81
+     - -0.47
+     - -0.63
    * - Slow tail (% of a step, time constant in ns)
-     - 3.3, 2000
-     - -8.9, 814
-     - -4.7, 814
+     - 9.42, 2000
+     - 4.93, 2000
+     - 11.33, 2000
    * - Quick tail (% of a step, time constant in ns)
-     - 13.0, 8
-     - 12.2, 8
-     - 5.0, 8
+     - 0.22, 16
+     - 0.50, 16
+     - 69.10, 2
    * - Whole core against the curve (ppm)
-     - -27
-     - -312
-     - -89
-   * - Placement runs, lock code
-     - 1, 758
-     - 2, 785
-     - 2, 589
+     - -234
+     - -65
+     - -242
+   * - Lock code, placement moved by (ps)
+     - 452, -23.9
+     - 368, -11.1
+     - 371, -23.6
    * - Divider delay beyond N/2 ring periods (ps)
-     - -246
-     - 301
-     - -834
+     - -327
+     - 85
+     - -798
    * - Reference shift from the placement (ps)
-     - 290
-     - 902
-     - -323
+     - 215
+     - 690
+     - -291
 
 Settling run:
 
@@ -205,24 +261,24 @@ Settling run:
      - ff
    * - Gears 1, 2, 3 entered (cycles after the release)
      - 32, 48, 56
-     - 32, 40, 48
-     - 16, 24, 32
+     - 32, 64, 80
+     - 32, 40, 56
    * - Lock flag rises (cycles after the release)
-     - never
-     - 64
-     - 120
+     - 80
+     - 96
+     - 88
    * - ``locked_cycles`` (rows lock_transistors_tt, lock_transistors)
-     - 0
-     - 85
-     - 29
+     - 69
+     - 53
+     - 61
    * - Fine codes reached
-     - 646 to 854
-     - 673 to 913
-     - 477 to 653
+     - 340 to 548
+     - 272 to 480
+     - 259 to 467
    * - Phase error at the end (ps)
-     - 203.7
-     - 8.3
-     - -13.9
+     - 1.4
+     - 10.1
+     - -9.6
 
 Transistor run:
 
@@ -234,21 +290,21 @@ Transistor run:
      - ss
      - ff
    * - First feedback edge less its reference edge (ps)
-     - 0.2
-     - 0.1
-     - 0.4
+     - 86.0
+     - 90.5
+     - 87.5
    * - Decisions, judged (``transistor_cycles``)
-     - 20, 16
-     - 20, 16
-     - 20, 15
-   * - Judged decisions in the final gear (of 7)
-     - 3
-     - 3
-     - 2
+     - 18, 18
+     - 18, 18
+     - 18, 18
+   * - Judged decisions in the final gear (of 6)
+     - 6
+     - 6
+     - 6
    * - Unjudged decisions, of them in gear 0
-     - 4, 0
-     - 4, 0
-     - 5, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Feedback periods not 20 ring periods
      - 0
      - 0
@@ -258,53 +314,55 @@ Transistor run:
      - 0 (0, 0, 0)
      - 0 (0, 0, 0)
    * - Baseline before the step, spread (ps)
-     - 5.5, 18.7
-     - 20.2, 17.9
-     - 5.7, 19.0
+     - 75.8, 17.3
+     - 79.8, 19.8
+     - 74.3, 23.6
    * - Step seen at the detector (ps)
-     - -487
-     - -491
-     - -484
+     - -513
+     - -517
+     - -518
    * - First zero crossing after the step (ns)
-     - 77.09
-     - 80.94
-     - 73.89
+     - 79.27
+     - 80.83
+     - 78.92
    * - Undershoot before the second crossing (ps)
-     - 241
-     - 187
-     - 287
+     - 202
+     - 189
+     - 198
    * - Second zero crossing (ns)
-     - 166.79
-     - 157.41
-     - 174.09
+     - 151.01
+     - 150.30
+     - 149.97
    * - Integral at the step (LSB), gear, window count
-     - 757.25, 0, 0
-     - 785.25, 0, 0
-     - 588.75, 0, 0
+     - 453.50, 0, 0
+     - 369.50, 0, 0
+     - 372.50, 0, 0
 
 Notes on these figures:
 
-- At tt the settling run does not lock. It enters gear 3 at cycle 56, and
-  from then on the integral climbs at its full 1/4 code a cycle (code 787 to
-  807 over cycles 60 to 140) while the phase error grows to 271 ps. The
-  fitted drift from the operating point starts at -3.15 ppm a ns, about
-  0.9 code a cycle, and with its time constant at the fit's 2 us limit it
-  outruns the final gear's integral path for the whole run. At ss (0.21 ppm a ns) and ff
-  (-3.71 ppm a ns with an 814 ns time constant) the run locks. The drift comes from starting the ring
-  from preset voltages, so rows lock_transistors_tt and lock_transistors are
-  not met at tt in this revision.
-- In the final gear the placed reference keeps the phase within 28 ps, so
-  each decision there is judged only by the code step that follows it. With
-  alpha 1/4 the code moves on only some of them, and 3, 3 and 2 of the 7
-  final-gear decisions were judged at tt, ss and ff, fewer than the 5 the
-  transistor run aims at. Every gear-0 decision was judged.
-- The curve and its tails are referred to the transistor run's final-gear
-  cycles, so the slow tail and the drift beyond a few hundred ns are
-  extrapolations of the fit (see `Tuning run`_).
+- The settling run locks at every corner. With ``vring`` preset, the start
+  windows of the curve deck stay within 0.03 MHz at tt, and the drift that
+  the fit reports is its slow tail's ambiguity rather than a measured drift
+  (see the next note).
+- The fit puts the slow tail's time constant at the 2 us end of its search
+  at every corner, and it fits a drift with the same time constant. A 100 ns
+  step does not separate the tail's size from its time constant (see
+  `Tuning run`_), so the slow tail and the drift beyond a few hundred ns are
+  extrapolations of the fit.
+- At ff the curve deck's windows scatter by about 60 ppm, and the fit put the
+  quick tail at 69 % with a 2 ns time constant, which settles within every
+  window. The curve's own gain (63.7 ppm a code) and the quick tail then
+  trade off, and their settled sum, which the phase model uses, is close to
+  that of tt and ss.
+- Placed 85 ps late, the phase falls from the first edge's error to about
+  67 ps (tt) over the final gear, so every final-gear decision was judged
+  against the phase, and the code steps that followed were judged as well.
+  Every gear-0 decision was judged.
 - The step figures are times from the reference step and phase errors at
-  the detector inputs, feedback minus reference. They are the transistor
-  side of rows model_agreement and model_overshoot_agreement, which wait for
-  the loop model and stand in ``signoff/pending``.
+  the detector inputs, feedback minus reference. The baseline carries what
+  is left of the 85 ps start. They are the transistor side of rows
+  model_agreement and model_overshoot_agreement, which wait for the loop
+  model and stand in ``signoff/pending``.
 
 Swapped feedback inputs
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -312,7 +370,9 @@ Swapped feedback inputs
 To check that the bench sees an inverted detector, ``fb`` and ``fbb`` were
 swapped at the detector in a scratch copy of the project by a patch to
 ``analog/pll_core.spice`` that was never committed, and the loop bench was
-run at tt.
+run at tt. This was done on the bench's previous revision (seven
+final-gear decisions, the ring started from band 0 and code 0 with no
+``vring`` preset), so the column as drawn differs from `Results`_.
 
 .. list-table::
    :header-rows: 1
@@ -357,12 +417,74 @@ XSPICE devices. In the transistor run the error estimate, not the 25 ps
 limit, then set the step, and 30 % of the time points were rejected. The
 ring period's error follows the step limit alone (T = 1248.87 ps + 0.00373 h^2
 for a limit of h ps), so the tighter tolerance bought no accuracy. The
-transistor decks therefore set ``xtrtol=7``, limit the step to 1/80 of a ring
-period (15.6 ps) and use the KLU solver. The curve deck runs at the same
-limit.
+transistor decks therefore set ``xtrtol=7``, limit the step to 1/64 of a ring
+period (19.5 ps) and use the KLU solver. The curve deck runs at the same
+limit, so the curve and the transistor run read the period equally long, and
+the placement's scaling of the curve takes up what is left. The tolerances
+are the kit's defaults (reltol 1e-3).
 
-The costs below are CPU seconds of one ngspice thread, from the same runs,
-with the machine shared by other runs (load near 12 on eight cores), which
+The limit was 1/80 of a ring period before. We ran the whole bench at tt at
+both limits on this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - 1/80
+     - 1/64
+   * - Curve preset, lock code
+     - 446, 448
+     - 450, 452
+   * - Placement ring (MHz)
+     - 800.049
+     - 800.053
+   * - Fit residual, rms (ppm)
+     - 11.8
+     - 6.6
+   * - Divider delay beyond N/2 ring periods (ps)
+     - -328
+     - -327
+   * - Settling run: ``locked_cycles``, lock flag (cycle)
+     - 77, 72
+     - 69, 80
+   * - First feedback edge less its reference edge (ps)
+     - 88.3
+     - 86.0
+   * - Decisions, judged, final gear judged
+     - 18, 18, 6
+     - 18, 18, 6
+   * - Count errors, wrong corrections
+     - 0, 0
+     - 0, 0
+   * - Step seen at the detector (ps)
+     - -515
+     - -513
+   * - First zero crossing (ns)
+     - 79.00
+     - 79.27
+   * - Undershoot (ps)
+     - 202
+     - 202
+   * - Second zero crossing (ns)
+     - 151.45
+     - 151.01
+   * - Transistor run (points, CPU s)
+     - 35,759, 969
+     - 28,851, 957
+   * - Whole bench (CPU s)
+     - 1835
+     - 1729
+
+The step response agrees within 0.4 %, every decision is judged at both
+limits, and both settling runs lock. The scratch decks of `Ring start`_ read the ring 460 ppm slower at 1/64
+than at 1/80, as the formula above gives, and the window-to-window scatter of
+the readings fell from about 30 kHz to 5 kHz. The transistor run took 19 %
+fewer points at 1/64 but about the same CPU time (957 against 969 s on the
+shared machine), so the coarser limit saves mostly in the curve and
+placement decks.
+
+The costs below are CPU seconds of one ngspice thread, from the runs of
+`Results`_, with about six other simulations sharing the eight cores, which
 inflates them by a third or more.
 
 .. list-table::
@@ -373,48 +495,57 @@ inflates them by a third or more.
      - ss
      - ff
    * - Tuning run
-     - 27525 points, 584 s
-     - 26637 points, 523 s
-     - 28175 points, 624 s
+     - 23,163 points, 499 s
+     - 22,826 points, 464 s
+     - 24,050 points, 630 s
    * - Placement (s)
-     - 214
-     - 407
-     - 401
+     - 188
+     - 173
+     - 224
    * - Settling run
-     - 50820 points, 81 s
-     - 49652 points, 63 s
-     - 50908 points, 72 s
+     - 50,525 points, 84 s
+     - 49,476 points, 84 s
+     - 51,336 points, 85 s
    * - Transistor run
-     - 38982 points, 1158 s
-     - 39021 points, 1109 s
-     - 39372 points, 1269 s
+     - 28,851 points, 957 s
+     - 28,690 points, 930 s
+     - 29,477 points, 943 s
    * - Points per ring period, transistor run
-     - 80.8
-     - 80.8
-     - 81.6
+     - 65.2
+     - 64.8
+     - 66.6
    * - Whole bench (s)
-     - 2036
-     - 2101
-     - 2368
+     - 1729
+     - 1651
+     - 1882
+   * - Whole bench in CI on the revision before (s)
+     - 2378
+     - 2281
+     - 2605
 
-The architecture's budget for the loop bench is about 45 CPU-minutes over
-the three corners, and these runs take well over twice that. Most of it is
-the transistor run, whose 20 judged cycles after a 3.5-cycle start cost
-about 30 ms a time point, and the curve deck, which needs some 300 ns of ring
-at the transistor run's step. The savings already taken are:
+The architecture's budget for the loop bench is about 45 CPU-minutes over the
+three corners. These runs take 88 CPU-minutes, against 121 in CI on the
+revision before. The savings of this revision are:
 
-- the tuning decks simulate ``ring_core`` and not the whole core, which
-  halves their cost a point,
-- the band placement keeps the 25 ps step, and only the curve deck runs at
-  the transistor run's step,
-- the gain deck and its separate divider-delay pulse are gone, because the
-  placement deck gives the divider delay on the transistor run's own start,
-- the transistor run stops one cycle after its last judged decision.
+- the step limit of 1/64 of a ring period, about 6 % of the bench at tt,
+- the moved placement, which replaces the second placement run that every
+  corner needed (about 230 s),
+- 6 decisions in the final gear and 12 in gear 0 instead of 7 and 13,
+  which still give at least 5 judged final-gear decisions and 12 cycles
+  after the step, with the step response through its second zero crossing.
 
-The placement deck runs a second time wherever the whole core moves the
-preset, which costs about 220 s. Its 88 ns before the release are the
-reset synchroniser and the ``div_sync`` pulse, which a shorter reset could
-cut by a cycle.
+The savings taken before are that the tuning decks simulate ``ring_core``
+and not the whole core, which halves their cost a point, that the band
+placement keeps the 25 ps step, that the placement deck gives the divider
+delay on the transistor run's own start, and that the transistor run stops
+one cycle after its last judged decision.
+
+The transistor run is now over half of the bench, at about 33 ms a time
+point. Its 88 ns before the release are the reset synchroniser and the
+``div_sync`` pulse. Releasing the reset before the first reference edge would
+cut a cycle from both the placement deck and the transistor run (about 85 s a
+corner), and the curve deck's 80 ns at its start code could be shortened now
+that the start does not drift. Neither has been run.
 
 Whole loop
 ----------
