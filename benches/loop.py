@@ -42,13 +42,10 @@ TUNE_SETTLE = 5e-9
 TUNE_MEASURE = 10e-9
 
 # RING START
-# At the operating point the ring is stalled and vring sits near 1.43 V at tt. When the ring
-# starts, vring falls by some 90 mV, which pulls the filtered header gate down by 0.7 mV
-# through the header's overlap capacitance. The gate then recovers through the filter over
-# microseconds, and the ring drifts by about -5 ppm a ns (tt, band 4, code 441). On silicon
-# this happens in the bias wait, so every deck of this bench starts with vring preset to its
-# running level, read from the tuning windows and, for the transistor decks, from the curve
-# deck at the start code.
+# The stalled ring at the operating point holds vring about 90 mV above its running level.
+# Its fall at the start pulls the filtered header gate down through the header's overlap
+# capacitance, and the ring then drifts for microseconds (-5 ppm a ns at tt). Every deck
+# therefore presets vring to its running level, as the bias wait leaves it on silicon.
 RING_SUPPLY = "xcore.vring"
 
 # FINE CURVE, DRIFT AND TAIL
