@@ -542,10 +542,13 @@ one cycle after its last judged decision.
 
 The transistor run is now over half of the bench, at about 33 ms a time
 point. Its 88 ns before the release are the reset synchroniser and the
-``div_sync`` pulse. Releasing the reset before the first reference edge would
-cut a cycle from both the placement deck and the transistor run (about 85 s a
-corner), and the curve deck's 80 ns at its start code could be shortened now
-that the start does not drift. Neither has been run.
+``div_sync`` pulse. We tried releasing the reset at 0.5 ns, before the first
+reference edge, which would cut a cycle from the placement deck and the
+transistor run. The controller then never left reset, because Icarus saw
+no clock edge while ``rst_n`` was low, so the asynchronous reset never ran
+and ``div_sync`` stayed low (placement deck at tt, 80 ns). The curve deck's
+80 ns at its start code could be shortened now that the start does not
+drift, which has not been run.
 
 Whole loop
 ----------
