@@ -544,11 +544,12 @@ The transistor run is now over half of the bench, at about 33 ms a time
 point. Its 88 ns before the release are the reset synchroniser and the
 ``div_sync`` pulse. We tried releasing the reset at 0.5 ns, before the first
 reference edge, which would cut a cycle from the placement deck and the
-transistor run. The controller then never left reset, because Icarus saw
-no clock edge while ``rst_n`` was low, so the asynchronous reset never ran
-and ``div_sync`` stayed low (placement deck at tt, 80 ns). The curve deck's
-80 ns at its start code could be shortened now that the start does not
-drift, which has not been run.
+transistor run. The controller's lines then never left their idle levels
+(fine code 0 and ``div_sync`` low through the 80 ns of the placement deck at
+tt). We did not look further into it. The original release at 2 ns lets a
+reference edge arrive while ``rst_n`` is low, which the co-simulated reset
+may need. The curve deck's 80 ns at its start code could be shortened now
+that the start does not drift, which has not been run.
 
 Whole loop
 ----------
