@@ -626,6 +626,65 @@ Transistor loop
    undershoot by the second crossing, and fails when the record ends before
    it.
 
+**Settling run did not lock at tt**
+   *Cause.* Every loop deck started the ring from its stalled operating
+   point, where ``vring`` sat 86 mV above its running level (1.427 V against
+   1.340 V at tt, band 4, code 441). When the ring started, ``vring`` fell and
+   pulled the filtered header gate 0.7 mV down through the header's overlap
+   capacitance, and the gate recovered through the filter over microseconds.
+   A scratch deck started this way drifted by -4.9 ppm a ns over 200 ns, which
+   the curve fit read as -3.15 to -3.77 ppm a ns at tt. That is about 0.9 code
+   a cycle, against the quarter code a cycle of the final gear's integral
+   path, and the settling run reached gear 3 but never set lock. The held
+   header bypass of the DCO benches settles the gate in about 130 ns, but it
+   also shorts the filter and with it the slow tail of a code step.
+
+   *Fix.* Every loop deck presets ``vring`` to its running level. The curve
+   deck takes it from the tuning windows, and the placement and transistor
+   decks from the curve deck at its start code. The transistor decks also
+   preset the controller's lines, which d_cosim leaves low until its first
+   event. The scratch deck then held 799.50 MHz within 0.03 MHz over 200 ns.
+   The settling run locks at tt, ss and ff (69, 53 and 61 locked
+   cycles, loop sim).
+
+**Final-gear decisions judged only by the code steps**
+   *Cause.* With the first feedback edge placed within 1.3 ps of its
+   reference edge, the phase stayed within 17 to 28 ps in the final gear, under
+   the 50 ps at which a decision is judged against the phase. With alpha 1/4
+   the code moved on only some decisions, so 3, 3 and 2 of 7 were judged.
+
+   *Fix.* The reference is placed so that the first feedback edge lands 85 ps
+   late (86.0, 90.5 and 87.5 ps at tt, ss and ff), still within the 100 ps
+   of a start in lock, and the bench fails beyond 100 ps. The phase then stays
+   above 50 ps through the final gear, and all 6 final-gear decisions were
+   judged at tt, ss and ff.
+
+**Loop bench over its CPU budget**
+   *Cause.* The loop bench took 2378, 2281 and 2605 CPU-s at tt, ss and ff
+   (CI on 14f712a), 121 CPU-minutes against a budget of 45. The transistor
+   run (about 1230 s) and a second placement run at every corner (about
+   230 s) led.
+
+   *Attempt.* The step bound goes from 1/80 to 1/64 of a ring period in the
+   curve, placement and transistor decks, which then read the period about
+   0.05 % longer alike. At tt the whole bench at both bounds gave the same
+   judged decisions and lock, and step crossings within 0.4 % (79.00 and
+   79.27 ns, 151.45 and 151.01 ns), but the transistor run took 19 % fewer
+   points for about the same CPU time (957 against 969 s). A moved preset
+   moves the placement by the fitted frequency ratio instead of running it
+   again (first edges 1.0, 5.5 and 2.5 ps off the target at tt, ss and ff).
+   The transistor run takes 6 final-gear and 12 gear-0 decisions instead of
+   7 and 13. The bench now takes 1729, 1651 and 1882 CPU-s, 88 CPU-minutes
+   over the three corners, still over the budget. The transistor run is
+   about 950 s a corner of it, at 33 ms a time point.
+
+   A second attempt, not committed, released the reset at 0.5 ns, before
+   the first reference edge, to cut a reference cycle from the placement
+   deck and the transistor run (with the curve deck's start windows cut from
+   80 to 60 ns). At tt the controller's lines never left their idle levels
+   (fine code 0 and ``div_sync`` low through the 80 ns placement deck), so
+   the bench stopped on the missing release. The cause was not looked into.
+
 Benches
 -------
 
@@ -675,6 +734,21 @@ Divider bench
 
    *Fix.* The decks write ``rusage time`` to a file in the run folder and read
    the number back with ``tr -dc 0-9.`` in a backquote.
+
+**Divider restart not cleared in 5.3 ns**
+   *Cause.* A sync sweep of eight prescaled periods per restart left sync
+   high for 5.3 ns, and fb was still high at the last three releases, so
+   their latencies were read from the wrong edge.
+
+   *Fix.* Nine prescaled periods per restart (7.8 ns high), and the bench
+   now fails when fb is high at a release.
+
+**Divider run at 190 MHz ended before its last fb rise**
+   *Cause.* The run length allowed 4 ns for the latency after the release,
+   but at 190 MHz the first fb rise can come one prescaled period (10.5 ns)
+   late, so the last checked rise fell outside the run and the count failed.
+
+   *Fix.* Every run is two input periods longer.
 
 DCO bench
 ~~~~~~~~~
@@ -866,6 +940,14 @@ Detector bench
    *Fix.* A 6 ps limit at reltol 1e-3, within 0.002 ps of reltol 1e-4 and
    0.3 ps of reltol 1e-5 at tt, ss and ff.
 
+**Detector tau lost with six halvings**
+   *Cause.* With six halvings the flip is known to 0.6 ps, so runs within
+   2 ps of it were left out of the fit. The window of 2 to 16 ps then held
+   too few runs, and tau was missing in 16 of 30 samples at tt.
+
+   *Fix.* The window reaches 32 ps. Tau is fitted in 28 of 30 samples at ss
+   and 23 of 30 at ff.
+
 Duty and detector cost
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -979,6 +1061,27 @@ Ring noise script
 
    *Fix.* Every transient of the script starts with ``vring`` near its
    running level.
+
+**Ring ISF at 100 points a period**
+   *Attempt.* Halving the ISF run's points (about 190 CPU-s saved a corner)
+   made kicks of opposite sign differ by 13 % of the peak ISF with 16 phases
+   and 14 % with 24 phases at tt, against the 10 % check and 1.5 % at 200
+   points. The edge fit's residual stayed at 0.025 ps, which points at the
+   kick's own response rather than the edge fit. The run keeps 200 points a
+   period and 24 phases.
+
+**Ring ISF at three cycles a kick**
+   *Attempt.* Three ring cycles a kick instead of four and 20 ns of settling
+   instead of 30 cut the ISF run from 379 to 261 CPU-s at tt, but the two
+   signs then differed by 4.9 % of the peak (1.5 % before) and L(1 MHz) read
+   -91.34 against -91.50 dBc/Hz, 11 % of its margin towards -90. The kicks'
+   slow tails reach further into the next segment, so four cycles are kept.
+
+**Ring noise at 12 frozen phases**
+   *Attempt.* Rerun on the CI run's ISF wave at tt, 12 phases read
+   L(1 MHz) -91.46 against -91.50 dBc/Hz (16 phases, which reproduced the
+   CI figure), 19 % less CPU, but the node flicker part moved from -126.6 to
+   -107.1 dBc/Hz, so the phase sum is under-sampled. 16 phases are kept.
 
 DAC bench
 ~~~~~~~~~
