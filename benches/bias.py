@@ -4,7 +4,7 @@ import sys
 import pll_bench as bench
 
 RELEASE = 2e-9                   # bias and ring enables rise together
-STOP = 4e-6                      # final part from 3.2 us, after the 3000 ns of ring_settling
+STOP = 3.4e-6                    # a ring still outside its band after 2.8 us fails the run
 TIME_STEP = 1e-9                 # edges cut the step, the stalled ring needs no finer one
 
 # A 200 ps step scatters the 50 ns frequency windows by about 0.2 %, the whole band, and
@@ -12,7 +12,7 @@ TIME_STEP = 1e-9                 # edges cut the step, the stalled ring needs no
 MAX_STEP = 100e-12
 
 WINDOW = 50e-9                   # averaging window of current and frequency
-FINAL = 0.8e-6                   # the last part of the run, taken as final
+FINAL = 0.6e-6                   # the last part of the run, taken as final
 CURRENT_BAND = 0.02
 FREQUENCY_BAND = 0.002
 HEADER = "@m.xcore.xdco.xheader.msky130_fd_pr__pfet_01v8[id]"
@@ -120,7 +120,7 @@ def window_means(times, values, start, stop, width):
                 high = values[cursor] + (values[cursor + 1] - values[cursor]) * (right - times[cursor]) / span
                 area += 0.5 * (low + high) * (right - left)
             cursor += 1
-        if times[0] > edge or times[-1] < end:
+        if times[0] > edge + 1e-15 or times[-1] < end - 1e-15:
             bench.fail("the waveform does not cover %.4g to %.4g s" % (edge, end))
         means.append((edge + width / 2, area / width))
         edge = end

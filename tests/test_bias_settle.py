@@ -32,6 +32,14 @@ means = bias.window_means(square_times, square, 10e-9, 190e-9, 20e-9)
 check(all(abs(value - 2.0) < 1e-3 for _, value in means), "square wave reads its mean")
 check(fails(lambda: bias.window_means(times, ramp, 50e-9, 150e-9, 20e-9)),
       "a window past the waveform fails")
+check(fails(lambda: bias.window_means(times, ramp, 50e-9, 100.1e-9, 50.1e-9)),
+      "a window 0.1 ns past the waveform fails")
+
+# A final window found by subtraction from the stop time ends a rounding error past the last
+# point (3.4 us less 0.6 us, plus 0.6 us), and still covers it.
+tail_times = [index * 0.1e-6 for index in range(35)]
+tail = bias.window_means(tail_times, [1.0] * 35, 3.4e-6 - 0.6e-6, 3.4e-6, 0.6e-6)
+check(len(tail) == 1 and abs(tail[0][1] - 1.0) < 1e-12, "final window at the stop time")
 
 # SETTLING
 # 1 - exp(-t / tau) is within 2 % from tau ln 50 on, and within 4 % from tau ln 25.
