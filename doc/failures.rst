@@ -148,6 +148,76 @@ bias
    temperature behaviour that the ring's rows need, so the design is kept
    and the row stays unmet (8.57 and 12.46 uA).
 
+**Ring current pushed up by vdd through the mirror drains**
+   *Cause.* The drains of the header unit, the header sink, the header and
+   the DAC output mirror follow vdd while their diodes do not. With vring
+   held at 1.3 V at ff, -40 C, the ring current rose by 1.74 % per 100 mV
+   at band 0, fine 1023 and by 1.18 % at band 31, fine 0. The DAC output
+   mirror at l=0.25 alone rose by 5.1 % per 100 mV, and the header unit by
+   0.6 %. Read settled, the ring moved by 1.14 % (tt) and 1.32 % (ff) per
+   100 mV.
+
+   *Fix.* A res_high_po from vdd into ``ctat_foot`` takes about 11 uA
+   from the CTAT follower at tt, so a unit on pbias falls by 1.2 % per
+   100 mV instead of rising by 0.4 %. The pbias diode has five units
+   instead of six to keep the unit current. The ``dco_supply`` sims read
+   0.478, 0.500 and 0.382 % per 100 mV at tt, ss and ff.
+
+**Core took 1.3 us to reach its current at ff, -40 C, 1.71 V**
+   *Cause.* The start-up kick let go about 100 ns after en, once ``nbias``
+   was up, but the core then filled about 22 pF of gate on ``core_n`` from
+   one mirror current. Its current grew exponentially, and the unit current
+   was still 36 % low at 700 ns and 19 % low at 1100 ns, when the bypass
+   timer opened.
+
+   *Fix.* A second leg, a source follower from vdd into ``core_n``, is
+   gated by a node that a sense device of a quarter of the diode pulls low
+   once the core passes about 4 uA. The unit current is within 1.2 % at
+   700 ns there, and the ``bias`` sims read bias_settling 800 ns (tt) and
+   1000 ns (ss), 1350 and 1700 ns before.
+
+**Bias bench at a 250 ps step bound**
+   *Attempt.* To cut the bench's CPU, the tt deck ran at a 250 ps step bound
+   with the frequency read from the crossings of ``r0p`` against ``r0n``
+   instead of the sharp ``clk_out`` edges. The run took 34,342 points
+   against 50,733 but 669 CPU-s against 582, and the 50 ns windows of the
+   final part scattered by 0.13 % (ring nodes) and 0.15 % (``clk_out``) sd
+   against 0.03 % at 100 ps, so the drift check failed. Gear at 250 ps was
+   stopped after 16 CPU-minutes without finishing. The bound stays at
+   100 ps. The scatter is in the simulated ring, not in the interpolation.
+
+**Bias bench run of 3.4 us failed its own coverage check**
+   *Cause.* The final window starts at the stop time less the final part,
+   and 3.4 us less 0.6 us plus 0.6 us ends a rounding error past the last
+   point, so ``window_means`` reported the wave as too short.
+
+   *Fix.* The coverage check allows 1 fs, and the unit tests hold a window
+   0.1 ns past the wave (fails) and the final window at the stop time
+   (passes).
+
+   *Fix (met).* The supply trim and the flatter mix of the bias (bias
+   section above) read ...
+
+- ``pbias`` carries the sum of a PTAT sink of 2.5 core currents from the
+  beta multiplier and a CTAT branch, the VGS of a wide NMOS held across its
+  own res_high_po by a follower, less a supply trim current. The beta
+  multiplier runs in deep weak inversion, where its current goes as one
+  over R, so the rise of the mix hardly moves with the resistor corner. The
+  PTAT share and the CTAT resistor's length (l=28.2) set the mix, and a unit
+  falls by 0.5 to 2.2 % from -40 to 125 C (dev deck at 1.8 V). The ring
+  still rises with temperature, because at a constant current its supply
+  falls with the threshold voltage when hot. Read settled, the rise is 0.29
+  to 9.38 % at ss and ff (``dco_drift`` sims).
+- The drains of the header chain and of the DAC output mirror follow vdd,
+  which raised the ring current by 1.2 to 1.7 % per 100 mV. A res_high_po
+  of about 115 kohm from vdd into the CTAT foot takes about 11 uA from the
+  follower at tt, so a unit on ``pbias`` falls by 1.2 % per 100 mV, and
+  the ring moves by 0.38 to 0.50 % per 100 mV (``dco_supply`` sims at tt,
+  ss and ff). A PMOS on ``disable`` opens the trim in standby.
+- Every unit on ``pbias`` is a low-threshold PMOS at W/L 6, and the
+  ``pbias`` diode has five of them, so ``pbias`` sits 0.8 V or more above
+  vss at 1.71 V and every sink below a unit stays saturated.
+
 dco_core
 --------
 
@@ -1253,6 +1323,11 @@ Rows not met
    the fraction that it raises band 0, and fine_range had about 10 %
    headroom at ss before the trim.
 
+   (6) The flatter mix of the bias (temperature_rise_high below) gives more
+   current cold and less hot, so both ends move the right way: band 0 at
+   ss, -40 C, 1.71 V reads 903.0 MHz and band 31 at ff, 125 C 437.7 MHz
+   (``dco_drift`` sims at ss and ff), and the row is met with 0.3 % to spare.
+
 **Supply pushing at ff, band 0, -40 C**
    *Attempts.* (1) Header at l=2 with the first bias: 1.2 to 1.5 % per
    100 mV. (2) Header at l=3 and cascodes in the bias: 0.96 to 1.05 % per
@@ -1271,9 +1346,11 @@ Rows not met
    while the header gate still recovered from the start, by an amount that
    depends on the supply.
 
-   *Fix.* None yet. The earlier attempts (header at l=2 and l=3, cascodes in
-   the bias) point at the DAC's output mirror at l=0.25 and the header's
-   drain swing with vdd.
+   *Fix (met at the third attempt).* A supply trim from vdd into the CTAT
+   foot of the bias (bias section above) makes a unit on ``pbias`` fall by
+   1.2 % per 100 mV, which cancels the rise through the mirror drains. The
+   ``dco_supply`` sims read 0.478, 0.500 and 0.382 % per 100 mV at tt, ss
+   and ff.
 
 **Rise of 11.1 % from -40 to 125 C at ss, settled (temperature_rise_high)**
    *Cause.* Read settled, band 31 at fine 0 at ss rises from 198.4 to
@@ -1283,6 +1360,8 @@ Rows not met
    spread over the corners is 9.9 % against the 10 % window (``dco_drift``
    sim at tt, ss and ff; tt reads 3.6 to 9.4 %).
 
-   *Fix.* None yet. The mix of PTAT and CTAT current in ``bias`` sets the
-   rise, and lowering every rise by about 1.1 % would meet both rows with
-   almost no room.
+   *Fix (met).* The CTAT resistor at l=28.2 instead of 29.6, with the supply
+   trim, lowers the unit current's change from -40 to 125 C by about 1.3 %
+   at tt and ss. The ``dco_drift`` sims read a rise of 2.14 to 8.18 % at
+   tt, 3.59 to 9.38 % at ss and 0.29 to 6.18 % at ff, so temperature_rise_low
+   keeps only 0.29 % at ff.

@@ -14,19 +14,25 @@ adds its current to the same node (``vring``). We set both by the bias.
 
 - ``pbias`` carries the sum of a PTAT sink of 2.5 core currents from the
   beta multiplier and a CTAT branch, the VGS of a wide NMOS held across its
-  own res_high_po by a follower. The beta multiplier runs in deep weak
-  inversion, where its current goes as one over R, so the rise of the mix
-  hardly moves with the resistor corner. The PTAT share and the CTAT
-  resistor's length set the mix, which holds the unit current within 0.1 to
-  1.3 % from -40 to 125 C. The ring then rises with temperature, because at
-  a constant current its supply falls with the threshold voltage when hot.
-  Read settled, the rise is 1.2 to 11.1 % over the corners (``dco_drift``
-  sims), over the 10 % of temperature_rise_high at ss.
-- Every unit on ``pbias`` is a low-threshold PMOS at W/L 6, so ``pbias`` sits
-  0.8 V or more above vss at 1.71 V and every sink below a unit stays
-  saturated. NMOS cascodes on ``nbias`` hold the drains of the degenerated
-  device and the PTAT sinks, which keeps the unit current within 0.2 % per
-  100 mV.
+  own res_high_po by a follower, less a supply trim current. The beta
+  multiplier runs in deep weak inversion, where its current goes as one
+  over R, so the rise of the mix hardly moves with the resistor corner. The
+  PTAT share and the CTAT resistor's length (l=28.2) set the mix, and a unit
+  falls by 0.5 to 2.2 % from -40 to 125 C (development deck at 1.8 V). The
+  ring still rises with temperature, because at a constant current its
+  supply falls with the threshold voltage when hot. Read settled, the rise
+  is 0.29 to 9.38 % at ss and ff (``dco_drift`` sims).
+- The drains of the header chain and of the DAC output mirror follow vdd,
+  which raised the ring current by 1.2 to 1.7 % per 100 mV. A res_high_po
+  of about 115 kohm from vdd into the CTAT foot takes about 11 uA from the
+  follower at tt, so a unit on ``pbias`` falls by 1.2 % per 100 mV, and
+  the ring moves by 0.38 to 0.50 % per 100 mV (``dco_supply`` sims at tt,
+  ss and ff). A PMOS on ``disable`` opens the trim in standby.
+- Every unit on ``pbias`` is a low-threshold PMOS at W/L 6, and the
+  ``pbias`` diode has five of them, so ``pbias`` sits 0.8 V or more above
+  vss at 1.71 V and every sink below a unit stays saturated. NMOS cascodes
+  on ``nbias`` hold the drains of the degenerated device and the PTAT
+  sinks.
 - The header chain uses long devices (l=6 sinks, l=3 diode and header) and a
   diode-to-header ratio of 4, and the header gate sits behind a 30 kohm
   res_high_po with 3 pF of MIM beside the header's own 29 pF, a corner near
@@ -66,9 +72,15 @@ The controller raises ``bias_en`` and ``ring_en`` together and waits 120
 reference cycles (3 us) before it releases the divider. The ``bias`` bench
 times that start on the real ring, DAC (code 512) and both D2S copies,
 latched, with no held node. It reads the header's own device current and the
-ring frequency from ``clk_out`` in 50 ns windows over 4 us at a 100 ps step
-bound, takes the last 0.8 us as final, and fails when that part still
+ring frequency from ``clk_out`` in 50 ns windows over 3.4 us at a 100 ps step
+bound, takes the last 0.6 us as final, and fails when that part still
 drifts. Band 31 is used because it runs slowest.
+
+The beta multiplier once filled about 22 pF of gate on ``core_n`` from one
+mirror current after the start-up kick let go, and at ff, -40 C, 1.71 V its
+current was still 20 % low when the bypass timer opened. A second start-up
+leg, a source follower from vdd into ``core_n``, now charges that node until
+a sense device of a quarter of the diode sees the core pass about 4 uA.
 
 .. list-table::
    :header-rows: 1
@@ -80,41 +92,34 @@ drifts. Band 31 is used because it runs slowest.
      - Bypass opens (ns)
      - CPU (s)
    * - tt
-     - 10.08
-     - 1350
-     - 2000
-     - 1525
-     - 661
+     - 10.21
+     - 800
+     - 1300
+     - 1297
+     - 512
    * - ss
-     - 8.96
-     - 1700
-     - 1950
-     - 2384
-     - 620
-   * - ss, -40 C, 1.71 V, high passives (5 us bench)
-     - 8.93
-     - 1550
-     - 2500
-     - 1713
-     - 1208
+     - 9.14
+     - 1000
+     - 1650
+     - 1960
+     - 551
+   * - ff
+     - 11.70
+     - 600
+     - 1100
+     - 897
+     - 1672
    * - ff, -40 C, 1.71 V
-     - 11.52
-     - fails (about 2900 from the wave)
-     - fails (1 % low at 3030)
-     - 1112
-     - about 1570
+     - 11.94
+     - 750
+     - 1250
+     - 951
+     - 1117
 
-These are ``signoff sim`` runs of the bench on the schematics (the tt run
-was the same deck run by hand on the files that ``signoff sim`` wrote). The
-unit current is read in place on the header's own unit, whose drain sits on
-the NMOS reference diode, 0.7 to 1.7 % below a unit at vdd/2, so ss reads
-8.96 uA against 9 uA. At ff and cold the timer trips while the unit current
-is still about 20 % low, and the rest of the error then drains through the
-filter with a time constant near 1 us. A timer scaled from the chain current
-opens 2.15 times later at ss than there, so it cannot serve both ends, and a
-trip on the header current reaching its level is the next step. The run at
-the ff sign-off corner had not finished after 36 CPU-minutes while other
-simulations loaded the machine, and its figures come from the CI run.
+These are ``signoff sim`` runs of the bench on the schematics, made while
+other simulations loaded the machine. The unit current is read in place on
+the header's own unit, whose drain sits on the NMOS reference diode, 0.7 to
+1.7 % below a unit at vdd/2. The figures of the CI run are in the README.
 
 Decks that judge the loop's dynamics keep ``RING_PUSH`` alone, because the
 shorted filter also removes the slow tail of a fine-code step (a few percent
