@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import re
 import sys
+from pathlib import Path
 
 import pll_bench as bench
 
@@ -15,16 +17,12 @@ RELATIVE_TOLERANCE = 5e-4
 BAND_TIME_STEP = 25e-12
 
 # SETTLING
-START_SETTLE = 120e-9            # from the settled start to the first window
 HOLD_BUDGET = 380e-9             # the bypass timer nears its threshold 400 ns after the start at ff, 125 C
-END_GAP = 40e-9                  # between the two windows of a band end
-END_WINDOW = 15e-9               # two periods of the slowest band at any corner
-END_AGREEMENT = 1000             # ppm between the two windows of a band end
 BAND_SETTLE = 2.5e-9
 CODE_SETTLE = 20e-9
 SWEEP_TO_END = 1500              # ppm between a sweep window and the settled band end
 WINDOW_PERIODS = 3.2             # bg_measure needs three rising edges
-PAIR_START_SETTLE = 150e-9
+PAIR_START_SETTLE = 15e-9        # from the preset start
 PAIR_SETTLE = 6e-9               # after a one-LSB step
 PAIR_PERIODS = 14                # whole periods and room to slide
 PAIR_AGREEMENT = 25              # ppm between the LSB of the two halves of a pair
@@ -60,11 +58,12 @@ def period_estimate(band, fine, ends):
 # SCHEDULE
 def sweep_plans(ends):
     """Band windows as (band, fine, settle, length), cut into runs that each end within
-    HOLD_BUDGET of their settled start.
+    HOLD_BUDGET of their start.
 
     The DAC output mirror settles slowly after a large code step, most of all at low codes,
     so the fine code changes as seldom as possible. Fine 0 is swept over every band, and
-    band 31 at fine 512 and fine 1023 back down.
+    band 31 at fine 512 and fine 1023 back down. The first run starts preset at its first
+    code, and each later run from the last state of the run before, as if the sweep went on.
     """
     codes = [(band, 0) for band in range(LAST_BAND + 1)]
     codes += [(LAST_BAND, 512), (LAST_BAND, LAST_FINE)]
@@ -73,29 +72,22 @@ def sweep_plans(ends):
     used = HOLD_BUDGET
     for index, (band, fine) in enumerate(codes):
         length = WINDOW_PERIODS * period_estimate(band, fine, ends)
-        settle = CODE_SETTLE if index and fine != codes[index - 1][1] else BAND_SETTLE
+        if index == 0:
+            settle = END_SETTLE
+        else:
+            settle = CODE_SETTLE if fine != codes[index - 1][1] else BAND_SETTLE
         if used + settle + length > HOLD_BUDGET:
             runs.append([])
             used = 0.0
-            settle = START_SETTLE
         runs[-1].append((band, fine, settle, length))
         used += settle + length
     return runs
 
 
 def pair_plan(band0_period):
-    """Pair windows, in a run of their own from the settled start at the first code."""
+    """Pair windows, in a run of their own preset from a start run at the first code."""
     return [(0, fine, PAIR_SETTLE if index else PAIR_START_SETTLE, PAIR_PERIODS * band0_period)
             for index, fine in enumerate(PAIR_SEQUENCE)]
-
-
-def ends_plan():
-    """Band 31 at fine 0, then band 0 at fine 1023, each read twice a gap apart."""
-    windows = []
-    for band, fine in ((LAST_BAND, 0), (0, LAST_FINE)):
-        windows.append((band, fine, START_SETTLE, END_WINDOW))
-        windows.append((band, fine, END_GAP, END_WINDOW))
-    return windows
 
 
 def timeline(windows):
@@ -158,8 +150,10 @@ def pair_step(readings):
 
 # DECK
 def write_deck(environment, workdir, supply, steps, stop, name, models=None,
-               time_step=TIME_STEP):
+               time_step=TIME_STEP, preset=None):
     deck = workdir / (name + ".sp")
+    start = bench.SETTLED_START if preset is None else preset_lines(environment, preset)
+    nodes = preset_nodes(environment)
     deck.write_text("""Buttress-Gear DCO tuning curves through the code line drivers
 %s
 .options method=trap reltol=%g klu
@@ -171,12 +165,13 @@ vref ref_in 0 0
 
 .control
 set num_threads=1
-save v(clk_out) v(xcore.pbias) v(%s)
+save v(clk_out) v(xcore.pbias) v(%s) %s
 tran %g %.6e
 let points = length(time)
 echo "time_points = $&points"
 meas tran pbias_start find v(xcore.pbias) at=0
 meas tran pbias_stop find v(xcore.pbias) at=%.6e
+%s
 %s
 set wr_singlescale
 set wr_vecnames
@@ -184,19 +179,37 @@ wrdata %s_wave.txt v(clk_out)
 .endc
 .end
 """ % (bench.header(environment, models, bench.write_ring_core(workdir)), RELATIVE_TOLERANCE, supply,
-       bench.line_sources(steps, supply), bench.core_instance("ring_core"), bench.SETTLED_START,
-       bench.BYPASS, time_step, stop, stop - 1e-9, bench.bypass_measure(stop), name))
+       bench.line_sources(steps, supply), bench.core_instance("ring_core"), start, bench.BYPASS,
+       " ".join("v(%s)" % node for node in nodes), time_step, stop, stop - 1e-9,
+       bench.bypass_measure(stop), state_lines(nodes), name))
     return deck
 
 
-def run_deck(environment, workdir, supply, windows, name, models=None, time_step=TIME_STEP):
-    """Simulate a plan; return its wave, schedule rows, stop time, CPU seconds and points."""
+def state_lines(nodes):
+    """Control lines that print the last sample of each node as state_N."""
+    lines = ["let last_point = length(time) - 1"]
+    for index, node in enumerate(nodes):
+        lines.append("let state_%d = v(%s)[last_point]" % (index, node))
+        lines.append('echo "state_%d = $&state_%d"' % (index, index))
+    return "\n".join(lines)
+
+
+def last_state(log, count):
+    return [bench.need(log, "state_%d" % index) for index in range(count)]
+
+
+def run_deck(environment, workdir, supply, windows, name, models=None, time_step=TIME_STEP,
+             preset=None):
+    """Simulate a plan; return its wave, schedule rows, stop time, CPU seconds, points and
+    last state."""
     steps, rows, stop = timeline(windows)
-    deck = write_deck(environment, workdir, supply, steps, stop, name, models, time_step)
+    deck = write_deck(environment, workdir, supply, steps, stop, name, models, time_step, preset)
     log, seconds = bench.run_ngspice(deck, workdir)
     check_bias(log, supply)
     bench.check_bypass(log, supply)
-    return workdir / (name + "_wave.txt"), rows, stop, seconds, bench.need(log, "time_points")
+    state = last_state(log, len(preset_nodes(environment)))
+    return (workdir / (name + "_wave.txt"), rows, stop, seconds, bench.need(log, "time_points"),
+            state)
 
 
 def check_bias(log, supply):
@@ -217,24 +230,221 @@ def read_rows(workdir, wave, rows, name):
 
 
 # BAND ENDS
+# Each band end is read in two runs of its own with static code lines. The start run goes
+# from the settled start, and its last state, with vring moved to its running level, presets
+# the settled run, which reads two windows. Without the preset the header gate recovered from
+# the jump of vring with a time constant near 40 ns, from a kick of up to 4 % in frequency
+# (band 31 at fine 0, ss, -40 C, CTAT resistor halved), so windows 120 and 175 ns after the
+# start still read 0.18 % apart.
+END_CODES = ((LAST_BAND, 0), (0, LAST_FINE))
+RING_NODES = ["xcore.r%d%s" % (stage, side) for stage in range(4) for side in "pn"]
+# The header chain is left to the operating point, which is its settled state, and the timer
+# starts at vss.
+UNPRESET = ("header", "timer", "bypass")
+START_RUN = 30e-9
+FIT_FROM = 10e-9                 # the first periods follow the start of the ring, not the gate
+END_SETTLE = 5e-9                # from the preset start to the first window
+END_SPACING = 20e-9              # between the starts of the two windows
+END_PERIODS = 4
+END_WINDOW = 15e-9               # shortest window, for the edge noise of a 25 ps step
+END_AGREEMENT = 300              # ppm between the two windows of a band end
+END_RUNS = 2                     # settled runs, each preset from the one before
+
+
+def running_level(text, supply, slope=None):
+    """Running level of vring (V), its slope against the header gate, the ring period, and a
+    preset: the last sample of vring moved by the slope to a settled gate, and of the further
+    nodes.
+
+    text is a wave of time, clk_out, vring, the header gate and any further nodes. Over each
+    whole period from FIT_FROM on, the mean of vring is fitted as a line in the gate's offset
+    from its value at the start, which is its settled value, since the filter passes no DC.
+    The line at zero offset is the running level. With slope given, only the last period is
+    used.
+    """
+    times, clock, vring, gate = [], [], [], []
+    width = None
+    for line in text.splitlines()[1:]:
+        fields = line.split()
+        if width is None:
+            width = len(fields)
+        if len(fields) < 4 or len(fields) != width:
+            bench.fail("unexpected wave line: %s" % line.strip()[:60])
+        for column, value in zip((times, clock, vring, gate), fields):
+            column.append(float(value))
+        last = [float(value) for value in fields[4:]]
+    if len(times) < 2:
+        bench.fail("the start run wrote no wave")
+    level = supply / 2
+    rises = [times[index - 1] + (times[index] - times[index - 1])
+             * (level - clock[index - 1]) / (clock[index] - clock[index - 1])
+             for index in range(1, len(times)) if clock[index - 1] < level <= clock[index]]
+    rises = [rise for rise in rises if rise >= FIT_FROM]
+    if len(rises) < 4:
+        bench.fail("clk_out gave %d rising edges after %.0f ns, fewer than 4"
+                   % (len(rises), FIT_FROM * 1e9))
+
+    def mean(values, begin, end):
+        area = 0.0
+        for index in range(1, len(times)):
+            low, high = max(times[index - 1], begin), min(times[index], end)
+            if high > low:
+                fraction = lambda time: (values[index - 1] + (values[index] - values[index - 1])
+                                         * (time - times[index - 1]) / (times[index] - times[index - 1]))
+                area += 0.5 * (fraction(low) + fraction(high)) * (high - low)
+        return area / (end - begin)
+
+    periods = list(zip(rises, rises[1:]))
+    offsets = [mean(gate, begin, end) - gate[0] for begin, end in periods]
+    levels = [mean(vring, begin, end) for begin, end in periods]
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    if slope is None:
+        count = len(offsets)
+        x_mean, y_mean = sum(offsets) / count, sum(levels) / count
+        spread = sum((x - x_mean) ** 2 for x in offsets)
+        if max(offsets) - min(offsets) < 1e-4:
+            slope = 0.0
+        else:
+            slope = sum((x - x_mean) * (y - y_mean) for x, y in zip(offsets, levels)) / spread
+        level = y_mean - slope * x_mean
+    else:
+        level = levels[-1] - slope * offsets[-1]
+    return level, slope, period, [vring[-1] - slope * (gate[-1] - gate[0])] + last
+
+
+def preset_nodes(environment):
+    """Nodes that a settled run starts at their running level: vring, the ring nodes, and the
+    nets inside dco_core, above all the bottom plates of the open bank switches, which are
+    pinned only within about 20 ns."""
+    text = Path(environment["SIGNOFF_NETLIST"]).read_text()
+    match = re.search(r"^\.subckt\s+dco_core\s+(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        bench.fail("the netlist holds no dco_core")
+    statements = []
+    for line in match.group(1).splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            statements.append(line)
+    ports = set(statements[0].split())
+    nets = set()
+    for statement in statements[1:]:
+        words = [word for word in statement.split() if "=" not in word]
+        nets.update(words[1:-1] if words[0][0].lower() == "x" else words[1:3])
+    inside = sorted(net for net in nets - ports - {"0"} if not net.startswith(UNPRESET))
+    if not any(net.startswith("bank") for net in inside):
+        bench.fail("dco_core holds no bank nets to preset")
+    return [bench.VRING] + RING_NODES + ["xcore.xdco.%s" % net for net in inside]
+
+
+def preset_lines(environment, preset):
+    nodes = preset_nodes(environment)
+    if len(preset) != len(nodes):
+        bench.fail("%d preset levels for %d nodes" % (len(preset), len(nodes)))
+    return "\n".join([".ic v(%s)=0" % bench.BYPASS_TIMER]
+                     + [".ic v(%s)=%.6f" % (node, value) for node, value in zip(nodes, preset)])
+
+
+def end_plan(period):
+    """Schedule rows of the two windows of a settled run, and its stop time."""
+    length = max(END_PERIODS * period * ESTIMATE_MARGIN, END_WINDOW)
+    spacing = max(END_SPACING, length + 5e-9)
+    starts = (END_SETTLE, END_SETTLE + spacing)
+    return [(start, start + length) for start in starts], starts[1] + length
+
+
+def write_end_deck(environment, workdir, supply, band, fine, stop, name, models, preset=None):
+    """Deck of one band end, from the settled start or, with preset given as the levels of
+    the preset nodes, from a running ring."""
+    deck = workdir / (name + ".sp")
+    nodes = preset_nodes(environment)
+    start = bench.SETTLED_START if preset is None else preset_lines(environment, preset)
+    probes = " ".join("v(%s)" % node for node in [bench.VRING, bench.HEADER_GATE] + nodes[1:])
+    deck.write_text("""Buttress-Gear DCO band end at static codes
+%s
+.options method=trap reltol=%g klu
+vdd vdd 0 %g
+vref ref_in 0 0
+%s
+%s
+%s
+
+.control
+set num_threads=1
+save v(clk_out) v(xcore.pbias) v(%s) %s
+tran %g %.6e
+let points = length(time)
+echo "time_points = $&points"
+meas tran pbias_start find v(xcore.pbias) at=0
+meas tran pbias_stop find v(xcore.pbias) at=%.6e
+%s
+set wr_singlescale
+set wr_vecnames
+wrdata %s_wave.txt v(clk_out) %s
+.endc
+.end
+""" % (bench.header(environment, models, bench.write_ring_core(workdir)), RELATIVE_TOLERANCE,
+       supply, bench.static_lines(band, fine, supply), bench.core_instance("ring_core"),
+       start, bench.BYPASS, probes, BAND_TIME_STEP, stop, stop - 1e-9, bench.bypass_measure(stop),
+       name, probes))
+    return deck
+
+
+def end_run(environment, workdir, supply, band, fine, stop, name, models, preset=None):
+    """Simulate one band end; return its wave, CPU seconds and time points."""
+    deck = write_end_deck(environment, workdir, supply, band, fine, stop, name, models, preset)
+    log, seconds = bench.run_ngspice(deck, workdir)
+    check_bias(log, supply)
+    bench.check_bypass(log, supply)
+    return workdir / (name + "_wave.txt"), seconds, bench.need(log, "time_points")
+
+
+def start_state(environment, workdir, supply, band, fine, name, models=None):
+    """Start run of a code: the slope of vring against the gate, the ring period, the preset
+    levels, CPU seconds and points."""
+    wave, seconds, points = end_run(environment, workdir, supply, band, fine, START_RUN,
+                                    name + "_start", models)
+    _, slope, period, preset = running_level(wave.read_text(), supply)
+    return slope, period, preset, seconds, points
+
+
+def settled_end(environment, workdir, supply, band, fine, name, models=None):
+    """One band end in MHz, the spread of its two windows in ppm, CPU seconds and points."""
+    slope, period, preset, seconds, points = start_state(environment, workdir, supply, band, fine,
+                                                         name, models)
+    for attempt in range(END_RUNS):
+        windows, stop = end_plan(period)
+        run_name = "%s_settled%d" % (name, attempt)
+        wave, run_seconds, run_points = end_run(environment, workdir, supply, band, fine, stop,
+                                                run_name, models, preset)
+        seconds += run_seconds
+        points += run_points
+        rows = ["%.4e %.4e %d %d" % (start, end, band, fine) for start, end in windows]
+        first, second = read_rows(workdir, wave, rows, run_name + "_schedule")
+        what = "band %d at fine %d" % (band, fine)
+        try:
+            frequency, spread = bench.agreeing(first, second, END_AGREEMENT, what)
+            return frequency, spread, seconds, points
+        except bench.BenchError:
+            if attempt == END_RUNS - 1:
+                raise
+        _, _, period, preset = running_level(wave.read_text(), supply, slope)
+
+
 def settled_ends(environment, workdir, temperature, supply, models=None):
     """Band 31 at fine 0 and band 0 at fine 1023 in MHz, the larger spread of their two
-    windows in ppm, and the run's CPU seconds."""
-    name = "ends_%g_%g" % (temperature, supply)
-    wave, rows, _, seconds, _ = run_deck(environment, workdir, supply, ends_plan(), name, models,
-                                         BAND_TIME_STEP)
-    readings = read_rows(workdir, wave, rows, name + "_schedule")
-    band31, spread31 = bench.agreeing(readings[0], readings[1], END_AGREEMENT,
-                                      "band 31 at fine 0")
-    band0, spread0 = bench.agreeing(readings[2], readings[3], END_AGREEMENT,
-                                    "band 0 at fine 1023")
+    windows in ppm, and the CPU seconds of their runs."""
+    readings = []
+    seconds = 0.0
+    for band, fine in END_CODES:
+        name = "end%d_%g_%g" % (band, temperature, supply)
+        frequency, spread, run_seconds, _ = settled_end(environment, workdir, supply, band, fine,
+                                                        name, models)
+        readings.append((frequency, spread))
+        seconds += run_seconds
+    (band31, spread31), (band0, spread0) = readings
     return band31, band0, max(spread31, spread0), seconds
-
-
-def band_ends(environment, workdir, temperature, supply, models=None):
-    """Band 31 at fine 0 and band 0 at fine 1023 in MHz, settled, and the run's CPU seconds."""
-    band31, band0, _, seconds = settled_ends(environment, workdir, temperature, supply, models)
-    return band31, band0, seconds
 
 
 def own_temperature(environment):
@@ -280,20 +490,23 @@ def tuning_table(environment, workdir, supply):
             return second, 1e6 * abs(second - first) / second
 
     # SETTLED ENDS
-    name = "ends_%g_%g" % (temperature, supply)
-    wave, rows, _, seconds, points = run_deck(environment, workdir, supply, ends_plan(), name,
-                                              time_step=BAND_TIME_STEP)
-    readings = read_rows(workdir, wave, rows, name + "_schedule")
-    fmin, spread_min = settled(readings[0], readings[1], END_AGREEMENT, "band 31 at fine 0")
-    fmax, spread_max = settled(readings[2], readings[3], END_AGREEMENT, "band 0 at fine 1023")
+    fmin, fmax, end_spread, seconds = settled_ends(environment, workdir, temperature, supply)
+    points = 0
     ends = (1e-6 / fmin, 1e-6 / fmax)
 
     # BAND SWEEP
+    plans = sweep_plans(ends)
+    band, fine = plans[0][0][:2]
+    _, _, preset, start_seconds, start_points = start_state(environment, workdir, supply, band,
+                                                            fine, "dco_bands")
+    seconds += start_seconds
+    points += start_points
     waves = []
     rows = []
-    for index, plan in enumerate(sweep_plans(ends)):
-        wave, plan_rows, stop, run_seconds, run_points = run_deck(
-            environment, workdir, supply, plan, "dco_bands%d" % index, time_step=BAND_TIME_STEP)
+    for index, plan in enumerate(plans):
+        wave, plan_rows, stop, run_seconds, run_points, preset = run_deck(
+            environment, workdir, supply, plan, "dco_bands%d" % index, time_step=BAND_TIME_STEP,
+            preset=preset)
         waves.append((wave, plan_rows, stop))
         seconds += run_seconds
         points += run_points
@@ -309,10 +522,12 @@ def tuning_table(environment, workdir, supply):
     # PAIRS
     # The pair windows are sized from band 0 at fine 1023 and the slowest a mid code can be.
     band0_period = ESTIMATE_MARGIN * 0.5 * (1 + FINE_SLOWDOWN) * ends[1]
-    pair_wave, pair_rows, _, pair_seconds, pair_points = run_deck(
-        environment, workdir, supply, pair_plan(band0_period), "dco_lsb")
-    seconds += pair_seconds
-    points += pair_points
+    _, _, preset, start_seconds, start_points = start_state(environment, workdir, supply, 0,
+                                                            PAIR_SEQUENCE[0], "dco_lsb")
+    pair_wave, pair_rows, _, pair_seconds, pair_points, _ = run_deck(
+        environment, workdir, supply, pair_plan(band0_period), "dco_lsb", preset=preset)
+    seconds += start_seconds + pair_seconds
+    points += start_points + pair_points
 
     joined, all_rows, _ = joined_runs(workdir, [(wave, rows, band_stop),
                                                 (pair_wave, pair_rows, 0.0)], "dco_wave.txt")
@@ -342,7 +557,7 @@ def tuning_table(environment, workdir, supply):
         print("%s = %.4f" % (name, bench.need(figures, name)))
     print("fine_lsb_ppm = %.2f" % fine_lsb)
     print("pair_half_spread_ppm = %.2f" % pair_spread)
-    print("end_spread_ppm = %.1f" % max(spread_min, spread_max))
+    print("end_spread_ppm = %.1f" % end_spread)
     print("sweep_to_end_ppm = %.1f" % sweep_to_end)
     print("cpu_s = %.1f" % seconds)
     print("time_points = %d" % points)

@@ -117,6 +117,14 @@ BYPASS = "xcore.xdco.bypass"
 SETTLED_START = RING_PUSH + "\n.ic v(%s)=0" % BYPASS_TIMER
 
 
+# RUNNING LEVEL
+# The jump of vring at the start is what kicks the filtered header gate. A settled reading
+# therefore also starts vring at its running level, which a short start run gives, and the
+# gate then has no jump to recover from.
+VRING = "xcore.vring"
+HEADER_GATE = "xcore.xdco.header_gate"
+
+
 def bypass_measure(stop):
     """Control line that prints the lowest level of the bypass gate up to stop."""
     return ("meas tran bypass_gate min v(%s) from=0 to=%.6e\necho \"bypass_low = $&bypass_gate\""
@@ -237,6 +245,17 @@ def line_sources(windows, supply):
         text.append("v%s %s_source 0 pwl(%s)" % (name, name, " ".join(points)))
         text.append("x%s_driver %s_source 0 0 vdd vdd %s sky130_fd_sc_hd__buf_2" % (name, name, name))
     return "\n".join(text)
+
+
+def static_lines(band, fine, supply):
+    """The 43 code lines held at one code, each a DC level behind about 1 kohm of poly.
+
+    A reading that never steps a code needs no line drivers, and the 43 kit buffers cost
+    about a fifth of each time point.
+    """
+    return "\n".join("v%s %s_source 0 %g\nx%s_line %s_source %s 0 sky130_fd_pr__res_high_po_0p35 l=0.5"
+                     % (name, name, level * supply, name, name, name)
+                     for name, level in code_lines(band, fine).items())
 
 
 def core_instance(cell="pll_core"):

@@ -75,4 +75,54 @@ check(dco.period_estimate(0, 1023, ends) >= ends[1], "band 0 at fine 1023 covere
 check(dco.period_estimate(0, 0, ends) >= 1.2 * ends[1], "band 0 at fine 0 covered")
 check(dco.period_estimate(16, 0, ends) > dco.period_estimate(15, 0, ends), "slower bands get longer windows")
 
+# RUNNING LEVEL
+# vring follows the gate's offset with a slope of -3 V/V about a running level of 1.5 V, and
+# carries a ripple at the ring frequency that averages out over a period.
+import math
+
+
+def start_wave(level=1.5, slope=-3.0, period=3.5e-9, kick=-6e-3, stop=dco.START_RUN, step=5e-12):
+    lines = ["time v(clk_out) v(vring) v(gate)"]
+    for index in range(int(stop / step) + 1):
+        time = index * step
+        phase = (time / period) % 1.0
+        clock = 1.8 if phase < 0.5 else 0.0
+        offset = 0.0 if index == 0 else kick * math.exp(-time / 40e-9)
+        ripple = 0.02 * math.sin(2 * math.pi * time / period)
+        lines.append("%.6e %g %.6f %.6f" % (time, clock, level + slope * offset + ripple, 0.4 + offset))
+    return "\n".join(lines) + "\n"
+
+
+level, slope, period, preset = dco.running_level(start_wave(), 1.8)
+check(abs(level - 1.5) < 2e-4, "running level 1.5 V (%.5f)" % level)
+last = dco.START_RUN - dco.START_RUN % 5e-12
+ripple = 0.02 * math.sin(2 * math.pi * last / 3.5e-9)
+check(len(preset) == 1 and abs(preset[0] - 1.5 - ripple) < 3e-4, "preset keeps the ripple (%.5f)" % preset[0])
+check(abs(slope + 3.0) < 0.1, "slope -3 (%.3f)" % slope)
+check(abs(period / 3.5e-9 - 1) < 1e-3, "period 3.5 ns (%.4f ns)" % (period * 1e9))
+level, _, _, _ = dco.running_level(start_wave(slope=3.0, kick=6e-3), 1.8)
+check(abs(level - 1.5) < 2e-4, "positive slope and kick (%.5f)" % level)
+level, slope, period, _ = dco.running_level(start_wave(period=1.0e-9), 1.8)
+check(abs(level - 1.5) < 2e-4 and abs(period / 1e-9 - 1) < 1e-3, "band 0 period (%.5f)" % level)
+level, _, _, _ = dco.running_level(start_wave(), 1.8, slope=-3.0)
+check(abs(level - 1.5) < 2e-4, "last period with a given slope (%.5f)" % level)
+level, _, _, _ = dco.running_level(start_wave(), 1.8, slope=-6.0)
+check(abs(level - 1.5) > 1e-3, "twice the slope misses the level (%.5f)" % level)
+
+# GARBLED OR SHORT START RUN
+for text in (start_wave().replace(" 1.8 ", " ", 40), start_wave(stop=12e-9), "time\n"):
+    try:
+        dco.running_level(text, 1.8)
+        check(False, "a garbled or short wave must fail")
+    except pll_bench.BenchError:
+        pass
+
+# SETTLED RUN WINDOWS
+windows, stop = dco.end_plan(5e-9)
+check(windows[1][0] - windows[0][0] >= dco.END_SPACING, "windows END_SPACING apart")
+check(windows[0][1] - windows[0][0] >= 4 * 5e-9, "four periods of band 31")
+check(windows[0][1] < windows[1][0] and abs(stop - windows[1][1]) < 1e-15, "windows apart, run ends with the second")
+windows, _ = dco.end_plan(1e-9)
+check(abs(windows[0][1] - windows[0][0] - dco.END_WINDOW) < 1e-15, "short periods get the shortest window")
+
 finish()
