@@ -125,4 +125,47 @@ check(windows[0][1] < windows[1][0] and abs(stop - windows[1][1]) < 1e-15, "wind
 windows, _ = dco.end_plan(1e-9)
 check(abs(windows[0][1] - windows[0][0] - dco.END_WINDOW) < 1e-15, "short periods get the shortest window")
 
+# PRESET NODES
+# Every net inside dco_core but the header chain, the timer and the bypass, after vring and
+# the ring nodes; a netlist without dco_core or without a bank must fail.
+import os
+import tempfile
+
+NETLIST = """.subckt dco_core vdd vss en pbias vring band0 r0p r0n
+xheader vring header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 $ comment
+xtimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xbank_switch bank_r0p_0 band0_gate
++ vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+cw_bank bank_r0p_0 vss 1f
+.ends dco_core
+"""
+
+
+def nodes_of(text):
+    with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as netlist:
+        netlist.write(text)
+    try:
+        return dco.preset_nodes({"SIGNOFF_NETLIST": netlist.name})
+    finally:
+        os.unlink(netlist.name)
+
+
+nodes = nodes_of(NETLIST)
+check(nodes[:9] == [pll_bench.VRING] + dco.RING_NODES, "vring and the ring nodes first")
+check(nodes[9:] == ["xcore.xdco.band0_gate", "xcore.xdco.bank_r0p_0"], "bank nets, no header or timer (%s)" % nodes[9:])
+for text in (NETLIST.replace("dco_core", "ring_core"), NETLIST.replace("bank_r0p_0", "plate")):
+    try:
+        nodes_of(text)
+        check(False, "a netlist without dco_core or its bank must fail")
+    except pll_bench.BenchError:
+        pass
+
+# LAST STATE
+check(dco.last_state({"state_0": 1.5, "state_1": 0.2}, 2) == [1.5, 0.2], "states in order")
+try:
+    dco.last_state({"state_0": 1.5}, 2)
+    check(False, "a missing state must fail")
+except pll_bench.BenchError:
+    pass
+
 finish()
