@@ -64,6 +64,9 @@ def sweep_plans(ends):
     so the fine code changes as seldom as possible. Fine 0 is swept over every band, and
     band 31 at fine 512 and fine 1023 back down. The first run starts preset at its first
     code, and each later run from the last state of the run before, as if the sweep went on.
+    That state meets the next code only at the operating point, where the nodes are held, so
+    the first window of a later run waits CODE_SETTLE. After BAND_SETTLE alone, band 31 at
+    fine 0 read 1735 ppm above its settled end (ff, -40 C, 1.89 V, high passives).
     """
     codes = [(band, 0) for band in range(LAST_BAND + 1)]
     codes += [(LAST_BAND, 512), (LAST_BAND, LAST_FINE)]
@@ -77,6 +80,8 @@ def sweep_plans(ends):
         else:
             settle = CODE_SETTLE if fine != codes[index - 1][1] else BAND_SETTLE
         if used + settle + length > HOLD_BUDGET:
+            if runs:
+                settle = max(settle, CODE_SETTLE)
             runs.append([])
             used = 0.0
         runs[-1].append((band, fine, settle, length))

@@ -168,4 +168,15 @@ try:
 except pll_bench.BenchError:
     pass
 
+# SWEEP RUNS
+# Every run ends within the hold budget, the first starts preset at END_SETTLE, and the first
+# window of each later run waits at least CODE_SETTLE.
+runs = dco.sweep_plans((1 / 214e6, 1 / 983e6))
+check(len(runs) > 1, "the sweep needs more than one run (%d)" % len(runs))
+check(all(sum(settle + length for _, _, settle, length in run) <= dco.HOLD_BUDGET for run in runs),
+      "every run within HOLD_BUDGET")
+check(runs[0][0][2] == dco.END_SETTLE, "first run from the preset start")
+check(all(run[0][2] >= dco.CODE_SETTLE for run in runs[1:]), "later runs wait CODE_SETTLE")
+check(sum(len(run) for run in runs) == 65, "65 sweep windows")
+
 finish()
