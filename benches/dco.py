@@ -22,7 +22,7 @@ BAND_SETTLE = 2.5e-9
 CODE_SETTLE = 20e-9
 SWEEP_TO_END = 1500              # ppm between a sweep window and the settled band end
 WINDOW_PERIODS = 3.2             # bg_measure needs three rising edges
-PAIR_START_SETTLE = 15e-9        # from the preset start
+PAIR_START_SETTLE = 150e-9
 PAIR_SETTLE = 6e-9               # after a one-LSB step
 PAIR_PERIODS = 14                # whole periods and room to slide
 PAIR_AGREEMENT = 25              # ppm between the LSB of the two halves of a pair
@@ -90,7 +90,7 @@ def sweep_plans(ends):
 
 
 def pair_plan(band0_period):
-    """Pair windows, in a run of their own preset from a start run at the first code."""
+    """Pair windows, in a run of their own from the settled start at the first code."""
     return [(0, fine, PAIR_SETTLE if index else PAIR_START_SETTLE, PAIR_PERIODS * band0_period)
             for index, fine in enumerate(PAIR_SEQUENCE)]
 
@@ -527,12 +527,10 @@ def tuning_table(environment, workdir, supply):
     # PAIRS
     # The pair windows are sized from band 0 at fine 1023 and the slowest a mid code can be.
     band0_period = ESTIMATE_MARGIN * 0.5 * (1 + FINE_SLOWDOWN) * ends[1]
-    _, _, preset, start_seconds, start_points = start_state(environment, workdir, supply, 0,
-                                                            PAIR_SEQUENCE[0], "dco_lsb")
     pair_wave, pair_rows, _, pair_seconds, pair_points, _ = run_deck(
-        environment, workdir, supply, pair_plan(band0_period), "dco_lsb", preset=preset)
-    seconds += start_seconds + pair_seconds
-    points += start_points + pair_points
+        environment, workdir, supply, pair_plan(band0_period), "dco_lsb")
+    seconds += pair_seconds
+    points += pair_points
 
     joined, all_rows, _ = joined_runs(workdir, [(wave, rows, band_stop),
                                                 (pair_wave, pair_rows, 0.0)], "dco_wave.txt")
