@@ -245,7 +245,7 @@ END_CODES = ((LAST_BAND, 0), (0, LAST_FINE))
 RING_NODES = ["xcore.r%d%s" % (stage, side) for stage in range(4) for side in "pn"]
 # The header chain is left to the operating point, which is its settled state, and the timer
 # starts at vss.
-UNPRESET = ("header", "timer", "bypass")
+NOT_PRESET = ("header", "timer", "bypass")
 START_RUN = 30e-9
 FIT_FROM = 10e-9                 # the first periods follow the start of the ring, not the gate
 END_SETTLE = 5e-9                # from the preset start to the first window
@@ -337,7 +337,7 @@ def preset_nodes(environment):
     for statement in statements[1:]:
         words = [word for word in statement.split() if "=" not in word]
         nets.update(words[1:-1] if words[0][0].lower() == "x" else words[1:3])
-    inside = sorted(net for net in nets - ports - {"0"} if not net.startswith(UNPRESET))
+    inside = sorted(net for net in nets - ports - {"0"} if not net.startswith(NOT_PRESET))
     if not any(net.startswith("bank") for net in inside):
         bench.fail("dco_core holds no bank nets to preset")
     return [bench.VRING] + RING_NODES + ["xcore.xdco.%s" % net for net in inside]
