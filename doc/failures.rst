@@ -928,6 +928,56 @@ DCO bench
    quadratic part with opposite signs, so the bench fails when their LSBs
    differ by more than 25 ppm.
 
+**Fault run gave no value: band ends not settled with the CTAT resistor halved**
+   *Cause.* A reading started from the operating point with stage 0 pushed
+   apart, so ``vring`` fell from 1.600 to 1.533 V at the start and the header's
+   overlap capacitance kicked the filtered gate down by 6 mV. The gate recovered
+   with a time constant near 40 ns, and band 31 at fine 0 (ss, -40 C, fault
+   ``ctat_resistor_half``) still read 1816 ppm apart between the windows at 120
+   and 175 ns, against 1000 ppm, so ``dco_drift`` exited with an error.
+
+   *Fix.* A 30 ns start run gives the running level of ``vring``, fitted per
+   period against the gate's offset, and presets ``vring``, the ring nodes and
+   the bank's bottom plates of a second run, whose two windows 20 ns apart must
+   agree within 300 ppm. With the fault every corner gives a value and
+   temperature_rise_low fails at each (-6.9, -3.1 and -8.4 % at tt, ss, ff).
+
+**Preset of vring alone left band 0 unsettled**
+   *Cause.* With only ``vring`` preset, band 0 at fine 1023 still drifted 600 ppm
+   in 45 ns (ss, -40 C, fault). Its open bank switches leave the bottom plates
+   at 0 V at the operating point, while they run near 0.6 V, and their charging
+   raised ``vring`` by 20 mV in the first nanosecond and kicked the gate again.
+
+   *Fix.* The settled run also presets every net of ``dco_core`` outside the
+   header chain, the timer and the bypass, from the start run's last sample.
+
+**Default reltol misread band 0 by 400 ppm**
+   *Attempt.* The static band-end runs at reltol 1e-3 cost half as much per
+   point, but band 0 at fine 1023 (tt, -40 C, hand runs of the bench's decks)
+   read 1066.2 MHz against 1066.70 MHz at 5e-4, and its 10 ns windows
+   scattered by up to 800 ppm.
+
+   *Result.* Every band-end run keeps reltol 5e-4.
+
+**Chained sweep run read band 31 high**
+   *Cause.* The sweep's later runs start from the last state of the run
+   before, and the new code meets that state only at the operating point, with
+   the nodes held. The first window of the second run, band 31 at fine 0 read
+   2.5 ns in, was 1735 ppm above its settled end (ff, -40 C, 1.89 V, high
+   passives), against 1500 ppm.
+
+   *Fix.* The first window of every later sweep run waits 20 ns, as after a
+   fine-code step.
+
+**Preset pair start left the LSB halves apart**
+   *Attempt.* The 512/511 pair run preset from a start run, with its first
+   window 15 ns in, read its halves 17.95 ppm apart at tt (2.69 ppm from the
+   settled start) and 18.91 ppm at ff, -40 C, 1.89 V, high passives, against a
+   limit of 25 ppm.
+
+   *Result.* The pair keeps its run from the settled start with 150 ns before
+   the first window.
+
 Start bench
 ~~~~~~~~~~~
 

@@ -52,17 +52,23 @@ stage 0 apart at the operating point (``.ic`` on ``r0p`` and ``r0n``) starts
 854 MHz 55 ns after the start and 849 MHz after 300 ns, against 830.7 MHz
 settled.
 
-Every DCO reading therefore starts with the bypass timer at vss as well
+Every DCO reading therefore starts with the bypass timer at vss
 (``SETTLED_START`` in ``benches/pll_bench.py``), as it is just after ``en``
-rises. The filter resistor stays shorted until the timer trips, and the gate
-follows the jump of ``vring`` with a time constant near 32 ns. The filter
-passes no DC, so the settled frequency is the same with the bypass shorted or
-open. In a 1.5 us run of the ``dco`` deck at ss, -40 C, 1.71 V with the
-bypass held (8 fF fixed load, not kept as a bench), band 0 at fine 1023 read
-839.2 MHz at 30 ns, 831.7 MHz at 100 ns and 830.45 MHz from 340 to 510 ns, in
-agreement with the review's 830.7 MHz. The timer opened the bypass between
-600 and 1000 ns there, and was near its threshold 400 ns after the start at
-ff, 125 C. Every run of the DCO benches must end before that, and the benches
+rises, and the filter resistor stays shorted until the timer trips. The gate
+still recovers from the jump of ``vring`` with a time constant near 40 ns,
+and with the CTAT resistor halved (fault ``ctat_resistor_half``) band 31 at
+fine 0 at ss, -40 C read 4 % fast over the first 20 ns and 0.18 % apart
+between windows at 120 and 175 ns. A band end is therefore read in two runs.
+A 30 ns start run gives the ring period and the running level of ``vring``,
+fitted over each period against the gate's offset from its operating point.
+The settled run starts from the start run's last state, with ``vring`` at its
+running level and the ring nodes and the bank's bottom plates as they ran,
+while the header chain starts from its operating point, which is its settled
+state because the filter passes no DC. Band 0 at fine 1023 at ss, -40 C,
+1.71 V then read 879.92 MHz, and a 500 ns run from the settled start gave
+879.98 MHz over its last 100 ns (``dco_drift`` sim and a plain ngspice run of
+its deck, schematic, before the bias trim). Every run must end before the
+timer opens the bypass, 400 ns after the start at ff, 125 C, and the benches
 check that the bypass gate stayed high to the last window.
 
 Settling from the enables
@@ -303,11 +309,13 @@ cost half of each run.
      - What it runs
      - Rows
    * - ``dco``
-     - Through kit ``buf_2`` drivers, every run from the settled start. At a
-       25 ps step, the two band ends (band 31 at fine 0, band 0 at fine
-       1023), then fine 0 over every band and fine 1023 back down in runs of
-       at most 380 ns. At a 10 ps step, the pair 512/511 of band 0. Away from
-       the corner's own temperature, only the two band ends.
+     - Through kit ``buf_2`` drivers at a 25 ps step, fine 0 over every
+       band and fine 1023 back down in runs of at most 380 ns, the first
+       preset from a start run at band 0, fine 0 and each later one from the
+       last state of the run before. At a 10 ps step, the pair 512/511 of
+       band 0 from the settled start. The two band ends each in a start run
+       and a preset run at static codes, also alone away from the corner's
+       own temperature.
      - band_low, band_high, band_high_cold, band_low_hot, band_overlap,
        fine_lsb, fine_range
    * - ``dco_drift``
@@ -330,10 +338,10 @@ cost half of each run.
 
 The settling checks are:
 
-- Each band end is read in two 15 ns windows 40 ns apart, 120 ns after the
-  start, and the bench fails when they differ by more than 1000 ppm. With the
-  gate's time constant near 32 ns, the later window then sits within about
-  150 ppm of the settled value, and that window is the reading.
+- Each band end is read in two windows of at least four periods or 15 ns,
+  20 ns apart, 5 ns after the preset start, and the bench fails when they
+  differ by more than 300 ppm. A run that misses is repeated once from its
+  own last state.
 - The sweep's windows are sized from the measured band ends (1/f is close to
   linear in the band code), so a corner slower than expected still gets its
   three edges. Its copies of the two band ends must agree with the settled
