@@ -109,16 +109,41 @@ corner.
      - 64.2 %, 1.61, 93.8 ppm
      - met
 
-The ``dco`` bench did not finish at ``ff_high_passives``. Its table windows
-were sized from a period estimate stretched by process only, and ff with high
-passives ran slower than the ff estimate, so a band window held two rising
-edges where three are needed. The bench now reads the two band ends first,
-settled, and sizes every sweep window from their measured periods (1/f is
-close to linear in the band code, and fine 0 is allowed to run 20 % slower
-than fine 1023), so a corner's speed no longer enters through an estimate.
-The crossing has not been run again on this revision, and it stays listed in
-``signoff/pending``. The ring starts there (708 ns) and the duty bench
-reaches 800 MHz there in band 1 or 2.
+The ``dco`` bench did not finish at ``ff_high_passives`` in that run,
+because its table windows were sized from a period estimate stretched by
+process only. The bench now sizes every sweep window from the measured band
+ends.
+
+Later runs, one bench at one crossing each with ``signoff sim
+benches/crossings.toml`` (schematics, no extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figures
+     - Verdict
+   * - ``dco``, ``ff_high_passives``
+     - band_low 213.83 MHz, band_high 983.65 MHz, overlap 34.41 %,
+       fine_lsb 111.38 ppm, fine_range 1.343 (1345 CPU-s)
+     - met
+   * - ``duty``, four crossings, 4 samples each
+     - 3 sigma 48.0 to 51.4 % (``ss_cold``), 49.0 to 51.4 % (``ff_hot``),
+       49.6 to 52.1 % (``ss_low_passives``), 47.7 to 50.8 %
+       (``ff_high_passives``), frequency 798.3 to 802.0 MHz
+     - met
+   * - ``divider``, ``ff_high_passives``, at 1.4 GHz and 190 MHz
+     - 0 errors, duty 49.96 to 50.06 %, sync latency 1.32 ns
+     - met
+   * - ``bias``, ff, -40 C, 1.71 V, with the core start-up leg and the
+       supply trim
+     - unit 11.94 uA, header within 2 % at 750 ns, ring within 0.2 % at
+       1250 ns
+     - met
+
+The ``dco``, ``duty`` and ``divider`` runs above were made on the bias
+before its supply trim and start-up leg, the ``bias`` run on the present
+one. The other crossings of the bias bench have not been run with it.
 
 What the run found and what was done:
 
@@ -134,7 +159,7 @@ What the run found and what was done:
   row's 9 to 12 uA. The ring's bands absorb it (the band rows hold there), so
   the current is left as it is and the miss is listed in ``signoff/pending``.
 - Away from these four corners, the ``bias`` sim at 1.71 V with ``--at``
-  found the header current settling in 2061 to 3107 ns at tt and ff from
-  -40 to 27 C, over the 2000 ns of bias_settling. The start-up bypass ends
-  before the bias has settled there, and the filtered gate then follows with
-  a time constant near 1 us. This is listed in ``signoff/pending``.
+  once found the header current settling in 2061 to 3107 ns at tt and ff
+  from -40 to 27 C, because the core filled its gate capacitance slowly and
+  the start-up bypass ended before the bias had settled. The start-up leg on
+  ``core_n`` mends this at ff, -40 C, 1.71 V (above).
