@@ -149,9 +149,8 @@ What the run found and what was done:
 
 - The duty bench looked its starting codes up by corner name and had none for
   the crossings. It has since dropped the table and finds its own band and
-  fine code in every run, and that search has not been run at the crossings
-  yet. With
-  passives against transistors the ring ran at 1090 MHz (ss, low passives)
+  fine code in every run, and that search meets the row at the four
+  crossings (above). With passives against transistors the ring ran at 1090 MHz (ss, low passives)
   in the band that gives 800 MHz at ss, and below 570 MHz at ff with high
   passives, so the probes now need only two periods.
 - The unit current follows the resistor corner, because both the PTAT and the
