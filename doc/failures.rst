@@ -578,8 +578,12 @@ Transistor loop
    integral ran into the rail at 1023 before the bias settled, and from there
    the phase swung between +5 and -9.8 ns with a 47-cycle period.
 
-   *Fix.* The bias wait is a CTRL field (bits 15:8, 80 cycles at reset), and
-   the whole loop programs 24 cycles. The whole loop has not been run again.
+   *Fix.* The bias wait is a CTRL field (bits 15:8, 120 cycles at reset), and
+   the whole loop programs 96 cycles. The sequencer raises ``ring_en``
+   together with ``bias_en``, so the wait also covers the ring's start from
+   its latched state. On that sequencer the whole loop at tt locked at
+   reference cycle 173, 1.6 us after the release (``make loop CORNER=tt``
+   on the circuits of d2d3093, doc/loop.rst).
 
 **30 ms a time point**
    *Cause.* The 25 ps step limit binds before and after the ring starts, and

@@ -562,9 +562,9 @@ controller is started by register writes with a bias wait of 96 cycles
 0.2 %), gear windows of 16, 8, 8 and 8 cycles, and the 500 ps step 6 cycles
 after the divider restart.
 
-We ran it once at tt on this revision's circuits, but with the sequencer of
-the revision before, which raised ``ring_en`` at the end of the bias wait
-rather than with ``bias_en``. It did not lock.
+We ran it at tt on the circuits of commit d2d3093, before the bias trim,
+with the sequencer that raises ``ring_en`` together with ``bias_en``. It
+locked.
 
 .. list-table::
    :header-rows: 1
@@ -572,61 +572,78 @@ rather than with ``bias_en``. It did not lock.
    * - Figure
      - Value
    * - Tuned band and fine preset
-     - band 4, code 743 (fine gain 95.8 ppm, divider delay 852 ps)
+     - band 4, code 420 (fine gain 103.5 ppm)
+   * - First ``clk_out`` edge
+     - 1032 ns
    * - Divider release (``div_sync`` falling)
      - 2739 ns
-   * - First ``clk_out`` edge
-     - 2771 ns
+   * - Gears 1, 2 and 3 reached (reference cycles after the release)
+     - 32, 48, 56
+   * - Lock flag set
+     - reference cycle 173, 4352 ns (1.6 us after the release)
    * - Reference cycles measured, locked cycles
-     - 193, 0 (no lock flag, gear 0 throughout)
+     - 193, 20
    * - Time points, points a ring period
-     - 313,877, 80.7
+     - 313,891, 80.8
    * - CPU
-     - 7230 s for the loop, 327 s for the tuning
+     - 8353 s for the loop, 506 s for the tuning
 
-The trace (``whole_trace.csv`` and the wave of the run, read by reference
-cycle) shows the ring started after the release, as in the first whole
-loop. It ran near 140 MHz at cycle 112 and 341 MHz at cycle 118, so the
-detector saw slips until cycle 118. From there gear 0 swung the phase from
--11.0 ns (cycle 124) through +6.3 ns (cycle 160) to -2.3 ns (cycle 190), a
-period near 60 cycles, while the code ran from 471 to 1015 and the ring from
-771 to 818 MHz:
+The ring started from its latched state 1 us after the enables, ran at
+213 MHz 20 ns later, at 771 MHz at 1.65 us and 796 MHz (0.5 % under the
+preset's 800 MHz) at the release. Before the release the phase figures of
+the trace are slips of the free-running divider. From the release the trace
+reads, by reference cycle (code sampled at the reference edge, ring
+frequency over the cycle before it):
 
 .. list-table::
    :header-rows: 1
 
    * - Cycle
+     - Gear
      - Phase (ps)
      - Code
      - Ring (MHz)
-   * - 124
-     - -10,971
-     - 663
-     - 780.7
-   * - 136
-     - -3,958
-     - 471
-     - 775.2
-   * - 148
-     - +4,711
-     - 631
-     - 787.0
-   * - 160
-     - +6,312
-     - 823
-     - 802.5
-   * - 172
-     - +2,253
-     - 1015
-     - 817.6
-   * - 184
-     - -2,346
-     - 823
-     - 804.4
+   * - 114
+     - 0
+     - -139
+     - 548
+     - 806.4
+   * - 126
+     - 0
+     - +120
+     - 388
+     - 801.0
+   * - 138
+     - 0
+     - +28
+     - 516
+     - 798.1
+   * - 150
+     - 1
+     - +48
+     - 436
+     - 798.7
+   * - 162
+     - 2
+     - +13
+     - 448
+     - 799.7
+   * - 174
+     - 3 (locked)
+     - +7
+     - 450
+     - 800.0
+   * - 192
+     - 3 (locked)
+     - +11
+     - 448
+     - 799.9
 
-Gear 0 did not pull in the start, and no window passed. The sequencer now
-enables the ring with the bias, so the 96-cycle wait covers the ring's start
-and most of its settling at tt. The whole loop has not been run with that
-sequencer. A start that leaves the ring a few percent off still needs the
-frequency acquisition of the controller's next step, because gear 0's
-integral path alone rings with a period near 60 cycles here.
+Gear 0 pulled in the 0.5 % start within about 30 cycles, and in lock the
+phase stayed within 0.3 to 11.6 ps with the code moving between 448 and 452.
+The run ends 20 cycles after lock, so it says nothing of longer drift. The
+``make loop`` target exits non-zero after the run, because the whole-loop
+bench does not print the transistor run's figures that ``benches/loop.toml``
+shares with the sign-off rows; the whole loop's own figures are printed. The
+run has not been made at ss or ff, nor on the present bias with its
+start-up leg.
