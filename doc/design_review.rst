@@ -512,8 +512,8 @@ inputs swapped.
        within 0.4 ps), final-gear decisions come first, then a gear-0 select
        and the 500 ps step.
      - Rows transistor_cycles, transistor_correction
-     - runs in CI, met. Only 2 to 3 of the 7 final-gear decisions are
-       judged, against the 5 aimed at (listed).
+     - runs in CI, met. The first feedback edge is placed 85 ps late, so
+       the phase stays over 50 ps and all 6 final-gear decisions are judged.
    * - L-3
      - The settling run's phase model left out the code-step tail, the
        drift from the operating point, the fine curve and the time step's
@@ -522,8 +522,10 @@ inputs swapped.
      - The curve deck of the tuning run measures the fine curve as a table,
        the drift and two tails at the transistor run's step.
      - Row lock_transistors
-     - runs in CI. Locks at ss and ff, not at tt, where the fitted drift
-       of the preset start outruns the final gear (listed).
+     - runs in CI. Every loop deck presets ``vring`` to its running level,
+       which removed the drift of the start, and the settling run locks at
+       tt, ss and ff. The slow tail's size and time constant are still not
+       separated by a 100 ns step (listed).
    * - L-4
      - Row 8 could not use the transistor record (no baseline, no
        controller state, no second crossing).
@@ -549,7 +551,8 @@ inputs swapped.
        current and the ring frequency. The sequencer enables the ring with
        the bias, so the bias wait covers the ring's start.
      - Rows bias_settling and ring_settling (own)
-     - runs in CI, see the pending list for the corners not met
+     - runs in CI, met. A start-up leg on the bias core's ``core_n`` also
+       meets the crossing at ff, -40 C, 1.71 V (bias sim)
    * - L-7
      - The duty bench started from a committed table of codes.
      - major
@@ -589,16 +592,18 @@ inputs swapped.
      - major
      - A budget of about 200 CPU-minutes, each bench printing its CPU time.
      - ci_cpu in the pending list
-     - not met (the settled DCO readings, the running-ring bias bench and
-       the longer transistor run cost more, see the README)
+     - not met, every bench cut (static code lines and preset starts in
+       the DCO benches, fewer detector halvings, a shorter divider and bias
+       run, placement moved by a fitted ratio), figures in the README
    * - L-13
      - DCO readings were taken before the header gate had settled.
      - major
      - Every DCO run holds the start-up bypass from a preset timer, and two
        windows must agree. The fixed load trims the band ends.
      - Rows 1, drift and pushing rows
-     - runs in CI. Settled, supply_pushing and temperature_rise_high at ss
-       fail (listed), and band_high_cold_margin stays unmet.
+     - runs in CI. A band end is read from a preset running state in two
+       windows within 300 ppm. A supply trim and a flatter mix in the bias
+       meet supply_pushing, temperature_rise_high and band_high_cold_margin.
    * - L-14
      - The whole loop at tt did not lock, released before the ring ran.
      - major
@@ -606,7 +611,8 @@ inputs swapped.
        The ring-alive check and frequency acquisition belong to the
        controller's next step.
      - ``make loop CORNER=tt`` recorded in doc/loop.rst
-     - rerun on the revision before the sequencer change (doc/loop.rst)
+     - run at tt with the new sequencer: locked at reference cycle 173,
+       1.6 us after the release (doc/loop.rst)
    * - L-15
      - The detector's flip point moved with the solver's tolerance by more
        than the bench resolved.
