@@ -52,7 +52,7 @@ GAIN_ATTEMPTS = 2
 # tail, not the kick's size, sets what is left.
 ISF_POINTS_PER_PERIOD = 200
 ISF_SETTLE = 30e-9               # from the ring supply's initial condition to a steady cycle
-ISF_PHASES = 24
+ISF_PHASES = 48                  # at ff the ISF rises from 17 to 98 % of its peak in a tenth of a cycle
 CHECK_EVERY = 6                  # positive kicks in a block, before its negative pair
 CHECK_STEP = 2                   # phase of the checked kick within its block
 KICK_CHARGE = 0.9e-15

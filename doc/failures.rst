@@ -1207,6 +1207,22 @@ Ring noise script
    CI figure), 19 % less CPU, but the node flicker part moved from -126.6 to
    -107.1 dBc/Hz, so the phase sum is under-sampled. 16 phases are kept.
 
+**ISF check failed at ff after the bias trim**
+   *Cause.* With the supply trim in the bias, the CI run's ``ring_noise`` at
+   ff stopped on its sign check: the negative kick at phase 0.95 read 12.7 %
+   of the peak ISF above the positive ISF interpolated there, against 10 %.
+   The ISF at ff rises from 17 to 98 % of its peak between phases 0.87 and
+   0.97, and the checked kick lands about 0.01 of a cycle from its positive
+   twin, because the ring runs 0.12 % faster in the ISF run than the gain run
+   predicts. A kick of 1.8 fC read 11 %, and 300 points a period 11 %, so
+   neither the kick's size nor the time step set the figure.
+
+   *Fix.* 48 phases instead of 24. The check then reads 2.1 % at ff, and
+   L(1 MHz) reads -91.27, -91.32 and -90.87 dBc/Hz at tt, ss and ff (was
+   -91.03 and -91.46 at tt and ss with 24 phases), for 894, 844 and
+   1057 CPU-s (``ring_noise`` sims). Six cycles between kicks at 24 phases
+   also passed at ff (-91.04 dBc/Hz, 973 CPU-s) but was not run at tt and ss.
+
 DAC bench
 ~~~~~~~~~
 

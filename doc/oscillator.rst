@@ -332,7 +332,7 @@ cost half of each run.
        on; the prescaler must halve the ring
      - ring_start
    * - ``ring_noise``
-     - ``benches/ring_noise.py``: 32 charge kicks of 0.9 fC on ``r0p`` in one
+     - ``benches/ring_noise.py``: 64 charge kicks of 0.9 fC at 48 phases on ``r0p`` in one
        transient for the ISF, and ``.noise`` at 16 frozen phases of the cycle
      - ring_phase_noise
 

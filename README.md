@@ -21,21 +21,23 @@ Every figure below comes from the schematic (the transistor netlists of `analog/
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Coarse bands (row 1): band_low, band_high, overlap, fine range, LSB | 480 MHz, 800 MHz, 20 %, 1.2, 200 ppm | 410.4 MHz (ff), 924.1 MHz (ss), 31.1 % (ss), 1.29 (ss), 103.3 to 111.5 ppm | CI |
-| Band 0 at ss, -40 C and band 31 at ff, 125 C (row 1 at the crossings) | 800 MHz, 480 MHz | 879.9 MHz, 438.7 MHz | CI |
-| Margins for extraction (own rows) | 900 and 440 MHz | 879.9 MHz (not met) and 438.7 MHz | CI |
-| Fine DAC steps under mismatch (row 1, 10 samples, 3 sigma) | largest 200 ppm, smallest 0 | largest 134.4 to 139.0 ppm, smallest 52.3 to 66.3 ppm | CI |
-| Rise at fixed codes, -40 to 125 C (own rows) | 0 to 10 % | 0.94 to 11.08 % (11.08 % at ss, not met) | CI |
-| Supply pushing (own row) | 1 % per 100 mV | 0.93 to 1.32 % (tt and ff not met) | CI |
-| Ring start from the latched state (own row) | 2000 ns | 551 to 1038 ns | CI |
-| Ring L(1 MHz) at 800 MHz (own row) | -94 to -90 dBc/Hz | -91.9 to -91.2 dBc/Hz | CI |
-| Disabled core current (own rows) | 10 uA | 0.012 to 0.32 uA, 8.97 uA at ff and 125 C | CI |
-| Static phase error, whole path (row 2, 30 samples) | +/-50 ps, 3 sigma | -33.5 to +14.0 ps | CI |
-| Duty cycle at 800 MHz (row 3, 20 samples) | 46 to 54 %, 3 sigma | 47.4 to 52.8 % at 799.3 to 801.3 MHz | CI |
+| Coarse bands (row 1): band_low, band_high, overlap, fine range, LSB | 480 MHz, 800 MHz, 20 %, 1.2, 200 ppm | 412.2 MHz (ff), 935.6 MHz (ss), 30.8 % (ss), 1.29 (ss), 111.0 to 123.1 ppm | CI |
+| Band 0 at ss, -40 C and band 31 at ff, 125 C (row 1 at the crossings) | 800 MHz, 480 MHz | 903.2 MHz, 437.6 MHz | CI |
+| Margins for extraction (own rows) | 900 and 440 MHz | 903.2 MHz and 437.6 MHz | CI |
+| Fine DAC steps under mismatch (row 1, 10 samples, 3 sigma) | largest 200 ppm, smallest 0 | largest 143.9 ppm (ff), smallest 60.2 ppm (ff) | CI |
+| Rise at fixed codes, -40 to 125 C (own rows) | 0 to 10 % | 0.28 (ff) to 9.33 % (ss) | CI |
+| Supply pushing (own row) | 1 % per 100 mV | 0.38 to 0.48 % | CI |
+| Ring start from the latched state (own row) | 2000 ns | 481 to 744 ns | CI |
+| Ring L(1 MHz) at 800 MHz (own row) | -94 to -90 dBc/Hz | -91.3 (ss) to -90.9 dBc/Hz (ff) | CI |
+| Disabled core current (own rows) | 10 uA | 0.012 to 0.33 uA, 9.27 uA at ff and 125 C | CI |
+| Static phase error, whole path (row 2, 30 samples) | +/-50 ps, 3 sigma | -33.8 to +14.2 ps | CI |
+| Duty cycle at 800 MHz (row 3, 20 samples) | 46 to 54 %, 3 sigma | 47.5 to 52.6 % at 798.4 to 800.9 MHz | CI |
 | Reference buffer against the real feedback stage | +/-10 ps | -5.4 to -2.0 ps | CI |
-| Bias unit current, header and ring settling from the enables (own rows) | 9 to 12 uA, 2000 ns, 3000 ns | 10.08 uA and 1350 / 2100 ns at tt, 8.96 uA (not met) and 1700 / 2150 ns at ss, 11.63 uA and 1100 / 2500 ns at ff; ff, -40 C, 1.71 V fails (bias sim, listed) | CI |
-| Transistor run (judged cycles, count errors, wrong corrections) | at least 10, 0, 0 | 16, 16, 15; 0; 0 (final-gear decisions judged 3, 3, 2, listed) | CI |
-| Settling run, locked cycles (lock_transistors) | at least 16 | 0 (tt, not met), 45 (ss), 77 (ff) | CI |
+| Divider at 1.4 GHz and 190 MHz (count errors, duty, restart) | 0, 48 to 52 %, 3 ns | 0, 49.93 to 50.08 %, 1.28 to 1.44 ns | CI |
+| Bias unit current, header and ring settling from the enables (own rows) | 9 to 12 uA, 2000 ns, 3000 ns | 10.21 uA and 800 / 1300 ns at tt, 9.14 uA and 1000 / 1650 ns at ss, 11.70 uA and 600 / 1100 ns at ff | CI |
+| Transistor run (judged cycles, count errors, wrong corrections) | at least 10, 0, 0 | 18 at every corner (6 of 6 final-gear decisions judged); 0; 0 | CI |
+| Settling run, locked cycles (lock_transistors) | at least 16 | 69 (tt), 85 (ss), 109 (ff) | CI |
+| Whole loop from a cold start, tt | | locked 1.6 us after the release, 20 locked cycles (circuits before the bias trim) | make loop |
 | Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | model |
 | Power at 800 MHz, tt (row 7) | 40 mW | not built | power |
 | Model agreement (row 8) | 20 % | transistor side only | loop |
