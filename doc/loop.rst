@@ -196,8 +196,8 @@ These sims were made on the circuits before the bias gained its supply trim
 and core start-up leg. The CI run of commit 232f451, on the present bias,
 read ``locked_cycles`` 69, 85 and 109, lock flags 80, 64 and 40 cycles after
 the release, 18 judged decisions with 6 of 6 in the final gear, and first
-feedback edges 85.2, 85.7 and 88.7 ps late at tt, ss and ff, for 1806, 1639
-and 2068 CPU-s.
+feedback edges 85.2, 85.7 and 88.7 ps late at tt, ss and ff, for 1551, 1391
+and 1806 CPU-s with nothing else on the machine.
 
 Tuning run and placement:
 

@@ -46,7 +46,7 @@ The loop bench's rows are read in the CI run, and the figures of both tables are
 
 The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a run of about 20 reference cycles with every block on transistors, started in lock in the final gear and then stepped by 500 ps in gear 0, each detector decision judged against the phase it saw, the code step that follows and the ring period. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
 
-The CI run of this revision (`.ci/run` in a fresh clone on eight cores, with up to four other simulations sharing the machine for its first 20 minutes) took about 85 minutes of wall time. Its benches printed 530 CPU-minutes in all: dco 128, loop 121, dco_drift 44, dco_supply 42, ring_noise 34, duty 33, detector 27, bias 62, dac 17, divider 13, dco_start 6 and the small decks 2. The settled DCO readings, the longer transistor run and the running-ring bias bench more than doubled the cost, so CI is far over the budget of about 200 CPU-minutes for the whole specification and stays listed in `signoff/pending`.
+The CI run of commit 232f451 (`.ci/run` in a fresh clone on eight cores, alone on the machine) took 53 minutes of wall time and 330 CPU-minutes of user time. Its benches printed 317 CPU-minutes: loop 79, dco 70, bias 43, ring_noise 42, duty 24, detector 14, dac 13, dco_supply 9, dco_drift 9, dco_start 6, divider 6 and the small decks 2; the fault run took about 5 minutes of wall time more. This is over the budget of about 200 CPU-minutes for the whole specification, and on two cores CI would take about 165 minutes, so the item stays listed in `signoff/pending`.
 
 ## Running it
 
