@@ -154,12 +154,13 @@ def pair_step(readings):
 
 
 # DECK
-def write_deck(environment, workdir, supply, steps, stop, name, models=None,
-               time_step=TIME_STEP, preset=None):
+def write_ring_deck(environment, workdir, supply, title, lines, stop, name, models, time_step,
+                    preset, saves, measures, writes):
+    """ring_core from the settled start or, with preset given as the levels of the preset
+    nodes, from a running ring."""
     deck = workdir / (name + ".sp")
     start = bench.SETTLED_START if preset is None else preset_lines(environment, preset)
-    nodes = preset_nodes(environment)
-    deck.write_text("""Buttress-Gear DCO tuning curves through the code line drivers
+    deck.write_text("""%s
 %s
 .options method=trap reltol=%g klu
 vdd vdd 0 %g
@@ -177,17 +178,26 @@ echo "time_points = $&points"
 meas tran pbias_start find v(xcore.pbias) at=0
 meas tran pbias_stop find v(xcore.pbias) at=%.6e
 %s
-%s
 set wr_singlescale
 set wr_vecnames
-wrdata %s_wave.txt v(clk_out)
+wrdata %s_wave.txt %s
 .endc
 .end
-""" % (bench.header(environment, models, bench.write_ring_core(workdir)), RELATIVE_TOLERANCE, supply,
-       bench.line_sources(steps, supply), bench.core_instance("ring_core"), start, bench.BYPASS,
-       " ".join("v(%s)" % node for node in nodes), time_step, stop, stop - 1e-9,
-       bench.bypass_measure(stop), state_lines(nodes), name))
+""" % (title, bench.header(environment, models, bench.write_ring_core(workdir)), RELATIVE_TOLERANCE,
+       supply, lines, bench.core_instance("ring_core"), start, bench.BYPASS, saves, time_step,
+       stop, stop - 1e-9, "\n".join([bench.bypass_measure(stop)] + measures), name,
+       " ".join(["v(clk_out)"] + writes)))
     return deck
+
+
+def write_deck(environment, workdir, supply, steps, stop, name, models=None,
+               time_step=TIME_STEP, preset=None):
+    nodes = preset_nodes(environment)
+    return write_ring_deck(environment, workdir, supply,
+                           "Buttress-Gear DCO tuning curves through the code line drivers",
+                           bench.line_sources(steps, supply), stop, name, models, time_step,
+                           preset, " ".join("v(%s)" % node for node in nodes),
+                           [state_lines(nodes)], [])
 
 
 def state_lines(nodes):
@@ -360,40 +370,11 @@ def end_plan(period):
 
 
 def write_end_deck(environment, workdir, supply, band, fine, stop, name, models, preset=None):
-    """Deck of one band end, from the settled start or, with preset given as the levels of
-    the preset nodes, from a running ring."""
-    deck = workdir / (name + ".sp")
     nodes = preset_nodes(environment)
-    start = bench.SETTLED_START if preset is None else preset_lines(environment, preset)
     probes = " ".join("v(%s)" % node for node in [bench.VRING, bench.HEADER_GATE] + nodes[1:])
-    deck.write_text("""Buttress-Gear DCO band end at static codes
-%s
-.options method=trap reltol=%g klu
-vdd vdd 0 %g
-vref ref_in 0 0
-%s
-%s
-%s
-
-.control
-set num_threads=1
-save v(clk_out) v(xcore.pbias) v(%s) %s
-tran %g %.6e
-let points = length(time)
-echo "time_points = $&points"
-meas tran pbias_start find v(xcore.pbias) at=0
-meas tran pbias_stop find v(xcore.pbias) at=%.6e
-%s
-set wr_singlescale
-set wr_vecnames
-wrdata %s_wave.txt v(clk_out) %s
-.endc
-.end
-""" % (bench.header(environment, models, bench.write_ring_core(workdir)), RELATIVE_TOLERANCE,
-       supply, bench.static_lines(band, fine, supply), bench.core_instance("ring_core"),
-       start, bench.BYPASS, probes, BAND_TIME_STEP, stop, stop - 1e-9, bench.bypass_measure(stop),
-       name, probes))
-    return deck
+    return write_ring_deck(environment, workdir, supply, "Buttress-Gear DCO band end at static codes",
+                           bench.static_lines(band, fine, supply), stop, name, models,
+                           BAND_TIME_STEP, preset, probes, [], [probes])
 
 
 def end_run(environment, workdir, supply, band, fine, stop, name, models, preset=None):

@@ -791,14 +791,9 @@ def phase_noise_figures(tuned, measured, nodes, vring, charge, supply_isf):
     ]
 
 
-def measure_ring_noise(setup, block_text, tuned=None):
-    """Every figure of the bench, as (name, value) in print order.
-
-    A bench that has placed the 800 MHz code from its own DCO table passes it as tuned, with
-    the keys that tune returns, and the search and gain runs are left out.
-    """
-    if tuned is None:
-        tuned = tune(setup)
+def measure_ring_noise(setup, block_text):
+    """Every figure of the bench, as (name, value) in print order."""
+    tuned = tune(setup)
     measured = isf_run(setup, tuned)
     frequency = 1.0 / measured["period"]
     if abs(frequency / (TARGET_MHZ * 1e6) - 1.0) > TARGET_TOLERANCE:
