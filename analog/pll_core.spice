@@ -1,7 +1,7 @@
 .subckt pll_core vdd vss ref_in bias_en ring_en band0 band1 band2 band3 band4
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + b0 b1 b2 b3 b4 sel0 sel1 div_sync
-+ clk_out ref_clk early
++ clk_out ref_clk early fb
 
 * BIAS AND OSCILLATOR
 xbias vdd vss bias_en pbias nbias bias

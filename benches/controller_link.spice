@@ -1,4 +1,4 @@
-.subckt controller_link vdd vss ref_clk early rst_n reg_write reg_addr0 reg_addr1 reg_addr2 reg_addr3
+.subckt controller_link vdd vss ref_clk early fb rst_n reg_write reg_addr0 reg_addr1 reg_addr2 reg_addr3
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + reg_wdata8 reg_wdata9 reg_wdata10 reg_wdata11 reg_wdata12 reg_wdata13 reg_wdata14
 + reg_wdata15 bias_en ring_en band0 band1 band2 band3 band4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
@@ -7,18 +7,19 @@
 + fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + integral0 integral1 integral2 integral3 integral4 integral5 integral6 integral7 integral8
 + integral9 integral10 integral11 window0 window1 window2 window3 window4 window5
-+ supply=1.8
++ state0 state1 state2 state3 band_step0 band_step1 band_step2 band_step3 band_step4
++ band_step5 band_step6 supply=1.8
 
 * INPUT CELLS
 * An adc_bridge draws no current, so the clock and detector inputs are
 * loaded by the cells that receive them on silicon and bridged behind them.
-xinputs vdd vss ref_clk early ref_clk_cell early_cell controller_inputs
-ainput [ref_clk_cell early_cell] [ref_clk_d early_d] link_input
+xinputs vdd vss ref_clk early fb ref_clk_cell early_cell fb_cell controller_inputs
+ainput [ref_clk_cell early_cell fb_cell] [ref_clk_d early_d fb_d] link_input
 
 * CONTROLLER
 * d_cosim maps its vectors onto the ports of controller_cosim in declaration
 * order, MSB first
-acontroller [rst_n ref_clk_d early_d reg_write
+acontroller [rst_n ref_clk_d early_d fb_d reg_write
 + reg_addr3 reg_addr2 reg_addr1 reg_addr0 reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12
 + reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4
 + reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
@@ -31,7 +32,8 @@ acontroller [rst_n ref_clk_d early_d reg_write
 + rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
 + integral11_d integral10_d integral9_d integral8_d integral7_d integral6_d integral5_d
 + integral4_d integral3_d integral2_d integral1_d integral0_d window5_d window4_d window3_d
-+ window2_d window1_d window0_d] controller_model
++ window2_d window1_d window0_d state3_d state2_d state1_d state0_d band_step6_d band_step5_d
++ band_step4_d band_step3_d band_step2_d band_step1_d band_step0_d] controller_model
 
 * DRIVERS
 adrive [bias_en_d ring_en_d
@@ -97,6 +99,10 @@ astate [integral11_d integral10_d integral9_d integral8_d integral7_d integral6_
 + window2_d window1_d window0_d]
 + [integral11 integral10 integral9 integral8 integral7 integral6 integral5 integral4 integral3
 + integral2 integral1 integral0 window5 window4 window3 window2 window1 window0] link_output
+aprogress [state3_d state2_d state1_d state0_d band_step6_d band_step5_d band_step4_d band_step3_d
++ band_step2_d band_step1_d band_step0_d]
++ [state3 state2 state1 state0 band_step6 band_step5 band_step4 band_step3 band_step2 band_step1
++ band_step0] link_output
 
 * The adc_bridge reports a crossing at the first time point after it, so an
 * input edge can move by up to one time step. The d_cosim delay stands for the
@@ -107,7 +113,8 @@ astate [integral11_d integral10_d integral9_d integral8_d integral7_d integral6_
 .model controller_model d_cosim simulation="ivlng" sim_args=["build/cosim/controller.vvp"] delay=300p
 .ends
 
-.subckt controller_inputs vdd vss ref_clk early ref_clk_cell early_cell
+.subckt controller_inputs vdd vss ref_clk early fb ref_clk_cell early_cell fb_cell
 xref_clk_root ref_clk vss vss vdd vdd ref_clk_cell sky130_fd_sc_hd__clkbuf_4
 xearly_input early vss vss vdd vdd early_cell sky130_fd_sc_hd__buf_1
+xfb_root fb vss vss vdd vdd fb_cell sky130_fd_sc_hd__clkbuf_1
 .ends

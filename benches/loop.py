@@ -13,8 +13,9 @@ from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment
 
 COSIM = ROOT / "build" / "cosim" / "controller.vvp"
 RTL = ROOT / "rtl"
-RTL_SOURCES = ["controller_cosim.sv", "reset_sync.sv", "register_file.sv", "sequencer.sv",
-               "loop_filter.sv", "gear_control.sv", "fine_decoder.sv", "controller.sv"]
+RTL_SOURCES = ["controller_cosim.sv", "reset_sync.sv", "feedback_counter.sv",
+               "feedback_sampler.sv", "register_file.sv", "sequencer.sv", "loop_filter.sv",
+               "gear_control.sv", "fine_decoder.sv", "controller.sv"]
 
 TARGET_MHZ = 800.0
 DIVIDE = 20
@@ -471,7 +472,7 @@ def link_with_image(workdir, image):
 
 # CONTROLLER LINES
 def controller_ports():
-    inputs = (["rst_n", "ref_clk_d", "early_d", "reg_write"]
+    inputs = (["rst_n", "ref_clk_d", "early_d", "fb_d", "reg_write"]
               + ["reg_addr%d" % bit for bit in range(3, -1, -1)]
               + ["reg_wdata%d" % bit for bit in range(15, -1, -1)])
     outputs = (["bias_en_d", "ring_en_d"] + ["band%d_d" % bit for bit in range(4, -1, -1)]
@@ -481,7 +482,9 @@ def controller_ports():
                   "gear1_d", "gear0_d"] + ["fine%d_d" % bit for bit in range(9, -1, -1)]
                + ["rdata%d" % bit for bit in range(15, -1, -1)]
                + ["integral%d_d" % bit for bit in range(11, -1, -1)]
-               + ["window%d_d" % bit for bit in range(5, -1, -1)])
+               + ["window%d_d" % bit for bit in range(5, -1, -1)]
+               + ["state%d_d" % bit for bit in range(3, -1, -1)]
+               + ["band_step%d_d" % bit for bit in range(6, -1, -1)])
     return inputs, outputs
 
 
@@ -589,8 +592,8 @@ vdd vdd 0 %(supply)g
 %(bus)s
 
 * CONTROLLER
-xinputs vdd 0 ref_clk early ref_clk_cell early_cell controller_inputs
-ainput [ref_clk_cell early_cell] [ref_clk_d early_d] link_input
+xinputs vdd 0 ref_clk early fb ref_clk_cell early_cell fb_cell controller_inputs
+ainput [ref_clk_cell early_cell fb_cell] [ref_clk_d early_d fb_d] link_input
 acontroller [%(inputs)s]
 + [%(outputs)s] controller_model
 amonitor [%(monitor_digital)s] [%(monitor_analog)s] link_output
@@ -741,7 +744,7 @@ def preset_lines(band, fine, supply):
 def transistor_deck(environment, workdir, name, supply, link, stop, step_time, start_running,
                     placement=0.0, placement_time=0.0, preset=None):
     """Every analog block on transistors and the controller in d_cosim through kit buffers."""
-    ports = " ".join(["ref_clk", "early", "rst_n", "reg_write"]
+    ports = " ".join(["ref_clk", "early", "fb", "rst_n", "reg_write"]
                      + ["reg_addr%d" % bit for bit in range(4)]
                      + ["reg_wdata%d" % bit for bit in range(16)]
                      + ["bias_en", "ring_en"] + ["band%d" % bit for bit in range(5)]
@@ -749,7 +752,9 @@ def transistor_deck(environment, workdir, name, supply, link, stop, step_time, s
                      + ["sel0", "sel1", "div_sync", "lock", "loss_of_lock", "cal_fail", "gear0",
                         "gear1"] + ["fine%d" % bit for bit in range(10)]
                      + ["integral%d" % bit for bit in range(12)]
-                     + ["window%d" % bit for bit in range(6)])
+                     + ["window%d" % bit for bit in range(6)]
+                     + ["state%d" % bit for bit in range(4)]
+                     + ["band_step%d" % bit for bit in range(7)])
     saves = " ".join(["v(fine%d)" % bit for bit in range(10)]
                      + ["v(integral%d)" % bit for bit in range(12)]
                      + ["v(window%d)" % bit for bit in range(6)])
@@ -783,7 +788,7 @@ xcontroller vdd 0 %s
 .control
 set num_threads=1
 set xtrtol=7
-save v(ref_clk) v(xcore.fb) v(clk_out) v(early) v(lock) v(gear0) v(gear1) v(div_sync) v(bias_en) %s
+save v(ref_clk) v(fb) v(clk_out) v(early) v(lock) v(gear0) v(gear1) v(div_sync) v(bias_en) %s
 tran 25p %.5e 0 %.4e
 let points = length(time)
 echo "time_points = $&points"
@@ -793,7 +798,7 @@ meas tran release when v(div_sync)=%g fall=1
 %s
 set wr_singlescale
 set wr_vecnames
-wrdata %s.txt v(ref_clk) v(xcore.fb) v(clk_out) v(early) v(lock) v(div_sync) code gear integral window
+wrdata %s.txt v(ref_clk) v(fb) v(clk_out) v(early) v(lock) v(div_sync) code gear integral window
 .endc
 .end
 """ % (header(environment), link, supply, reference_source(supply, stop, shifts),
@@ -845,7 +850,7 @@ def run_placement(environment, workdir, supply, tuned):
     check_enables(figures, supply)
     release = need(figures, "release")
     wave = workdir / "placement.txt"
-    feedback = first_rise_time(wave, "v(xcore.fb)", release, supply / 2)
+    feedback = first_rise_time(wave, "v(fb)", release, supply / 2)
     reference = first_rise_time(wave, "v(ref_clk)", release, supply / 2)
     schedule = workdir / "placement_schedule.txt"
     schedule.write_text("%.4e %.4e %d %d\n" % (RING_START_WAIT, release, tuned["band"], tuned["fine"]))
@@ -951,15 +956,15 @@ def run_transistor(environment, workdir, supply, tuned, placed):
 
     wave = workdir / "transistor.txt"
     first_judged = release + REFERENCE_PERIOD / 4
-    counted = figures_in(measure("count", wave, "v(clk_out)", "v(xcore.fb)", "--expect", DIVIDE,
+    counted = figures_in(measure("count", wave, "v(clk_out)", "v(fb)", "--expect", DIVIDE,
                                  "--from", release))
     judged = figures_in(measure("corrections", wave, "v(ref_clk)", "v(early)", "code",
-                                "v(clk_out)", "v(xcore.fb)", "--gear", "gear",
+                                "v(clk_out)", "v(fb)", "--gear", "gear",
                                 "--from", first_judged, "--phase-limit-ps", PHASE_LIMIT_PS,
                                 "--trace", workdir / "transistor_corrections.csv"))
-    step = figures_in(measure("step", wave, "v(ref_clk)", "v(xcore.fb)", "--step", step_time,
+    step = figures_in(measure("step", wave, "v(ref_clk)", "v(fb)", "--step", step_time,
                               "--baseline-cycles", 5))
-    phases = measure("phase", wave, "v(ref_clk)", "v(xcore.fb)", "--from", release)
+    phases = measure("phase", wave, "v(ref_clk)", "v(fb)", "--from", release)
     (workdir / "transistor_phase.txt").write_text(phases)
     first_line = phases.splitlines()[0].split() if phases.strip() else []
     if len(first_line) != 3 or first_line[2] == "slip":
@@ -1012,7 +1017,7 @@ def run_whole(environment, workdir, supply, tuned):
     deck = transistor_deck(environment, workdir, "whole", supply, link, stop, step_time, False)
     figures, seconds = run_ngspice(deck, workdir)
     check_release(figures, release)
-    return lock_run(workdir, "whole", "v(xcore.fb)", supply, figures, seconds, release, stop)
+    return lock_run(workdir, "whole", "v(fb)", supply, figures, seconds, release, stop)
 
 
 def report_lock(prefix, run):

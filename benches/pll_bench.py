@@ -263,7 +263,7 @@ def core_instance(cell="pll_core"):
     binary = " ".join("b%d" % bit for bit in range(5))
     band = " ".join("band%d" % bit for bit in range(5))
     return ("xcore vdd 0 ref_in bias_en ring_en %s\n+ %s\n+ %s sel0 sel1 div_sync\n"
-            "+ clk_out ref_clk early %s\ncload clk_out 0 100f" % (band, thermometer, binary, cell))
+            "+ clk_out ref_clk early fb %s\ncload clk_out 0 100f" % (band, thermometer, binary, cell))
 
 
 # BAND PLACEMENT

@@ -26,6 +26,7 @@ module controller #(
     output logic [15:0] reg_rdata,
 
     input  logic        early,
+    input  logic        fb,
 
     // analog controls
     output logic        bias_en,
@@ -45,7 +46,9 @@ module controller #(
     output logic [1:0]  gear,
     output logic [9:0]  fine,
     output logic [11:0] integral,       // fine LSB / 4
-    output logic [5:0]  window_cycles   // updates into the gear window
+    output logic [5:0]  window_cycles,  // updates into the gear window
+    output logic [3:0]  state,
+    output logic [6:0]  band_step       // feedback edges per search window
 );
 
     logic        rst_sync_n;
@@ -59,7 +62,9 @@ module controller #(
     logic [9:0]  fine_preset;
     logic [63:0] gear_table;
 
-    logic [2:0]  state;
+    logic [3:0]  feedback_gray;
+    logic [3:0]  feedback_edges;
+    logic        reference_edge;
     logic        tracking;
     logic        filter_run;
 
@@ -74,6 +79,22 @@ module controller #(
         .clk        (ref_clk),
         .rst_n      (rst_n),
         .rst_sync_n (rst_sync_n)
+    );
+
+    // FEEDBACK COUNT
+    feedback_counter feedback_counter (
+        .fb    (fb),
+        .rst_n (rst_n),
+        .gray  (feedback_gray)
+    );
+
+    feedback_sampler feedback_sampler (
+        .clk            (ref_clk),
+        .rst_n          (rst_sync_n),
+        .gray           (feedback_gray),
+        .div_sync       (div_sync),
+        .feedback_edges (feedback_edges),
+        .reference_edge (reference_edge)
     );
 
     // REGISTERS
@@ -138,6 +159,7 @@ module controller #(
     // Loss of lock, the rail guard and calibration failure are not built yet
     assign loss_of_lock = 1'b0;
     assign cal_fail = 1'b0;
+    assign band_step = 7'd0;
 
     // LOOP FILTER
     assign gear_config = gear_table[16 * gear +: 16];
@@ -167,6 +189,8 @@ module controller #(
         .tracking      (tracking),
         .run           (filter_run),
         .early         (early),
+        .feedback_edges (feedback_edges),
+        .reference_edge (reference_edge),
         .integral_next (integral_next),
         .beta_shift    (gear_config[2:0]),
         .alpha_shift   (gear_config[5:3]),

@@ -18,6 +18,7 @@ module controller_cosim #(
     input  logic        rst_n,
     input  logic        ref_clk,
     input  logic        early,
+    input  logic        fb,
     input  logic        reg_write,
     input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -36,7 +37,9 @@ module controller_cosim #(
     output logic [9:0]  fine,
     output logic [15:0] reg_rdata,
     output logic [11:0] integral,
-    output logic [5:0]  window_cycles
+    output logic [5:0]  window_cycles,
+    output logic [3:0]  state,
+    output logic [6:0]  band_step
 );
 
     controller #(

@@ -6,6 +6,8 @@ module gear_control (
     input  logic        tracking,
     input  logic        run,
     input  logic        early,
+    input  logic [3:0]  feedback_edges,
+    input  logic        reference_edge,
     input  logic [11:0] integral_next,
     input  logic [2:0]  beta_shift,
     input  logic [2:0]  alpha_shift,
@@ -24,6 +26,7 @@ module gear_control (
 
     logic [11:0] minimum, maximum;
     logic        seen_early, seen_late;
+    logic [7:0]  feedback_count, reference_count;
 
     logic [11:0] minimum_next, maximum_next;
     logic [11:0] ripple;
@@ -32,6 +35,7 @@ module gear_control (
     logic [9:0]  code;
     logic        seen_early_next, seen_late_next;
     logic        settled, clear_of_rails, window_end;
+    logic [7:0]  feedback_count_next, reference_count_next;
 
     // WINDOW STATISTICS
     // A new window starts from the first update, so a window of length L
@@ -60,6 +64,10 @@ module gear_control (
     assign seen_early_next = (count != 6'd0 && seen_early) || early;
     assign seen_late_next = (count != 6'd0 && seen_late) || !early;
 
+    // FEEDBACK COUNT
+    assign feedback_count_next = (count == 6'd0 ? 8'd0 : feedback_count) + {4'd0, feedback_edges};
+    assign reference_count_next = (count == 6'd0 ? 8'd0 : reference_count) + {7'd0, reference_edge};
+
     assign window_end = count == window_last;
 
     // GEAR REGISTERS
@@ -68,6 +76,8 @@ module gear_control (
             count <= 6'd0;
             minimum <= 12'd0;
             maximum <= 12'd0;
+            feedback_count <= 8'd0;
+            reference_count <= 8'd0;
             seen_early <= 1'b0;
             seen_late <= 1'b0;
             gear <= 2'd0;
@@ -88,12 +98,15 @@ module gear_control (
         end else if (run) begin
             minimum <= minimum_next;
             maximum <= maximum_next;
+            feedback_count <= feedback_count_next;
+            reference_count <= reference_count_next;
             seen_early <= seen_early_next;
             seen_late <= seen_late_next;
 
             if (window_end) begin
                 count <= 6'd0;
-                if (settled && seen_early_next && seen_late_next && clear_of_rails) begin
+                if (settled && seen_early_next && seen_late_next && clear_of_rails
+                    && feedback_count_next == reference_count_next) begin
                     if (gear == 2'd3)
                         lock <= 1'b1;
                     else

@@ -30,7 +30,7 @@ module register_file #(
     output logic [1:0]  gear_selected,
 
     // status
-    input  logic [2:0]  state,
+    input  logic [3:0]  state,
     input  logic [1:0]  gear,
     input  logic [4:0]  band,
     input  logic [9:0]  fine,
@@ -106,7 +106,7 @@ module register_file #(
     // READ MUX
     logic [15:0] status;
 
-    assign status = {3'd0, band, cal_fail, loss_of_lock, lock, gear, state};
+    assign status = {2'd0, band, cal_fail, loss_of_lock, lock, gear, state};
 
     always_comb begin
         case (addr)

@@ -1,4 +1,5 @@
-RTL_SOURCES := rtl/reset_sync.sv rtl/register_file.sv rtl/sequencer.sv \
+RTL_SOURCES := rtl/reset_sync.sv rtl/feedback_counter.sv rtl/feedback_sampler.sv \
+	rtl/register_file.sv rtl/sequencer.sv \
 	rtl/loop_filter.sv rtl/gear_control.sv rtl/fine_decoder.sv rtl/controller.sv
 
 IVERILOG ?= iverilog

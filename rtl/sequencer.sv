@@ -12,7 +12,7 @@ module sequencer #(
     input  logic [4:0] band_preset,
     input  logic [7:0] bias_wait,
 
-    output logic [2:0] state,
+    output logic [3:0] state,
     output logic       bias_en,
     output logic       ring_en,
     output logic [4:0] band,
@@ -22,12 +22,12 @@ module sequencer #(
 );
 
     // STATE CODES
-    localparam logic [2:0] IDLE        = 3'd0;
-    localparam logic [2:0] BIAS_WAIT   = 3'd1;
-    localparam logic [2:0] BAND_SEARCH = 3'd2;
-    localparam logic [2:0] ACQUIRE     = 3'd3;
-    localparam logic [2:0] SYNC        = 3'd4;
-    localparam logic [2:0] TRACK       = 3'd5;
+    localparam logic [3:0] IDLE        = 4'd0;
+    localparam logic [3:0] BIAS_WAIT   = 4'd1;
+    localparam logic [3:0] BAND_SEARCH = 4'd2;
+    localparam logic [3:0] ACQUIRE     = 4'd3;
+    localparam logic [3:0] SYNC        = 4'd4;
+    localparam logic [3:0] TRACK       = 4'd5;
 
     // START STATE FIELD
     localparam logic [1:0] START_ACQUIRE = 2'd1;

@@ -36,7 +36,7 @@ abus [rst_n reg_write reg_addr3 reg_addr2 reg_addr1 reg_addr0
 + reg_wdata0] register_bus
 
 * CONTROLLER
-xcontroller vdd 0 ref early rst_n reg_write
+xcontroller vdd 0 ref early fb rst_n reg_write
 + reg_addr0 reg_addr1 reg_addr2 reg_addr3 reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3
 + reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7 reg_wdata8 reg_wdata9 reg_wdata10 reg_wdata11
 + reg_wdata12 reg_wdata13 reg_wdata14 reg_wdata15 bias_en ring_en band0 band1 band2 band3
@@ -45,7 +45,8 @@ xcontroller vdd 0 ref early rst_n reg_write
 + cal_fail gear0 gear1 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + integral0 integral1 integral2 integral3 integral4 integral5 integral6 integral7 integral8
 + integral9 integral10 integral11 window0 window1 window2 window3 window4 window5
-+ controller_link supply={supply}
++ state0 state1 state2 state3 band_step0 band_step1 band_step2 band_step3 band_step4
++ band_step5 band_step6 controller_link supply={supply}
 
 * ANALOG BLOCKS
 xbias vdd 0 bias_en pbias nbias bias

@@ -34,6 +34,7 @@ module controller_tb;
     logic        reg_write = 1'b0;
     logic [15:0] reg_rdata;
     logic        early = 1'b0;
+    logic        fb = 1'b0;
     logic        bias_en, ring_en, div_sync;
     logic [4:0]  band;
     logic [30:0] fine_therm;
@@ -44,6 +45,8 @@ module controller_tb;
     logic [9:0]  fine;
     logic [11:0] integral;
     logic [5:0]  window_cycles;
+    logic [3:0]  state;
+    logic [6:0]  band_step;
 
     int passed = 0;
     int failed = 0;
@@ -64,6 +67,8 @@ module controller_tb;
     logic [15:0] preset_rdata;
     logic [11:0] preset_integral;
     logic [5:0]  preset_window_cycles;
+    logic [3:0]  preset_state;
+    logic [6:0]  preset_band_step;
 
     controller_cosim #(
         .CTRL_RESET     (PRESET_CTRL),
@@ -74,6 +79,7 @@ module controller_tb;
         .rst_n         (preset_rst_n),
         .ref_clk       (ref_clk),
         .early         (preset_early),
+        .fb            (fb),
         .reg_write     (1'b0),
         .reg_addr      (CTRL),
         .reg_wdata     (16'd0),
@@ -91,7 +97,9 @@ module controller_tb;
         .fine          (preset_fine),
         .reg_rdata     (preset_rdata),
         .integral      (preset_integral),
-        .window_cycles (preset_window_cycles)
+        .window_cycles (preset_window_cycles),
+        .state         (preset_state),
+        .band_step     (preset_band_step)
     );
 
     always #(HALF_PERIOD) ref_clk = !ref_clk;
@@ -161,6 +169,23 @@ module controller_tb;
             3: early <= #100 pattern[pattern_index];
             default: early <= #100 (model_on && theta > 0.0);
         endcase
+    end
+
+    // FEEDBACK CLOCK
+    // Each edge leads its reference edge by theta and is dropped while the
+    // divider is held.
+    always @(posedge ref_clk) begin : feedback_edge
+        int lead;
+        lead = int'(theta > 12000.0 ? 12000.0 : theta < -12000.0 ? -12000.0 : theta);
+        fork
+            begin
+                #(2 * HALF_PERIOD - lead);
+                if (!div_sync) begin
+                    fb = 1'b1;
+                    #(HALF_PERIOD) fb = 1'b0;
+                end
+            end
+        join_none
     end
 
     // GEAR REFERENCE
@@ -328,7 +353,7 @@ module controller_tb;
         read_register(GEAR0 + 4'd3, value);
         check(value == gear_word(0, 0, 32, 4), "GEAR3 reset (1, 1/4)");
         read_register(STATUS, value);
-        check(value == 16'h1000, "STATUS after reset");
+        check(value == 16'h2000, "STATUS after reset");
         check(n_sel == 2'd2 && !bias_en && !ring_en && !div_sync, "outputs idle after reset");
     endtask
 
@@ -416,9 +441,9 @@ module controller_tb;
         write_register(CTRL, search_word(100));
         repeat (20) @(posedge ref_clk);
         read_register(STATUS, value);
-        check(value[2:0] == 3'd1 && bias_en && ring_en, "STATUS shows the bias wait, ring running");
+        check(value[3:0] == 4'd1 && bias_en && ring_en, "STATUS shows the bias wait, ring running");
         write_register(CTRL, search_word(10));
-        waiting_before = dut.state == 3'd1;
+        waiting_before = dut.state == 4'd1;
         @(posedge ref_clk);
         #1;
         check(waiting_before && dut.state != 3'd1,
@@ -726,7 +751,7 @@ module controller_tb;
                  gear_update[1], gear_update[2], gear_update[3], lock_update, worst_theta);
 
         read_register(STATUS, status);
-        check(status[2:0] == 3'd5 && status[4:3] == 2'd3 && status[5] && status[12:8] == 5'd9,
+        check(status[3:0] == 4'd5 && status[5:4] == 2'd3 && status[6] && status[13:9] == 5'd9,
               "STATUS in lock");
         read_register(CODE, status);
         check(status == {6'd0, fine}, "CODE reads the fine code");
@@ -846,7 +871,7 @@ module controller_tb;
                   || integral == integral_before - 12'd64 && fine == integral[11:2] - 10'd64),
               "gear 0 steps after the select");
         read_register(STATUS, integral_before);
-        check(integral_before[2:0] == 3'd5 && integral_before[4:3] == 2'd0, "STATUS after the select");
+        check(integral_before[3:0] == 4'd5 && integral_before[5:4] == 2'd0, "STATUS after the select");
         check(sync_pulses == 1, "gear select makes no restart");
     endtask
 
