@@ -138,11 +138,12 @@ def bus_vectors(band, fine, windows, bias_wait):
 def release_time(ctrl_cycle, bias_wait):
     """Falling reference edge on which div_sync falls after a CTRL write.
 
-    The write is taken at the rising edge that ends its cycle. The sequencer then spends a
-    cycle in IDLE and at least one in BIAS_WAIT, and div_sync rises on the falling edge of the
-    SYNC cycle and falls one cycle later.
+    The write is taken at the rising edge that ends its cycle. The sequencer, on the falling
+    edge, then spends a cycle in IDLE, at least one in BIAS_WAIT and the 8 cycles of the ring
+    check, which passes at once on a running ring. div_sync rises on the falling edge that
+    ends the SYNC cycle and falls one cycle later.
     """
-    rising = (ctrl_cycle + 3 + max(bias_wait, 1)) * REFERENCE_PERIOD + 1e-9
+    rising = (ctrl_cycle + 11 + max(bias_wait, 1)) * REFERENCE_PERIOD + 1e-9
     return rising + REFERENCE_PERIOD / 2
 
 

@@ -12,7 +12,10 @@ module controller_cosim #(
     parameter logic [15:0] GEAR0_RESET    = 16'h43F6,
     parameter logic [15:0] GEAR1_RESET    = 16'h43E4,
     parameter logic [15:0] GEAR2_RESET    = 16'h43D2,
-    parameter logic [15:0] GEAR3_RESET    = 16'h47C0,
+    parameter logic [15:0] GEAR3_RESET    = 16'hF7C0,
+    parameter logic [15:0] ACQ_RESET      = 16'hFDF7,
+    parameter logic [15:0] TIMEOUT_RESET  = 16'd1024,
+    parameter logic [15:0] GUARD_RESET    = 16'hA030,
     parameter bit          START_AT_RESET = 1'b0    // start from preset voltages
 ) (
     input  logic        rst_n,
@@ -50,6 +53,9 @@ module controller_cosim #(
         .GEAR1_RESET    (GEAR1_RESET),
         .GEAR2_RESET    (GEAR2_RESET),
         .GEAR3_RESET    (GEAR3_RESET),
+        .ACQ_RESET      (ACQ_RESET),
+        .TIMEOUT_RESET  (TIMEOUT_RESET),
+        .GUARD_RESET    (GUARD_RESET),
         .START_AT_RESET (START_AT_RESET)
     ) controller (.*);
 

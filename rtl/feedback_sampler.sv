@@ -7,7 +7,8 @@ module feedback_sampler (
     input  logic       div_sync,
 
     output logic [3:0] feedback_edges,  // in the last reference cycle
-    output logic       reference_edge   // low for the cycle blanked by div_sync
+    output logic       reference_edge,  // low for the cycle blanked by div_sync
+    output logic       aligned          // counts follow the last divider restart
 );
 
     logic [3:0] gray_meta, gray_sync;
@@ -31,6 +32,7 @@ module feedback_sampler (
             feedback_edges <= 4'd0;
             sync_delay <= 2'd0;
             reference_edge <= 1'b1;
+            aligned <= 1'b0;
         end else begin
             gray_meta <= gray;
             gray_sync <= gray_meta;
@@ -38,6 +40,7 @@ module feedback_sampler (
             feedback_edges <= count - count_last;
             sync_delay <= {sync_delay[0], div_sync};
             reference_edge <= !sync_delay[1];
+            aligned <= !div_sync && sync_delay == 2'd0 && (aligned || !reference_edge);
         end
     end
 

@@ -1,5 +1,5 @@
 RTL_SOURCES := rtl/reset_sync.sv rtl/feedback_counter.sv rtl/feedback_sampler.sv \
-	rtl/register_file.sv rtl/sequencer.sv \
+	rtl/slip_detector.sv rtl/register_file.sv rtl/band_search.sv rtl/sequencer.sv \
 	rtl/loop_filter.sv rtl/gear_control.sv rtl/fine_decoder.sv rtl/controller.sv
 
 IVERILOG ?= iverilog

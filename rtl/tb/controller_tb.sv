@@ -1,11 +1,10 @@
-// Self-checking controller testbench around a phase-domain loop model.
+// Self-checking controller testbench around a ring, divider and detector model.
 
 `timescale 1ps / 1ps
 
 module controller_tb;
 
     localparam int HALF_PERIOD = 12500;
-    localparam real PPM_PER_CODE = 98.0;
 
     // REGISTER MAP
     localparam logic [3:0] CTRL = 4'd0;
@@ -15,12 +14,28 @@ module controller_tb;
     localparam logic [3:0] STATUS = 4'd7;
     localparam logic [3:0] CODE = 4'd8;
     localparam logic [3:0] GEAR_SELECT = 4'd9;
+    localparam logic [3:0] ACQ = 4'd10;
+    localparam logic [3:0] TIMEOUT = 4'd11;
+    localparam logic [3:0] GUARD = 4'd12;
+    localparam logic [3:0] STEP = 4'd13;
 
-    // CTRL values (N = 20, bias wait 8)
-    localparam logic [15:0] RUN_SEARCH = 16'h080D;
-    localparam logic [15:0] RUN_GEAR0 = 16'h084D;
-    localparam logic [15:0] STOP_GEAR0 = 16'h084C;
-    localparam logic [15:0] RUN_FINAL = 16'h086D;
+    // STATES
+    localparam logic [3:0] IDLE = 4'd0;
+    localparam logic [3:0] BIAS_WAIT = 4'd1;
+    localparam logic [3:0] BAND_SEARCH = 4'd2;
+    localparam logic [3:0] ACQUIRE = 4'd3;
+    localparam logic [3:0] TRACK = 4'd5;
+    localparam logic [3:0] ALIVE = 4'd6;
+    localparam logic [3:0] FAIL = 4'd7;
+
+    // START STATES AND N
+    localparam int SEARCH = 0;
+    localparam int ACQUISITION = 1;
+    localparam int GEAR_ZERO = 2;
+    localparam int FINAL_GEAR = 3;
+    localparam int N12 = 0;
+    localparam int N16 = 1;
+    localparam int N20 = 2;
 
     // Preset start (gear-0 start, bias wait 80)
     localparam logic [15:0] PRESET_CTRL = 16'h504D;
@@ -56,6 +71,7 @@ module controller_tb;
     // PRESET START INSTANCE
     logic        preset_rst_n = 1'b0;
     logic        preset_early = 1'b0;
+    logic        preset_fb = 1'b0;
     logic        preset_bias_en, preset_ring_en, preset_div_sync;
     logic [4:0]  preset_band;
     logic [30:0] preset_fine_therm;
@@ -79,7 +95,7 @@ module controller_tb;
         .rst_n         (preset_rst_n),
         .ref_clk       (ref_clk),
         .early         (preset_early),
-        .fb            (fb),
+        .fb            (preset_fb),
         .reg_write     (1'b0),
         .reg_addr      (CTRL),
         .reg_wdata     (16'd0),
@@ -135,140 +151,121 @@ module controller_tb;
         return 16'((threshold << 12) | ((window - 1) << 6) | (alpha_shift << 3) | beta_shift);
     endfunction
 
-    // LOOP MODEL
-    // theta is the feedback edge lead over the reference edge in ps. The ring
-    // gains 98 ppm per code above lock_code, integrated over each half cycle
-    // with the code that held during it.
-    real theta = 0.0;
-    real theta_start = 500.0;
-    int  lock_code = 530;
-    bit  model_on = 1'b0;
-    int  model_mode = 0;             // 0 loop, 1 stuck early, 2 stuck late, 3 pattern
-    logic [7:0] pattern = 8'd0;      // early bits, update 0 first
-    int  pattern_length = 1;
-    int  pattern_index = 0;
-
-    always @(negedge div_sync) begin
-        model_on = 1'b1;
-        theta = theta_start;
-    end
-
-    always @(negedge ref_clk) begin
-        if (model_on)
-            theta += HALF_PERIOD * PPM_PER_CODE * 1.0e-6 * (real'(fine) - real'(lock_code));
-        if (dut.filter_run)
-            pattern_index = (pattern_index + 1) % pattern_length;
-    end
-
-    always @(posedge ref_clk) begin
-        if (model_on)
-            theta += HALF_PERIOD * PPM_PER_CODE * 1.0e-6 * (real'(fine) - real'(lock_code));
-        case (model_mode)
-            1: early <= #100 1'b1;
-            2: early <= #100 1'b0;
-            3: early <= #100 pattern[pattern_index];
-            default: early <= #100 (model_on && theta > 0.0);
-        endcase
-    end
-
-    // FEEDBACK CLOCK
-    // Each edge leads its reference edge by theta and is dropped while the
-    // divider is held.
-    always @(posedge ref_clk) begin : feedback_edge
-        int lead;
-        lead = int'(theta > 12000.0 ? 12000.0 : theta < -12000.0 ? -12000.0 : theta);
-        fork
-            begin
-                #(2 * HALF_PERIOD - lead);
-                if (!div_sync) begin
-                    fb = 1'b1;
-                    #(HALF_PERIOD) fb = 1'b0;
-                end
-            end
-        join_none
-    end
-
-    // GEAR REFERENCE
-    // Shadow of the gear rule, rebuilt from the integral register and the
-    // detector bit at every filter update.
-    int unsigned expected_gear = 0;
-    bit          expected_lock = 1'b0;
-    int          window_count = 0;
-    int          window_min, window_max;
-    bit          window_early, window_late;
-    bit          gear_checking = 1'b0;
-    int          gear_mismatches = 0;
-    int          updates = 0;
-    int          lock_update = -1;
-    int          gear_update[4] = '{0, -1, -1, -1};
-
-    function automatic logic [15:0] gear_setting(input int index);
-        case (index)
-            0: return dut.register_file.gear0;
-            1: return dut.register_file.gear1;
-            2: return dut.register_file.gear2;
-            default: return dut.register_file.gear3;
-        endcase
+    function automatic logic [15:0] ctrl_word(input int divide_code, input bit relock,
+                                              input bit override, input int start,
+                                              input int wait_cycles);
+        return 16'((wait_cycles << 8) | (start << 5) | (int'(override) << 4)
+                   | (int'(relock) << 3) | (divide_code << 1) | 1);
     endfunction
 
-    always @(negedge ref_clk) begin : gear_reference
-        logic [15:0] setting;
-        int          beta, window, limit, code, integral;
-        bit          was_running, sample_early;
+    // RING AND DIVIDER MODEL
+    // The ring period grows by BAND_STRETCH a band and the fine code adds
+    // PPM_PER_CODE. The divider phase is kept in feedback cycles and a
+    // feedback edge is sent at every whole cycle. div_sync holds the divider,
+    // which restarts DIVIDER_DELAY after half a reference cycle.
+    localparam real BAND0_MHZ = 1000.0;
+    localparam real BAND_STRETCH = 0.035;
+    localparam real PPM_PER_CODE = 98.0;
+    localparam real DIVIDER_DELAY = 400.0;
 
-        was_running = dut.filter_run;
-        sample_early = early;
-        setting = gear_setting(expected_gear);
-        #1;
-        if (!dut.tracking) begin
-            expected_gear = 0;
-            expected_lock = 1'b0;
-            window_count = 0;
-            updates = 0;
-        end else if (was_running && gear_checking) begin
-            integral = dut.loop_filter.integral;
-            updates++;
-            if (window_count == 0) begin
-                window_min = integral;
-                window_max = integral;
-                window_early = 1'b0;
-                window_late = 1'b0;
+    real ring_scale = 1.0;
+    real walk_ps = 0.5;              // ring random walk per half cycle, rms
+    real detector_ps = 2.0;          // detector input noise, rms
+    int  seed = 11;
+    int  detector_mode = 0;          // 0 model, 1 stuck early, 2 stuck late
+    real feedback_phase = 0.0;       // cycles since the last feedback edge
+    real phase_error_ps = 0.0;       // feedback lead at the last rising edge
+    bit  divider_held = 1'b0;
+
+    function automatic real ring_mhz(input int band_code, input int code);
+        return ring_scale * BAND0_MHZ / (1.0 + BAND_STRETCH * band_code)
+             * (1.0 + PPM_PER_CODE * 1.0e-6 * (code - 512));
+    endfunction
+
+    function automatic int divide_of(input logic [1:0] select);
+        return select == 2'd0 ? 12 : select == 2'd1 ? 16 : 20;
+    endfunction
+
+    function automatic real feedback_hz();
+        return ring_mhz(band, fine) * 1.0e6 / divide_of(n_sel);
+    endfunction
+
+    function automatic real gaussian(input real sigma);
+        return sigma * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+    endfunction
+
+    task automatic send_edge(input real delay, input real width);
+        fork
+            begin
+                #(delay);
+                fb = 1'b1;
+                #(width);
+                fb = 1'b0;
             end
-            window_min = integral < window_min ? integral : window_min;
-            window_max = integral > window_max ? integral : window_max;
-            window_early |= sample_early;
-            window_late |= !sample_early;
-            window_count++;
+        join_none
+    endtask
 
-            window = int'(setting[11:6]) + 1;
-            if (window_count == window) begin
-                beta = 1 << setting[2:0];
-                limit = int'(setting[15:12]) << setting[5:3];
-                code = integral / 4;
-                if (window_max - window_min < limit && window_early && window_late
-                        && code > beta + 32 && 1023 - code > beta + 32) begin
-                    if (expected_gear == 3) begin
-                        if (!expected_lock)
-                            lock_update = updates;
-                        expected_lock = 1'b1;
-                    end else begin
-                        expected_gear++;
-                        gear_update[expected_gear] = updates;
-                    end
-                end
-                window_count = 0;
-            end
+    // One half reference cycle of the ring, from just after an edge
+    task automatic ring_half_cycle();
+        real rate, advance, start;
 
-            if (gear != 2'(expected_gear) || lock != expected_lock)
-                gear_mismatches++;
+        if (!ring_en) begin
+            feedback_phase = 0.0;
+            return;
         end
+        rate = feedback_hz();
+        if (div_sync) begin
+            divider_held = 1'b1;
+            return;
+        end
+        if (divider_held) begin
+            divider_held = 1'b0;
+            feedback_phase = 1.0 - (real'(HALF_PERIOD) + DIVIDER_DELAY) * 1.0e-12 * rate;
+        end
+
+        start = feedback_phase;
+        advance = rate * real'(HALF_PERIOD) * 1.0e-12 + gaussian(walk_ps) * 1.0e-12 * rate;
+        for (int cycle = 1; real'(cycle) <= start + advance; cycle++)
+            if (real'(cycle) > start)
+                send_edge((real'(cycle) - start) / rate * 1.0e12, 0.5e12 / rate);
+        feedback_phase = start + advance - $floor(start + advance);
+    endtask
+
+    always @(negedge ref_clk) begin
+        #1;
+        ring_half_cycle();
     end
 
-    // DIVIDER RESTART WATCH
-    int sync_high_ps = 0;
-    int sync_pulses = 0;
-    bit sync_on_falling = 1'b1;
+    // The detector compares the rising reference edge with the nearest feedback
+    // edge, so the phase wraps every feedback cycle.
+    always @(posedge ref_clk) begin
+        #1;
+        if (ring_en && !div_sync && !divider_held) begin
+            if (feedback_phase < 0.5)
+                phase_error_ps = feedback_phase / feedback_hz() * 1.0e12;
+            else
+                phase_error_ps = (feedback_phase - 1.0) / feedback_hz() * 1.0e12;
+        end
+        ring_half_cycle();
+        case (detector_mode)
+            1: early <= #100 1'b1;
+            2: early <= #100 1'b0;
+            default: early <= #100 ring_en && !div_sync
+                                && phase_error_ps + gaussian(detector_ps) > 0.0;
+        endcase
+    end
+
+    function automatic real frequency_error_ppm(input int divide);
+        return (ring_mhz(band, fine) / (40.0 * divide) - 1.0) * 1.0e6;
+    endfunction
+
+    // WATCHES
+    int  sync_pulses = 0;
+    int  sync_high_ps = 0;
+    bit  sync_on_falling = 1'b1;
     time sync_rise = 0;
+    int  lock_drops = 0;
+    int  highest_gear = 0;
 
     // X to 0 at reset is no pulse
     always @(div_sync) begin
@@ -282,51 +279,107 @@ module controller_tb;
         end
     end
 
+    always @(negedge lock)
+        if (rst_n)
+            lock_drops++;
+
+    always @(gear)
+        if (int'(gear) > highest_gear)
+            highest_gear = int'(gear);
+
+    // DAC LINES
+    // Every change of the 36 lines must come with a falling reference edge,
+    // and the lines must always decode to the fine code.
+    time last_fall = 0;
+    int  lines_off_edge = 0;
+    int  lines_wrong = 0;
+    int  line_changes = 0;
+
+    always @(negedge ref_clk) last_fall = $time;
+
+    always @(fine_therm or fine_bin) begin
+        if (rst_n === 1'b1 && dut.rst_sync_n === 1'b1) begin
+            line_changes++;
+            if ($time != last_fall)
+                lines_off_edge++;
+        end
+        #1;
+        if (fine_therm !== (31'h7FFF_FFFF >> (31 - fine[9:5])) || fine_bin !== fine[4:0])
+            lines_wrong++;
+    end
+
     // SCENARIOS
     task automatic apply_reset();
         rst_n = 1'b0;
         reg_write = 1'b0;
+        detector_mode = 0;
+        ring_scale = 1.0;
         repeat (3) @(negedge ref_clk);
         rst_n = 1'b1;
         repeat (3) @(negedge ref_clk);
     endtask
 
+    task automatic start_loop(input logic [15:0] ctrl_value, input int band_preset,
+                              input int fine_preset, input real scale);
+        apply_reset();
+        ring_scale = scale;
+        write_register(BAND, 16'(band_preset));
+        write_register(FINE, 16'(fine_preset));
+        sync_pulses = 0;
+        lock_drops = 0;
+        highest_gear = 0;
+        write_register(CTRL, ctrl_value);
+    endtask
+
+    task automatic wait_lock(input int cycles);
+        for (int cycle = 0; cycle < cycles && !lock; cycle++)
+            @(posedge ref_clk);
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input int cycles);
+        for (int cycle = 0; cycle < cycles && state != wanted; cycle++)
+            @(posedge ref_clk);
+    endtask
+
+    // Largest phase error over some cycles
+    task automatic hold_phase(input int cycles, output real worst);
+        worst = 0.0;
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            @(posedge ref_clk);
+            #2;
+            if ((phase_error_ps > 0.0 ? phase_error_ps : -phase_error_ps) > worst)
+                worst = phase_error_ps > 0.0 ? phase_error_ps : -phase_error_ps;
+        end
+    endtask
+
     // Counts bit by bit, because Icarus $isunknown misreads vectors wider
     // than 64 bits.
-    int unknown_outputs = 0;
-
     task automatic check_outputs_known(input string when);
-        logic [76:0] outputs;
+        logic [87:0] outputs;
         int          unknown = 0;
 
         outputs = {bias_en, ring_en, band, fine_therm, fine_bin, n_sel, div_sync,
-                   lock, loss_of_lock, cal_fail, gear, fine, reg_rdata};
+                   lock, loss_of_lock, cal_fail, gear, fine, reg_rdata, state, band_step};
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown++;
-        unknown_outputs += unknown;
         check(unknown == 0, {"outputs known ", when});
     endtask
 
     task automatic test_reset();
         logic [15:0] value;
 
-        // every input but the address unknown during reset
         #10;
         rst_n = 1'b0;
-        reg_addr = 'x;
         reg_wdata = 'x;
         reg_write = 1'bx;
-        early = 1'bx;
         #1;
-        reg_addr = 4'd0;
         check_outputs_known("at reset assertion");
         repeat (4) @(posedge ref_clk);
         check_outputs_known("in reset");
 
         reg_wdata = 16'd0;
         reg_write = 1'b0;
-        early = 1'b0;
         @(negedge ref_clk);
         rst_n = 1'b1;
         @(posedge ref_clk);
@@ -351,7 +404,13 @@ module controller_tb;
         read_register(GEAR0 + 4'd2, value);
         check(value == gear_word(2, 2, 16, 4), "GEAR2 reset (4, 1)");
         read_register(GEAR0 + 4'd3, value);
-        check(value == gear_word(0, 0, 32, 4), "GEAR3 reset (1, 1/4)");
+        check(value == gear_word(0, 0, 32, 15), "GEAR3 reset (1, 1/4, threshold 15)");
+        read_register(ACQ, value);
+        check(value == 16'hFDF7, "ACQ reset (beta_FA 128, quiet 32, search 64)");
+        read_register(TIMEOUT, value);
+        check(value == 16'd1024, "TIMEOUT reset");
+        read_register(GUARD, value);
+        check(value == 16'hA030, "GUARD reset (48 codes, 160 codes an edge)");
         read_register(STATUS, value);
         check(value == 16'h2000, "STATUS after reset");
         check(n_sel == 2'd2 && !bias_en && !ring_en && !div_sync, "outputs idle after reset");
@@ -369,7 +428,16 @@ module controller_tb;
         write_register(GEAR0 + 4'd2, 16'hA5C3);
         read_register(GEAR0 + 4'd2, value);
         check(value == 16'hA5C3, "GEAR2 write and read");
-        read_register(4'd12, value);
+        write_register(ACQ, 16'h1234);
+        read_register(ACQ, value);
+        check(value == 16'h1234, "ACQ write and read");
+        write_register(TIMEOUT, 16'hBEEF);
+        read_register(TIMEOUT, value);
+        check(value == 16'hBEEF, "TIMEOUT write and read");
+        write_register(GUARD, 16'h5A21);
+        read_register(GUARD, value);
+        check(value == 16'h5A21, "GUARD write and read");
+        read_register(4'd14, value);
         check(value == 16'd0, "unmapped address reads zero");
 
         write_register(CTRL, 16'h0000);
@@ -387,21 +455,21 @@ module controller_tb;
     // BIAS WAIT
     time bias_rise = 0;
     time wait_end = 0;
-    logic [2:0] last_state = 3'd0;
+    logic [3:0] last_state = 4'd0;
 
     always @(posedge bias_en) bias_rise = $time;
-    always @(dut.state) begin
-        if (last_state == 3'd1 && dut.state != 3'd1)
+    always @(state) begin
+        if (last_state == BIAS_WAIT && state != BIAS_WAIT)
             wait_end = $time;
-        last_state = dut.state;
+        last_state = state;
     end
 
-    // A band-search start avoids a restart. The result is -1 when the wait
-    // does not end a whole number of cycles after bias_en rises.
-    task automatic measure_bias_wait(input logic [15:0] ctrl_word, output int cycles);
+    // The result is -1 when the wait does not end a whole number of cycles
+    // after bias_en rises.
+    task automatic measure_bias_wait(input logic [15:0] ctrl_value, output int cycles);
         write_register(CTRL, 16'h0000);
         wait_end = 0;
-        write_register(CTRL, ctrl_word);
+        write_register(CTRL, ctrl_value);
         for (int cycle = 0; cycle < 300 && wait_end == 0; cycle++)
             @(posedge ref_clk);
         if (wait_end == 0 || (wait_end - bias_rise) % (2 * HALF_PERIOD) != 0)
@@ -409,10 +477,6 @@ module controller_tb;
         else
             cycles = int'((wait_end - bias_rise) / (2 * HALF_PERIOD));
     endtask
-
-    function automatic logic [15:0] search_word(input int wait_cycles);
-        return 16'(16'h000D | (wait_cycles << 8));
-    endfunction
 
     task automatic test_bias_wait();
         logic [15:0] value;
@@ -427,33 +491,33 @@ module controller_tb;
         read_register(CTRL, value);
         measure_bias_wait(value | 16'h0001, cycles);
         check(cycles == 120, $sformatf("reset bias wait of 120 cycles (%0d)", cycles));
-        measure_bias_wait(search_word(0), cycles);
+        measure_bias_wait(ctrl_word(N20, 1, 0, SEARCH, 0), cycles);
         check(cycles == 1, $sformatf("bias wait 0 ends on the next cycle (%0d)", cycles));
-        measure_bias_wait(search_word(1), cycles);
+        measure_bias_wait(ctrl_word(N20, 1, 0, SEARCH, 1), cycles);
         check(cycles == 1, $sformatf("bias wait 1 (%0d)", cycles));
-        measure_bias_wait(search_word(13), cycles);
+        measure_bias_wait(ctrl_word(N20, 1, 0, SEARCH, 13), cycles);
         check(cycles == 13, $sformatf("bias wait 13 (%0d)", cycles));
-        measure_bias_wait(search_word(255), cycles);
+        measure_bias_wait(ctrl_word(N20, 1, 0, SEARCH, 255), cycles);
         check(cycles == 255, $sformatf("bias wait 255 (%0d)", cycles));
 
         // shorten and lengthen while counting
         write_register(CTRL, 16'h0000);
-        write_register(CTRL, search_word(100));
+        write_register(CTRL, ctrl_word(N20, 1, 0, SEARCH, 100));
         repeat (20) @(posedge ref_clk);
         read_register(STATUS, value);
-        check(value[3:0] == 4'd1 && bias_en && ring_en, "STATUS shows the bias wait, ring running");
-        write_register(CTRL, search_word(10));
-        waiting_before = dut.state == 4'd1;
-        @(posedge ref_clk);
+        check(value[3:0] == BIAS_WAIT && bias_en && ring_en, "STATUS shows the bias wait, ring running");
+        write_register(CTRL, ctrl_word(N20, 1, 0, SEARCH, 10));
+        waiting_before = state == BIAS_WAIT;
+        @(negedge ref_clk);
         #1;
-        check(waiting_before && dut.state != 3'd1,
+        check(waiting_before && state == ALIVE,
               "shorter wait written while counting ends it on the next edge");
 
         write_register(CTRL, 16'h0000);
         wait_end = 0;
-        write_register(CTRL, search_word(10));
+        write_register(CTRL, ctrl_word(N20, 1, 0, SEARCH, 10));
         repeat (4) @(posedge ref_clk);
-        write_register(CTRL, search_word(40));
+        write_register(CTRL, ctrl_word(N20, 1, 0, SEARCH, 40));
         wait (wait_end != 0);
         check(wait_end - bias_rise == 40 * 2 * HALF_PERIOD, "longer wait written while counting extends it");
 
@@ -480,6 +544,19 @@ module controller_tb;
     always @(negedge preset_bias_en or negedge preset_ring_en)
         preset_enable_drops++;
 
+    // Feedback at the reference rate, 300 ps ahead, held while div_sync is high
+    always @(posedge ref_clk) begin
+        fork
+            begin
+                #(2 * HALF_PERIOD - 300);
+                if (!preset_div_sync) begin
+                    preset_fb = 1'b1;
+                    #(HALF_PERIOD) preset_fb = 1'b0;
+                end
+            end
+        join_none
+    end
+
     // alternate detector signs once enabled
     bit preset_toggle = 1'b0;
 
@@ -493,8 +570,8 @@ module controller_tb;
         check(preset_bias_en && preset_ring_en && preset_band == PRESET_BAND
               && preset_fine == PRESET_FINE && !preset_div_sync,
               "preset start holds bias, ring, band and fine in reset");
-        check(preset_dut.controller.state == 3'd4 && preset_gear == 2'd0
-              && preset_dut.controller.loop_filter.integral == {PRESET_FINE, 2'b00},
+        check(preset_state == 4'd4 && preset_gear == 2'd0
+              && preset_integral == {PRESET_FINE, 2'b00},
               "preset start resets into SYNC in gear 0 with the integral at FINE");
         check(preset_fine_therm == 31'h007F_FFFF && preset_fine_bin == 5'd0,
               "preset fine code on the DAC lines in reset");
@@ -511,7 +588,7 @@ module controller_tb;
         check(preset_sync_pulses == 1 && preset_sync_fall - preset_sync_rise == 2 * HALF_PERIOD
               && preset_sync_on_falling,
               "preset div_sync high one cycle, released on a falling edge");
-        check(preset_dut.controller.state == 3'd5 && preset_fine == PRESET_FINE,
+        check(preset_state == TRACK && preset_fine == PRESET_FINE,
               "preset start tracks with the fine code held until the first update");
 
         // first update from late, then alternating signs
@@ -524,32 +601,35 @@ module controller_tb;
         check(preset_lock && preset_gear == 2'd3, "preset start steps the gears to lock");
         check(preset_enable_drops == 0 && preset_sync_pulses == 1 && preset_band == PRESET_BAND,
               "preset start keeps bias, ring and band with one restart");
+        check(!preset_loss_of_lock && !preset_cal_fail, "preset start raises no failure");
         preset_toggle = 1'b0;
     endtask
 
-    logic [9:0]  decoder_code = 10'd0;
+    // DECODER
+    logic       decoder_rst_n = 1'b0;
+    logic [9:0] decoder_code = 10'd0;
     logic [30:0] decoder_therm;
-    logic [4:0]  decoder_binary;
-    int          decoder_mismatches = 0;
+    logic [4:0] decoder_binary;
 
-    fine_decoder decoder (
-        .fine   (decoder_code),
-        .therm  (decoder_therm),
-        .binary (decoder_binary)
+    fine_decoder #(
+        .FINE_RESET (10'd600)
+    ) decoder (
+        .clk       (ref_clk),
+        .rst_n     (decoder_rst_n),
+        .fine_next (decoder_code),
+        .therm     (decoder_therm),
+        .binary    (decoder_binary)
     );
-
-    // top-level lines against the monitor code at every change
-    always @(fine_therm or fine_bin or fine) begin
-        #1;
-        if (fine_therm != (31'h7FFF_FFFF >> (31 - fine[9:5])) || fine_bin != fine[4:0])
-            decoder_mismatches++;
-    end
 
     task automatic test_decoder();
         int errors = 0;
 
+        #1;
+        check(decoder_therm == 31'h0003_FFFF && decoder_binary == 5'd24, "decoder reset code 600");
+        decoder_rst_n = 1'b1;
         for (int code = 0; code < 1024; code++) begin
             decoder_code = 10'(code);
+            @(negedge ref_clk);
             #1;
             for (int line = 0; line < 31; line++)
                 if (decoder_therm[line] != (line < code / 32))
@@ -559,9 +639,13 @@ module controller_tb;
         end
         check(errors == 0, "thermometer and binary lines for every code");
         decoder_code = 10'd0;
+        @(negedge ref_clk);
         #1;
         check(decoder_therm == 31'd0 && decoder_binary == 5'd0, "code 0 drives no line");
         decoder_code = 10'd1023;
+        #1;
+        check(decoder_therm == 31'd0, "lines wait for the falling edge");
+        @(negedge ref_clk);
         #1;
         check(&decoder_therm && &decoder_binary, "code 1023 drives every line");
     endtask
@@ -569,26 +653,40 @@ module controller_tb;
     // FILTER ARITHMETIC
     // A bare loop_filter is stepped with fixed gears. Each step is compared
     // with a real-valued model, and a few steps with values worked by hand.
-    logic       filter_load = 1'b1;
-    logic       filter_run = 1'b0;
-    logic       filter_early = 1'b0;
-    logic [9:0] filter_preset = 10'd512;
-    logic [2:0] filter_beta = 3'd6;
-    logic [2:0] filter_alpha = 3'd6;
+    localparam logic [2:0] MODE_HOLD = 3'd0;
+    localparam logic [2:0] MODE_PRESET = 3'd1;
+    localparam logic [2:0] MODE_ACQUIRE = 3'd3;
+    localparam logic [2:0] MODE_TRACK = 3'd4;
+
+    logic [2:0]  filter_mode = MODE_PRESET;
+    logic        filter_early = 1'b0;
+    logic [9:0]  filter_preset = 10'd512;
+    logic [2:0]  filter_beta = 3'd6;
+    logic [2:0]  filter_alpha = 3'd6;
+    logic        filter_slip = 1'b0;
+    logic        filter_slip_up = 1'b0;
+    logic        filter_slip_double = 1'b0;
     logic [11:0] filter_integral_next;
-    logic [9:0] filter_fine;
+    logic [11:0] filter_integral;
+    logic [9:0]  filter_fine_next;
+    logic [9:0]  filter_fine;
 
     loop_filter filter (
         .clk           (ref_clk),
         .rst_n         (rst_n),
-        .load          (filter_load),
-        .run           (filter_run),
+        .mode          (filter_mode),
         .early         (filter_early),
         .preset        (filter_preset),
         .beta_shift    (filter_beta),
         .alpha_shift   (filter_alpha),
+        .acquire_shift (4'd7),
+        .slip          (filter_slip),
+        .slip_up       (filter_slip_up),
+        .slip_double   (filter_slip_double),
+        .shifted_code  (10'd0),
         .integral_next (filter_integral_next),
-        .integral      (),
+        .integral      (filter_integral),
+        .fine_next     (filter_fine_next),
         .fine          (filter_fine)
     );
 
@@ -600,11 +698,10 @@ module controller_tb;
         filter_beta = 3'(2 * (3 - gear_index));
         filter_alpha = 3'(2 * (3 - gear_index));
         filter_preset = 10'(preset);
-        filter_load = 1'b1;
-        filter_run = 1'b0;
+        filter_mode = MODE_PRESET;
         @(negedge ref_clk);
         #1;
-        filter_load = 1'b0;
+        filter_mode = MODE_HOLD;
         model_integral = preset;
         model_errors = 0;
     endtask
@@ -615,22 +712,33 @@ module controller_tb;
         alpha = (2.0 ** filter_alpha) / 4.0;
         beta = 2.0 ** filter_beta;
         filter_early = is_early;
-        filter_run = 1'b1;
+        filter_mode = MODE_TRACK;
         @(negedge ref_clk);
         #1;
-        filter_run = 1'b0;
+        filter_mode = MODE_HOLD;
         model_integral += is_early ? -alpha : alpha;
         if (model_integral < 0.0) model_integral = 0.0;
         if (model_integral > 1023.75) model_integral = 1023.75;
         model_fine = int'($floor(model_integral + (is_early ? -beta : beta)));
         if (model_fine < 0) model_fine = 0;
         if (model_fine > 1023) model_fine = 1023;
-        if (real'(filter.integral) != model_integral * 4.0 || int'(filter_fine) != model_fine)
+        if (real'(filter_integral) != model_integral * 4.0 || int'(filter_fine) != model_fine)
             model_errors++;
     endtask
 
-    function automatic bit filter_is(input real integral, input int code);
-        return real'(filter.integral) == integral * 4.0 && int'(filter_fine) == code;
+    task automatic filter_acquire(input bit slip, input bit up, input bit double_slip);
+        filter_slip = slip;
+        filter_slip_up = up;
+        filter_slip_double = double_slip;
+        filter_mode = MODE_ACQUIRE;
+        @(negedge ref_clk);
+        #1;
+        filter_mode = MODE_HOLD;
+        filter_slip = 1'b0;
+    endtask
+
+    function automatic bit filter_is(input real value, input int code);
+        return real'(filter_integral) == value * 4.0 && int'(filter_fine) == code;
     endfunction
 
     task automatic test_filter();
@@ -666,6 +774,18 @@ module controller_tb;
         filter_step(0);
         check(filter_is(1.0, 5), "gear 2 leaves the bottom rail");
 
+        // acquisition steps of beta_FA = 128 by hand
+        filter_start(0, 500);
+        filter_acquire(1'b0, 1'b1, 1'b0);
+        check(filter_is(500.0, 500), "acquisition holds without a slip");
+        filter_acquire(1'b1, 1'b1, 1'b0);
+        check(filter_is(628.0, 628), "slow ring raises the code by 128");
+        filter_acquire(1'b1, 1'b0, 1'b1);
+        check(filter_is(372.0, 372), "double slip of a fast ring lowers it by 256");
+        filter_acquire(1'b1, 1'b0, 1'b1);
+        filter_acquire(1'b1, 1'b0, 1'b0);
+        check(filter_is(0.0, 0), "acquisition stops at code 0");
+
         // long sequences against the model
         for (int gear_index = 0; gear_index < 4; gear_index++) begin
             for (int preset = 0; preset < 1024; preset += 341) begin
@@ -677,179 +797,285 @@ module controller_tb;
         end
     endtask
 
-    // CLOSED LOOP
-    task automatic start_loop(input int preset, input int target, input real phase,
-                              input int mode, input logic [63:0] gear_words);
-        apply_reset();
-        for (int index = 0; index < 4; index++)
-            write_register(GEAR0 + 4'(index), gear_words[16 * index +: 16]);
-        write_register(FINE, 16'(preset));
-        write_register(BAND, 16'd9);
-        lock_code = target;
-        theta_start = phase;
-        model_mode = mode;
-        model_on = 1'b0;
-        pattern_index = 0;
-        sync_pulses = 0;
-        gear_checking = 1'b1;
-        gear_mismatches = 0;
-        lock_update = -1;
-        gear_update = '{0, -1, -1, -1};
-        write_register(CTRL, RUN_GEAR0);
+    // BAND SEARCH AND LOCK
+    // The search must end in the band whose code-512 frequency is nearest the
+    // target and measure the band step in feedback edges per window.
+    function automatic int nearest_band(input int divide);
+        int  best = 0;
+        real best_error = 1.0e9;
+        real error;
+
+        for (int band_code = 0; band_code < 32; band_code++) begin
+            error = ring_mhz(band_code, 512) / (40.0 * divide) - 1.0;
+            error = error < 0.0 ? -error : error;
+            if (error < best_error) begin
+                best_error = error;
+                best = band_code;
+            end
+        end
+        return best;
+    endfunction
+
+    task automatic test_search(input int divide_code, input real scale, input string name);
+        int  divide, expected_band, expected_step;
+        real worst, lower_mhz, upper_mhz;
+        bit  search_seen;
+
+        divide = divide_code == N12 ? 12 : divide_code == N16 ? 16 : 20;
+        start_loop(ctrl_word(divide_code, 1, 0, SEARCH, 8), 16, 512, scale);
+        expected_band = nearest_band(divide);
+        wait_state(BAND_SEARCH, 100);
+        search_seen = state == BAND_SEARCH;
+        wait_state(ACQUIRE, 1200);
+        check(search_seen && state == ACQUIRE && sync_pulses == 7,
+              $sformatf("%s: seven search windows end in acquisition (%0d)", name, sync_pulses));
+        check(fine == 10'd512 && (band == expected_band || band == expected_band + 1
+                                  || band == expected_band - 1),
+              $sformatf("%s: band %0d near %0d", name, band, expected_band));
+        lower_mhz = ring_mhz(dut.band_search.band - 1, 512);
+        upper_mhz = ring_mhz(dut.band_search.band, 512);
+        expected_step = int'(64.0 * (lower_mhz - upper_mhz) / (40.0 * divide));
+        check(int'(band_step) >= expected_step - 1 && int'(band_step) <= expected_step + 1,
+              $sformatf("%s: band step %0d edges, about %0d", name, band_step, expected_step));
+        wait_lock(800);
+        check(lock && gear == 2'd3 && state == TRACK && !loss_of_lock && !cal_fail,
+              $sformatf("%s: lock after the search", name));
+        check(frequency_error_ppm(divide) < 500.0 && frequency_error_ppm(divide) > -500.0,
+              $sformatf("%s: locked %.0f ppm off", name, frequency_error_ppm(divide)));
+        hold_phase(64, worst);
+        check(lock && worst < 100.0, $sformatf("%s: phase within 100 ps in lock (%.1f ps)", name, worst));
     endtask
 
-    task automatic test_loop();
-        logic [63:0] reset_gears;
+    task automatic test_acquisition();
         logic [15:0] status;
-        real         worst_theta;
-        int          fine_at_release;
-        bit          first_update_ok;
+        real         worst;
 
-        reset_gears = {gear_word(0, 0, 32, 4), gear_word(2, 2, 16, 4),
-                       gear_word(4, 4, 16, 4), gear_word(6, 6, 16, 4)};
-
-        // start-up and the restart pulse
-        start_loop(512, 530, 500.0, 0, reset_gears);
-        repeat (3) @(posedge ref_clk);
-        check(bias_en && ring_en && band == 5'd9, "bias and ring enabled together in the preset band");
-        wait (div_sync === 1'b1);
-        check(ring_en && band == 5'd9, "ring enabled with the preset band before restart");
-        check(fine == 10'd512, "fine holds the preset before restart");
-        @(negedge div_sync);
-        fine_at_release = fine;
-        @(negedge ref_clk);
-        #1;
-        first_update_ok = fine == 10'(512 - 64 + 16) || fine == 10'(512 + 64 + 16)
-                       || fine == 10'(512 - 64 - 16) || fine == 10'(512 + 64 - 16);
-        check(fine_at_release == 512 && first_update_ok, "first update one falling edge after release");
-        check(sync_pulses == 1 && sync_high_ps == 2 * HALF_PERIOD && sync_on_falling,
-              "div_sync high one cycle, released on a falling edge");
-
-        // gears and lock
-        for (int cycle = 0; cycle < 600 && !lock; cycle++)
-            @(posedge ref_clk);
-        check(lock, "lock from 500 ps and 18 codes off");
-        check(gear == 2'd3, "lock in the final gear");
-        check(gear_mismatches == 0, "gear and lock follow the window rule");
-        check(gear_update[1] > 0 && gear_update[1] % 16 == 0
-              && (gear_update[2] - gear_update[1]) % 16 == 0
-              && (gear_update[3] - gear_update[2]) % 16 == 0
-              && (lock_update - gear_update[3]) % 32 == 0,
-              "gear steps land on window ends");
-        check(lock_update > 0 && lock_update <= 400, "lock within 400 updates");
-        check(sync_pulses == 1, "one restart per enable");
-
-        worst_theta = 0.0;
-        for (int cycle = 0; cycle < 64; cycle++) begin
-            @(posedge ref_clk);
-            #1;
-            if ((theta > 0.0 ? theta : -theta) > worst_theta)
-                worst_theta = theta > 0.0 ? theta : -theta;
-        end
-        check(lock && worst_theta < 100.0, $sformatf("phase held within 100 ps in lock (%.1f ps)", worst_theta));
-        $display("loop: gears at updates %0d %0d %0d, lock at %0d, worst phase in lock %.1f ps",
-                 gear_update[1], gear_update[2], gear_update[3], lock_update, worst_theta);
-
+        // 2 % fast in band 16 at N = 16
+        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 16, 512, 1.02);
+        wait_state(ACQUIRE, 100);
+        check(state == ACQUIRE && band == 5'd16 && sync_pulses == 0,
+              "override skips the search and acquires in BAND");
+        wait_state(TRACK, 600);
+        repeat (2) @(posedge ref_clk);
+        check(state == TRACK && sync_pulses == 1 && gear == 2'd0,
+              "acquisition hands over through one div_sync into gear 0");
+        check(frequency_error_ppm(16) < 30000.0 && frequency_error_ppm(16) > -30000.0,
+              $sformatf("acquisition leaves under 3 %% (%.0f ppm)", frequency_error_ppm(16)));
+        wait_lock(600);
+        check(lock && !loss_of_lock, "lock after acquisition from 2 % off");
         read_register(STATUS, status);
-        check(status[3:0] == 4'd5 && status[5:4] == 2'd3 && status[6] && status[13:9] == 5'd9,
-              "STATUS in lock");
+        check(status[3:0] == TRACK && status[5:4] == 2'd3 && status[6] && !status[7] && !status[8]
+              && status[13:9] == 5'd16, "STATUS in lock");
         read_register(CODE, status);
         check(status == {6'd0, fine}, "CODE reads the fine code");
+        read_register(STEP, status);
+        check(status == 16'd0, "STEP reads 0 when the search was skipped");
         check_outputs_known("in lock");
 
-        // disable returns to idle
-        write_register(CTRL, STOP_GEAR0);
-        repeat (2) @(negedge ref_clk);
-        check(!bias_en && !ring_en && !lock && gear == 2'd0 && fine == 10'd512,
-              "disable drops lock and reloads the preset");
+        // stay locked with the feedback edge close to the reference edge
+        walk_ps = 0.2;
+        detector_ps = 1.0;
+        hold_phase(4000, worst);
+        check(lock && lock_drops == 0 && !loss_of_lock && worst < 100.0,
+              $sformatf("4000 cycles in lock without a loss (%.1f ps)", worst));
+        walk_ps = 0.5;
+        detector_ps = 2.0;
 
-        // reset asserted between clock edges
-        write_register(CTRL, RUN_GEAR0);
-        repeat (12) @(posedge ref_clk);
-        #5000;
-        rst_n = 1'b0;
-        #1;
-        check(!bias_en && !ring_en && !div_sync && fine == 10'd0, "reset clears outputs without a clock");
-        rst_n = 1'b1;
-
-        // a late start and a negative phase
-        start_loop(540, 520, -2000.0, 0, {gear_word(0, 0, 8, 4), gear_word(2, 2, 8, 4),
-                                          gear_word(4, 4, 8, 4), gear_word(6, 6, 8, 4)});
-        for (int cycle = 0; cycle < 600 && !lock; cycle++)
+        // stuck detector after lock, no relock
+        write_register(CTRL, ctrl_word(N16, 0, 1, ACQUISITION, 8));
+        detector_mode = 1;
+        for (int cycle = 0; cycle < 1000 && !loss_of_lock; cycle++)
             @(posedge ref_clk);
-        check(lock && gear_mismatches == 0, "lock from -2 ns with 8-cycle windows");
+        check(loss_of_lock && !lock && !cal_fail && state == TRACK,
+              "stuck detector after lock raises loss of lock and keeps tracking");
+        detector_mode = 0;
 
-        // one detector sign only
-        start_loop(512, 530, 500.0, 1, reset_gears);
-        repeat (300) @(posedge ref_clk);
-        check(gear == 2'd0 && !lock && fine == 10'd0, "stuck early never leaves gear 0");
-
-        // target beyond the top code pins the integral on the rail
-        start_loop(980, 1100, 0.0, 0, reset_gears);
-        repeat (300) @(posedge ref_clk);
-        check(gear == 2'd0 && !lock && dut.loop_filter.integral == 12'd4095,
-              "integral on the rail never leaves gear 0");
-        check(gear_mismatches == 0, "rail case follows the window rule");
-
-        // target inside the rail margin
-        start_loop(900, 1023 - 64 - 20, 0.0, 0, reset_gears);
-        repeat (300) @(posedge ref_clk);
-        check(gear == 2'd0 && !lock, "integral inside the rail margin holds gear 0");
-
-        // one sign with a ripple under the limit
-        start_loop(300, 530, 0.0, 2, {4{gear_word(6, 6, 4, 4)}});
-        repeat (40) @(posedge ref_clk);
-        check(gear == 2'd0 && gear_mismatches == 0, "late only never leaves gear 0");
-        start_loop(800, 530, 0.0, 1, {4{gear_word(6, 6, 4, 4)}});
-        repeat (40) @(posedge ref_clk);
-        check(gear == 2'd0 && gear_mismatches == 0, "early only never leaves gear 0");
-
-        // ripple of 3 alpha with both signs steps, 4 alpha does not
-        pattern = 8'b0001_0000;
-        pattern_length = 5;
-        start_loop(400, 530, 0.0, 3, {4{gear_word(6, 6, 5, 4)}});
-        repeat (45) @(posedge ref_clk);
-        check(gear == 2'd3 && lock && gear_mismatches == 0, "ripple of 3 alpha steps every window");
-        pattern = 8'b0010_0000;
-        pattern_length = 6;
-        start_loop(400, 530, 0.0, 3, {4{gear_word(6, 6, 6, 4)}});
-        repeat (40) @(posedge ref_clk);
-        check(gear == 2'd0 && gear_mismatches == 0, "ripple of exactly 4 alpha holds the gear");
-        gear_checking = 1'b0;
+        // stuck detector after lock with auto-relock
+        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 16, 512, 1.02);
+        wait_lock(1200);
+        detector_mode = 2;
+        for (int cycle = 0; cycle < 1000 && !loss_of_lock; cycle++)
+            @(posedge ref_clk);
+        #2;
+        check(loss_of_lock && !lock && state == ACQUIRE, "loss of lock with auto-relock returns to acquisition");
+        detector_mode = 0;
+        wait_lock(1200);
+        check(lock && !loss_of_lock && !cal_fail, "relock clears loss of lock");
     endtask
 
-    // FINAL-GEAR START AND GEAR SELECT
-    task automatic test_final_start();
-        logic [11:0] integral_before;
+    // RAIL GUARD
+    task automatic test_rail_guard();
+        real worst;
+
+        // target 10 LSB above code 1023 of band 16 at N = 16
+        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 16, 512,
+                   640.0 / (ring_mhz(16, 1033) / ring_scale));
+        wait_lock(1500);
+        check(lock && band == 5'd15 && frequency_error_ppm(16) < 500.0 && frequency_error_ppm(16) > -500.0,
+              $sformatf("target above the top code hops to band %0d and locks", band));
+
+        // target 4.5 % below band 16 at code 512
+        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 16, 512, 1.045);
+        wait_lock(1500);
+        check(lock && frequency_error_ppm(16) < 500.0 && frequency_error_ppm(16) > -500.0
+              && fine > 10'd48,
+              $sformatf("target 4.5 %% below the band centre locks on frequency in band %0d at %0d",
+                        band, fine));
+
+        // no band left above band 31
+        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 31, 512, 1.6);
+        wait_state(FAIL, 1500);
+        repeat (2) @(posedge ref_clk);
+        check(state == FAIL && cal_fail && loss_of_lock && !lock && band == 5'd31,
+              "rail guard without a band left ends in cal_fail");
+        sync_pulses = 0;
+        repeat (200) @(posedge ref_clk);
+        check(state == FAIL && sync_pulses == 0 && !lock, "cal_fail keeps the loop out of tracking");
+        hold_phase(1, worst);
+    endtask
+
+    // UNREACHABLE TARGET
+    task automatic test_unreachable();
+        // every band too fast for 480 MHz
+        start_loop(ctrl_word(N12, 1, 0, SEARCH, 8), 16, 512, 1.6);
+        wait_state(FAIL, 1500);
+        repeat (2) @(posedge ref_clk);
+        check(state == FAIL && cal_fail && loss_of_lock && band == 5'd31,
+              "search beyond the slowest band ends in cal_fail");
+
+        // a write of a reachable N restarts the search
+        write_register(CTRL, ctrl_word(N20, 1, 0, SEARCH, 8));
+        @(posedge ref_clk);
+        check(!cal_fail && !loss_of_lock && state == BAND_SEARCH, "writing N restarts the search after cal_fail");
+        wait_lock(2500);
+        check(lock && frequency_error_ppm(20) < 500.0 && frequency_error_ppm(20) > -500.0,
+              "lock at 800 MHz after the restart");
+    endtask
+
+    // FREQUENCY CHECK OF THE GEAR WINDOWS
+    // N = 16 in the band for 800 MHz slips cycles, while the detector sees both signs
+    task automatic test_slipping_window();
+        int band_800;
 
         apply_reset();
-        gear_checking = 1'b0;
-        write_register(GEAR0, gear_word(6, 6, 64, 4));
-        write_register(GEAR0 + 4'd3, gear_word(0, 0, 32, 4));
-        write_register(FINE, 16'd530);
-        write_register(BAND, 16'd9);
-        lock_code = 530;
-        theta_start = 30.0;
-        model_mode = 0;
-        model_on = 1'b0;
+        band_800 = nearest_band(20);
+        write_register(TIMEOUT, 16'd400);
+        write_register(GEAR0, gear_word(6, 6, 16, 15));
+        start_loop_kept(ctrl_word(N16, 1, 0, GEAR_ZERO, 8), band_800, 512);
+        wait_state(TRACK, 100);
+        for (int cycle = 0; cycle < 600 && state != FAIL; cycle++)
+            @(posedge ref_clk);
+        repeat (2) @(posedge ref_clk);
+        check(highest_gear == 0 && lock_drops == 0 && !lock,
+              "slipping loop never leaves gear 0");
+        check(state == FAIL && cal_fail && loss_of_lock, "slipping loop ends in the timeout");
+    endtask
+
+    // Like start_loop, but keeps the registers written after reset
+    task automatic start_loop_kept(input logic [15:0] ctrl_value, input int band_preset,
+                                   input int fine_preset);
+        write_register(BAND, 16'(band_preset));
+        write_register(FINE, 16'(fine_preset));
         sync_pulses = 0;
-        write_register(CTRL, RUN_FINAL);
-        wait (div_sync === 1'b1);
-        check(gear == 2'd3 && fine == 10'd530 && band == 5'd9,
-              "final start holds gear 3, band and preset before restart");
+        lock_drops = 0;
+        highest_gear = 0;
+        write_register(CTRL, ctrl_value);
+    endtask
 
-        // first update from early, beta 1 and alpha 1/4
+    // N WRITTEN WHILE LOCKED
+    task automatic test_divide_writes();
+        start_loop(ctrl_word(N20, 1, 0, SEARCH, 8), 16, 512, 1.0);
+        wait_lock(2500);
+        check(lock && frequency_error_ppm(20) < 500.0 && frequency_error_ppm(20) > -500.0,
+              "lock at N = 20");
+        write_register(CTRL, ctrl_word(N12, 1, 0, SEARCH, 8));
+        @(posedge ref_clk);
+        check(!lock && state == BAND_SEARCH && n_sel == 2'd0, "N = 12 written in lock restarts the search");
+        wait_lock(2500);
+        check(lock && frequency_error_ppm(12) < 500.0 && frequency_error_ppm(12) > -500.0,
+              "relock at N = 12");
+        write_register(CTRL, ctrl_word(N16, 1, 0, SEARCH, 8));
+        @(posedge ref_clk);
+        check(!lock && state == BAND_SEARCH, "N = 16 written in lock restarts the search");
+        wait_lock(2500);
+        check(lock && frequency_error_ppm(16) < 500.0 && frequency_error_ppm(16) > -500.0
+              && !cal_fail, "relock at N = 16");
+        write_register(CTRL, ctrl_word(N16, 1, 0, SEARCH, 40));
+        @(posedge ref_clk);
+        check(lock && state == TRACK, "a CTRL write that keeps N and the band keeps lock");
+    endtask
+
+    // IN-LOCK BAND STEP
+    // The ring slows steadily, so the code climbs to the top clearance.
+    task automatic test_band_step();
+        int  band_before, code_before, code_after;
+        int  low_gear;
+        bit  stepped;
+
+        start_loop(ctrl_word(N16, 1, 0, SEARCH, 8), 16, 512, 1.0);
+        wait_lock(2500);
+        check(lock && band_step != 7'd0, "lock with a measured band step");
+        band_before = band;
+        stepped = 1'b0;
+        low_gear = 3;
+        lock_drops = 0;
+        code_before = 0;
+        code_after = 0;
+        for (int cycle = 0; cycle < 8000; cycle++) begin
+            @(negedge ref_clk);
+            if (!stepped)
+                ring_scale *= 1.0 - 15.0e-6;
+            code_after = integral[11:2];
+            #2;
+            if (!stepped && band != band_before) begin
+                stepped = 1'b1;
+                code_before = code_after;
+                code_after = integral[11:2];
+            end
+            if (stepped && int'(gear) < low_gear)
+                low_gear = int'(gear);
+            if (stepped && low_gear == 0 && gear == 2'd3)
+                break;
+        end
+        check(stepped && band == band_before - 1, $sformatf("band steps down from %0d to %0d", band_before, band));
+        check(stepped && code_after < code_before - int'(band_step) * 160 + 80
+              && code_after > code_before - int'(band_step) * 160 - 80,
+              $sformatf("I moves by the band step (%0d to %0d, %0d edges)", code_before, code_after, band_step));
+        check(low_gear == 0 && gear == 2'd3, "the step re-enters gear 0 and descends again");
+        check(lock && lock_drops == 0 && !loss_of_lock, "lock stays asserted through the band step");
+    endtask
+
+    // WINDOW SHORTENED WHILE COUNTING
+    task automatic test_short_window();
+        apply_reset();
+        write_register(GEAR0, gear_word(6, 6, 64, 4));
+        start_loop_kept(ctrl_word(N16, 1, 1, GEAR_ZERO, 8), nearest_band(16), 512);
+        wait_state(TRACK, 100);
         @(negedge div_sync);
-        @(negedge ref_clk);
+        check($time - bias_rise == 18 * 2 * HALF_PERIOD,
+              "gear-0 start releases the divider 18 cycles after bias_en (wait 8, ring check 8)");
+        while (window_cycles < 6'd30)
+            @(posedge ref_clk);
+        write_register(GEAR0, gear_word(6, 6, 8, 4));
         #1;
-        check(gear == 2'd3 && fine == 10'd528 && integral == 12'd2119 && window_cycles == 6'd1,
-              "final start first update");
-        repeat (6) @(negedge ref_clk);
+        check(window_cycles == 6'd0 || window_cycles == 6'd1,
+              $sformatf("window shortened to 8 after 30 updates ends at once (%0d)", window_cycles));
+        repeat (8) @(negedge ref_clk);
         #1;
-        check(gear == 2'd3 && window_cycles == 6'd7 && fine > 10'd520 && fine < 10'd540,
-              "final start tracks in gear 3");
+        check(window_cycles <= 6'd8, "following windows are 8 long");
+    endtask
 
-        // gear 0 selected while tracking
+    // GEAR SELECT
+    task automatic test_gear_select();
+        logic [11:0] integral_before;
+        logic [15:0] status;
+
+        start_loop(ctrl_word(N16, 1, 1, FINAL_GEAR, 8), nearest_band(16), 512, 1.0);
+        wait_state(TRACK, 100);
+        repeat (2) @(posedge ref_clk);
+        check(gear == 2'd3 && sync_pulses == 1, "final-gear start tracks in gear 3");
+        repeat (10) @(posedge ref_clk);
+
         @(negedge ref_clk);
         reg_addr = GEAR_SELECT;
         reg_wdata = 16'd0;
@@ -870,33 +1096,45 @@ module controller_tb;
               && (integral == integral_before + 12'd64 && fine == integral[11:2] + 10'd64
                   || integral == integral_before - 12'd64 && fine == integral[11:2] - 10'd64),
               "gear 0 steps after the select");
-        read_register(STATUS, integral_before);
-        check(integral_before[3:0] == 4'd5 && integral_before[5:4] == 2'd0, "STATUS after the select");
+        read_register(STATUS, status);
+        check(status[3:0] == TRACK && status[5:4] == 2'd0, "STATUS after the select");
         check(sync_pulses == 1, "gear select makes no restart");
     endtask
 
-    task automatic test_other_starts();
-        write_register(BAND, 16'd3);
-        write_register(CTRL, RUN_SEARCH);
-        repeat (20) @(posedge ref_clk);
-        check(ring_en && band == 5'd16 && !div_sync && dut.state == 3'd2,
-              "search start waits in band search with band 16");
-        write_register(CTRL, RUN_SEARCH & ~16'h0001);
-        write_register(CTRL, RUN_SEARCH | 16'h0010);
-        repeat (20) @(posedge ref_clk);
-        check(band == 5'd3, "override takes the BAND register");
-        write_register(CTRL, 16'h0000);
-        write_register(CTRL, 16'h002D);
-        repeat (20) @(posedge ref_clk);
-        check(dut.state == 3'd3 && sync_pulses == 0, "acquisition start waits in acquisition");
-        check(!loss_of_lock && !cal_fail, "unbuilt flags stay low");
-        check(decoder_mismatches == 0, "DAC lines follow the fine code throughout");
+    // RING CHECK
+    task automatic test_dead_ring();
+        apply_reset();
+        write_register(TIMEOUT, 16'd100);
+        ring_scale = 0.0;
+        start_loop_kept(ctrl_word(N20, 1, 0, GEAR_ZERO, 8), 16, 512);
+        wait_state(FAIL, 200);
+        repeat (2) @(posedge ref_clk);
+        check(state == FAIL && cal_fail && sync_pulses == 0,
+              "a ring that gives no feedback edge ends in cal_fail before any restart");
+    endtask
+
+    task automatic test_disable();
+        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 16, 600, 1.02);
+        wait_lock(1200);
+        write_register(CTRL, ctrl_word(N16, 1, 1, ACQUISITION, 8) & ~16'h0001);
+        repeat (2) @(negedge ref_clk);
+        check(!bias_en && !ring_en && !lock && state == IDLE && gear == 2'd0,
+              "disable returns to idle and drops lock");
+
+        // reset asserted between clock edges
+        write_register(CTRL, ctrl_word(N16, 1, 1, ACQUISITION, 8));
+        repeat (12) @(posedge ref_clk);
+        #5000;
+        rst_n = 1'b0;
+        #1;
+        check(!bias_en && !ring_en && !div_sync && fine == 10'd0, "reset clears outputs without a clock");
+        rst_n = 1'b1;
     endtask
 
     // WATCHDOG
     initial begin
-        repeat (20000) @(posedge ref_clk);
-        $display("FAIL testbench ran past 20000 reference cycles");
+        repeat (200000) @(posedge ref_clk);
+        $display("watchdog: the testbench did not finish");
         $display("%0d passed, %0d failed", passed, failed + 1);
         $finish_and_return(1);
     end
@@ -905,16 +1143,25 @@ module controller_tb;
         test_reset();
         test_registers();
         test_bias_wait();
+        test_preset_start();
         test_decoder();
         test_filter();
-        test_loop();
-        test_final_start();
-        apply_reset();
-        sync_pulses = 0;
-        test_other_starts();
-        test_preset_start();
-
-        $display("unknown_outputs = %0d", unknown_outputs);
+        test_search(N16, 1.0, "640 MHz");
+        test_search(N20, 0.93, "800 MHz slow ring");
+        test_search(N12, 1.02, "480 MHz fast ring");
+        test_acquisition();
+        test_rail_guard();
+        test_unreachable();
+        test_slipping_window();
+        test_divide_writes();
+        test_band_step();
+        test_short_window();
+        test_gear_select();
+        test_dead_ring();
+        test_disable();
+        check(line_changes > 1000 && lines_off_edge == 0 && lines_wrong == 0,
+              $sformatf("DAC lines change only on falling edges and together (%0d changes, %0d off the edge, %0d wrong)",
+                        line_changes, lines_off_edge, lines_wrong));
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed == 0 ? 0 : 1);
