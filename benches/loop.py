@@ -14,8 +14,9 @@ from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment
 COSIM = ROOT / "build" / "cosim" / "controller.vvp"
 RTL = ROOT / "rtl"
 RTL_SOURCES = ["controller_cosim.sv", "reset_sync.sv", "feedback_counter.sv",
-               "feedback_sampler.sv", "register_file.sv", "sequencer.sv", "loop_filter.sv",
-               "gear_control.sv", "fine_decoder.sv", "controller.sv"]
+               "feedback_sampler.sv", "slip_detector.sv", "register_file.sv", "band_search.sv",
+               "sequencer.sv", "loop_filter.sv", "gear_control.sv", "fine_decoder.sv",
+               "controller.sv"]
 
 TARGET_MHZ = 800.0
 DIVIDE = 20
