@@ -2,40 +2,99 @@ Controller
 ==========
 
 The controller is synthesisable SystemVerilog in ``rtl/`` (top ``controller``,
-one module a file). It runs on the 40 MHz reference. Registers and the
-start-up sequencer use the rising edge, while the loop filter, the gear logic
-and ``div_sync`` use the falling edge, so the detector decision made on the
-rising edge is taken half a cycle later (loop delay D = 1/2). ``rst_n`` is
+one module a file). It runs on the 40 MHz reference. The register file takes
+bus writes on the rising edge. Everything else runs on the falling edge: the
+sequencer, band search, acquisition, the loop filter, the gear logic, the
+feedback count and ``div_sync``. The detector decides on the rising edge, so
+its decision is taken half a cycle later (loop delay D = 1/2). ``rst_n`` is
 asserted asynchronously and released through a two-flop synchroniser.
 
-Normal operation
-----------------
+Feedback count
+--------------
 
-With the start state set to gear 0 and ``enable`` written, the sequencer
-raises ``bias_en`` and ``ring_en`` together with the BAND preset on
-``band``, waits for the bias and the ring to settle, and passes through SYNC
-into tracking. In SYNC,
-``div_sync`` is high for exactly one reference cycle and falls on a falling
-edge. The decision that the release edge would take was made while the
-divider was held, so it is skipped and the first filter update is on the
-next falling edge. Until then the integral register
-holds the FINE preset and the fine code equals it.
+``fb`` clocks nothing but a 4-bit Gray counter (``feedback_counter``). The
+controller samples it on the falling reference edge through two flops,
+converts it to binary and takes the difference of successive samples, which
+gives the feedback edges of each reference cycle (``feedback_sampler``). In
+lock the feedback edge sits near the rising edge, 12.5 ns from the sample, so
+the count is exact there. Band search, acquisition, the gear windows and
+loss of lock all read this count.
 
-The bias wait is set in reference cycles by the CTRL field. The sequencer
-leaves the wait exactly that number of cycles after ``bias_en`` rises, except that a wait of
-0 takes one cycle like a wait of 1. The count is compared with
-greater-or-equal, so a shorter wait written during the count ends it on the
-next edge and a longer one extends it.
+``div_sync`` is delayed through as many stages as the Gray word, so the
+cycle in which the divider was held is marked in step with its missing edge.
+Each cycle thus carries a reference count of 1, or 0 for the held cycle. A
+count taken after a restart begins with the first cycle after that mark,
+because the divider phase before the restart is unknown.
 
-The reset value of 120 cycles (3 us) is the limit of the own row
-``ring_settling``. It covers the ring's start from its latched state and its
-frequency settling to 0.2 % with ``bias_en`` and ``ring_en`` rising together
-at tt (2150 ns) and at ss, -40 C, 1.71 V with high passives (2500 ns), but not
-at ff, -40 C, 1.71 V, where the ring still drifts after 4.2 us (``signoff
-sim`` of the bias bench, schematic). The ring is enabled with the bias, so
-the wait covers the ring's start and its settling, and the divider is
-released only after it. A check that the feedback count advances before the
-release is not built yet.
+A slip is a difference between the reference and feedback counts of 2, or
+of 1 held for two cycles. A difference of 1 that is gone on the next cycle is
+a feedback edge sampled on either side of the falling edge and is ignored.
+
+Start-up
+--------
+
+On ``enable`` the sequencer raises ``bias_en`` and ``ring_en`` together,
+with BAND on ``band`` when the override or a preset start asks for it, and
+waits the bias wait (CTRL bits 15:8, in reference cycles). The wait covers
+the ring's start from its latched state and its frequency settling. The
+count is compared with greater-or-equal, so a shorter wait written during the
+count ends it on the next edge, and a wait of 0 takes one cycle like a wait
+of 1.
+
+The ring check follows. It counts feedback edges in windows of 8 cycles and
+passes on the first window with 2 edges or more. No loop is released onto a
+ring that is not running, and a ring that never runs ends in ``cal_fail`` at
+the timeout. On a running ring the check takes exactly 8 cycles.
+
+The start state then chooses the next step:
+
+- band search (0), the normal start,
+- acquisition in the present band (1),
+- gear 0 (2) or the final gear (3) from the BAND and FINE presets, through
+  one ``div_sync``.
+
+The band override skips the search in starts 0 and 1 and acquires in BAND.
+
+Band search
+-----------
+
+Band search is a successive approximation over ``band[4:0]`` at fine code
+512. Each trial band settles for 4 cycles, the divider is restarted with
+``div_sync``, and the feedback edges are counted over the search window
+(ACQ, 64 cycles by default). Since ``fb`` runs at f_out/N, a ring on target
+gives exactly as many edges as the window has cycles. A trial band that
+counts the target or more is fast enough, so its bit stays set and the
+search goes on among the slower bands (band 0 is the fastest).
+
+The five trials leave the slowest band that is still fast enough. Two more
+windows then count that band and the next slower one, and the band whose
+count is nearer the target is kept. Their count difference is kept as the
+measured band step in feedback edges per window (``band_step`` and the STEP
+register). Both counts start from ``div_sync``, so each is off by less than
+one edge.
+
+The search fails into ``cal_fail`` when the chosen band is band 0 or band 31
+and its count is more than one band step from the target, since the target
+then lies outside the bands. A search takes 7 windows of about 70 cycles.
+
+Acquisition
+-----------
+
+Acquisition runs with the integral path off. Every slip moves the fine code
+by beta_FA (ACQ, 128 by default) toward the reference, and by twice that for
+a difference of 2. The integral follows the code. Acquisition ends when no
+slip is seen for the quiet window (ACQ, 32 cycles), which leaves at most
+about 3 % of frequency error. The controller then pulses ``div_sync`` and
+starts tracking in gear 0 with the integral loaded from the acquired code.
+
+Note that after a slip the feedback edge sits at the sampling edge, and the
+code step that answers the slip drives the phase back across it. Counted as
+a slip, that return would undo the step on the next cycle and no quiet window
+would ever pass. In acquisition a slip opposite to the last one therefore
+counts only once the difference has reached 2, that is after a whole cycle.
+
+Tracking and gears
+------------------
 
 On every update the detector bit gives e = -1 when ``early`` is high and +1
 otherwise, and we compute
@@ -44,28 +103,129 @@ otherwise, and we compute
   bits),
 - fine = floor(I_next) + beta e, saturated to 0 to 1023,
 
-and register both. A higher fine code means a higher frequency. The fine
-code drives ``fine_therm`` (its 5 MSBs as a thermometer code, line k high
-when the MSBs exceed k) and ``fine_bin`` (its 5 LSBs).
+and register both. A higher fine code means a higher frequency. The first
+update comes one falling edge after ``div_sync`` falls, because the decision
+that the release edge takes was made while the divider was held.
 
-Each gear runs in windows of its own length. At the end of a window the gear
-steps on when all three hold:
+Each gear runs in windows of its own length (GEAR0 to GEAR3). A window passes
+when all of these hold:
 
-- the integral ripple over the window (largest minus smallest I after each
-  update) is under the threshold times alpha,
-- both detector signs were seen in the window,
-- the integer part of I is more than beta + 32 from 0 and from 1023.
+- the feedback count over the window equals its reference count,
+- the integral ripple over the window (largest minus smallest I) is under the
+  gear's threshold times alpha,
+- both detector signs were seen,
+- the integer part of I is clear of both rails by more than the clearance.
 
-A window that fails is followed by a new one in the same gear. In gear 3 a
-passing window sets ``lock``. Clearing ``enable`` returns to idle, clears
-gear and lock, and reloads the presets.
+A passing window steps to the next gear, and a passing window in gear 3 sets
+``lock``. A failing window is followed by another in the same gear. The
+window count is compared with greater-or-equal, so a window shortened by a
+write ends on the next update. A loop that slips cycles at a frequency error
+(N = 16 in the band for 800 MHz reads early, early, late, late with a small
+ripple) fails every window on its count, stays in gear 0 and ends in the
+timeout.
 
-The final-gear start (start state 3) runs exactly as the gear-0 start, except
-that tracking begins in gear 3 with the FINE preset in the integral. It is
-meant for runs that begin in lock. A write to GEAR_SELECT while tracking puts
-the gear in its data field on the next falling edge, starts a new window and
-clears ``lock``. The integral register is kept, and the filter update on
-that edge still uses the old gear, so the new gains act from the next update.
+The final gear's threshold resets to 15 alpha. A threshold of 4 alpha failed
+with 2 to 5 ps of detector noise, and 15 alpha locked every noisy case of
+the plan's study. The value will be set from the model's fitted detector and
+ring noise of each corner.
+
+A write to GEAR_SELECT while tracking puts the gear in its data field on the
+next falling edge, starts a new window and clears ``lock``. The integral is
+kept, and the filter update on that edge still uses the old gear.
+
+Rail guard and band steps
+-------------------------
+
+Before lock, in acquisition or in any gear, I within the clearance of a rail
+moves the band by one and restarts acquisition at code 512. I near the top
+means the ring is too slow, so the band goes down to a faster one, and near
+the bottom it goes up. The guard acts twice at most between band searches. A
+third request, or one with no band left, ends in ``cal_fail``.
+
+The clearance is the GUARD field, 48 codes by default. It must be set to at
+most half the measured overlap of two adjacent bands in fine codes, or a
+target can lie inside the clearance of both bands and never settle.
+
+After lock, in the final gear, I within the clearance of a rail makes a band
+step: the band moves by one as above, I moves the other way by the measured
+band step times the fine codes per edge (GUARD, 160 by default), and the loop
+re-enters gear 0 and descends through every gear window. ``lock`` stays
+asserted unless a slip occurs. We take the codes per edge from a register,
+because the logic does not know the fine gain. Acquisition's own figure is
+no help, as it only moves in steps of beta_FA. The default is one edge in a
+64-cycle window (1.56 %) over an LSB of 98 ppm. The measured step is good to
+about one edge, so gear 0 must absorb a residue of up to about 160 codes.
+With the band override there is no measured step, and the band step moves
+the band alone.
+
+Loss of lock and calibration failure
+------------------------------------
+
+After lock a slip is a loss of lock, and so is I at a rail (code 0 or 1023)
+where no band step can be made, with no band left or during the descent
+that follows a band step. It clears ``lock`` and sets ``loss_of_lock``. With auto-relock
+(CTRL bit 3) the controller returns to acquisition from the present code.
+Without it the loop keeps tracking under the rules that apply before lock.
+``loss_of_lock`` is cleared when ``lock`` is next asserted.
+
+Each state before lock has a timeout (TIMEOUT, in reference cycles, 1024 by
+default). The timer restarts on entering a state, on each band-search trial,
+on each gear change and on each rail hop. A timeout, a failed search or a
+rail guard with no band left sets ``cal_fail`` and ``loss_of_lock``, clears
+``lock`` and holds the controller in the failed state, out of tracking, with
+bias and ring running. Only a reset, a CTRL write that clears ``enable`` or a
+restart write leaves it.
+
+A write that changes N, BAND or the override enable restarts band search, or
+acquisition in BAND with the override set. The divider takes the new N/2 at
+its terminal count, so ``n_sel`` simply changes. Writes in idle, in the bias
+wait and in the ring check take effect when the start reaches the search.
+
+Fine DAC lines
+--------------
+
+The 36 DAC lines (``fine_therm``, the 5 MSBs as a thermometer code with line
+k high when the MSBs exceed k, and ``fine_bin``, the 5 LSBs) are decoded from
+the next fine code and registered together on the falling edge, with the fine
+code. A step from 511 to 512 therefore reaches the DAC in one piece, with no
+transient code.
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Leaves for
+   * - 0
+     - idle
+     - bias wait, when ``enable`` is set
+   * - 1
+     - bias wait
+     - ring check
+   * - 6
+     - ring check
+     - band search, acquisition or sync, as the start state says
+   * - 2
+     - band search
+     - acquisition
+   * - 3
+     - acquisition
+     - sync, or acquisition in the next band
+   * - 4
+     - sync (``div_sync`` on the next edge)
+     - tracking
+   * - 5
+     - tracking, gears and lock
+     - acquisition
+   * - 7
+     - calibration failed
+     - band search or acquisition on a restart write
+
+Clearing ``enable`` returns every state to idle, drops ``bias_en``,
+``ring_en``, ``lock`` and the flags, and reloads the presets.
 
 Registers
 ---------
@@ -125,13 +285,13 @@ read 0.
    * - 2
      - FINE
      - 9:0
-     - preset fine code
+     - preset fine code for the gear-0 and final-gear starts
      - 0x0200
    * - 3 to 6
      - GEAR0 to GEAR3
      - 2:0
      - beta shift, beta = 2^n
-     - 0x43F6, 0x43E4, 0x43D2, 0x47C0
+     - 0x43F6, 0x43E4, 0x43D2, 0xF7C0
    * -
      -
      - 5:3
@@ -149,83 +309,142 @@ read 0.
      -
    * - 7
      - STATUS (read)
-     - 2:0
-     - state: 0 idle, 1 bias wait, 2 band search, 3 acquisition, 4 sync,
-       5 tracking
-     - 0x1000
+     - 3:0
+     - state
+     - 0x2000
    * -
      -
-     - 4:3
+     - 5:4
      - gear
      -
    * -
      -
-     - 5, 6, 7
+     - 6, 7, 8
      - lock, loss_of_lock, cal_fail
      -
    * -
      -
-     - 12:8
+     - 13:9
      - band
      -
    * - 8
      - CODE (read)
      - 9:0
      - fine code
-     - FINE while idle
+     -
    * - 9
      - GEAR_SELECT (write)
      - 1:0
      - gear to enter while tracking, reads 0
      -
+   * - 10
+     - ACQ
+     - 3:0
+     - beta_FA shift, beta_FA = 2^n
+     - 0xFDF7
+   * -
+     -
+     - 9:4
+     - quiet window minus 1, in cycles
+     -
+   * -
+     -
+     - 15:10
+     - band-search window minus 1, in cycles
+     -
+   * - 11
+     - TIMEOUT
+     - 15:0
+     - state timeout in reference cycles
+     - 0x0400
+   * - 12
+     - GUARD
+     - 7:0
+     - rail clearance in fine codes, at most half the band overlap
+     - 0xA030
+   * -
+     -
+     - 15:8
+     - fine codes per feedback edge of the search window
+     -
+   * - 13
+     - STEP (read)
+     - 6:0
+     - measured band step, feedback edges per search window
+     -
 
 The gear reset values give (beta, alpha) = (64, 16), (16, 4), (4, 1) and
-(1, 1/4), a threshold of 4 alpha, and windows of 16, 16, 16 and 32 updates.
+(1, 1/4), thresholds of 4, 4, 4 and 15 alpha, and windows of 16, 16, 16 and
+32 updates. ACQ resets to beta_FA = 128, a quiet window of 32 cycles and a
+search window of 64 cycles.
 
-Outputs
--------
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
 
    * - Port
+     - Dir
      - Width
      - Meaning
+   * - ``ref_clk``, ``rst_n``
+     - in
+     - 1
+     - reference clock, asynchronous reset
+   * - ``reg_addr``, ``reg_wdata``, ``reg_write``
+     - in
+     - 4, 16, 1
+     - register bus
+   * - ``reg_rdata``
+     - out
+     - 16
+     - register read data
+   * - ``early``
+     - in
+     - 1
+     - detector decision, high when the feedback edge came first
+   * - ``fb``
+     - in
+     - 1
+     - divided clock, clocks the Gray counter only
    * - ``bias_en``, ``ring_en``
+     - out
      - 1
      - registered enables for the bias and the ring
    * - ``band``
+     - out
      - 5
      - coarse band, reset 16
    * - ``fine_therm``, ``fine_bin``
+     - out
      - 31, 5
      - fine DAC lines, all zero at code 0
    * - ``n_sel``
+     - out
      - 2
      - 00, 01, 10 for N/2 = 6, 8, 10
    * - ``div_sync``
+     - out
      - 1
-     - divider restart, falling-edge register
+     - divider restart, one cycle, falling-edge register
    * - ``lock``, ``loss_of_lock``, ``cal_fail``
+     - out
      - 1
      - status
    * - ``gear``, ``fine``
+     - out
      - 2, 10
-     - monitors for the testbenches
+     - monitors, gear and fine code
    * - ``integral``, ``window_cycles``
+     - out
      - 12, 6
-     - monitors: the integral register in quarter LSB, and the updates into
-       the present gear window
-
-Not built yet
--------------
-
-Band search, frequency acquisition, the rail guard, loss-of-lock detection,
-state timeouts and the restart on a write to N, BAND or the override enable
-are not built. The sequencer stops in the band search or acquisition state
-when the start state asks for it, ``band`` keeps 16 unless the override or
-the gear-0 start loads BAND, and ``loss_of_lock`` and ``cal_fail`` are tied
-low. The auto-relock bit is stored but has no effect yet.
+     - monitors, the integral in quarter LSB and the updates into the gear
+       window
+   * - ``state``, ``band_step``
+     - out
+     - 4, 7
+     - monitors, the state code and the measured band step
 
 Co-simulation
 -------------
@@ -235,23 +454,27 @@ ngspice runs the controller through d_cosim with Icarus Verilog
 and the RTL into ``build/cosim/controller.vvp``. The wrapper adds a 1 ps
 timescale, because the Icarus shim reports output times in the top module's
 time unit, and passes the reset parameters on to ``controller``. d_cosim
-maps its input vector onto the wrapper's inputs in declaration order and its
-output vector onto the outputs, each port MSB first. Each port must stay
-within 32 bits. The Verilator route was not taken because its shim cannot
-carry an output vector wider than 32 bits.
+maps its input vector onto the wrapper's inputs in declaration order
+(``rst_n``, ``ref_clk``, ``early``, ``fb``, ``reg_write``, ``reg_addr``,
+``reg_wdata``) and its output vector onto the outputs, each port MSB first.
+Each port must stay within 32 bits. The Verilator route was not taken
+because its shim cannot carry an output vector wider than 32 bits.
 
 ``benches/controller_link.spice`` wraps the d_cosim instance for decks.
-An adc_bridge draws no current, so ``ref_clk`` is loaded by a
-``sky130_fd_sc_hd__clkbuf_4`` (the root of the controller's clock tree) and
-``early`` by a ``sky130_fd_sc_hd__buf_1`` (its input buffer), as on silicon.
-These two cells form the subcircuit ``controller_inputs``, and their outputs
-enter the adc_bridges at half the supply with a 1 ps delay. Note that an adc_bridge reports a crossing at the first time
-point after it, so an edge can move by up to one time step. The d_cosim
-output delay is 300 ps, and every output that reaches an analog block goes
-through a dac_bridge (100 ps edges) and a ``sky130_fd_sc_hd__buf_2``. The
-status and monitor outputs have a dac_bridge only. d_cosim looks for
-``build/cosim/controller.vvp`` relative to the directory that ngspice runs
-in.
+An adc_bridge draws no current, so each input is loaded by the kit cell that
+receives it on silicon: ``ref_clk`` by a ``sky130_fd_sc_hd__clkbuf_4`` (the
+root of the controller's clock tree), ``fb`` by a
+``sky130_fd_sc_hd__clkbuf_1`` (the Gray counter's clock) and ``early`` by a
+``sky130_fd_sc_hd__buf_1``. These cells form the subcircuit
+``controller_inputs``, and their outputs enter the adc_bridges at half the
+supply with a 1 ps delay. Note that an adc_bridge reports a crossing at the
+first time point after it, so an edge can move by up to one time step. The
+d_cosim output delay is 300 ps, and every output that reaches an analog
+block goes through a dac_bridge (100 ps edges) and a
+``sky130_fd_sc_hd__buf_2``. The status and monitor outputs have a dac_bridge
+only. ``pll_core`` brings ``fb`` out after ``early`` for the link. d_cosim
+looks for ``build/cosim/controller.vvp`` relative to the directory that
+ngspice runs in.
 
 Reset parameters
 ----------------
@@ -278,7 +501,10 @@ in the register table.
      - 512
    * - ``GEAR0_RESET`` to ``GEAR3_RESET``
      - ``logic [15:0]``
-     - 0x43F6, 0x43E4, 0x43D2, 0x47C0
+     - 0x43F6, 0x43E4, 0x43D2, 0xF7C0
+   * - ``ACQ_RESET``, ``TIMEOUT_RESET``, ``GUARD_RESET``
+     - ``logic [15:0]``
+     - 0xFDF7, 1024, 0xA030
    * - ``START_AT_RESET``
      - ``bit``
      - 0
@@ -293,34 +519,65 @@ in reset where a gear-0 or final-gear start reaches SYNC:
 
 On the first falling edge after the synchronised release ``div_sync`` rises
 for one reference cycle, and tracking starts as it does after a normal start,
-in gear 0 or in gear 3 as the start state in ``CTRL_RESET`` says.
-``CTRL_RESET`` must hold an enabled gear-0 or final-gear start (0x504D or
-0x506D for N = 20), because the sequencer otherwise drops to idle on the
-first edge after the release. With ``START_AT_RESET`` clear, ``band`` resets to 16 and the fine
-code to 0 whatever the other parameters are.
+in gear 0 or in gear 3 as the start state in ``CTRL_RESET`` says. The bias
+wait and the ring check are skipped. ``CTRL_RESET`` must hold an enabled
+gear-0 or final-gear start (0x504D or 0x506D for N = 20). With
+``START_AT_RESET`` clear, ``band`` resets to 16 and the fine code to 0
+whatever the other parameters are.
+
+After a CTRL write that starts a gear-0 or final-gear start on a running
+ring, ``div_sync`` falls max(bias wait, 1) + 10 cycles after the rising edge
+that takes the write, half a cycle later.
 
 Verification
 ------------
 
-``make rtl-test`` runs ``rtl/tb/controller_tb.sv`` in Icarus. It checks
-register reset values and writes, every fine code through the decoder, the
-filter against a real-valued model and hand-worked values in each gear
-(including both rails), the ``div_sync`` pulse and the first update after
-it, the bias wait for 0, 1, 13, 120 (reset) and 255 cycles and for writes during
-the count, and closed-loop gear stepping against a phase-domain loop model
-with 98 ppm a code. A shadow of the gear rule checks the gear and lock at every
-update. Negative cases hold the detector at one sign, pin the integral at the
-rail and park it inside the rail margin, and none of them may leave gear 0.
-The reset test fails on any unknown output. A second instance, built through
-``controller_cosim`` with ``START_AT_RESET`` set, checks the outputs, the
-state and the integral in reset, the ``div_sync`` pulse after the release and
-the gear steps to lock. A final-gear start is checked for its first update
-(one quarter LSB on the integral and one code of proportional step), and a
-GEAR_SELECT write while tracking for the gear, the window count and the
-integral on the edge that takes it and for the gear-0 steps after it. The last line reads ``N passed, N failed`` and the
-exit code is non-zero on a failure.
+``make rtl-test`` runs ``rtl/tb/controller_tb.sv`` in Icarus. Its loop model
+has a ring whose period grows by 3.5 % a band and whose frequency rises by
+98 ppm a code, a divider that is held by ``div_sync`` and restarts 400 ps
+late, and a detector that compares the rising reference edge with the nearest
+feedback edge, so the phase wraps every feedback cycle. The ring walks by
+0.5 ps rms a half cycle and the detector adds 2 ps rms, both from a fixed
+seed. The cases are:
+
+- register reset values, writes and reads, and the bias wait for 0, 1, 13,
+  120 and 255 cycles and for writes during the count,
+- every fine code through the decoder, whose lines wait for the falling edge,
+- the filter against a real-valued model and hand-worked values in each gear
+  and at both rails, and acquisition steps of 128 and 256,
+- the ``START_AT_RESET`` instance, its reset state, the ``div_sync`` pulse and
+  the gear steps to lock,
+- band search and lock at 640 MHz, at 800 MHz with a ring 7 % slow and at
+  480 MHz with a ring 2 % fast (band, measured band step, frequency and
+  phase in lock),
+- acquisition from 2 % off with the override, 4000 cycles of lock without a
+  loss, and a stuck detector after lock with and without auto-relock,
+- the rail guard for a target 10 codes above code 1023, for a target 4.5 %
+  below a band's centre, and with no band left (``cal_fail``),
+- a search beyond the slowest band (``cal_fail``) and the restart by a write
+  of N,
+- N = 16 in the band for 800 MHz, which must never leave gear 0 and must
+  end in the timeout,
+- N written in lock from 20 to 12 and to 16, relocking each time,
+- an in-lock band step from a slowly drifting ring, which must keep
+  ``lock``, move I by the measured step and descend from gear 0 again,
+- a gear-0 window shortened from 64 to 8 after 30 updates,
+- the final-gear start and a GEAR_SELECT write,
+- a ring that gives no feedback edge, and disable and reset,
+- every change of the 36 DAC lines at a falling edge and equal to the decoded
+  fine code.
+
+The last line reads ``N passed, N failed`` and the exit code is non-zero on a
+failure. ``make logic-reset`` runs ``rtl/tb/reset_tb.sv``, which releases
+reset four times with random bus inputs, detector bits and feedback period,
+for a normal and a ``START_AT_RESET`` instance. It counts every output bit
+that is X or Z at both clock phases over 400 cycles after each release, prints
+``unknown_outputs = N`` and passes only on a finished run with N = 0.
 ``make rtl-lint`` runs Verilator ``--lint-only -Wall`` and a Yosys read and
 synthesis through ``read_slang``.
+
+Behavioural loop
+----------------
 
 ``benches/dev/loop_behavioural.py`` closes the loop in ngspice around the
 co-simulated controller with the behavioural blocks of
@@ -334,8 +591,10 @@ runs ``cosim_cost.sp`` with and without the controller and takes the
 difference. ``make dev-test`` checks the edge and phase helpers of the
 script.
 
-The run below used the tt models for the standard cells, a 20 ps step limit
-and trap integration.
+The run below was made on the controller before the feedback count and the
+calibration states were added, and it has not been repeated since. It used
+the tt models for the standard cells, a 20 ps step limit and trap
+integration.
 
 .. list-table::
    :header-rows: 1

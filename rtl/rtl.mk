@@ -8,10 +8,10 @@ VERILATOR ?= verilator
 YOSYS ?= yosys
 IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 
-.PHONY: cosim rtl-test rtl-lint dev-test
+.PHONY: cosim rtl-test rtl-lint logic-reset dev-test
 
 all: cosim
-test: rtl-test
+test: rtl-test logic-reset
 
 # CO-SIMULATION
 # d_cosim loads this file through ngspice's Icarus shim (simulation="ivlng")
@@ -28,6 +28,16 @@ $(BUILD)/rtl/controller_tb.vvp: rtl/tb/controller_tb.sv rtl/controller_cosim.sv 
 
 rtl-test: $(BUILD)/rtl/controller_tb.vvp
 	$(VVP) -n $<
+
+# RESET TEST
+# Passes only on a finished run that printed no unknown output bit
+$(BUILD)/rtl/reset_tb.vvp: rtl/tb/reset_tb.sv $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s reset_tb -o $@ $^
+
+logic-reset: $(BUILD)/rtl/reset_tb.vvp
+	$(VVP) -n $< > $(BUILD)/rtl/reset.log; status=$$?; cat $(BUILD)/rtl/reset.log; \
+	test $$status -eq 0 && grep -qx 'unknown_outputs = 0' $(BUILD)/rtl/reset.log
 
 # LINT AND SYNTHESIS READ
 # abc can hang under a long TMPDIR or a dumb terminal

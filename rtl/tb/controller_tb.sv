@@ -968,7 +968,8 @@ module controller_tb;
         repeat (2) @(posedge ref_clk);
         check(highest_gear == 0 && lock_drops == 0 && !lock,
               "slipping loop never leaves gear 0");
-        check(state == FAIL && cal_fail && loss_of_lock, "slipping loop ends in the timeout");
+        check(state == FAIL && cal_fail && loss_of_lock && band == band_800
+              && dut.sequencer.hops == 2'd0, "slipping loop ends in the timeout");
     endtask
 
     // Like start_loop, but keeps the registers written after reset
