@@ -204,9 +204,9 @@ module sequencer #(
     assign start_gear = preset_path && start_state == START_FINAL ? 2'd3 : 2'd0;
     assign acquiring = state == ACQUIRE;
     assign slip_enable = state == ACQUIRE || (state == TRACK && aligned);
-    assign search_start = restart && running && !band_override
-                       || state == ALIVE && alive_pass && !preset_start && start_state != START_ACQUIRE
-                          && !band_override;
+    assign search_start = enable && !band_override
+                       && (restart && running
+                           || alive_pass && !preset_start && start_state != START_ACQUIRE);
 
     // STATE MACHINE
     always_ff @(negedge clk or negedge rst_n) begin
