@@ -109,9 +109,12 @@ module controller #(
     );
 
     // FEEDBACK COUNT
+    // The counter is cleared by the synchronised reset. fb is idle in reset,
+    // and a simulation that starts with rst_n low gives rst_n itself no edge,
+    // while the synchroniser falls on the first reference edge.
     feedback_counter feedback_counter (
         .fb    (fb),
-        .rst_n (rst_n),
+        .rst_n (rst_sync_n),
         .gray  (feedback_gray)
     );
 

@@ -58,7 +58,12 @@ module reset_tb;
         early <= #200 $urandom % 2;
     end
 
+    // The feedback clock starts only after the first release, so nothing but
+    // the reset itself may clear the feedback counter.
+    bit feedback_on = 1'b0;
+
     always begin
+        wait (feedback_on);
         #(HALF_PERIOD / 2 + $urandom % HALF_PERIOD);
         fb = 1'b1;
         #(HALF_PERIOD / 2);
@@ -80,6 +85,7 @@ module reset_tb;
             repeat (3) @(posedge ref_clk);
             #(700 * release_index + 100);
             rst_n = 1'b1;
+            feedback_on = 1'b1;
 
             // every edge after the synchroniser lets go
             repeat (2) @(posedge ref_clk);
