@@ -570,11 +570,53 @@ seed. The cases are:
 The last line reads ``N passed, N failed`` and the exit code is non-zero on a
 failure. ``make logic-reset`` runs ``rtl/tb/reset_tb.sv``, which releases
 reset four times with random bus inputs, detector bits and feedback period,
-for a normal and a ``START_AT_RESET`` instance. It counts every output bit
+for a normal and a ``START_AT_RESET`` instance. Reset is low from the start
+and ``fb`` stays idle until the first release, as in d_cosim, so nothing but
+the reset may clear the feedback counter. It counts every output bit
 that is X or Z at both clock phases over 400 cycles after each release, prints
 ``unknown_outputs = N`` and passes only on a finished run with N = 0.
 ``make rtl-lint`` runs Verilator ``--lint-only -Wall`` and a Yosys read and
 synthesis through ``read_slang``.
+
+Results
+-------
+
+``make rtl-test`` passes its 145 checks, ``make logic-reset`` reads
+``unknown_outputs = 0`` over 3200 samples, and ``make rtl-lint`` gives no
+warning.
+
+The loop bench at tt (``signoff sim signoff/buttress_gear.toml loop --corner
+tt``, schematic of every block, commit 9aba747) gave the figures below. The
+settling run starts in gear 0 from the preset codes and the transistor run
+in the final gear, both through ``START_AT_RESET``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Settling run: gears 1, 2, 3 entered (cycles after the release)
+     - 32, 40, 64
+   * - Settling run: lock flag (cycles after the release), ``locked_cycles``
+     - 96, 53
+   * - Transistor run: judged decisions, of them in the final gear
+     - 18, 6
+   * - Transistor run: ``count_errors``, ``wrong_corrections``
+     - 0, 0
+   * - CPU time: tuning, placement, settling run, transistor run
+     - 531, 176, 96, 906 s
+
+We replayed the recorded feedback edges and decisions of the settling run
+through the controller in Icarus. Every window was decided as in ngspice, and
+each window that failed did so on its ripple or on one missing detector sign,
+never on its feedback count. The same replay of a settling run with the
+earlier controller (no feedback count, no load on ``fb``, same tuning, run in
+the same folder) gave the same window decisions from the new gear rule as
+from the old one. That run locked at cycle 75 with 77 locked cycles. The later
+lock of the present run comes from the clock buffer that now loads ``fb``.
+The first feedback edges of the two records lie 0.8 to 1.5 ps apart, the
+detector decisions part within a few cycles, and the final gear needed two
+more windows before its ripple passed.
 
 Behavioural loop
 ----------------
