@@ -1,0 +1,472 @@
+Loop model
+==========
+
+The loop model is an event-driven C++ loop around the Verilated controller
+(``model/``, built by ``make all`` into ``build/bin/bg_model``). The ring,
+the divider and the detector are written as their equations, fitted at each
+corner to a plant file, and the controller is the RTL of ``rtl/`` itself.
+One reference cycle costs a handful of events, so a lock case takes a few
+milliseconds and the long noise runs well under a second.
+
+Events of a reference cycle
+---------------------------
+
+Each call of ``Loop::step`` runs one reference cycle:
+
+- The rising reference edge clocks the controller. A register write queued
+  for the cycle is on the bus at that edge.
+- A quarter period later the detector's decision for that edge is put on
+  ``early``. By then every fb edge near the sampling instant is known, and
+  the controller reads ``early`` only on the falling edge.
+- The falling edge clocks the loop filter. New band and fine codes, read
+  from the DAC lines (``fine_therm``, ``fine_bin``), reach the ring
+  ``code_delay_ns`` later. A fall of ``div_sync`` restarts the divider.
+
+Between these edges the model handles, in time order, the arrivals of code
+changes, the divider's terminal counts, the fb edges and the phase samples
+of the noise scenario. Every change of the ring's frequency is an event, so
+the ring's phase has a closed form between any two of them.
+
+Ring
+~~~~
+
+The settled frequency of band b at fine code k is
+
+    F(b, k) = band_mhz[b] x r(b, k) x (1 + s_V (V - V0)) x (1 + s_T (T - T0))
+
+where r(b, k) is the fine curve, interpolated linearly in the code and then
+by band index between bands 0, 16 and 31, and s_V and s_T are the plant's
+supply and temperature sensitivities about the corner's own V0 and T0.
+
+A code step of F by dF arrives ``code_delay_ns`` after the falling edge
+that registers it. A part (1 - a) dF arrives at once and the rest a dF
+through a first-order tail with time constant tau (``tail_fraction``,
+``tail_tau_ns``). With R the part of past steps still to arrive and y the
+fractional frequency noise of the present cycle, the ring runs at
+
+    f(t) = (F - R exp(-(t - t0)/tau)) (1 + y)
+
+and its phase in cycles is
+
+    phi(t) = phi(t0) + (1 + y) (F (t - t0) - R tau (1 - exp(-(t - t0)/tau)))
+
+The phase is monotone, so the time at which it reaches the next terminal
+count is solved by Newton's method on this closed form, to 1e-17 s.
+
+Divider
+~~~~~~~
+
+fb rises ``divider_delay_ps`` after the ring's phase crosses each multiple
+of N cycles. It falls ``fb_duty`` of N ring periods later. While
+``div_sync`` is high the divider is held and fb stays low. At the fall of
+``div_sync`` the count restarts from the next ring edge, and the first
+period is N/2 ring periods, so the first fb edge lands near the next rising
+reference edge. A new N is taken at the next terminal count. Before the
+first restart the divider counts freely from time 0.
+
+Detector
+~~~~~~~~
+
+The StrongARM samples the fb waveform at ref + ``detector_offset_ps`` less a
+Gaussian draw of ``detector_noise_ps``. fb high at that instant reads as
+early, so early holds when t_fb - t_ref + n < offset, and a duty far from
+50 % shows when the phase error is large. When an fb edge, rising or
+falling, lies within half of ``detector_window_ps`` of the sampling instant,
+the decision is a seeded coin flip. The error seen by the detector is the
+nearest fb rising edge less the reference edge, plus the same noise draw.
+``fb_edge_ps`` is read and checked, but the measured offset and window
+already carry the edge, so it does not enter the decision.
+
+Noise
+~~~~~
+
+The ring's noise is a fractional frequency offset y, drawn once per
+reference cycle and held over it.
+
+- White FM: c = 10^(L_w/10) (1 MHz)^2 / f0^2 from ``ring_white_dbc`` at
+  ``ring_noise_mhz``. A cycle of length T gets a Gaussian y of variance c/T,
+  so its timing error has variance c T.
+- Flicker FM: the rest of ``ring_l1mhz_dbc`` is taken as 1/f^3 at 1 MHz,
+  which gives S_y(f) = h/f with h = 2 L_f (1 MHz)^3 / f0^2. It is the sum of
+  nine first-order processes with corners at two a decade from 1 kHz to
+  10 MHz and equal variances h ln(sqrt(10)), each updated exactly once a
+  cycle. The sum follows h/f within about 1 dB between the corners.
+
+Both are read at ``ring_noise_mhz`` and applied as fractional frequency
+noise in every band. Holding y over a cycle leaves out the ring's noise
+above about 20 MHz. The reference is ideal 40 MHz edges, which can be moved
+by a phase step or a phase offset. Reference noise is out of scope. Every
+draw comes from a seeded ``std::mt19937_64``, and each scenario prints its
+base seed and the seeds of its worst case.
+
+Controller harness
+------------------
+
+The controller is Verilated from ``rtl/`` with its reset parameters and
+programmed only through the register bus, so the model runs the same
+register sequence as a chip. The harness holds reset for two cycles, then
+writes FINE, BAND, the gear words it needs and CTRL, one a cycle, with a
+bias wait of one cycle. The ring runs from time 0 at the preset codes, as
+it would after the bias wait, and follows the controller's lines once
+``ring_en`` is high. The controller's ``fb`` input, when it has one, is
+driven from the model's fb edges in time order.
+
+The model's parts are a small C++ API that a second program can use:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Header
+     - Contents
+   * - ``model/plant.hpp``
+     - ``Plant``, ``read_plant``, ``ring_frequency``, the noise constants
+   * - ``model/ring.hpp``, ``model/noise.hpp``
+     - ``Ring`` (closed-form phase, codes, supply, temperature, trim),
+       ``RingNoise``
+   * - ``model/divider.hpp``, ``model/detector.hpp``
+     - ``Divider``, ``Detector`` and its ``Decision``
+   * - ``model/controller.hpp``
+     - ``Controller`` (edges, bus writes and reads, output lines),
+       register addresses and ``gear_word``
+   * - ``model/loop.hpp``
+     - ``Loop``: one reference cycle a ``step()``, with its ``CycleRecord``,
+       reference shifts and environment changes
+   * - ``model/measure.hpp``
+     - lock detection, worst and median over cases, spectra, jitter, tones,
+       step response
+
+Scenarios
+---------
+
+``bg_model PLANT SCENARIO [--option value ...]`` prints its figures as
+``name = number`` lines, and notes and traces as lines starting with ``#``.
+It exits non-zero when the plant file is wrong, an option is unknown, or a
+scenario cannot give its figures. ``--seed`` sets the base seed of every
+scenario and ``--trace FILE`` writes one line a reference cycle (time,
+phase error, decision, gear, band, code, integral, lock flag, ring
+frequency). Every scenario prints ``cpu_us_per_cycle``, the model's CPU
+time per reference cycle.
+
+Lock is 16 consecutive reference cycles in the final gear with the fb
+rising edge within 100 ps of its reference edge. Lock time runs from the
+cycle in which ``ring_en`` rises to the end of the 16th such cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Run
+     - Figures
+   * - ``lock``
+     - N = 12, 16 and 20. The band whose ``band_mhz`` is nearest the target,
+       the fine code nearest 2 % above and below it. Gear 0 start (the
+       controller has no acquisition yet). 8 initial ring phases (spread
+       over a feedback period and a ring period) and 4 seeds, up to 2000
+       cycles each.
+     - ``lock_us`` (worst), ``lock_us_median``, ``lock_cases``,
+       ``lock_failures``. Fails if a case never locks.
+   * - ``noise``
+     - N = 16. Lock from the target code, then 2^15 cycles with ring and
+       detector noise, and the same without noise.
+     - ``jitter_ps``, ``detector_sigma_ps``, ``spur_dbc``, ``spur_mhz``,
+       ``final_bw_mhz``, ``loop_gain_per_cycle``, ``l_1mhz_dbc``
+   * - ``gains``
+     - The plant's table and the controller's reset gear table.
+     - ``acq_gain``, ``k_dco_khz_per_lsb``, ``loop_delay_cycles``,
+       ``gear_ratio_min``
+   * - ``step``
+     - The transistor run's start and step, see below.
+     - ``settle_ns``, ``undershoot_ps``, ``second_crossing_ns``,
+       ``baseline_ps``, ``step_ps``, the state at the step, a phase trace
+   * - ``drift``
+     - Lock at -40 C and 1.89 V, 400 cycles, then a ramp to 125 C and
+       1.71 V over 200 us and 400 cycles more.
+     - ``lock_drops``, ``band_steps``, ``slips``, ``worst_phase_ps``,
+       ``lock_flag_at_start``
+   * - ``bandstep``
+     - Lock at the corner, then the temperature rises at the drift ramp's
+       rate, past 125 C if need be, for up to 1000 us.
+     - ``band_step_phase_ps``, ``band_step_frequency_ppm``,
+       ``lock_dropped``. Fails when no band step happens.
+
+``--final-threshold`` writes the final gear's ripple threshold (in units of
+alpha) for the lock, noise, drift and bandstep runs. The reset threshold of
+4 alpha never passes with the corner's noise (finding R-5), so without it the
+lock flag stays low, although the lock criterion above holds.
+
+The drift ramp is 825 C a millisecond, 100 times faster than a die that
+warms across the range in 20 ms.
+
+Noise figures
+~~~~~~~~~~~~~
+
+The output phase is sampled four times a reference cycle as the ring's
+timing error x(t) = t - phi(t) T_ref / N, over 2^15 cycles (a resolution of
+1.2 kHz). ``jitter_ps`` integrates its Hann-window spectrum from 10 kHz to
+20 MHz. ``detector_sigma_ps`` is the rms about the mean of the error seen by
+the detector, detector noise included.
+
+``spur_dbc`` is the largest line between 100 kHz and 40 MHz of the
+noise-free run, read with a flat-top window, as one sideband of phase
+modulation: 20 log10(pi f0 x_peak). The metastable decisions stay random in
+that run, so its lines sit on a low floor.
+
+``final_bw_mhz`` linearises the final gear at the detector sigma. A decision
+of +1 or -1 on a Gaussian error of sigma has a mean of sqrt(2/pi) x/sigma
+for small x, so
+
+    K_BB = 2 / (sqrt(2 pi) sigma)
+    G = beta (K_DCO / f) T_ref K_BB
+    f_BW = G f_ref / (2 pi)
+
+with beta of the programmed final gear and K_DCO/f the plant's fine gain at
+the mean lock code. The factor 2 against the 1/(sqrt(2 pi) sigma) of a 0/1
+detector is the one that the architecture's noise-window table uses (-92
+dBc/Hz, 6.3 ps, 1.9 MHz).
+
+Gains
+~~~~~
+
+``acq_gain`` is K_DCO beta_FA / (N f_ref) at the steepest segment of the
+fine curve in any band, at N = 12, with beta_FA = 128 until the controller
+has its ACQ register. ``gear_ratio_min`` is the least beta/alpha of the
+controller's gear table over (2D + 1)/2, with the loop delay
+D = 1/2 + code_delay / T_ref (``loop_delay_cycles``).
+
+Step
+~~~~
+
+The ``step`` scenario replays the loop bench's transistor run: N = 20, the
+ring trimmed to 800 MHz at the start code, a final-gear start with gear
+windows of 64, 64, 64 and 32 updates, and the reference edges after the
+divider restart placed so that the first fb edge lands 85 ps late. After
+six decisions a GEAR_SELECT write puts the controller in gear 0, and 3 ns
+after that falling edge the reference steps 500 ps late. The response is
+read by ``bg_measure``'s own step reader (``meas/step.cpp``): the baseline
+over the five cycles before the step, the interpolated first and second
+zero crossings and the undershoot between them.
+
+The loop bench fits the start code, the fine gain at the lock code and the
+divider delay in its tuning run, so they can be given as ``--code``,
+``--band``, ``--fine-gain-ppm`` (a straight line through the start code)
+and ``--divider-delay-ps``. ``--start-error-ps`` and ``--step-ps`` set the
+placement and the step.
+
+Plant file
+----------
+
+The model bench writes one plant file a corner from the block measurements
+of its own run. It is plain text, one ``key = value [value ...]`` a line,
+with ``#`` comments. Every key is required. A missing, unknown or repeated
+key, a wrong count of values or a value that does not parse stops the model
+with the file and line. A line ``# generated by ...`` at the top names the
+run that made the file, and the model prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Values
+     - Meaning
+   * - ``corner``
+     - 1 word
+     - corner name, printed back
+   * - ``vdd_v``, ``temp_c``
+     - 1 each
+     - supply and temperature of the corner
+   * - ``band_mhz``
+     - 32
+     - ring frequency at fine code 512, bands 0 to 31, settled within about
+       0.3 %
+   * - ``fine_codes``
+     - K, at least 5
+     - ascending codes of the fine curve, from 0 to 1023, including 512
+   * - ``fine_band0``, ``fine_band16``, ``fine_band31``
+     - K each
+     - f(band, code) / f(band, 512) at ``fine_codes``, rising
+   * - ``supply_ppm_per_mv``
+     - 1
+     - df/f per mV of supply at fixed codes, signed
+   * - ``temperature_ppm_per_c``
+     - 1
+     - df/f per degree at fixed codes, signed
+   * - ``code_delay_ns``
+     - 1
+     - falling reference edge to the start of the ring's change, 0 to 25 ns
+   * - ``tail_fraction``, ``tail_tau_ns``
+     - 1 each
+     - part of a code step that arrives slowly (0 if none), its time
+       constant
+   * - ``divider_delay_ps``
+     - 1
+     - ring edge of the terminal count to the fb crossing at the detector,
+       not negative
+   * - ``fb_duty``, ``fb_edge_ps``
+     - 1 each
+     - fb high time over its period, fb 20-80 % edge at the detector
+   * - ``detector_offset_ps``
+     - 1
+     - t_fb - t_ref at which the decision flips (early below it)
+   * - ``detector_window_ps``
+     - 1
+     - full width of the metastability window
+   * - ``detector_noise_ps``
+     - 1
+     - rms input-referred timing noise of the detector path
+   * - ``ring_l1mhz_dbc``, ``ring_noise_mhz``
+     - 1 each
+     - ring L(1 MHz), flicker included, and the ring frequency it was read at
+   * - ``ring_white_dbc``
+     - 1
+     - the white (1/f^2) part alone at 1 MHz, equal to ``ring_l1mhz_dbc``
+       if not separated
+
+Results
+-------
+
+Until the model bench writes plant files, the model runs on hand-made plant
+files for tt, ss and ff in ``tests/cases/model/``. Their band ends, fine
+gains, sensitivities, tails, divider duty, detector offset and ring noise
+come from the project's recorded schematic runs, each named in the file.
+The shape of the fine curve and the code delay are plan figures, and the
+metastability window and detector noise (1 ps each) are assumed, because no
+run has recorded them. Every figure below is from the model on these files,
+with the default seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``lock_us`` (worst of 192), median
+     - 5.63, 4.03
+     - 6.43, 4.03
+     - 8.03, 4.03
+     - 12 us
+   * - ``jitter_ps``
+     - 7.78
+     - 7.87
+     - 9.07
+     - 15 ps
+   * - ``spur_dbc``
+     - -44.8
+     - -59.3
+     - -55.5
+     - -35 dBc
+   * - ``detector_sigma_ps``
+     - 8.08
+     - 7.94
+     - 9.33
+     -
+   * - ``final_bw_mhz``
+     - 1.74
+     - 1.88
+     - 1.45
+     - 4 MHz
+   * - ``acq_gain``
+     - 0.031
+     - 0.027
+     - 0.037
+     - 1
+   * - ``gear_ratio_min`` (``loop_delay_cycles``)
+     - 3.53 (0.632)
+     - 3.51 (0.640)
+     - 3.56 (0.624)
+     - 1
+   * - ``drift``: lock drops, band steps, worst phase (ps)
+     - 0, 0, 72
+     - 0, 0, 62
+     - 0, 0, 51
+     -
+
+In the drift runs the supply's fall offsets most of the temperature's rise
+at every corner, so the fine code never nears a rail and no band step is
+needed. The ``bandstep`` runs fail at every corner, because the controller
+has no in-lock band step yet. The ramp drives the code into the rail guard's
+clearance, and the phase then slips by nanoseconds. With
+``--final-threshold 15`` at tt the lock flag stays set through the slips,
+since loss of lock is not built either.
+
+Step against the transistor run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``step`` with the lock code and the settled fine gain of the loop
+bench's tuning run at each corner (``--code`` and ``--fine-gain-ppm``), on
+the hand-made plant of that corner, and set the result beside the
+transistor run of the same bench (both from the Transistor loop note,
+Results, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt model
+     - tt transistors
+     - ss model
+     - ss transistors
+     - ff model
+     - ff transistors
+   * - Code, fine gain (ppm)
+     - 452, 115.7
+     -
+     - 368, 108.9
+     -
+     - 371, 114.9
+     -
+   * - Integral at the step (LSB)
+     - 453.50
+     - 453.50
+     - 369.50
+     - 369.50
+     - 372.50
+     - 372.50
+   * - First zero crossing (ns)
+     - 80.63
+     - 79.27
+     - 81.46
+     - 80.83
+     - 81.75
+     - 78.92
+   * - Undershoot (ps)
+     - 199.4
+     - 202
+     - 190.8
+     - 189
+     - 179.7
+     - 198
+   * - Second zero crossing (ns)
+     - 152.3
+     - 151.0
+     - 151.2
+     - 150.3
+     - 149.7
+     - 150.0
+
+The settling agrees within 4 % and the undershoot within 10 % at every
+corner. At ff the tuning run's fit put 69 % of a code step in a 2 ns tail,
+which the hand-made plant leaves out. With the plant's own curve instead of
+the tuning run's gain (108.7 ppm at tt) the undershoot reads 157 ps, so the
+gain at the lock code matters more than any other figure of the plant.
+
+Cost
+~~~~
+
+The model's CPU time per reference cycle on this machine, with other
+simulations running, is 12 us in the lock cases, 6 us in the noise runs,
+4 us in the drift runs and 25 us in the step run, which is mostly its
+start-up. Every scenario at one corner takes under 2 CPU-seconds.
+
+Tests
+-----
+
+``make model-test`` (part of ``make test``) runs ``tests/model/``: plant
+files with a missing key, a bad number and a wrong count, which must fail,
+and known answers for the ring's closed form and tail, the noise
+constants, the white and flicker spectra, the divider restart, the
+detector's sign, duty and window, the free-running fb drift, the sign of
+the first correction in the loop, lock detection, worst and median in both
+orders, jitter and tone reading, the sideband level, the step reader and
+the gains of a plant with round figures.

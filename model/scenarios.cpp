@@ -1,0 +1,822 @@
+#include "scenarios.hpp"
+
+#include "controller.hpp"
+#include "error.hpp"
+#include "loop.hpp"
+#include "measure.hpp"
+
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <deque>
+#include <fstream>
+#include <functional>
+#include <iomanip>
+#include <limits>
+#include <memory>
+#include <optional>
+#include <sstream>
+
+namespace model {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double reference_hz = 40e6;
+constexpr double reference_period = 1 / reference_hz;
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+constexpr double us = 1e-6;
+
+// LOCK CRITERION
+constexpr size_t lock_run = 16;
+constexpr double lock_limit = 100e-12;
+
+// Acquisition gain of the architecture, until the controller has an ACQ register
+constexpr double acquisition_beta = 128;
+
+// OPTIONS SHARED BY EVERY SCENARIO
+const std::vector<std::string> common_options = {"seed", "trace"};
+
+// PRINTING
+class Figures {
+public:
+    explicit Figures(std::ostream& out) : out_(out) {}
+
+    void print(const std::string& name, double value, int decimals = 3)
+    {
+        if (!std::isfinite(value))
+            throw ModelError("figure " + name + " is not a number");
+        out_ << name << " = " << std::fixed << std::setprecision(decimals) << value << "\n";
+    }
+
+    void note(const std::string& text) { out_ << "# " << text << "\n"; }
+
+private:
+    std::ostream& out_;
+};
+
+// CPU TIME
+class CpuClock {
+public:
+    CpuClock() : start_(std::clock()) {}
+
+    double per_cycle_us(long cycles) const
+    {
+        const double seconds = static_cast<double>(std::clock() - start_) / CLOCKS_PER_SEC;
+        return cycles > 0 ? seconds / static_cast<double>(cycles) * 1e6 : 0;
+    }
+
+private:
+    std::clock_t start_;
+};
+
+// PRESETS
+int nearest_band(const Plant& plant, double target_hz)
+{
+    int best = 0;
+    for (int band = 0; band < band_count; ++band)
+        if (std::fabs(plant.band_mhz[band] * 1e6 - target_hz) <
+            std::fabs(plant.band_mhz[best] * 1e6 - target_hz))
+            best = band;
+    return best;
+}
+
+int code_for(const Plant& plant, int band, double target_hz, double vdd_v, double temp_c)
+{
+    int best = 0;
+    double miss = std::numeric_limits<double>::infinity();
+    for (int code = 0; code <= fine_top; ++code) {
+        const double error = std::fabs(ring_frequency(plant, band, code, vdd_v, temp_c) - target_hz);
+        if (error < miss) {
+            miss = error;
+            best = code;
+        }
+    }
+    return best;
+}
+
+struct Program {
+    int divide = 20;
+    int band = 16;
+    int code = 512;
+    unsigned start = reg::ctrl_start_gear0;
+    std::optional<std::array<uint16_t, 4>> gears;
+    std::optional<uint16_t> final_gear;
+    unsigned bias_wait = 1;
+};
+
+// The final gear's ripple threshold is set from the corner's noise, so it can be
+// given for a run; the reset value holds otherwise.
+std::optional<uint16_t> final_gear_option(const Options& options)
+{
+    if (!options.has("final-threshold"))
+        return std::nullopt;
+    const long threshold = options.integer("final-threshold", 0);
+    if (threshold < 1 || threshold > 15)
+        throw ModelError("--final-threshold must lie in 1 to 15");
+    return gear_word(0, 0, 32, static_cast<unsigned>(threshold));
+}
+
+// LOOP SESSION
+// The loop with its register writes, one a cycle after reset, and the records the
+// scenarios read
+class Session {
+public:
+    Session(const Plant& plant, const LoopSettings& settings, const Program& program,
+            std::ofstream* trace)
+        : loop_(plant, settings), trace_(trace)
+    {
+        writes_.push_back({reg::fine, static_cast<uint16_t>(program.code)});
+        writes_.push_back({reg::band, static_cast<uint16_t>(program.band)});
+        if (program.gears)
+            for (unsigned gear = 0; gear < 4; ++gear)
+                writes_.push_back({reg::gear0 + gear, (*program.gears)[gear]});
+        if (program.final_gear)
+            writes_.push_back({reg::gear0 + 3, *program.final_gear});
+        const unsigned ctrl = reg::ctrl_enable | n_select_for(program.divide) << 1 |
+                              program.start | program.bias_wait << reg::ctrl_bias_wait_shift;
+        writes_.push_back({reg::ctrl, static_cast<uint16_t>(ctrl)});
+    }
+
+    const CycleRecord& step()
+    {
+        if (loop_.cycle() >= first_write_cycle && !writes_.empty()) {
+            loop_.controller().write(writes_.front().first, writes_.front().second);
+            writes_.pop_front();
+        }
+        const CycleRecord& record = loop_.step();
+        if (!enabled_ && record.lines.ring_en) {
+            enabled_ = true;
+            enable_time_ = record.ref_time;
+        }
+        if (enabled_)
+            lock_samples_.push_back(LockSample{record.error, record.lines.gear == 3});
+        if (trace_)
+            write_trace(record);
+        return record;
+    }
+
+    // Runs until the lock criterion holds; returns the lock time from the ring enable
+    std::optional<double> run_to_lock(long cycles)
+    {
+        for (long cycle = 0; cycle < cycles; ++cycle) {
+            const CycleRecord& record = step();
+            if (!enabled_)
+                continue;
+            if (lock_index(lock_samples_, lock_run, lock_limit))
+                return record.ref_time - enable_time_;
+        }
+        return std::nullopt;
+    }
+
+    Loop& loop() { return loop_; }
+
+private:
+    void write_trace(const CycleRecord& record)
+    {
+        *trace_ << std::fixed << std::setprecision(3) << record.cycle << " "
+                << record.ref_time / ns << " " << (record.slip ? NAN : record.error / ps) << " "
+                << record.decision.early << " " << record.lines.gear << " " << record.lines.band
+                << " " << record.lines.code << " " << record.lines.integral / 4.0 << " "
+                << record.lines.lock << " " << std::setprecision(6) << record.ring_hz / 1e6
+                << "\n";
+    }
+
+    static constexpr long first_write_cycle = 4;
+
+    Loop loop_;
+    std::ofstream* trace_;
+    std::deque<std::pair<unsigned, uint16_t>> writes_;
+    bool enabled_ = false;
+    double enable_time_ = 0;
+    std::vector<LockSample> lock_samples_;
+};
+
+std::unique_ptr<std::ofstream> open_trace(const Options& options)
+{
+    if (!options.has("trace"))
+        return nullptr;
+    auto trace = std::make_unique<std::ofstream>(options.text("trace", ""));
+    if (!*trace)
+        throw ModelError("cannot write the trace file " + options.text("trace", ""));
+    *trace << "# cycle time_ns error_ps early gear band code integral lock ring_mhz\n";
+    return trace;
+}
+
+uint64_t base_seed(const Options& options)
+{
+    const long seed = options.integer("seed", 1);
+    if (seed < 0)
+        throw ModelError("the seed must not be negative");
+    return static_cast<uint64_t>(seed);
+}
+
+int divide_option(const Options& options, int fallback)
+{
+    const long divide = options.integer("divide", fallback);
+    n_select_for(static_cast<int>(divide));
+    return static_cast<int>(divide);
+}
+
+// fine gain in ppm per code at a code, from the ring's own table
+double fine_gain_ppm(const Ring& ring, int band, int code)
+{
+    const int low = std::max(code - 8, 0);
+    const int high = std::min(code + 8, fine_top);
+    const double center = ring.settled_frequency(band, code);
+    return (ring.settled_frequency(band, high) - ring.settled_frequency(band, low)) /
+           (high - low) / center * 1e6;
+}
+
+// LOCK
+void lock_scenario(const Plant& plant, const Options& options, std::ostream& out)
+{
+    Figures figures(out);
+    CpuClock clock;
+    auto trace = open_trace(options);
+    const uint64_t seed = base_seed(options);
+    const long seeds = options.integer("seeds", 4);
+    const long phases = options.integer("phases", 8);
+    const double offset = options.number("offset-percent", 2) / 100;
+    const long limit = options.integer("cycles", 2000);
+    std::vector<int> divides = {12, 16, 20};
+    if (options.has("divide"))
+        divides = {divide_option(options, 20)};
+
+    figures.note("start: gear 0 from preset codes, the controller has no acquisition state");
+    std::vector<double> times;
+    long failures = 0;
+    long cycles = 0;
+    std::string worst_case;
+    double worst = -1;
+
+    for (const int divide : divides) {
+        const double target = divide * reference_hz;
+        const int band = nearest_band(plant, target);
+        for (const int sign : {-1, 1}) {
+            const int code = code_for(plant, band, target * (1 + sign * offset), plant.vdd_v,
+                                      plant.temp_c);
+            for (long seed_index = 0; seed_index < seeds; ++seed_index) {
+                for (long phase = 0; phase < phases; ++phase) {
+                    LoopSettings settings;
+                    settings.divide = divide;
+                    settings.start_band = band;
+                    settings.start_code = code;
+                    settings.start_phase = (divide + 1.0) * phase / phases;
+                    settings.ring_seed = 1000 * seed + 2 * seed_index + 1;
+                    settings.detector_seed = 1000 * seed + 2 * seed_index + 2;
+                    Program program;
+                    program.divide = divide;
+                    program.band = band;
+                    program.code = code;
+                    program.final_gear = final_gear_option(options);
+                    Session session(plant, settings, program, trace.get());
+                    const auto time = session.run_to_lock(limit);
+                    cycles += session.loop().cycle();
+
+                    std::ostringstream name;
+                    name << "N " << divide << ", band " << band << ", code " << code
+                         << ", phase " << phase << ", ring seed " << settings.ring_seed
+                         << ", detector seed " << settings.detector_seed;
+                    if (!time) {
+                        ++failures;
+                        figures.note("no lock: " + name.str());
+                        continue;
+                    }
+                    times.push_back(*time / us);
+                    if (*time / us > worst) {
+                        worst = *time / us;
+                        worst_case = name.str();
+                    }
+                }
+            }
+        }
+    }
+
+    figures.print("lock_cases", static_cast<double>(times.size() + failures), 0);
+    figures.print("lock_failures", static_cast<double>(failures), 0);
+    if (!times.empty()) {
+        figures.note("worst: " + worst_case);
+        figures.print("lock_us", largest(times).value);
+        figures.print("lock_us_median", median(times));
+    }
+    figures.print("cpu_us_per_cycle", clock.per_cycle_us(cycles), 2);
+    if (failures > 0)
+        throw ModelError(std::to_string(failures) + " cases never locked within " +
+                         std::to_string(limit) + " cycles");
+}
+
+// NOISE AND SPUR
+struct LockedRecord {
+    std::vector<double> samples;        // s, ring timing error
+    std::vector<double> seen;           // s, detector input with its noise
+    double code_sum = 0;
+    long final_cycles = 0;
+    long cycles = 0;
+};
+
+LockedRecord locked_record(const Plant& plant, const Options& options, int divide, bool noisy,
+                           uint64_t seed, long record_cycles, int samples_per_cycle,
+                           std::ofstream* trace, int& band, int& code)
+{
+    const double target = divide * reference_hz;
+    band = nearest_band(plant, target);
+    code = code_for(plant, band, target, plant.vdd_v, plant.temp_c);
+
+    LoopSettings settings;
+    settings.divide = divide;
+    settings.start_band = band;
+    settings.start_code = code;
+    settings.ring_seed = 1000 * seed + 11;
+    settings.detector_seed = 1000 * seed + 12;
+    settings.ring_noise = noisy;
+    settings.detector_noise = noisy;
+    Program program;
+    program.divide = divide;
+    program.band = band;
+    program.code = code;
+    program.final_gear = final_gear_option(options);
+    Session session(plant, settings, program, trace);
+    if (!session.run_to_lock(4000))
+        throw ModelError(std::string("the ") + (noisy ? "noisy" : "noise-free") +
+                         " run did not lock");
+
+    LockedRecord record;
+    session.loop().start_sampling(samples_per_cycle);
+    for (long cycle = 0; cycle < record_cycles; ++cycle) {
+        const CycleRecord& step = session.step();
+        if (!std::isnan(step.decision.seen_error))
+            record.seen.push_back(step.decision.seen_error);
+        record.code_sum += step.lines.code;
+        record.final_cycles += step.lines.gear == 3;
+    }
+    auto& samples = session.loop().output_samples();
+    const size_t wanted = static_cast<size_t>(record_cycles) * samples_per_cycle;
+    if (samples.size() < wanted)
+        throw ModelError("the record holds fewer samples than its cycles");
+    record.samples.assign(samples.begin(), samples.begin() + static_cast<long>(wanted));
+    record.cycles = session.loop().cycle();
+    return record;
+}
+
+void noise_scenario(const Plant& plant, const Options& options, std::ostream& out)
+{
+    Figures figures(out);
+    CpuClock clock;
+    auto trace = open_trace(options);
+    const uint64_t seed = base_seed(options);
+    const int divide = divide_option(options, 16);
+    const long record_cycles = options.integer("cycles", 1 << 15);
+    const int per_cycle = 4;
+    const double carrier = divide * reference_hz;
+    const double rate = per_cycle * reference_hz;
+
+    int band = 0;
+    int code = 0;
+    const LockedRecord noisy =
+        locked_record(plant, options, divide, true, seed, record_cycles, per_cycle, trace.get(),
+                      band, code);
+    const LockedRecord quiet =
+        locked_record(plant, options, divide, false, seed, record_cycles, per_cycle, nullptr,
+                      band, code);
+
+    // JITTER
+    const Spectrum spectrum = power_spectrum(noisy.samples, rate);
+    const double jitter = integrated_rms(spectrum, 10e3, 20e6);
+    const double sigma = rms_about_mean(noisy.seen);
+
+    // SPUR
+    const Tone tone = largest_tone(quiet.samples, rate, 100e3, reference_hz);
+
+    // FINAL-GEAR BANDWIDTH
+    Controller registers;
+    const unsigned final_word = registers.read(reg::gear0 + 3);
+    const double beta = std::pow(2.0, final_word & 7);
+    Ring ring(plant);
+    ring.start(0, 0, band, code, plant.vdd_v, plant.temp_c);
+    const int lock_code = static_cast<int>(std::lround(noisy.code_sum / record_cycles));
+    const double gain = fine_gain_ppm(ring, band, lock_code) * 1e-6;
+    const double kick = beta * gain * reference_period;
+    const double detector_gain = 2 / (std::sqrt(2 * pi) * sigma);
+    const double loop_gain = kick * detector_gain;
+
+    figures.print("divide", divide, 0);
+    figures.print("lock_band", band, 0);
+    figures.print("lock_code", lock_code, 0);
+    figures.print("final_gear_fraction", static_cast<double>(noisy.final_cycles) / record_cycles);
+    figures.print("jitter_ps", jitter / ps);
+    figures.print("detector_sigma_ps", sigma / ps);
+    figures.print("spur_dbc", sideband_dbc(tone.amplitude, carrier), 2);
+    figures.print("spur_mhz", tone.frequency / 1e6);
+    figures.print("fine_gain_ppm", gain * 1e6);
+    figures.print("loop_gain_per_cycle", loop_gain, 4);
+    figures.print("final_bw_mhz", loop_gain * reference_hz / (2 * pi) / 1e6);
+    figures.print("l_1mhz_dbc", plant.ring_l1mhz_dbc, 2);
+    figures.print("cpu_us_per_cycle", clock.per_cycle_us(noisy.cycles + quiet.cycles), 2);
+}
+
+// GAINS
+void gains_scenario(const Plant& plant, const Options&, std::ostream& out)
+{
+    Figures figures(out);
+
+    // K_DCO at the steepest segment of any band
+    double steepest = 0;
+    for (int band = 0; band < band_count; ++band)
+        for (size_t point = 1; point < plant.fine_codes.size(); ++point) {
+            const double low = plant.fine_codes[point - 1];
+            const double high = plant.fine_codes[point];
+            const double slope = (ring_frequency(plant, band, high, plant.vdd_v, plant.temp_c) -
+                                  ring_frequency(plant, band, low, plant.vdd_v, plant.temp_c)) /
+                                 (high - low);
+            steepest = std::max(steepest, slope);
+        }
+    const double acquisition = steepest * acquisition_beta / (12 * reference_hz);
+
+    // PROGRAMMED GEAR TABLE
+    Controller controller;
+    controller.reset(true);
+    controller.rising_edge();
+    controller.falling_edge();
+    double ratio = std::numeric_limits<double>::infinity();
+    for (unsigned gear = 0; gear < 4; ++gear) {
+        const unsigned word = controller.read(reg::gear0 + gear);
+        const double beta = std::pow(2.0, word & 7);
+        const double alpha = std::pow(2.0, (word >> 3) & 7) / 4;
+        ratio = std::min(ratio, beta / alpha);
+    }
+    const double delay = 0.5 + plant.code_delay_ns * ns / reference_period;
+
+    figures.note("beta_FA of 128 from the architecture, the controller has no ACQ register");
+    figures.print("k_dco_khz_per_lsb", steepest / 1e3);
+    figures.print("acq_gain", acquisition, 4);
+    figures.print("loop_delay_cycles", delay, 4);
+    figures.print("gear_ratio_min", ratio / ((2 * delay + 1) / 2), 4);
+    figures.note("gains runs no reference cycles");
+    figures.print("cpu_us_per_cycle", 0, 2);
+}
+
+// STEP
+void step_scenario(const Plant& plant, const Options& options, std::ostream& out)
+{
+    Figures figures(out);
+    CpuClock clock;
+    auto trace = open_trace(options);
+    const uint64_t seed = base_seed(options);
+    const int divide = 20;
+    const double target = divide * reference_hz;
+    const long final_decisions = 6;
+    const long step_cycles = options.integer("cycles", 40);
+    const double step = options.number("step-ps", 500) * ps;
+
+    const int band = static_cast<int>(options.integer("band", nearest_band(plant, target)));
+    if (band < 0 || band >= band_count)
+        throw ModelError("band out of range");
+    const int code = static_cast<int>(
+        options.integer("code", code_for(plant, band, target, plant.vdd_v, plant.temp_c)));
+    if (code < 0 || code > fine_top)
+        throw ModelError("code out of range");
+
+    LoopSettings settings;
+    settings.divide = divide;
+    settings.start_band = band;
+    settings.start_code = code;
+    settings.ring_seed = 1000 * seed + 21;
+    settings.detector_seed = 1000 * seed + 22;
+    settings.ring_noise = options.integer("noise", 0) != 0;
+    settings.detector_noise = settings.ring_noise;
+    settings.placed_error_ps = options.number("start-error-ps", 85);
+    if (options.has("divider-delay-ps"))
+        settings.divider_delay_ps = options.number("divider-delay-ps", 0);
+
+    // Gear 0 to 2 hold for longer than the run, as in the transistor run
+    Program program;
+    program.divide = divide;
+    program.band = band;
+    program.code = code;
+    program.start = reg::ctrl_start_final;
+    program.gears = std::array<uint16_t, 4>{gear_word(6, 6, 64, 4), gear_word(4, 4, 64, 4),
+                                            gear_word(2, 2, 64, 4), gear_word(0, 0, 32, 4)};
+    Session session(plant, settings, program, trace.get());
+
+    // The ring runs exactly at the target at the start code
+    Ring& ring = session.loop().ring();
+    if (options.has("fine-gain-ppm"))
+        ring.set_linear_gain(band, code, options.number("fine-gain-ppm", 0));
+    ring.set_scale(target / ring.settled_frequency(band, code));
+    const double gain = fine_gain_ppm(ring, band, code);
+
+    // RELEASE AND FINAL GEAR
+    bool released = false;
+    bool synced = false;
+    long decisions = 0;
+    std::vector<meas::PhaseSample> samples;
+    for (long cycle = 0; cycle < 400 && decisions < final_decisions; ++cycle) {
+        if (released && decisions == final_decisions - 1)
+            session.loop().controller().write(reg::gear_select, 0);
+        const CycleRecord& record = session.step();
+        if (released) {
+            ++decisions;
+            samples.push_back(meas::PhaseSample{record.ref_time, record.slip, record.error});
+        }
+        if (record.lines.div_sync)
+            synced = true;
+        else if (synced)
+            released = true;
+    }
+    if (decisions < final_decisions)
+        throw ModelError("the divider was never released");
+
+    // STEP
+    const double select_fall = session.loop().next_rising_edge() - reference_period / 2;
+    const double step_time = select_fall + 3 * ns;
+    const ControllerLines state = session.loop().controller().lines();
+    session.loop().shift_reference(step_time, step);
+    for (long cycle = 0; cycle < step_cycles; ++cycle) {
+        const CycleRecord& record = session.step();
+        samples.push_back(meas::PhaseSample{record.ref_time, record.slip, record.error});
+    }
+
+    figures.note("time_ns phase_ps at each reference edge after the release");
+    for (const auto& sample : samples) {
+        std::ostringstream line;
+        line << std::fixed << std::setprecision(3) << (sample.ref_time - step_time) / ns << " "
+             << (sample.slip ? NAN : sample.error / ps);
+        figures.note(line.str());
+    }
+
+    const meas::StepResponse response = model::step_response(samples, step_time, 5);
+    figures.print("band", band, 0);
+    figures.print("code", code, 0);
+    figures.print("fine_gain_ppm", gain);
+    figures.print("divider_delay_ps", session.loop().divider_delay() / ps);
+    figures.print("state_integral_lsb", state.integral / 4.0, 2);
+    figures.print("state_gear", state.gear, 0);
+    figures.print("state_window_cycles", state.window_cycles, 0);
+    figures.print("baseline_ps", response.baseline / ps);
+    figures.print("step_ps", response.step / ps);
+    figures.print("settle_ns", response.first_crossing / ns);
+    figures.print("undershoot_ps", response.undershoot / ps);
+    figures.print("second_crossing_ns", response.second_crossing / ns);
+    figures.print("cpu_us_per_cycle", clock.per_cycle_us(session.loop().cycle()), 2);
+}
+
+// DRIFT AND BAND STEP
+struct Ramp {
+    double from_temp_c = -40;
+    double to_temp_c = 125;
+    double from_vdd_v = 1.89;
+    double to_vdd_v = 1.71;
+    double time = 200e-6;
+};
+
+struct DriftResult {
+    bool lock_flag = false;             // set when the ramp starts
+    long lock_drops = 0;
+    long losses = 0;
+    long band_steps = 0;
+    long slips = 0;
+    double worst_error = 0;             // s
+    long cycles = 0;
+    std::vector<CycleRecord> after_step;
+};
+
+// Locks at the start of the ramp, then ramps. With stop_after_band_step, the run ends
+// a settling span after the first band step and keeps the records from it.
+DriftResult drift_run(const Plant& plant, const Options& options, const Ramp& ramp,
+                      bool stop_after_band_step, std::ofstream* trace)
+{
+    const uint64_t seed = base_seed(options);
+    const int divide = divide_option(options, 20);
+    const double target = divide * reference_hz;
+    const long settle_cycles = 400;
+
+    LoopSettings settings;
+    settings.divide = divide;
+    settings.vdd_v = ramp.from_vdd_v;
+    settings.temp_c = ramp.from_temp_c;
+    settings.start_band = nearest_band(plant, target);
+    settings.start_code =
+        code_for(plant, settings.start_band, target, ramp.from_vdd_v, ramp.from_temp_c);
+    settings.ring_seed = 1000 * seed + 31;
+    settings.detector_seed = 1000 * seed + 32;
+    Program program;
+    program.divide = divide;
+    program.band = settings.start_band;
+    program.code = settings.start_code;
+    program.final_gear = final_gear_option(options);
+    Session session(plant, settings, program, trace);
+    if (!session.run_to_lock(4000))
+        throw ModelError("the loop did not lock before the ramp");
+    for (long cycle = 0; cycle < settle_cycles; ++cycle)
+        session.step();
+
+    DriftResult result;
+    result.lock_flag = session.loop().controller().lines().lock;
+    const long ramp_cycles = static_cast<long>(std::lround(ramp.time / reference_period));
+    bool lock = session.loop().controller().lines().lock;
+    bool loss = session.loop().controller().lines().loss_of_lock;
+    int band = session.loop().controller().lines().band;
+    long settle_left = -1;
+    for (long cycle = 0; cycle < ramp_cycles + settle_cycles; ++cycle) {
+        const double fraction = std::min(1.0, static_cast<double>(cycle) / ramp_cycles);
+        session.loop().set_environment(
+            ramp.from_vdd_v + fraction * (ramp.to_vdd_v - ramp.from_vdd_v),
+            ramp.from_temp_c + fraction * (ramp.to_temp_c - ramp.from_temp_c));
+        const CycleRecord& record = session.step();
+        const ControllerLines& lines = record.lines;
+        result.lock_drops += lock && !lines.lock;
+        result.losses += !loss && lines.loss_of_lock;
+        if (lines.band != band) {
+            ++result.band_steps;
+            if (stop_after_band_step && settle_left < 0)
+                settle_left = settle_cycles;
+        }
+        lock = lines.lock;
+        loss = lines.loss_of_lock;
+        band = lines.band;
+        result.slips += record.slip;
+        const double error = record.slip ? reference_period / 2 : std::fabs(record.error);
+        result.worst_error = std::max(result.worst_error, error);
+        if (settle_left >= 0) {
+            result.after_step.push_back(record);
+            if (settle_left-- == 0)
+                break;
+        }
+    }
+    result.cycles = session.loop().cycle();
+    return result;
+}
+
+Ramp ramp_option(const Options& options)
+{
+    Ramp ramp;
+    ramp.time = options.number("ramp-us", 200) * us;
+    if (!(ramp.time > 0))
+        throw ModelError("the ramp time must be positive");
+    return ramp;
+}
+
+void drift_scenario(const Plant& plant, const Options& options, std::ostream& out)
+{
+    Figures figures(out);
+    CpuClock clock;
+    auto trace = open_trace(options);
+    const Ramp ramp = ramp_option(options);
+    const DriftResult result = drift_run(plant, options, ramp, false, trace.get());
+
+    figures.print("ramp_us", ramp.time / us, 1);
+    figures.print("lock_flag_at_start", result.lock_flag, 0);
+    figures.print("lock_drops", static_cast<double>(result.lock_drops), 0);
+    figures.print("loss_of_lock_events", static_cast<double>(result.losses), 0);
+    figures.print("band_steps", static_cast<double>(result.band_steps), 0);
+    figures.print("slips", static_cast<double>(result.slips), 0);
+    figures.print("worst_phase_ps", result.worst_error / ps);
+    figures.print("cpu_us_per_cycle", clock.per_cycle_us(result.cycles), 2);
+}
+
+// The temperature keeps rising at the drift ramp's rate from the corner's own, past the
+// range if need be, until the fine code reaches the rail guard and the band moves.
+void bandstep_scenario(const Plant& plant, const Options& options, std::ostream& out)
+{
+    Figures figures(out);
+    CpuClock clock;
+    auto trace = open_trace(options);
+    const Ramp drift = ramp_option(options);
+    const double rate = (drift.to_temp_c - drift.from_temp_c) / drift.time;
+    Ramp ramp;
+    ramp.from_temp_c = plant.temp_c;
+    ramp.from_vdd_v = plant.vdd_v;
+    ramp.to_vdd_v = plant.vdd_v;
+    ramp.time = options.number("ramp-limit-us", 1000) * us;
+    ramp.to_temp_c = plant.temp_c + rate * ramp.time;
+    const int divide = divide_option(options, 20);
+    const double target = divide * reference_hz;
+    const DriftResult result = drift_run(plant, options, ramp, true, trace.get());
+
+    figures.print("band_steps", static_cast<double>(result.band_steps), 0);
+    figures.print("cpu_us_per_cycle", clock.per_cycle_us(result.cycles), 2);
+    if (result.after_step.empty())
+        throw ModelError("no in-lock band step happened during the ramp");
+
+    std::vector<double> phases;
+    std::vector<double> frequencies;
+    bool dropped = false;
+    for (const CycleRecord& record : result.after_step) {
+        phases.push_back(record.slip ? reference_period / 2 : record.error);
+        frequencies.push_back(record.ring_hz / target - 1);
+        dropped = dropped || !record.lines.lock;
+    }
+    figures.print("band_step_phase_ps", std::fabs(largest_magnitude(phases).value) / ps);
+    figures.print("band_step_frequency_ppm", std::fabs(largest_magnitude(frequencies).value) * 1e6, 1);
+    figures.print("lock_dropped", dropped, 0);
+}
+
+struct Scenario {
+    const char* name;
+    std::vector<std::string> options;
+    std::function<void(const Plant&, const Options&, std::ostream&)> run;
+};
+
+const std::vector<Scenario>& scenarios()
+{
+    static const std::vector<Scenario> list = {
+        {"lock", {"divide", "seeds", "phases", "offset-percent", "cycles", "final-threshold"},
+         lock_scenario},
+        {"noise", {"divide", "cycles", "final-threshold"}, noise_scenario},
+        {"gains", {}, gains_scenario},
+        {"step",
+         {"band", "code", "fine-gain-ppm", "divider-delay-ps", "start-error-ps", "step-ps",
+          "cycles", "noise"},
+         step_scenario},
+        {"bandstep", {"divide", "ramp-us", "ramp-limit-us", "final-threshold"}, bandstep_scenario},
+        {"drift", {"divide", "ramp-us", "final-threshold"}, drift_scenario},
+    };
+    return list;
+}
+
+const Scenario& find_scenario(const std::string& name)
+{
+    for (const Scenario& scenario : scenarios())
+        if (name == scenario.name)
+            return scenario;
+    throw ModelError("unknown scenario '" + name + "'");
+}
+
+}
+
+// OPTIONS
+Options::Options(const std::vector<std::string>& arguments, const std::vector<std::string>& known)
+{
+    for (size_t index = 0; index < arguments.size(); index += 2) {
+        const std::string& word = arguments[index];
+        if (word.rfind("--", 0) != 0)
+            throw ModelError("expected an option, found '" + word + "'");
+        const std::string name = word.substr(2);
+        if (std::find(known.begin(), known.end(), name) == known.end())
+            throw ModelError("unknown option '" + word + "'");
+        if (index + 1 >= arguments.size())
+            throw ModelError("option '" + word + "' needs a value");
+        values_[name] = arguments[index + 1];
+    }
+}
+
+double Options::number(const std::string& name, double fallback) const
+{
+    const auto found = values_.find(name);
+    if (found == values_.end())
+        return fallback;
+    char* end = nullptr;
+    const double value = std::strtod(found->second.c_str(), &end);
+    if (found->second.empty() || *end != '\0' || !std::isfinite(value))
+        throw ModelError("--" + name + ": '" + found->second + "' is not a number");
+    return value;
+}
+
+long Options::integer(const std::string& name, long fallback) const
+{
+    const auto found = values_.find(name);
+    if (found == values_.end())
+        return fallback;
+    char* end = nullptr;
+    const long value = std::strtol(found->second.c_str(), &end, 10);
+    if (found->second.empty() || *end != '\0')
+        throw ModelError("--" + name + ": '" + found->second + "' is not an integer");
+    return value;
+}
+
+std::string Options::text(const std::string& name, const std::string& fallback) const
+{
+    const auto found = values_.find(name);
+    return found == values_.end() ? fallback : found->second;
+}
+
+std::vector<std::string> scenario_names()
+{
+    std::vector<std::string> names;
+    for (const Scenario& scenario : scenarios())
+        names.push_back(scenario.name);
+    return names;
+}
+
+std::vector<std::string> scenario_options(const std::string& scenario)
+{
+    std::vector<std::string> options = find_scenario(scenario).options;
+    options.insert(options.end(), common_options.begin(), common_options.end());
+    return options;
+}
+
+void run_scenario(const Plant& plant, const std::string& scenario, const Options& options,
+                  std::ostream& out)
+{
+    out << "# plant " << plant.corner;
+    if (!plant.generated_by.empty())
+        out << ", " << plant.generated_by;
+    out << "\n# seed " << options.integer("seed", 1) << "\n";
+    find_scenario(scenario).run(plant, options, out);
+}
+
+}

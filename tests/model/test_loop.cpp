@@ -1,0 +1,164 @@
+#include "check.hpp"
+#include "plants.hpp"
+
+#include "model/controller.hpp"
+#include "model/error.hpp"
+#include "model/loop.hpp"
+#include "model/scenarios.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+
+std::map<std::string, double> figures_of(const std::string& text)
+{
+    std::map<std::string, double> figures;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);) {
+        const size_t equals = line.find(" = ");
+        if (line.empty() || line[0] == '#' || equals == std::string::npos)
+            continue;
+        figures[line.substr(0, equals)] = std::stod(line.substr(equals + 3));
+    }
+    return figures;
+}
+
+std::map<std::string, double> run(const model::Plant& plant, const std::string& scenario,
+                                  const std::vector<std::string>& arguments = {})
+{
+    std::ostringstream out;
+    model::run_scenario(plant, scenario,
+                        model::Options(arguments, model::scenario_options(scenario)), out);
+    return figures_of(out.str());
+}
+
+int tool(const std::string& arguments)
+{
+    const std::string command = check::tool_path() + " " + arguments + " > " +
+                                check::scratch_dir() + "/tool_output.txt 2>&1";
+    std::system(("mkdir -p " + check::scratch_dir()).c_str());
+    return std::system(command.c_str());
+}
+
+}
+
+// FREE-RUNNING DIVIDER
+TEST_CASE(free_running_feedback_drifts_by_the_period_difference)
+{
+    const model::Plant plant = round_plant();
+    model::LoopSettings settings;
+    settings.divide = 20;
+    settings.start_band = 10;
+    settings.start_code = 512;
+    settings.ring_noise = false;
+    settings.detector_noise = false;
+    model::Loop loop(plant, settings);
+
+    // 900 MHz: fb every 22.22 ns from 20 ring cycles, 300 ps after the terminal count
+    const double feedback_period = 20 / 900e6;
+    for (long cycle = 0; cycle < 6; ++cycle) {
+        const model::CycleRecord& record = loop.step();
+        const long edge = std::lround((record.ref_time - 0.3 * ns) / feedback_period);
+        const double expected = edge * feedback_period + 0.3 * ns - record.ref_time;
+        CHECK(edge >= 1 || record.slip);
+        if (!record.slip)
+            CHECK_NEAR(record.error / ps, expected / ps, 1e-3);
+        if (cycle == 1)
+            CHECK_NEAR(record.error / ps, 22222.222 + 300 - 26000, 1e-3);
+    }
+}
+
+// CORRECTION SIGN
+TEST_CASE(late_feedback_raises_the_code_and_pulls_the_edge_in)
+{
+    const model::Plant plant = round_plant();
+    model::LoopSettings settings;
+    settings.divide = 20;
+    settings.start_band = 20;
+    settings.start_code = 512;
+    settings.ring_noise = false;
+    settings.detector_noise = false;
+    settings.placed_error_ps = 200;
+    model::Loop loop(plant, settings);
+
+    const unsigned ctrl = model::reg::ctrl_enable | model::n_select_for(20) << 1 |
+                          model::reg::ctrl_start_gear0 | 1 << model::reg::ctrl_bias_wait_shift;
+    const std::vector<std::pair<unsigned, uint16_t>> writes = {
+        {model::reg::fine, 512}, {model::reg::band, 20}, {model::reg::ctrl, ctrl}};
+    bool released = false;
+    bool synced = false;
+    int decisions = 0;
+    double last_error = 0;
+    for (long cycle = 0; cycle < 60 && decisions < 2; ++cycle) {
+        if (cycle >= 4 && cycle - 4 < static_cast<long>(writes.size()))
+            loop.controller().write(writes[cycle - 4].first, writes[cycle - 4].second);
+        const model::CycleRecord& record = loop.step();
+        if (released) {
+            ++decisions;
+            // fb 200 ps late: a late decision, and the code rises by beta 64 and alpha 16
+            if (decisions == 1) {
+                CHECK_NEAR(record.error / ps, 200, 1e-6);
+                CHECK(!record.decision.early);
+                CHECK(record.lines.code == 512 + 16 + 64);
+            } else {
+                CHECK(record.error < last_error - 100 * ps);
+            }
+            last_error = record.error;
+        }
+        if (record.lines.div_sync)
+            synced = true;
+        else if (synced)
+            released = true;
+    }
+    CHECK(decisions == 2);
+}
+
+// SCENARIOS
+TEST_CASE(gains_of_the_round_plant)
+{
+    // steepest: band 31, 690 MHz x 7.5 % over the last 255 codes; D = 1/2 + 4 ns / 25 ns
+    const auto figures = run(round_plant(), "gains");
+    CHECK_NEAR(figures.at("k_dco_khz_per_lsb"), 690e3 * 0.075 / 255, 1e-3);
+    CHECK_NEAR(figures.at("acq_gain"), 690e6 * 0.075 / 255 * 128 / (12 * 40e6), 1e-4);
+    CHECK_NEAR(figures.at("loop_delay_cycles"), 0.66, 1e-4);
+    CHECK_NEAR(figures.at("gear_ratio_min"), 4 / 1.16, 1e-3);
+}
+
+TEST_CASE(step_of_the_round_plant_crosses_back)
+{
+    const auto figures = run(round_plant(), "step");
+    CHECK_NEAR(figures.at("step_ps"), -500, 30);
+    CHECK(figures.at("state_gear") == 0);
+    CHECK(figures.at("settle_ns") > 25 && figures.at("settle_ns") < 200);
+    CHECK(figures.at("undershoot_ps") > 0);
+}
+
+TEST_CASE(bad_options_fail)
+{
+    const model::Plant plant = round_plant();
+    CHECK_THROWS(run(plant, "gains", {"--divide", "16"}));
+    CHECK_THROWS(run(plant, "lock", {"--divide", "14"}));
+    CHECK_THROWS(run(plant, "lock", {"--seeds"}));
+    CHECK_THROWS(run(plant, "step", {"--code", "5x"}));
+    CHECK_THROWS(run(plant, "wobble"));
+}
+
+// COMMAND LINE
+TEST_CASE(tool_exits_non_zero_on_bad_input)
+{
+    const std::string cases = check::cases_dir();
+    CHECK(tool(cases + "/plant_tt.txt gains") == 0);
+    CHECK(tool(cases + "/plant_missing_key.txt gains") != 0);
+    CHECK(tool(cases + "/plant_bad_number.txt gains") != 0);
+    CHECK(tool(cases + "/plant_wrong_count.txt gains") != 0);
+    CHECK(tool(cases + "/plant_tt.txt wobble") != 0);
+    CHECK(tool(cases + "/plant_tt.txt") != 0);
+}
