@@ -12,21 +12,6 @@ namespace model {
 
 namespace {
 
-// The feedback input arrives with the band search and acquisition logic, so it is
-// driven only when the Verilated controller has it.
-template <typename Top>
-auto drive_feedback(Top& top, bool level, int) -> decltype(top.fb = level, bool())
-{
-    top.fb = level;
-    return true;
-}
-
-template <typename Top>
-bool drive_feedback(Top&, bool, long)
-{
-    return false;
-}
-
 struct Write {
     unsigned address;
     uint16_t data;
@@ -38,7 +23,6 @@ struct Controller::State {
     VerilatedContext context;
     std::unique_ptr<Vcontroller> top;
     std::optional<Write> pending;
-    bool feedback_input = false;
 
     State() : top(std::make_unique<Vcontroller>(&context, "controller")) {}
 };
@@ -52,7 +36,7 @@ Controller::Controller() : state_(std::make_unique<State>())
     top.reg_addr = 0;
     top.reg_wdata = 0;
     top.early = 0;
-    state_->feedback_input = drive_feedback(top, false, 0);
+    top.fb = 0;
     top.eval();
 }
 
@@ -113,13 +97,8 @@ void Controller::set_early(bool early)
 
 void Controller::set_feedback(bool level)
 {
-    if (drive_feedback(*state_->top, level, 0))
-        state_->top->eval();
-}
-
-bool Controller::has_feedback_input() const
-{
-    return state_->feedback_input;
+    state_->top->fb = level ? 1 : 0;
+    state_->top->eval();
 }
 
 // OUTPUTS
@@ -139,6 +118,8 @@ ControllerLines Controller::lines() const
     lines.gear = top.gear;
     lines.integral = top.integral;
     lines.window_cycles = top.window_cycles;
+    lines.state = top.state;
+    lines.band_step = top.band_step;
     return lines;
 }
 

@@ -41,6 +41,8 @@ struct ControllerLines {
     int gear;
     int integral;                       // fine LSB / 4
     int window_cycles;
+    int state;
+    int band_step;                      // feedback edges per search window
 };
 
 // The Verilated controller, driven edge by edge
@@ -61,7 +63,6 @@ public:
     void set_feedback(bool level);
 
     ControllerLines lines() const;
-    bool has_feedback_input() const;
 
 private:
     struct State;

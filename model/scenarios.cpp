@@ -259,6 +259,17 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
         for (const int sign : {-1, 1}) {
             const int code = code_for(plant, band, target * (1 + sign * offset), plant.vdd_v,
                                       plant.temp_c);
+            const double start =
+                ring_frequency(plant, band, code, plant.vdd_v, plant.temp_c) / target - 1;
+            std::ostringstream preset;
+            preset << "N " << divide << ": band " << band << ", code " << code << ", ring "
+                   << std::showpos << std::fixed << std::setprecision(2) << start * 100
+                   << " % from the target";
+            figures.note(preset.str());
+            if (std::fabs(std::fabs(start) - offset) > 0.001)
+                throw ModelError("the preset band cannot start the ring " +
+                                 std::to_string(offset * 100) + " % off at N = " +
+                                 std::to_string(divide));
             for (long seed_index = 0; seed_index < seeds; ++seed_index) {
                 for (long phase = 0; phase < phases; ++phase) {
                     LoopSettings settings;
