@@ -160,7 +160,7 @@ void Loop::take_lines(double time)
 void Loop::place_reference(double release)
 {
     const double feedback = ring_.time_of_phase(divider_.boundary()) + divider_delay_;
-    const double next = edge_time(base_time(cycle_));
+    const double next = edge_time(base_time(cycle_ + 1));
     shifts_.push_back(Shift{release, feedback - *settings_.placed_error_ps * 1e-12 - next});
     placed_ = true;
 }
