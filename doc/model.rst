@@ -131,6 +131,9 @@ The model's parts are a small C++ API that a second program can use:
    * - ``model/loop.hpp``
      - ``Loop``: one reference cycle a ``step()``, with its ``CycleRecord``,
        reference shifts and environment changes
+   * - ``model/session.hpp``
+     - ``Session``: a ``Loop`` with its start-up register writes and the
+       lock criterion, ``Program``, the preset helpers
    * - ``model/measure.hpp``
      - lock detection, worst and median over cases, spectra, jitter, tones,
        step response
@@ -143,7 +146,7 @@ Scenarios
 It exits non-zero when the plant file is wrong, an option is unknown, or a
 scenario cannot give its figures. ``--seed`` sets the base seed of every
 scenario and ``--trace FILE`` writes one line a reference cycle (time,
-phase error, decision, gear, band, code, integral, lock flag, ring
+phase error, decision, state, gear, band, code, integral, lock flag, ring
 frequency). Every scenario prints ``cpu_us_per_cycle``, the model's CPU
 time per reference cycle.
 

@@ -4,6 +4,7 @@
 #include "error.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "session.hpp"
 
 #include <array>
 #include <cmath>
@@ -29,10 +30,6 @@ constexpr double reference_period = 1 / reference_hz;
 constexpr double ps = 1e-12;
 constexpr double ns = 1e-9;
 constexpr double us = 1e-6;
-
-// LOCK CRITERION
-constexpr size_t lock_run = 16;
-constexpr double lock_limit = 100e-12;
 
 // Acquisition gain of the architecture, until the controller has an ACQ register
 constexpr double acquisition_beta = 128;
@@ -73,41 +70,6 @@ private:
     std::clock_t start_;
 };
 
-// PRESETS
-int nearest_band(const Plant& plant, double target_hz)
-{
-    int best = 0;
-    for (int band = 0; band < band_count; ++band)
-        if (std::fabs(plant.band_mhz[band] * 1e6 - target_hz) <
-            std::fabs(plant.band_mhz[best] * 1e6 - target_hz))
-            best = band;
-    return best;
-}
-
-int code_for(const Plant& plant, int band, double target_hz, double vdd_v, double temp_c)
-{
-    int best = 0;
-    double miss = std::numeric_limits<double>::infinity();
-    for (int code = 0; code <= fine_top; ++code) {
-        const double error = std::fabs(ring_frequency(plant, band, code, vdd_v, temp_c) - target_hz);
-        if (error < miss) {
-            miss = error;
-            best = code;
-        }
-    }
-    return best;
-}
-
-struct Program {
-    int divide = 20;
-    int band = 16;
-    int code = 512;
-    unsigned start = reg::ctrl_start_gear0;
-    std::optional<std::array<uint16_t, 4>> gears;
-    std::optional<uint16_t> final_gear;
-    unsigned bias_wait = 1;
-};
-
 // The final gear's ripple threshold is set from the corner's noise, so it can be
 // given for a run; the reset value holds otherwise.
 std::optional<uint16_t> final_gear_option(const Options& options)
@@ -120,81 +82,6 @@ std::optional<uint16_t> final_gear_option(const Options& options)
     return gear_word(0, 0, 32, static_cast<unsigned>(threshold));
 }
 
-// LOOP SESSION
-// The loop with its register writes, one a cycle after reset, and the records the
-// scenarios read
-class Session {
-public:
-    Session(const Plant& plant, const LoopSettings& settings, const Program& program,
-            std::ofstream* trace)
-        : loop_(plant, settings), trace_(trace)
-    {
-        writes_.push_back({reg::fine, static_cast<uint16_t>(program.code)});
-        writes_.push_back({reg::band, static_cast<uint16_t>(program.band)});
-        if (program.gears)
-            for (unsigned gear = 0; gear < 4; ++gear)
-                writes_.push_back({reg::gear0 + gear, (*program.gears)[gear]});
-        if (program.final_gear)
-            writes_.push_back({reg::gear0 + 3, *program.final_gear});
-        const unsigned ctrl = reg::ctrl_enable | n_select_for(program.divide) << 1 |
-                              program.start | program.bias_wait << reg::ctrl_bias_wait_shift;
-        writes_.push_back({reg::ctrl, static_cast<uint16_t>(ctrl)});
-    }
-
-    const CycleRecord& step()
-    {
-        if (loop_.cycle() >= first_write_cycle && !writes_.empty()) {
-            loop_.controller().write(writes_.front().first, writes_.front().second);
-            writes_.pop_front();
-        }
-        const CycleRecord& record = loop_.step();
-        if (!enabled_ && record.lines.ring_en) {
-            enabled_ = true;
-            enable_time_ = record.ref_time;
-        }
-        if (enabled_)
-            lock_samples_.push_back(LockSample{record.error, record.lines.gear == 3});
-        if (trace_)
-            write_trace(record);
-        return record;
-    }
-
-    // Runs until the lock criterion holds; returns the lock time from the ring enable
-    std::optional<double> run_to_lock(long cycles)
-    {
-        for (long cycle = 0; cycle < cycles; ++cycle) {
-            const CycleRecord& record = step();
-            if (!enabled_)
-                continue;
-            if (lock_index(lock_samples_, lock_run, lock_limit))
-                return record.ref_time - enable_time_;
-        }
-        return std::nullopt;
-    }
-
-    Loop& loop() { return loop_; }
-
-private:
-    void write_trace(const CycleRecord& record)
-    {
-        *trace_ << std::fixed << std::setprecision(3) << record.cycle << " "
-                << record.ref_time / ns << " " << (record.slip ? NAN : record.error / ps) << " "
-                << record.decision.early << " " << record.lines.gear << " " << record.lines.band
-                << " " << record.lines.code << " " << record.lines.integral / 4.0 << " "
-                << record.lines.lock << " " << std::setprecision(6) << record.ring_hz / 1e6
-                << "\n";
-    }
-
-    static constexpr long first_write_cycle = 4;
-
-    Loop loop_;
-    std::ofstream* trace_;
-    std::deque<std::pair<unsigned, uint16_t>> writes_;
-    bool enabled_ = false;
-    double enable_time_ = 0;
-    std::vector<LockSample> lock_samples_;
-};
-
 std::unique_ptr<std::ofstream> open_trace(const Options& options)
 {
     if (!options.has("trace"))
@@ -202,7 +89,7 @@ std::unique_ptr<std::ofstream> open_trace(const Options& options)
     auto trace = std::make_unique<std::ofstream>(options.text("trace", ""));
     if (!*trace)
         throw ModelError("cannot write the trace file " + options.text("trace", ""));
-    *trace << "# cycle time_ns error_ps early gear band code integral lock ring_mhz\n";
+    write_trace_header(*trace);
     return trace;
 }
 
