@@ -108,8 +108,9 @@ register sequence as a chip. The harness holds reset for two cycles, then
 writes FINE, BAND, the gear words it needs and CTRL, one a cycle, with a
 bias wait of one cycle. The ring runs from time 0 at the preset codes, as
 it would after the bias wait, and follows the controller's lines once
-``ring_en`` is high. The controller's ``fb`` input, when it has one, is
-driven from the model's fb edges in time order.
+``ring_en`` is high. The controller's ``fb`` input is driven from the
+model's fb edges in time order, so its Gray counter, the ring-alive check,
+band search, acquisition and the window counts see the model's divider.
 
 The model's parts are a small C++ API that a second program can use:
 
@@ -161,11 +162,12 @@ cycle in which ``ring_en`` rises to the end of the 16th such cycle.
      - Run
      - Figures
    * - ``lock``
-     - N = 12, 16 and 20. The band whose ``band_mhz`` is nearest the target,
-       the fine code nearest 2 % above and below it. Gear 0 start (the
-       controller has no acquisition yet). 8 initial ring phases (spread
-       over a feedback period and a ring period) and 4 seeds, up to 2000
-       cycles each.
+     - N = 12, 16 and 20. Acquisition start with the band override on the
+       band whose ``band_mhz`` is nearest the target. The ring's table is
+       trimmed so that it runs 2 % above or below the target at the
+       acquisition's fine code of 512. 8 initial ring phases (spread over a
+       feedback period and a ring period) and 4 seeds, up to 2000 cycles
+       each.
      - ``lock_us`` (worst), ``lock_us_median``, ``lock_cases``,
        ``lock_failures``. Fails if a case never locks.
    * - ``noise``
@@ -182,20 +184,27 @@ cycle in which ``ring_en`` rises to the end of the 16th such cycle.
      - ``settle_ns``, ``undershoot_ps``, ``second_crossing_ns``,
        ``baseline_ps``, ``step_ps``, the state at the step, a phase trace
    * - ``drift``
-     - Lock at -40 C and 1.89 V, 400 cycles, then a ramp to 125 C and
-       1.71 V over 200 us and 400 cycles more.
+     - Lock from band search at -40 C and 1.89 V, 400 cycles, then a ramp
+       to 125 C and 1.71 V over 200 us and 400 cycles more.
      - ``lock_drops``, ``band_steps``, ``slips``, ``worst_phase_ps``,
        ``lock_flag_at_start``
    * - ``bandstep``
-     - Lock at the corner, then the temperature rises at the drift ramp's
-       rate, past 125 C if need be, for up to 1000 us.
-     - ``band_step_phase_ps``, ``band_step_frequency_ppm``,
-       ``lock_dropped``. Fails when no band step happens.
+     - Lock from band search at the corner, then the temperature rises at
+       the drift ramp's rate, past 125 C if need be, for up to 1000 us.
+     - ``band_step_phase_ps``, ``band_step_frequency_ppm`` (largest over
+       the 400 cycles from the step), ``lock_dropped``. Fails when no band
+       step happens.
 
-``--final-threshold`` writes the final gear's ripple threshold (in units of
-alpha) for the lock, noise, drift and bandstep runs. The reset threshold of
-4 alpha never passes with the corner's noise (finding R-5), so without it the
-lock flag stays low, although the lock criterion above holds.
+``--start gear0`` runs the lock cases from a gear-0 start with the fine
+code that puts the ring 2 % off, for comparison. The drift and bandstep
+runs start from band search, because the in-lock band step moves the
+integral by the band step that band search measures, and a preset start
+leaves it at zero. ``--final-threshold`` writes the final gear's ripple
+threshold (in units of alpha) for the lock, noise, drift and bandstep runs.
+The controller's reset value is 15 alpha. With 4 alpha no final-gear window
+passes at the corner's noise (finding R-5), and the lock flag stays low
+(drift at tt, ``lock_flag_at_start = 0``), although the lock criterion
+above holds.
 
 The drift ramp is 825 C a millisecond, 100 times faster than a die that
 warms across the range in 20 ms.
@@ -231,8 +240,8 @@ Gains
 ~~~~~
 
 ``acq_gain`` is K_DCO beta_FA / (N f_ref) at the steepest segment of the
-fine curve in any band, at N = 12, with beta_FA = 128 until the controller
-has its ACQ register. ``gear_ratio_min`` is the least beta/alpha of the
+fine curve in any band, at N = 12, with beta_FA read from the controller's
+ACQ register (``acq_beta``, 128 at reset). ``gear_ratio_min`` is the least beta/alpha of the
 controller's gear table over (2D + 1)/2, with the loop delay
 D = 1/2 + code_delay / T_ref (``loop_delay_cycles``).
 
@@ -345,14 +354,14 @@ with the default seed.
      - ff
      - Limit
    * - ``lock_us`` (worst of 192), median
-     - 5.63, 4.03
-     - 6.43, 4.03
-     - 8.03, 4.03
+     - 8.58, 4.71
+     - 7.38, 4.65
+     - 8.15, 5.05
      - 12 us
    * - ``jitter_ps``
-     - 7.78
-     - 7.87
-     - 9.07
+     - 8.03
+     - 7.85
+     - 8.73
      - 15 ps
    * - ``spur_dbc``
      - -44.8
@@ -360,14 +369,14 @@ with the default seed.
      - -55.5
      - -35 dBc
    * - ``detector_sigma_ps``
-     - 8.08
-     - 7.94
-     - 9.33
+     - 8.13
+     - 7.88
+     - 9.00
      -
    * - ``final_bw_mhz``
-     - 1.74
-     - 1.88
-     - 1.45
+     - 1.73
+     - 1.89
+     - 1.51
      - 4 MHz
    * - ``acq_gain``
      - 0.031
@@ -380,18 +389,28 @@ with the default seed.
      - 3.56 (0.624)
      - 1
    * - ``drift``: lock drops, band steps, worst phase (ps)
-     - 0, 0, 72
-     - 0, 0, 62
-     - 0, 0, 51
+     - 0, 0, 47
+     - 0, 0, 78
+     - 0, 0, 49
      -
+   * - ``bandstep``: phase (ps), frequency (ppm), lock dropped
+     - 700, 13,410, no
+     - 360, 10,982, no
+     - 725, 13,943, no
+     -
+
+Every lock case locks, within the 12 us row and over the 8 us stretch row at
+tt and ff. A 2 % offset at N = 16 slips an edge only every 50 cycles, so
+the acquisition's quiet window of 32 cycles passes before the first slip,
+and gear 0 then pulls in the whole offset. The lock time is mostly the gear
+windows and this pull-in.
 
 In the drift runs the supply's fall offsets most of the temperature's rise
 at every corner, so the fine code never nears a rail and no band step is
-needed. The ``bandstep`` runs fail at every corner, because the controller
-has no in-lock band step yet. The ramp drives the code into the rail guard's
-clearance, and the phase then slips by nanoseconds. With
-``--final-threshold 15`` at tt the lock flag stays set through the slips,
-since loss of lock is not built either.
+needed. In the bandstep runs the band moves once at each corner, lock stays
+set and no edge slips. The frequency excursion is what the integral's move
+by the measured band step leaves of the band's own step, which gear 0 then
+removes.
 
 Step against the transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -14,8 +14,11 @@ constexpr unsigned gear0 = 3;
 constexpr unsigned status = 7;
 constexpr unsigned code = 8;
 constexpr unsigned gear_select = 9;
+constexpr unsigned acq = 10;
 
 constexpr unsigned ctrl_enable = 0x0001;
+constexpr unsigned ctrl_auto_relock = 0x0008;
+constexpr unsigned ctrl_band_override = 0x0010;
 constexpr unsigned ctrl_start_search = 0 << 5;
 constexpr unsigned ctrl_start_acquire = 1 << 5;
 constexpr unsigned ctrl_start_gear0 = 2 << 5;

@@ -31,9 +31,6 @@ constexpr double ps = 1e-12;
 constexpr double ns = 1e-9;
 constexpr double us = 1e-6;
 
-// Acquisition gain of the architecture, until the controller has an ACQ register
-constexpr double acquisition_beta = 128;
-
 // OPTIONS SHARED BY EVERY SCENARIO
 const std::vector<std::string> common_options = {"seed", "trace"};
 
@@ -133,7 +130,13 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
     if (options.has("divide"))
         divides = {divide_option(options, 20)};
 
-    figures.note("start: gear 0 from preset codes, the controller has no acquisition state");
+    const std::string start = options.text("start", "acquire");
+    if (start != "acquire" && start != "gear0")
+        throw ModelError("--start must be acquire or gear0");
+    const bool acquire = start == "acquire";
+    figures.note(acquire ? "start: acquisition with the preset band, fine code 512"
+                         : "start: gear 0 with the preset band and fine code");
+
     std::vector<double> times;
     long failures = 0;
     long cycles = 0;
@@ -144,19 +147,23 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
         const double target = divide * reference_hz;
         const int band = nearest_band(plant, target);
         for (const int sign : {-1, 1}) {
-            const int code = code_for(plant, band, target * (1 + sign * offset), plant.vdd_v,
-                                      plant.temp_c);
-            const double start =
-                ring_frequency(plant, band, code, plant.vdd_v, plant.temp_c) / target - 1;
+            // Acquisition centres the fine code, so there the ring's table is trimmed to
+            // run the offset away at code 512. A gear-0 start takes the code that does.
+            const double wanted = target * (1 + sign * offset);
+            const int code = acquire ? 512 : code_for(plant, band, wanted, plant.vdd_v, plant.temp_c);
+            const double table = ring_frequency(plant, band, code, plant.vdd_v, plant.temp_c);
+            const double scale = acquire ? wanted / table : 1;
+            const double error = scale * table / target - 1;
             std::ostringstream preset;
-            preset << "N " << divide << ": band " << band << ", code " << code << ", ring "
-                   << std::showpos << std::fixed << std::setprecision(2) << start * 100
-                   << " % from the target";
+            preset << std::fixed << std::setprecision(2) << "N " << divide << ": band " << band
+                   << ", code " << code << ", table scaled by " << (scale - 1) * 100
+                   << " %, ring " << std::showpos << error * 100 << " % from the target";
             figures.note(preset.str());
-            if (std::fabs(std::fabs(start) - offset) > 0.001)
+            if (std::fabs(std::fabs(error) - offset) > 0.001)
                 throw ModelError("the preset band cannot start the ring " +
                                  std::to_string(offset * 100) + " % off at N = " +
                                  std::to_string(divide));
+
             for (long seed_index = 0; seed_index < seeds; ++seed_index) {
                 for (long phase = 0; phase < phases; ++phase) {
                     LoopSettings settings;
@@ -170,15 +177,18 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
                     program.divide = divide;
                     program.band = band;
                     program.code = code;
+                    program.start = acquire ? reg::ctrl_start_acquire : reg::ctrl_start_gear0;
+                    program.band_override = acquire;
                     program.final_gear = final_gear_option(options);
                     Session session(plant, settings, program, trace.get());
+                    session.loop().ring().set_scale(scale);
                     const auto time = session.run_to_lock(limit);
                     cycles += session.loop().cycle();
 
                     std::ostringstream name;
-                    name << "N " << divide << ", band " << band << ", code " << code
-                         << ", phase " << phase << ", ring seed " << settings.ring_seed
-                         << ", detector seed " << settings.detector_seed;
+                    name << "N " << divide << ", ring " << std::showpos << sign * offset * 100
+                         << std::noshowpos << " %, phase " << phase << ", ring seed "
+                         << settings.ring_seed << ", detector seed " << settings.detector_seed;
                     if (!time) {
                         ++failures;
                         figures.note("no lock: " + name.str());
@@ -332,13 +342,14 @@ void gains_scenario(const Plant& plant, const Options&, std::ostream& out)
                                  (high - low);
             steepest = std::max(steepest, slope);
         }
-    const double acquisition = steepest * acquisition_beta / (12 * reference_hz);
 
     // PROGRAMMED GEAR TABLE
     Controller controller;
     controller.reset(true);
     controller.rising_edge();
     controller.falling_edge();
+    const double acquisition_beta = std::pow(2.0, controller.read(reg::acq) & 15);
+    const double acquisition = steepest * acquisition_beta / (12 * reference_hz);
     double ratio = std::numeric_limits<double>::infinity();
     for (unsigned gear = 0; gear < 4; ++gear) {
         const unsigned word = controller.read(reg::gear0 + gear);
@@ -348,7 +359,7 @@ void gains_scenario(const Plant& plant, const Options&, std::ostream& out)
     }
     const double delay = 0.5 + plant.code_delay_ns * ns / reference_period;
 
-    figures.note("beta_FA of 128 from the architecture, the controller has no ACQ register");
+    figures.print("acq_beta", acquisition_beta, 0);
     figures.print("k_dco_khz_per_lsb", steepest / 1e3);
     figures.print("acq_gain", acquisition, 4);
     figures.print("loop_delay_cycles", delay, 4);
@@ -489,22 +500,21 @@ DriftResult drift_run(const Plant& plant, const Options& options, const Ramp& ra
 {
     const uint64_t seed = base_seed(options);
     const int divide = divide_option(options, 20);
-    const double target = divide * reference_hz;
     const long settle_cycles = 400;
 
+    // The whole calibration runs, because the in-lock band step uses the band step
+    // that band search measures.
     LoopSettings settings;
     settings.divide = divide;
     settings.vdd_v = ramp.from_vdd_v;
     settings.temp_c = ramp.from_temp_c;
-    settings.start_band = nearest_band(plant, target);
-    settings.start_code =
-        code_for(plant, settings.start_band, target, ramp.from_vdd_v, ramp.from_temp_c);
+    settings.start_band = 16;
+    settings.start_code = 512;
     settings.ring_seed = 1000 * seed + 31;
     settings.detector_seed = 1000 * seed + 32;
     Program program;
     program.divide = divide;
-    program.band = settings.start_band;
-    program.code = settings.start_code;
+    program.start = reg::ctrl_start_search;
     program.final_gear = final_gear_option(options);
     Session session(plant, settings, program, trace);
     if (!session.run_to_lock(4000))
@@ -622,7 +632,8 @@ struct Scenario {
 const std::vector<Scenario>& scenarios()
 {
     static const std::vector<Scenario> list = {
-        {"lock", {"divide", "seeds", "phases", "offset-percent", "cycles", "final-threshold"},
+        {"lock",
+         {"divide", "seeds", "phases", "offset-percent", "cycles", "final-threshold", "start"},
          lock_scenario},
         {"noise", {"divide", "cycles", "final-threshold"}, noise_scenario},
         {"gains", {}, gains_scenario},

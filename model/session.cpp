@@ -44,6 +44,7 @@ Session::Session(const Plant& plant, const LoopSettings& settings, const Program
     if (program.final_gear)
         writes_.push_back({reg::gear0 + 3, *program.final_gear});
     const unsigned ctrl = reg::ctrl_enable | n_select_for(program.divide) << 1 | program.start |
+                          (program.band_override ? reg::ctrl_band_override : 0) |
                           program.bias_wait << reg::ctrl_bias_wait_shift;
     writes_.push_back({reg::ctrl, static_cast<uint16_t>(ctrl)});
 }

@@ -28,6 +28,7 @@ struct Program {
     int band = 16;
     int code = 512;
     unsigned start = reg::ctrl_start_gear0;
+    bool band_override = false;
     std::optional<std::array<uint16_t, 4>> gears;
     std::optional<uint16_t> final_gear;
     unsigned bias_wait = 1;
