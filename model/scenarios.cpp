@@ -159,6 +159,9 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
                    << ", code " << code << ", table scaled by " << (scale - 1) * 100
                    << " %, ring " << std::showpos << error * 100 << " % from the target";
             figures.note(preset.str());
+            if (std::fabs(scale - 1) > 0.1)
+                throw ModelError("no band runs within 10 % of the target at N = " +
+                                 std::to_string(divide));
             if (std::fabs(std::fabs(error) - offset) > 0.001)
                 throw ModelError("the preset band cannot start the ring " +
                                  std::to_string(offset * 100) + " % off at N = " +

@@ -141,6 +141,37 @@ TEST_CASE(step_of_the_round_plant_crosses_back)
     CHECK(figures.at("undershoot_ps") > 0);
 }
 
+TEST_CASE(lock_of_the_round_plant)
+{
+    // 800 MHz is band 20 at code 512; 480 MHz lies below every band
+    const auto figures = run(round_plant(), "lock", {"--divide", "20", "--seeds", "1", "--phases", "2"});
+    CHECK(figures.at("lock_cases") == 4);
+    CHECK(figures.at("lock_failures") == 0);
+    CHECK(figures.at("lock_us") >= figures.at("lock_us_median"));
+    CHECK(figures.at("lock_us") > 1 && figures.at("lock_us") < 12);
+    CHECK_THROWS(run(round_plant(), "lock", {"--divide", "12", "--seeds", "1", "--phases", "1"}));
+}
+
+TEST_CASE(final_bandwidth_follows_its_formula)
+{
+    // G = beta (K_DCO / f) T_ref 2 / (sqrt(2 pi) sigma), f_BW = G f_ref / (2 pi)
+    const auto figures = run(round_plant(), "noise", {"--cycles", "4096"});
+    const double sigma = figures.at("detector_sigma_ps") * ps;
+    const double gain = figures.at("fine_gain_ppm") * 1e-6;
+    const double loop_gain = gain * 25 * ns * 2 / (std::sqrt(2 * 3.14159265358979) * sigma);
+    CHECK_NEAR(figures.at("loop_gain_per_cycle"), loop_gain, 2e-4);
+    CHECK_NEAR(figures.at("final_bw_mhz"), loop_gain * 40 / (2 * 3.14159265358979), 2e-3);
+    CHECK(figures.at("jitter_ps") > 1 && figures.at("jitter_ps") < 30);
+    CHECK(figures.at("spur_dbc") < 0);
+}
+
+TEST_CASE(band_step_of_the_round_plant)
+{
+    const auto figures = run(round_plant(), "bandstep");
+    CHECK(figures.at("band_steps") >= 1);
+    CHECK(figures.at("band_step_phase_ps") > 0 && figures.at("band_step_phase_ps") <= 12500);
+}
+
 TEST_CASE(bad_options_fail)
 {
     const model::Plant plant = round_plant();
