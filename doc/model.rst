@@ -169,7 +169,8 @@ cycle in which ``ring_en`` rises to the end of the 16th such cycle.
        feedback period and a ring period) and 4 seeds, up to 2000 cycles
        each.
      - ``lock_us`` (worst), ``lock_us_median``, ``lock_cases``,
-       ``lock_failures``. Fails if a case never locks.
+       ``lock_failures``. Fails if a case never locks, or if no band runs
+       within 10 % of the target.
    * - ``noise``
      - N = 16. Lock from the target code, then 2^15 cycles with ring and
        detector noise, and the same without noise.
@@ -241,9 +242,9 @@ Gains
 
 ``acq_gain`` is K_DCO beta_FA / (N f_ref) at the steepest segment of the
 fine curve in any band, at N = 12, with beta_FA read from the controller's
-ACQ register (``acq_beta``, 128 at reset). ``gear_ratio_min`` is the least beta/alpha of the
-controller's gear table over (2D + 1)/2, with the loop delay
-D = 1/2 + code_delay / T_ref (``loop_delay_cycles``).
+ACQ register (``acq_beta``, 128 at reset). ``gear_ratio_min`` is the least
+beta/alpha of the controller's gear table over (2D + 1)/2, with the loop
+delay D = 1/2 + code_delay / T_ref (``loop_delay_cycles``).
 
 Step
 ~~~~
@@ -418,8 +419,9 @@ Step against the transistor run
 We ran ``step`` with the lock code and the settled fine gain of the loop
 bench's tuning run at each corner (``--code`` and ``--fine-gain-ppm``), on
 the hand-made plant of that corner, and set the result beside the
-transistor run of the same bench (both from the Transistor loop note,
-Results, schematic).
+transistor run of the same bench (both from the ``signoff sim`` runs in the
+Transistor loop note, Results, on the schematics before the bias's supply
+trim).
 
 .. list-table::
    :header-rows: 1
@@ -470,16 +472,17 @@ Results, schematic).
 The settling agrees within 4 % and the undershoot within 10 % at every
 corner. At ff the tuning run's fit put 69 % of a code step in a 2 ns tail,
 which the hand-made plant leaves out. With the plant's own curve instead of
-the tuning run's gain (108.7 ppm at tt) the undershoot reads 157 ps, so the
-gain at the lock code matters more than any other figure of the plant.
+the tuning run's gain (108.7 ppm at tt, 6 % lower) the undershoot reads
+157 ps, 21 % less, so the fine gain at the lock code must come from the
+same tuning run as the transistor run.
 
 Cost
 ~~~~
 
 The model's CPU time per reference cycle on this machine, with other
-simulations running, is 12 us in the lock cases, 6 us in the noise runs,
-4 us in the drift runs and 25 us in the step run, which is mostly its
-start-up. Every scenario at one corner takes under 2 CPU-seconds.
+simulations running, is 9 to 11 us in the lock cases, 4 to 7 us in the
+noise, drift and bandstep runs and 13 to 25 us in the step run, which is
+mostly its start-up. Every scenario at one corner takes under 2 CPU-seconds.
 
 Tests
 -----
@@ -490,5 +493,7 @@ and known answers for the ring's closed form and tail, the noise
 constants, the white and flicker spectra, the divider restart, the
 detector's sign, duty and window, the free-running fb drift, the sign of
 the first correction in the loop, lock detection, worst and median in both
-orders, jitter and tone reading, the sideband level, the step reader and
-the gains of a plant with round figures.
+orders, jitter and tone reading, the sideband level and the step reader.
+A plant with round figures gives known gains, a bandwidth that follows its
+formula from the printed sigma, a lock at 800 MHz, a refused lock at
+480 MHz, where no band reaches, and an in-lock band step.
