@@ -127,11 +127,13 @@ The model's parts are a small C++ API that a second program can use:
    * - ``model/divider.hpp``, ``model/detector.hpp``
      - ``Divider``, ``Detector`` and its ``Decision``
    * - ``model/controller.hpp``
-     - ``Controller`` (edges, bus writes and reads, output lines),
-       register addresses and ``gear_word``
+     - ``Controller`` (edges, bus writes and reads, output and DAC lines,
+       an observer called after every evaluation), register addresses and
+       ``gear_word``
    * - ``model/loop.hpp``
      - ``Loop``: one reference cycle a ``step()``, with its ``CycleRecord``,
-       reference shifts and environment changes
+       reference shifts, environment changes and a forced decision (a stuck
+       detector)
    * - ``model/session.hpp``
      - ``Session``: a ``Loop`` with its start-up register writes and the
        lock criterion, ``Program``, the preset helpers
