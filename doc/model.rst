@@ -50,8 +50,11 @@ and its phase in cycles is
 
     phi(t) = phi(t0) + (1 + y) (F (t - t0) - R tau (1 - exp(-(t - t0)/tau)))
 
-The phase is monotone, so the time at which it reaches the next terminal
-count is solved by Newton's method on this closed form, to 1e-17 s.
+A band change arrives in the same way and with the same tail, because it
+moves ``vring`` through the same filtered header. The plant gives no
+separate figure for it. The phase is monotone, so the time at which it
+reaches the next terminal count is solved by Newton's method on this closed
+form, to 1e-17 s.
 
 Divider
 ~~~~~~~
@@ -412,8 +415,8 @@ In the drift runs the supply's fall offsets most of the temperature's rise
 at every corner, so the fine code never nears a rail and no band step is
 needed. In the bandstep runs the band moves once at each corner, lock stays
 set and no edge slips. The frequency excursion is what the integral's move
-by the measured band step leaves of the band's own step, which gear 0 then
-removes.
+by the measured band step leaves of the band's own step, together with gear
+0's proportional steps of 64 codes.
 
 Step against the transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
