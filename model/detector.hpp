@@ -21,7 +21,7 @@ struct Decision {
 };
 
 // Bang-bang decision from the fb waveform at the reference edge. The latch samples fb
-// at ref + offset + noise, so with a bad duty a late fb can read as early.
+// at ref + offset, moved by its noise, so with a bad duty a late fb can read as early.
 class Detector {
 public:
     Detector(const Plant& plant, uint64_t seed);
