@@ -495,7 +495,8 @@ Tests
 ``make model-test`` (part of ``make test``) runs ``tests/model/``: plant
 files with a missing key, a bad number and a wrong count, which must fail,
 and known answers for the ring's closed form and tail, the noise
-constants, the white and flicker spectra, the divider restart, the
+constants, the white and flicker spectra, the free-running ring's L(f)
+from 0.5 to 2 MHz against the plant's (within 7 %), the divider restart, the
 detector's sign, duty and window, the free-running fb drift, the sign of
 the first correction in the loop, lock detection, worst and median in both
 orders, jitter and tone reading, the sideband level and the step reader.

@@ -4,6 +4,7 @@
 #include "model/controller.hpp"
 #include "model/error.hpp"
 #include "model/loop.hpp"
+#include "model/measure.hpp"
 #include "model/scenarios.hpp"
 
 #include <cmath>
@@ -74,6 +75,41 @@ TEST_CASE(free_running_feedback_drifts_by_the_period_difference)
         if (cycle == 1)
             CHECK_NEAR(record.error / ps, 22222.222 + 300 - 26000, 1e-3);
     }
+}
+
+// OPEN-LOOP RING NOISE
+TEST_CASE(free_running_ring_shows_the_plant_phase_noise)
+{
+    // 800 MHz, L(1 MHz) = -89 dBc/Hz of which -92 dBc/Hz is white
+    const model::Plant plant = round_plant();
+    model::LoopSettings settings;
+    settings.divide = 20;
+    settings.start_band = 20;
+    settings.start_code = 512;
+    settings.detector_noise = false;
+    model::Loop loop(plant, settings);
+    loop.start_sampling(4);
+    for (int cycle = 0; cycle < (1 << 15); ++cycle)
+        loop.step();
+    std::vector<double> samples = loop.output_samples();
+    samples.resize(1 << 17);
+
+    const double carrier = 800e6;
+    const model::Spectrum spectrum = model::power_spectrum(samples, 160e6);
+    const double white = std::pow(10.0, -9.2);
+    const double flicker = std::pow(10.0, -8.9) - white;
+    double ratio = 0;
+    int bins = 0;
+    for (size_t bin = 1; bin < spectrum.density.size(); ++bin) {
+        const double offset = bin * spectrum.resolution;
+        if (offset < 0.5e6 || offset > 2e6)
+            continue;
+        const double measured = std::pow(2 * 3.14159265358979 * carrier, 2) * spectrum.density[bin] / 2;
+        const double relative = 1e6 / offset;
+        ratio += measured / (white * relative * relative + flicker * relative * relative * relative);
+        ++bins;
+    }
+    CHECK_NEAR(ratio / bins, 1, 0.2);
 }
 
 // CORRECTION SIGN
