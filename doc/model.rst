@@ -487,7 +487,8 @@ Cost
 The model's CPU time per reference cycle on this machine, with other
 simulations running, is 9 to 11 us in the lock cases, 4 to 7 us in the
 noise, drift and bandstep runs and 13 to 25 us in the step run, which is
-mostly its start-up. Every scenario at one corner takes under 2 CPU-seconds.
+mostly its start-up. The six scenarios together took 0.93, 0.92 and
+1.00 CPU-seconds at tt, ss and ff, of which lock and noise took 0.4 s each.
 
 Tests
 -----
