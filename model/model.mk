@@ -24,7 +24,8 @@ MODEL_LIBRARY_SOURCES := $(filter-out model/bg_model.cpp,$(wildcard model/*.cpp)
 MODEL_LIBRARY_OBJECTS := $(patsubst model/%.cpp,$(MODEL_BUILD)/objects/%.o,$(MODEL_LIBRARY_SOURCES))
 MODEL_LIBRARY := $(MODEL_BUILD)/libmodel.a
 MODEL_TEST_SOURCES := $(wildcard tests/model/*.cpp)
-MODEL_TEST_OBJECTS := $(patsubst tests/model/%.cpp,$(MODEL_BUILD)/test_objects/%.o,$(MODEL_TEST_SOURCES))
+MODEL_TEST_OBJECTS := $(patsubst tests/model/%.cpp,$(MODEL_BUILD)/test_objects/%.o,$(MODEL_TEST_SOURCES)) \
+	$(MEAS_BUILD)/test_objects/check.o
 MODEL_LINK := $(MODEL_LIBRARY) $(MEAS_LIBRARY) $(MODEL_VERILATED_LIBRARIES) -pthread
 
 .PHONY: model model-test

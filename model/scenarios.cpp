@@ -35,9 +35,10 @@ constexpr double us = 1e-6;
 const std::vector<std::string> common_options = {"seed", "trace"};
 
 // PRINTING
+// Figures of a scenario, and the CPU time from its start
 class Figures {
 public:
-    explicit Figures(std::ostream& out) : out_(out) {}
+    explicit Figures(std::ostream& out) : out_(out), start_(std::clock()) {}
 
     void print(const std::string& name, double value, int decimals = 3)
     {
@@ -48,22 +49,14 @@ public:
 
     void note(const std::string& text) { out_ << "# " << text << "\n"; }
 
-private:
-    std::ostream& out_;
-};
-
-// CPU TIME
-class CpuClock {
-public:
-    CpuClock() : start_(std::clock()) {}
-
-    double per_cycle_us(long cycles) const
+    void print_cpu(long cycles)
     {
         const double seconds = static_cast<double>(std::clock() - start_) / CLOCKS_PER_SEC;
-        return cycles > 0 ? seconds / static_cast<double>(cycles) * 1e6 : 0;
+        print("cpu_us_per_cycle", cycles > 0 ? seconds / static_cast<double>(cycles) * 1e6 : 0, 2);
     }
 
 private:
+    std::ostream& out_;
     std::clock_t start_;
 };
 
@@ -105,6 +98,28 @@ int divide_option(const Options& options, int fallback)
     return static_cast<int>(divide);
 }
 
+// A loop and its program at one preset. Each scenario draws from its own seed stream.
+LoopSettings loop_settings(int divide, int band, int code, uint64_t seed, long stream)
+{
+    LoopSettings settings;
+    settings.divide = divide;
+    settings.start_band = band;
+    settings.start_code = code;
+    settings.ring_seed = 1000 * seed + 2 * static_cast<uint64_t>(stream) + 1;
+    settings.detector_seed = 1000 * seed + 2 * static_cast<uint64_t>(stream) + 2;
+    return settings;
+}
+
+Program program_for(int divide, int band, int code, unsigned start)
+{
+    Program program;
+    program.divide = divide;
+    program.band = band;
+    program.code = code;
+    program.start = start;
+    return program;
+}
+
 // fine gain in ppm per code at a code, from the ring's own table
 double fine_gain_ppm(const Ring& ring, int band, int code)
 {
@@ -119,7 +134,6 @@ double fine_gain_ppm(const Ring& ring, int band, int code)
 void lock_scenario(const Plant& plant, const Options& options, std::ostream& out)
 {
     Figures figures(out);
-    CpuClock clock;
     auto trace = open_trace(options);
     const uint64_t seed = base_seed(options);
     const long seeds = options.integer("seeds", 4);
@@ -169,18 +183,10 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
 
             for (long seed_index = 0; seed_index < seeds; ++seed_index) {
                 for (long phase = 0; phase < phases; ++phase) {
-                    LoopSettings settings;
-                    settings.divide = divide;
-                    settings.start_band = band;
-                    settings.start_code = code;
+                    LoopSettings settings = loop_settings(divide, band, code, seed, seed_index);
                     settings.start_phase = (divide + 1.0) * phase / phases;
-                    settings.ring_seed = 1000 * seed + 2 * seed_index + 1;
-                    settings.detector_seed = 1000 * seed + 2 * seed_index + 2;
-                    Program program;
-                    program.divide = divide;
-                    program.band = band;
-                    program.code = code;
-                    program.start = acquire ? reg::ctrl_start_acquire : reg::ctrl_start_gear0;
+                    Program program = program_for(
+                        divide, band, code, acquire ? reg::ctrl_start_acquire : reg::ctrl_start_gear0);
                     program.band_override = acquire;
                     program.final_gear = final_gear_option(options);
                     Session session(plant, settings, program, trace.get());
@@ -214,7 +220,7 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
         figures.print("lock_us", largest(times).value);
         figures.print("lock_us_median", median(times));
     }
-    figures.print("cpu_us_per_cycle", clock.per_cycle_us(cycles), 2);
+    figures.print_cpu(cycles);
     if (failures > 0)
         throw ModelError(std::to_string(failures) + " cases never locked within " +
                          std::to_string(limit) + " cycles");
@@ -237,18 +243,10 @@ LockedRecord locked_record(const Plant& plant, const Options& options, int divid
     band = nearest_band(plant, target);
     code = code_for(plant, band, target, plant.vdd_v, plant.temp_c);
 
-    LoopSettings settings;
-    settings.divide = divide;
-    settings.start_band = band;
-    settings.start_code = code;
-    settings.ring_seed = 1000 * seed + 11;
-    settings.detector_seed = 1000 * seed + 12;
+    LoopSettings settings = loop_settings(divide, band, code, seed, 5);
     settings.ring_noise = noisy;
     settings.detector_noise = noisy;
-    Program program;
-    program.divide = divide;
-    program.band = band;
-    program.code = code;
+    Program program = program_for(divide, band, code, reg::ctrl_start_gear0);
     program.final_gear = final_gear_option(options);
     Session session(plant, settings, program, trace);
     if (!session.run_to_lock(4000))
@@ -276,7 +274,6 @@ LockedRecord locked_record(const Plant& plant, const Options& options, int divid
 void noise_scenario(const Plant& plant, const Options& options, std::ostream& out)
 {
     Figures figures(out);
-    CpuClock clock;
     auto trace = open_trace(options);
     const uint64_t seed = base_seed(options);
     const int divide = divide_option(options, 16);
@@ -326,7 +323,7 @@ void noise_scenario(const Plant& plant, const Options& options, std::ostream& ou
     figures.print("loop_gain_per_cycle", loop_gain, 4);
     figures.print("final_bw_mhz", loop_gain * reference_hz / (2 * pi) / 1e6);
     figures.print("l_1mhz_dbc", plant.ring_l1mhz_dbc, 2);
-    figures.print("cpu_us_per_cycle", clock.per_cycle_us(noisy.cycles + quiet.cycles), 2);
+    figures.print_cpu(noisy.cycles + quiet.cycles);
 }
 
 // GAINS
@@ -368,14 +365,13 @@ void gains_scenario(const Plant& plant, const Options&, std::ostream& out)
     figures.print("loop_delay_cycles", delay, 4);
     figures.print("gear_ratio_min", ratio / ((2 * delay + 1) / 2), 4);
     figures.note("gains runs no reference cycles");
-    figures.print("cpu_us_per_cycle", 0, 2);
+    figures.print_cpu(0);
 }
 
 // STEP
 void step_scenario(const Plant& plant, const Options& options, std::ostream& out)
 {
     Figures figures(out);
-    CpuClock clock;
     auto trace = open_trace(options);
     const uint64_t seed = base_seed(options);
     const int divide = 20;
@@ -392,12 +388,7 @@ void step_scenario(const Plant& plant, const Options& options, std::ostream& out
     if (code < 0 || code > fine_top)
         throw ModelError("code out of range");
 
-    LoopSettings settings;
-    settings.divide = divide;
-    settings.start_band = band;
-    settings.start_code = code;
-    settings.ring_seed = 1000 * seed + 21;
-    settings.detector_seed = 1000 * seed + 22;
+    LoopSettings settings = loop_settings(divide, band, code, seed, 10);
     settings.ring_noise = options.integer("noise", 0) != 0;
     settings.detector_noise = settings.ring_noise;
     settings.placed_error_ps = options.number("start-error-ps", 85);
@@ -405,11 +396,7 @@ void step_scenario(const Plant& plant, const Options& options, std::ostream& out
         settings.divider_delay_ps = options.number("divider-delay-ps", 0);
 
     // Gear 0 to 2 hold for longer than the run, as in the transistor run
-    Program program;
-    program.divide = divide;
-    program.band = band;
-    program.code = code;
-    program.start = reg::ctrl_start_final;
+    Program program = program_for(divide, band, code, reg::ctrl_start_final);
     program.gears = std::array<uint16_t, 4>{gear_word(6, 6, 64, 4), gear_word(4, 4, 64, 4),
                                             gear_word(2, 2, 64, 4), gear_word(0, 0, 32, 4)};
     Session session(plant, settings, program, trace.get());
@@ -473,7 +460,7 @@ void step_scenario(const Plant& plant, const Options& options, std::ostream& out
     figures.print("settle_ns", response.first_crossing / ns);
     figures.print("undershoot_ps", response.undershoot / ps);
     figures.print("second_crossing_ns", response.second_crossing / ns);
-    figures.print("cpu_us_per_cycle", clock.per_cycle_us(session.loop().cycle()), 2);
+    figures.print_cpu(session.loop().cycle());
 }
 
 // DRIFT AND BAND STEP
@@ -507,17 +494,10 @@ DriftResult drift_run(const Plant& plant, const Options& options, const Ramp& ra
 
     // The whole calibration runs, because the in-lock band step uses the band step
     // that band search measures.
-    LoopSettings settings;
-    settings.divide = divide;
+    LoopSettings settings = loop_settings(divide, 16, 512, seed, 15);
     settings.vdd_v = ramp.from_vdd_v;
     settings.temp_c = ramp.from_temp_c;
-    settings.start_band = 16;
-    settings.start_code = 512;
-    settings.ring_seed = 1000 * seed + 31;
-    settings.detector_seed = 1000 * seed + 32;
-    Program program;
-    program.divide = divide;
-    program.start = reg::ctrl_start_search;
+    Program program = program_for(divide, 16, 512, reg::ctrl_start_search);
     program.final_gear = final_gear_option(options);
     Session session(plant, settings, program, trace);
     if (!session.run_to_lock(4000))
@@ -574,7 +554,6 @@ Ramp ramp_option(const Options& options)
 void drift_scenario(const Plant& plant, const Options& options, std::ostream& out)
 {
     Figures figures(out);
-    CpuClock clock;
     auto trace = open_trace(options);
     const Ramp ramp = ramp_option(options);
     const DriftResult result = drift_run(plant, options, ramp, false, trace.get());
@@ -586,7 +565,7 @@ void drift_scenario(const Plant& plant, const Options& options, std::ostream& ou
     figures.print("band_steps", static_cast<double>(result.band_steps), 0);
     figures.print("slips", static_cast<double>(result.slips), 0);
     figures.print("worst_phase_ps", result.worst_error / ps);
-    figures.print("cpu_us_per_cycle", clock.per_cycle_us(result.cycles), 2);
+    figures.print_cpu(result.cycles);
 }
 
 // The temperature keeps rising at the drift ramp's rate from the corner's own, past the
@@ -594,7 +573,6 @@ void drift_scenario(const Plant& plant, const Options& options, std::ostream& ou
 void bandstep_scenario(const Plant& plant, const Options& options, std::ostream& out)
 {
     Figures figures(out);
-    CpuClock clock;
     auto trace = open_trace(options);
     const Ramp drift = ramp_option(options);
     const double rate = (drift.to_temp_c - drift.from_temp_c) / drift.time;
@@ -609,7 +587,7 @@ void bandstep_scenario(const Plant& plant, const Options& options, std::ostream&
     const DriftResult result = drift_run(plant, options, ramp, true, trace.get());
 
     figures.print("band_steps", static_cast<double>(result.band_steps), 0);
-    figures.print("cpu_us_per_cycle", clock.per_cycle_us(result.cycles), 2);
+    figures.print_cpu(result.cycles);
     if (result.after_step.empty())
         throw ModelError("no in-lock band step happened during the ramp");
 

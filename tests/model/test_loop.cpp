@@ -1,4 +1,4 @@
-#include "check.hpp"
+#include "model_check.hpp"
 #include "plants.hpp"
 
 #include "model/controller.hpp"
@@ -49,19 +49,25 @@ int tool(const std::string& arguments)
     return std::system(command.c_str());
 }
 
+// noise-free loop at N = 20 from fine code 512
+model::LoopSettings quiet_settings(int band)
+{
+    model::LoopSettings settings;
+    settings.divide = 20;
+    settings.start_band = band;
+    settings.start_code = 512;
+    settings.ring_noise = false;
+    settings.detector_noise = false;
+    return settings;
+}
+
 }
 
 // FREE-RUNNING DIVIDER
 TEST_CASE(free_running_feedback_drifts_by_the_period_difference)
 {
     const model::Plant plant = round_plant();
-    model::LoopSettings settings;
-    settings.divide = 20;
-    settings.start_band = 10;
-    settings.start_code = 512;
-    settings.ring_noise = false;
-    settings.detector_noise = false;
-    model::Loop loop(plant, settings);
+    model::Loop loop(plant, quiet_settings(10));
 
     // 900 MHz: fb every 22.22 ns from 20 ring cycles, 300 ps after the terminal count
     const double feedback_period = 20 / 900e6;
@@ -116,12 +122,7 @@ TEST_CASE(free_running_ring_shows_the_plant_phase_noise)
 TEST_CASE(late_feedback_raises_the_code_and_pulls_the_edge_in)
 {
     const model::Plant plant = round_plant();
-    model::LoopSettings settings;
-    settings.divide = 20;
-    settings.start_band = 20;
-    settings.start_code = 512;
-    settings.ring_noise = false;
-    settings.detector_noise = false;
+    model::LoopSettings settings = quiet_settings(20);
     settings.placed_error_ps = 200;
     model::Loop loop(plant, settings);
 
@@ -185,7 +186,7 @@ TEST_CASE(lock_of_the_round_plant)
     CHECK(figures.at("lock_failures") == 0);
     CHECK(figures.at("lock_us") >= figures.at("lock_us_median"));
     CHECK(figures.at("lock_us") > 1 && figures.at("lock_us") < 12);
-    CHECK_THROWS(run(round_plant(), "lock", {"--divide", "12", "--seeds", "1", "--phases", "1"}));
+    CHECK_MODEL_ERROR(run(round_plant(), "lock", {"--divide", "12", "--seeds", "1", "--phases", "1"}));
 }
 
 TEST_CASE(final_bandwidth_follows_its_formula)
@@ -211,11 +212,11 @@ TEST_CASE(band_step_of_the_round_plant)
 TEST_CASE(bad_options_fail)
 {
     const model::Plant plant = round_plant();
-    CHECK_THROWS(run(plant, "gains", {"--divide", "16"}));
-    CHECK_THROWS(run(plant, "lock", {"--divide", "14"}));
-    CHECK_THROWS(run(plant, "lock", {"--seeds"}));
-    CHECK_THROWS(run(plant, "step", {"--code", "5x"}));
-    CHECK_THROWS(run(plant, "wobble"));
+    CHECK_MODEL_ERROR(run(plant, "gains", {"--divide", "16"}));
+    CHECK_MODEL_ERROR(run(plant, "lock", {"--divide", "14"}));
+    CHECK_MODEL_ERROR(run(plant, "lock", {"--seeds"}));
+    CHECK_MODEL_ERROR(run(plant, "step", {"--code", "5x"}));
+    CHECK_MODEL_ERROR(run(plant, "wobble"));
 }
 
 // COMMAND LINE

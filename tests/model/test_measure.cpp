@@ -1,4 +1,4 @@
-#include "check.hpp"
+#include "model_check.hpp"
 
 #include "model/error.hpp"
 #include "model/measure.hpp"
@@ -71,16 +71,16 @@ TEST_CASE(worst_is_found_in_either_order)
 
     CHECK_NEAR(model::median({4.0, 1.0, 3.0, 2.0}), 2.5, 1e-12);
     CHECK_NEAR(model::median({9.0, 1.0, 5.0}), 5, 1e-12);
-    CHECK_THROWS(model::largest({}));
-    CHECK_THROWS(model::largest({1.0, slip}));
-    CHECK_THROWS(model::median({}));
+    CHECK_MODEL_ERROR(model::largest({}));
+    CHECK_MODEL_ERROR(model::largest({1.0, slip}));
+    CHECK_MODEL_ERROR(model::median({}));
 }
 
 TEST_CASE(rms_about_the_mean)
 {
     CHECK_NEAR(model::rms_about_mean({1.0, 3.0, 1.0, 3.0}), 1, 1e-12);
     CHECK_NEAR(model::rms_about_mean({-8.0, -12.0}), 2, 1e-12);
-    CHECK_THROWS(model::rms_about_mean({1.0}));
+    CHECK_MODEL_ERROR(model::rms_about_mean({1.0}));
 }
 
 // SPECTRA
@@ -111,14 +111,14 @@ TEST_CASE(jitter_of_white_noise)
 
 TEST_CASE(bad_spectrum_input_fails)
 {
-    CHECK_THROWS(model::power_spectrum(std::vector<double>(1000, 0.0), 1e6));
-    CHECK_THROWS(model::power_spectrum(std::vector<double>(8, 0.0), 1e6));
+    CHECK_MODEL_ERROR(model::power_spectrum(std::vector<double>(1000, 0.0), 1e6));
+    CHECK_MODEL_ERROR(model::power_spectrum(std::vector<double>(8, 0.0), 1e6));
     std::vector<double> samples(1024, 0.0);
     samples[3] = slip;
-    CHECK_THROWS(model::power_spectrum(samples, 1e6));
+    CHECK_MODEL_ERROR(model::power_spectrum(samples, 1e6));
     const model::Spectrum spectrum = model::power_spectrum(std::vector<double>(1024, 0.0), 1e6);
-    CHECK_THROWS(model::integrated_rms(spectrum, 1e3, 600e3));
-    CHECK_THROWS(model::integrated_rms(spectrum, 5e3, 4e3));
+    CHECK_MODEL_ERROR(model::integrated_rms(spectrum, 1e3, 600e3));
+    CHECK_MODEL_ERROR(model::integrated_rms(spectrum, 5e3, 4e3));
 }
 
 TEST_CASE(largest_tone_in_either_order)
@@ -134,7 +134,7 @@ TEST_CASE(largest_tone_in_either_order)
     CHECK_NEAR(low.amplitude / ps, 2, 0.01);
     CHECK_NEAR(high.frequency / 1e6, 40, 0.01);
     CHECK_NEAR(high.amplitude / ps, 2, 0.01);
-    CHECK_THROWS(model::largest_tone(tones({{1e6, 1 * ps}}, rate, size), rate, 0, 40e6));
+    CHECK_MODEL_ERROR(model::largest_tone(tones({{1e6, 1 * ps}}, rate, size), rate, 0, 40e6));
 }
 
 TEST_CASE(sideband_level_of_a_timing_tone)
@@ -174,6 +174,6 @@ TEST_CASE(step_response_without_crossing_fails)
     std::vector<meas::PhaseSample> samples;
     for (int cycle = 0; cycle < 12; ++cycle)
         samples.push_back(meas::PhaseSample{cycle * 25 * ns, false, (cycle < 5 ? 0 : -300) * ps});
-    CHECK_THROWS(model::step_response(samples, 4.25 * 25 * ns, 5));
-    CHECK_THROWS(model::step_response(samples, 2.25 * 25 * ns, 5));
+    CHECK_MODEL_ERROR(model::step_response(samples, 4.25 * 25 * ns, 5));
+    CHECK_MODEL_ERROR(model::step_response(samples, 2.25 * 25 * ns, 5));
 }

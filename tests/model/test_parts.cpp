@@ -1,4 +1,4 @@
-#include "check.hpp"
+#include "model_check.hpp"
 #include "plants.hpp"
 
 #include "model/detector.hpp"

@@ -1,4 +1,4 @@
-#include "check.hpp"
+#include "model_check.hpp"
 #include "plants.hpp"
 
 #include "model/error.hpp"
@@ -43,40 +43,40 @@ TEST_CASE(plant_files_of_three_corners_read)
 
 TEST_CASE(plant_missing_key_fails)
 {
-    CHECK_THROWS(parse(replace_line(round_plant_text(), "tail_tau_ns", "")));
-    CHECK_THROWS(model::read_plant(check::cases_dir() + "/plant_missing_key.txt"));
+    CHECK_MODEL_ERROR(parse(replace_line(round_plant_text(), "tail_tau_ns", "")));
+    CHECK_MODEL_ERROR(model::read_plant(check::cases_dir() + "/plant_missing_key.txt"));
 }
 
 TEST_CASE(plant_bad_number_fails)
 {
-    CHECK_THROWS(parse(replace_line(round_plant_text(), "fb_duty", "fb_duty = 0.5x")));
-    CHECK_THROWS(parse(replace_line(round_plant_text(), "fb_duty", "fb_duty = nan")));
-    CHECK_THROWS(model::read_plant(check::cases_dir() + "/plant_bad_number.txt"));
+    CHECK_MODEL_ERROR(parse(replace_line(round_plant_text(), "fb_duty", "fb_duty = 0.5x")));
+    CHECK_MODEL_ERROR(parse(replace_line(round_plant_text(), "fb_duty", "fb_duty = nan")));
+    CHECK_MODEL_ERROR(model::read_plant(check::cases_dir() + "/plant_bad_number.txt"));
 }
 
 TEST_CASE(plant_wrong_count_fails)
 {
-    CHECK_THROWS(parse(replace_line(round_plant_text(), "fine_band16",
+    CHECK_MODEL_ERROR(parse(replace_line(round_plant_text(), "fine_band16",
                                     "fine_band16 = 0.9 0.95 1 1.05")));
-    CHECK_THROWS(parse(replace_line(round_plant_text(), "vdd_v", "vdd_v = 1.8 1.9")));
-    CHECK_THROWS(model::read_plant(check::cases_dir() + "/plant_wrong_count.txt"));
+    CHECK_MODEL_ERROR(parse(replace_line(round_plant_text(), "vdd_v", "vdd_v = 1.8 1.9")));
+    CHECK_MODEL_ERROR(model::read_plant(check::cases_dir() + "/plant_wrong_count.txt"));
 }
 
 TEST_CASE(plant_unknown_or_repeated_key_fails)
 {
-    CHECK_THROWS(parse(round_plant_text() + "ring_gain = 3\n"));
-    CHECK_THROWS(parse(round_plant_text() + "fb_duty = 0.5\n"));
-    CHECK_THROWS(parse(round_plant_text() + "no equals sign\n"));
+    CHECK_MODEL_ERROR(parse(round_plant_text() + "ring_gain = 3\n"));
+    CHECK_MODEL_ERROR(parse(round_plant_text() + "fb_duty = 0.5\n"));
+    CHECK_MODEL_ERROR(parse(round_plant_text() + "no equals sign\n"));
 }
 
 TEST_CASE(plant_fine_codes_are_checked)
 {
     const std::string text = round_plant_text();
-    CHECK_THROWS(parse(replace_line(text, "fine_codes", "fine_codes = 0 256 500 768 1023")));
-    CHECK_THROWS(parse(replace_line(text, "fine_codes", "fine_codes = 0 768 512 256 1023")));
-    CHECK_THROWS(parse(replace_line(text, "fine_codes", "fine_codes = 1 256 512 768 1023")));
-    CHECK_THROWS(parse(replace_line(text, "fine_band0", "fine_band0 = 1.05 1.025 1 0.975 0.95")));
-    CHECK_THROWS(model::read_plant(check::cases_dir() + "/no_such_plant.txt"));
+    CHECK_MODEL_ERROR(parse(replace_line(text, "fine_codes", "fine_codes = 0 256 500 768 1023")));
+    CHECK_MODEL_ERROR(parse(replace_line(text, "fine_codes", "fine_codes = 0 768 512 256 1023")));
+    CHECK_MODEL_ERROR(parse(replace_line(text, "fine_codes", "fine_codes = 1 256 512 768 1023")));
+    CHECK_MODEL_ERROR(parse(replace_line(text, "fine_band0", "fine_band0 = 1.05 1.025 1 0.975 0.95")));
+    CHECK_MODEL_ERROR(model::read_plant(check::cases_dir() + "/no_such_plant.txt"));
 }
 
 // RING TABLE
