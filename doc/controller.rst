@@ -155,8 +155,12 @@ because the logic does not know the fine gain. Acquisition's own figure is
 no help, as it only moves in steps of beta_FA. The default is one edge in a
 64-cycle window (1.56 %) over an LSB of 98 ppm. The measured step is good to
 about one edge, so gear 0 must absorb a residue of up to about 160 codes.
-With the band override there is no measured step, and the band step moves
-the band alone.
+With the band override, or after a start from preset codes, band search has
+not run and there is no measured step. Such a loop makes no band step in lock.
+It tracks on until I reaches a rail, declares loss of lock, and with
+auto-relock returns to acquisition, whose rail guard moves the band. A band
+step with no measured step would move the band alone and leave the ring about
+one band step off, which slipped 12.5 ns within 16 cycles in the model at tt.
 
 Loss of lock and calibration failure
 ------------------------------------

@@ -163,7 +163,10 @@ module sequencer #(
             if (lock) begin
                 if (slip) begin
                     lose_lock = 1'b1;
-                end else if ((near_top || near_bottom) && gear == 2'd3 && band_left) begin
+                end else if ((near_top || near_bottom) && gear == 2'd3 && band_left
+                             && band_step != 7'd0) begin
+                    // A preset start skips band search and has no measured step, so
+                    // it tracks on to the rail and relocks through acquisition
                     step_band = 1'b1;
                 end else if (at_rail) begin
                     lose_lock = 1'b1;
