@@ -8,6 +8,7 @@ test:
 include meas/meas.mk
 include rtl/rtl.mk
 include model/model.mk
+include tests/logic/logic.mk
 
 # SIGN-OFF
 # signoff exits 0 for PASS and OPEN, 1 for FAIL

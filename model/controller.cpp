@@ -23,6 +23,13 @@ struct Controller::State {
     VerilatedContext context;
     std::unique_ptr<Vcontroller> top;
     std::optional<Write> pending;
+    std::function<void(Evaluation)> observer;
+
+    void evaluated(Evaluation evaluation)
+    {
+        if (observer)
+            observer(evaluation);
+    }
 
     State() : top(std::make_unique<Vcontroller>(&context, "controller")) {}
 };
@@ -49,6 +56,7 @@ void Controller::reset(bool asserted)
 {
     state_->top->rst_n = asserted ? 0 : 1;
     state_->top->eval();
+    state_->evaluated(Evaluation::reset);
 }
 
 void Controller::write(unsigned address, uint16_t data)
@@ -81,24 +89,33 @@ void Controller::rising_edge()
     top.reg_write = 0;
     top.eval();
     state_->pending.reset();
+    state_->evaluated(Evaluation::rising_edge);
 }
 
 void Controller::falling_edge()
 {
     state_->top->ref_clk = 0;
     state_->top->eval();
+    state_->evaluated(Evaluation::falling_edge);
 }
 
 void Controller::set_early(bool early)
 {
     state_->top->early = early ? 1 : 0;
     state_->top->eval();
+    state_->evaluated(Evaluation::early);
 }
 
 void Controller::set_feedback(bool level)
 {
     state_->top->fb = level ? 1 : 0;
     state_->top->eval();
+    state_->evaluated(Evaluation::feedback);
+}
+
+void Controller::observe(std::function<void(Evaluation)> observer)
+{
+    state_->observer = std::move(observer);
 }
 
 // OUTPUTS
@@ -121,6 +138,12 @@ ControllerLines Controller::lines() const
     lines.state = top.state;
     lines.band_step = top.band_step;
     return lines;
+}
+
+DacLines Controller::dac_lines() const
+{
+    const Vcontroller& top = *state_->top;
+    return DacLines{top.fine_therm, top.fine_bin, top.fine};
 }
 
 // FIELDS

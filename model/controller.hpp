@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstdint>
+#include <functional>
 #include <memory>
 
 namespace model {
@@ -45,6 +46,15 @@ struct ControllerLines {
     int band_step;                      // feedback edges per search window
 };
 
+// The 36 fine DAC lines as they leave the controller, and its fine code monitor
+struct DacLines {
+    uint32_t thermometer;
+    uint32_t binary;
+    int fine;
+};
+
+enum class Evaluation { reset, rising_edge, falling_edge, early, feedback };
+
 // The Verilated controller, driven edge by edge
 class Controller {
 public:
@@ -63,6 +73,10 @@ public:
     void set_feedback(bool level);
 
     ControllerLines lines() const;
+    DacLines dac_lines() const;
+
+    // called after every evaluation that an input or clock change starts
+    void observe(std::function<void(Evaluation)> observer);
 
 private:
     struct State;

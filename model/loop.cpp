@@ -189,7 +189,7 @@ const CycleRecord& Loop::step()
     // every fb edge near the sampling instant is known.
     advance_to(rise + period / 4);
     const Decision decision = detector_.decide(rise, pulses_);
-    controller_.set_early(decision.early);
+    controller_.set_early(forced_early_.value_or(decision.early));
 
     const double fall = edge_time(base_time(cycle_) + period / 2);
     advance_to(fall);

@@ -51,6 +51,7 @@ public:
     const CycleRecord& step();
 
     void shift_reference(double after, double amount);
+    void force_decision(std::optional<bool> early) { forced_early_ = early; }  // a stuck detector
     void set_environment(double vdd_v, double temp_c);
 
     Controller& controller() { return controller_; }
@@ -110,6 +111,7 @@ private:
     bool div_sync_ = false;
     int divide_;
     bool placed_ = false;
+    std::optional<bool> forced_early_;
 
     long next_sample_ = 0;
     std::vector<double> samples_;
