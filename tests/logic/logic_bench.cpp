@@ -611,6 +611,43 @@ Verdict window_shortened(const model::Plant& plant)
     return ended - written <= 1 ? pass(seen) : miss(seen);
 }
 
+// DR-3, R-13: a window needs both detector signs. The first update reads late and every
+// later one early, so only the first window may pass.
+Verdict one_sided_windows(const model::Plant& plant)
+{
+    constexpr unsigned window = 8;
+    constexpr long run_cycles = 12 * window;
+    const double target = 16 * reference_mhz;
+    Start start;
+    start.divide = 16;
+    start.start = reg::ctrl_start_gear0;
+    start.band = nearest_band(plant, target);
+    start.code = code_for(plant, start.band, target);
+    start.bias_wait = 1;
+    start.seed = 95;
+    // the largest threshold, so the ripple of a one-sided window stays under it
+    for (unsigned gear = 0; gear < 4; ++gear) {
+        const unsigned shift = 6 - 2 * gear;
+        start.registers.emplace_back(reg::gear0 + gear, model::gear_word(shift, shift, window, 15));
+    }
+    Run run(plant, start);
+    run.run_writes();
+    run.loop().force_decision(false);
+    const long first = run.run_until(
+        [](const Cycle& cycle) { return cycle.state == state_tracking && cycle.window >= 1; }, 2000);
+    if (first < 0)
+        return miss(format("tracking never started (%s)", run.where().c_str()));
+    run.loop().force_decision(true);
+    run.run(run_cycles);
+    const long end = static_cast<long>(run.trace.size());
+    const int gear = highest_gear(run.trace, first, end);
+    const long lock = first_lock(run.trace, first);
+    const std::string seen = format("highest gear %d%s in %ld updates", gear, lock >= 0 ? " and lock" : "", run_cycles);
+    if (gear != 1 || lock >= 0)
+        return miss(seen);
+    return pass(seen);
+}
+
 // R-2, P-2, DR2-2: supply and temperature ramped after lock, as in the model's drift case
 struct Ramp {
     double from_temp_c;
@@ -767,6 +804,7 @@ int main(int argc, char** argv)
     cases.push_back({"overlap_code88_tt", [&] { return in_overlap(tt, 16, false, 88); }});
     cases.push_back({"dac_lines_tt", [&] { return dac_lines(tt); }});
     cases.push_back({"window_shortened_tt", [&] { return window_shortened(tt); }});
+    cases.push_back({"one_sided_windows_tt", [&] { return one_sided_windows(tt); }});
     for (const std::string& corner : corners) {
         const model::Plant& plant = plants.at(corner);
         cases.push_back({"drift_" + corner, [&plant] { return drift(plant); }});
