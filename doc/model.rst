@@ -50,8 +50,11 @@ and its phase in cycles is
 
     phi(t) = phi(t0) + (1 + y) (F (t - t0) - R tau (1 - exp(-(t - t0)/tau)))
 
-The phase is monotone, so the time at which it reaches the next terminal
-count is solved by Newton's method on this closed form, to 1e-17 s.
+A band change arrives in the same way and with the same tail, because it
+moves ``vring`` through the same filtered header. The plant gives no
+separate figure for it. The phase is monotone, so the time at which it
+reaches the next terminal count is solved by Newton's method on this closed
+form, to 1e-17 s.
 
 Divider
 ~~~~~~~
@@ -108,8 +111,9 @@ register sequence as a chip. The harness holds reset for two cycles, then
 writes FINE, BAND, the gear words it needs and CTRL, one a cycle, with a
 bias wait of one cycle. The ring runs from time 0 at the preset codes, as
 it would after the bias wait, and follows the controller's lines once
-``ring_en`` is high. The controller's ``fb`` input, when it has one, is
-driven from the model's fb edges in time order.
+``ring_en`` is high. The controller's ``fb`` input is driven from the
+model's fb edges in time order, so its Gray counter, the ring-alive check,
+band search, acquisition and the window counts see the model's divider.
 
 The model's parts are a small C++ API that a second program can use:
 
@@ -126,11 +130,16 @@ The model's parts are a small C++ API that a second program can use:
    * - ``model/divider.hpp``, ``model/detector.hpp``
      - ``Divider``, ``Detector`` and its ``Decision``
    * - ``model/controller.hpp``
-     - ``Controller`` (edges, bus writes and reads, output lines),
-       register addresses and ``gear_word``
+     - ``Controller`` (edges, bus writes and reads, output and DAC lines,
+       an observer called after every evaluation), register addresses and
+       ``gear_word``
    * - ``model/loop.hpp``
      - ``Loop``: one reference cycle a ``step()``, with its ``CycleRecord``,
-       reference shifts and environment changes
+       reference shifts, environment changes and a forced decision (a stuck
+       detector)
+   * - ``model/session.hpp``
+     - ``Session``: a ``Loop`` with its start-up register writes and the
+       lock criterion, ``Program``, the preset helpers
    * - ``model/measure.hpp``
      - lock detection, worst and median over cases, spectra, jitter, tones,
        step response
@@ -143,7 +152,7 @@ Scenarios
 It exits non-zero when the plant file is wrong, an option is unknown, or a
 scenario cannot give its figures. ``--seed`` sets the base seed of every
 scenario and ``--trace FILE`` writes one line a reference cycle (time,
-phase error, decision, gear, band, code, integral, lock flag, ring
+phase error, decision, state, gear, band, code, integral, lock flag, ring
 frequency). Every scenario prints ``cpu_us_per_cycle``, the model's CPU
 time per reference cycle.
 
@@ -158,13 +167,15 @@ cycle in which ``ring_en`` rises to the end of the 16th such cycle.
      - Run
      - Figures
    * - ``lock``
-     - N = 12, 16 and 20. The band whose ``band_mhz`` is nearest the target,
-       the fine code nearest 2 % above and below it. Gear 0 start (the
-       controller has no acquisition yet). 8 initial ring phases (spread
-       over a feedback period and a ring period) and 4 seeds, up to 2000
-       cycles each.
+     - N = 12, 16 and 20. Acquisition start with the band override on the
+       band whose ``band_mhz`` is nearest the target. The ring's table is
+       trimmed so that it runs 2 % above or below the target at the
+       acquisition's fine code of 512. 8 initial ring phases (spread over a
+       feedback period and a ring period) and 4 seeds, up to 2000 cycles
+       each.
      - ``lock_us`` (worst), ``lock_us_median``, ``lock_cases``,
-       ``lock_failures``. Fails if a case never locks.
+       ``lock_failures``. Fails if a case never locks, or if no band runs
+       within 10 % of the target.
    * - ``noise``
      - N = 16. Lock from the target code, then 2^15 cycles with ring and
        detector noise, and the same without noise.
@@ -179,20 +190,27 @@ cycle in which ``ring_en`` rises to the end of the 16th such cycle.
      - ``settle_ns``, ``undershoot_ps``, ``second_crossing_ns``,
        ``baseline_ps``, ``step_ps``, the state at the step, a phase trace
    * - ``drift``
-     - Lock at -40 C and 1.89 V, 400 cycles, then a ramp to 125 C and
-       1.71 V over 200 us and 400 cycles more.
+     - Lock from band search at -40 C and 1.89 V, 400 cycles, then a ramp
+       to 125 C and 1.71 V over 200 us and 400 cycles more.
      - ``lock_drops``, ``band_steps``, ``slips``, ``worst_phase_ps``,
        ``lock_flag_at_start``
    * - ``bandstep``
-     - Lock at the corner, then the temperature rises at the drift ramp's
-       rate, past 125 C if need be, for up to 1000 us.
-     - ``band_step_phase_ps``, ``band_step_frequency_ppm``,
-       ``lock_dropped``. Fails when no band step happens.
+     - Lock from band search at the corner, then the temperature rises at
+       the drift ramp's rate, past 125 C if need be, for up to 1000 us.
+     - ``band_step_phase_ps``, ``band_step_frequency_ppm`` (largest over
+       the 400 cycles from the step), ``lock_dropped``. Fails when no band
+       step happens.
 
-``--final-threshold`` writes the final gear's ripple threshold (in units of
-alpha) for the lock, noise, drift and bandstep runs. The reset threshold of
-4 alpha never passes with the corner's noise (finding R-5), so without it the
-lock flag stays low, although the lock criterion above holds.
+``--start gear0`` runs the lock cases from a gear-0 start with the fine
+code that puts the ring 2 % off, for comparison. The drift and bandstep
+runs start from band search, because the in-lock band step moves the
+integral by the band step that band search measures, and a preset start
+leaves it at zero. ``--final-threshold`` writes the final gear's ripple
+threshold (in units of alpha) for the lock, noise, drift and bandstep runs.
+The controller's reset value is 15 alpha. With 4 alpha no final-gear window
+passes at the corner's noise (finding R-5), and the lock flag stays low
+(drift at tt, ``lock_flag_at_start = 0``), although the lock criterion
+above holds.
 
 The drift ramp is 825 C a millisecond, 100 times faster than a die that
 warms across the range in 20 ms.
@@ -228,10 +246,10 @@ Gains
 ~~~~~
 
 ``acq_gain`` is K_DCO beta_FA / (N f_ref) at the steepest segment of the
-fine curve in any band, at N = 12, with beta_FA = 128 until the controller
-has its ACQ register. ``gear_ratio_min`` is the least beta/alpha of the
-controller's gear table over (2D + 1)/2, with the loop delay
-D = 1/2 + code_delay / T_ref (``loop_delay_cycles``).
+fine curve in any band, at N = 12, with beta_FA read from the controller's
+ACQ register (``acq_beta``, 128 at reset). ``gear_ratio_min`` is the least
+beta/alpha of the controller's gear table over (2D + 1)/2, with the loop
+delay D = 1/2 + code_delay / T_ref (``loop_delay_cycles``).
 
 Step
 ~~~~
@@ -342,14 +360,14 @@ with the default seed.
      - ff
      - Limit
    * - ``lock_us`` (worst of 192), median
-     - 5.63, 4.03
-     - 6.43, 4.03
-     - 8.03, 4.03
+     - 8.58, 4.71
+     - 7.38, 4.65
+     - 8.15, 5.05
      - 12 us
    * - ``jitter_ps``
-     - 7.78
-     - 7.87
-     - 9.07
+     - 8.03
+     - 7.85
+     - 8.73
      - 15 ps
    * - ``spur_dbc``
      - -44.8
@@ -357,14 +375,14 @@ with the default seed.
      - -55.5
      - -35 dBc
    * - ``detector_sigma_ps``
-     - 8.08
-     - 7.94
-     - 9.33
+     - 8.13
+     - 7.88
+     - 9.00
      -
    * - ``final_bw_mhz``
-     - 1.74
-     - 1.88
-     - 1.45
+     - 1.73
+     - 1.89
+     - 1.51
      - 4 MHz
    * - ``acq_gain``
      - 0.031
@@ -377,18 +395,28 @@ with the default seed.
      - 3.56 (0.624)
      - 1
    * - ``drift``: lock drops, band steps, worst phase (ps)
-     - 0, 0, 72
-     - 0, 0, 62
-     - 0, 0, 51
+     - 0, 0, 47
+     - 0, 0, 78
+     - 0, 0, 49
      -
+   * - ``bandstep``: phase (ps), frequency (ppm), lock dropped
+     - 700, 13,410, no
+     - 360, 10,982, no
+     - 725, 13,943, no
+     -
+
+Every lock case locks, within the 12 us row and over the 8 us stretch row at
+tt and ff. A 2 % offset at N = 16 slips an edge only every 50 cycles, so
+the acquisition's quiet window of 32 cycles passes before the first slip,
+and gear 0 then pulls in the whole offset. The lock time is mostly the gear
+windows and this pull-in.
 
 In the drift runs the supply's fall offsets most of the temperature's rise
 at every corner, so the fine code never nears a rail and no band step is
-needed. The ``bandstep`` runs fail at every corner, because the controller
-has no in-lock band step yet. The ramp drives the code into the rail guard's
-clearance, and the phase then slips by nanoseconds. With
-``--final-threshold 15`` at tt the lock flag stays set through the slips,
-since loss of lock is not built either.
+needed. In the bandstep runs the band moves once at each corner, lock stays
+set and no edge slips. The frequency excursion is what the integral's move
+by the measured band step leaves of the band's own step, together with gear
+0's proportional steps of 64 codes.
 
 Step against the transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -396,8 +424,9 @@ Step against the transistor run
 We ran ``step`` with the lock code and the settled fine gain of the loop
 bench's tuning run at each corner (``--code`` and ``--fine-gain-ppm``), on
 the hand-made plant of that corner, and set the result beside the
-transistor run of the same bench (both from the Transistor loop note,
-Results, schematic).
+transistor run of the same bench (both from the ``signoff sim`` runs in the
+Transistor loop note, Results, on the schematics before the bias's supply
+trim).
 
 .. list-table::
    :header-rows: 1
@@ -448,16 +477,17 @@ Results, schematic).
 The settling agrees within 4 % and the undershoot within 10 % at every
 corner. At ff the tuning run's fit put 69 % of a code step in a 2 ns tail,
 which the hand-made plant leaves out. With the plant's own curve instead of
-the tuning run's gain (108.7 ppm at tt) the undershoot reads 157 ps, so the
-gain at the lock code matters more than any other figure of the plant.
+the tuning run's gain (108.7 ppm at tt, 6 % lower) the undershoot reads
+157 ps, 21 % less, so the fine gain at the lock code must come from the
+same tuning run as the transistor run.
 
 Cost
 ~~~~
 
 The model's CPU time per reference cycle on this machine, with other
-simulations running, is 12 us in the lock cases, 6 us in the noise runs,
-4 us in the drift runs and 25 us in the step run, which is mostly its
-start-up. Every scenario at one corner takes under 2 CPU-seconds.
+simulations running, is 9 to 11 us in the lock cases, 4 to 7 us in the
+noise, drift and bandstep runs and 13 to 25 us in the step run, which is
+mostly its start-up. Every scenario at one corner takes under 2 CPU-seconds.
 
 Tests
 -----
@@ -465,8 +495,11 @@ Tests
 ``make model-test`` (part of ``make test``) runs ``tests/model/``: plant
 files with a missing key, a bad number and a wrong count, which must fail,
 and known answers for the ring's closed form and tail, the noise
-constants, the white and flicker spectra, the divider restart, the
+constants, the white and flicker spectra, the free-running ring's L(f)
+from 0.5 to 2 MHz against the plant's (within 7 %), the divider restart, the
 detector's sign, duty and window, the free-running fb drift, the sign of
 the first correction in the loop, lock detection, worst and median in both
-orders, jitter and tone reading, the sideband level, the step reader and
-the gains of a plant with round figures.
+orders, jitter and tone reading, the sideband level and the step reader.
+A plant with round figures gives known gains, a bandwidth that follows its
+formula from the printed sigma, a lock at 800 MHz, a refused lock at
+480 MHz, where no band reaches, and an in-lock band step.

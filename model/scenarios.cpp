@@ -4,6 +4,7 @@
 #include "error.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "session.hpp"
 
 #include <array>
 #include <cmath>
@@ -29,13 +30,6 @@ constexpr double reference_period = 1 / reference_hz;
 constexpr double ps = 1e-12;
 constexpr double ns = 1e-9;
 constexpr double us = 1e-6;
-
-// LOCK CRITERION
-constexpr size_t lock_run = 16;
-constexpr double lock_limit = 100e-12;
-
-// Acquisition gain of the architecture, until the controller has an ACQ register
-constexpr double acquisition_beta = 128;
 
 // OPTIONS SHARED BY EVERY SCENARIO
 const std::vector<std::string> common_options = {"seed", "trace"};
@@ -73,41 +67,6 @@ private:
     std::clock_t start_;
 };
 
-// PRESETS
-int nearest_band(const Plant& plant, double target_hz)
-{
-    int best = 0;
-    for (int band = 0; band < band_count; ++band)
-        if (std::fabs(plant.band_mhz[band] * 1e6 - target_hz) <
-            std::fabs(plant.band_mhz[best] * 1e6 - target_hz))
-            best = band;
-    return best;
-}
-
-int code_for(const Plant& plant, int band, double target_hz, double vdd_v, double temp_c)
-{
-    int best = 0;
-    double miss = std::numeric_limits<double>::infinity();
-    for (int code = 0; code <= fine_top; ++code) {
-        const double error = std::fabs(ring_frequency(plant, band, code, vdd_v, temp_c) - target_hz);
-        if (error < miss) {
-            miss = error;
-            best = code;
-        }
-    }
-    return best;
-}
-
-struct Program {
-    int divide = 20;
-    int band = 16;
-    int code = 512;
-    unsigned start = reg::ctrl_start_gear0;
-    std::optional<std::array<uint16_t, 4>> gears;
-    std::optional<uint16_t> final_gear;
-    unsigned bias_wait = 1;
-};
-
 // The final gear's ripple threshold is set from the corner's noise, so it can be
 // given for a run; the reset value holds otherwise.
 std::optional<uint16_t> final_gear_option(const Options& options)
@@ -120,81 +79,6 @@ std::optional<uint16_t> final_gear_option(const Options& options)
     return gear_word(0, 0, 32, static_cast<unsigned>(threshold));
 }
 
-// LOOP SESSION
-// The loop with its register writes, one a cycle after reset, and the records the
-// scenarios read
-class Session {
-public:
-    Session(const Plant& plant, const LoopSettings& settings, const Program& program,
-            std::ofstream* trace)
-        : loop_(plant, settings), trace_(trace)
-    {
-        writes_.push_back({reg::fine, static_cast<uint16_t>(program.code)});
-        writes_.push_back({reg::band, static_cast<uint16_t>(program.band)});
-        if (program.gears)
-            for (unsigned gear = 0; gear < 4; ++gear)
-                writes_.push_back({reg::gear0 + gear, (*program.gears)[gear]});
-        if (program.final_gear)
-            writes_.push_back({reg::gear0 + 3, *program.final_gear});
-        const unsigned ctrl = reg::ctrl_enable | n_select_for(program.divide) << 1 |
-                              program.start | program.bias_wait << reg::ctrl_bias_wait_shift;
-        writes_.push_back({reg::ctrl, static_cast<uint16_t>(ctrl)});
-    }
-
-    const CycleRecord& step()
-    {
-        if (loop_.cycle() >= first_write_cycle && !writes_.empty()) {
-            loop_.controller().write(writes_.front().first, writes_.front().second);
-            writes_.pop_front();
-        }
-        const CycleRecord& record = loop_.step();
-        if (!enabled_ && record.lines.ring_en) {
-            enabled_ = true;
-            enable_time_ = record.ref_time;
-        }
-        if (enabled_)
-            lock_samples_.push_back(LockSample{record.error, record.lines.gear == 3});
-        if (trace_)
-            write_trace(record);
-        return record;
-    }
-
-    // Runs until the lock criterion holds; returns the lock time from the ring enable
-    std::optional<double> run_to_lock(long cycles)
-    {
-        for (long cycle = 0; cycle < cycles; ++cycle) {
-            const CycleRecord& record = step();
-            if (!enabled_)
-                continue;
-            if (lock_index(lock_samples_, lock_run, lock_limit))
-                return record.ref_time - enable_time_;
-        }
-        return std::nullopt;
-    }
-
-    Loop& loop() { return loop_; }
-
-private:
-    void write_trace(const CycleRecord& record)
-    {
-        *trace_ << std::fixed << std::setprecision(3) << record.cycle << " "
-                << record.ref_time / ns << " " << (record.slip ? NAN : record.error / ps) << " "
-                << record.decision.early << " " << record.lines.gear << " " << record.lines.band
-                << " " << record.lines.code << " " << record.lines.integral / 4.0 << " "
-                << record.lines.lock << " " << std::setprecision(6) << record.ring_hz / 1e6
-                << "\n";
-    }
-
-    static constexpr long first_write_cycle = 4;
-
-    Loop loop_;
-    std::ofstream* trace_;
-    std::deque<std::pair<unsigned, uint16_t>> writes_;
-    bool enabled_ = false;
-    double enable_time_ = 0;
-    std::vector<LockSample> lock_samples_;
-};
-
 std::unique_ptr<std::ofstream> open_trace(const Options& options)
 {
     if (!options.has("trace"))
@@ -202,7 +86,7 @@ std::unique_ptr<std::ofstream> open_trace(const Options& options)
     auto trace = std::make_unique<std::ofstream>(options.text("trace", ""));
     if (!*trace)
         throw ModelError("cannot write the trace file " + options.text("trace", ""));
-    *trace << "# cycle time_ns error_ps early gear band code integral lock ring_mhz\n";
+    write_trace_header(*trace);
     return trace;
 }
 
@@ -246,7 +130,13 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
     if (options.has("divide"))
         divides = {divide_option(options, 20)};
 
-    figures.note("start: gear 0 from preset codes, the controller has no acquisition state");
+    const std::string start = options.text("start", "acquire");
+    if (start != "acquire" && start != "gear0")
+        throw ModelError("--start must be acquire or gear0");
+    const bool acquire = start == "acquire";
+    figures.note(acquire ? "start: acquisition with the preset band, fine code 512"
+                         : "start: gear 0 with the preset band and fine code");
+
     std::vector<double> times;
     long failures = 0;
     long cycles = 0;
@@ -257,19 +147,26 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
         const double target = divide * reference_hz;
         const int band = nearest_band(plant, target);
         for (const int sign : {-1, 1}) {
-            const int code = code_for(plant, band, target * (1 + sign * offset), plant.vdd_v,
-                                      plant.temp_c);
-            const double start =
-                ring_frequency(plant, band, code, plant.vdd_v, plant.temp_c) / target - 1;
+            // Acquisition centres the fine code, so there the ring's table is trimmed to
+            // run the offset away at code 512. A gear-0 start takes the code that does.
+            const double wanted = target * (1 + sign * offset);
+            const int code = acquire ? 512 : code_for(plant, band, wanted, plant.vdd_v, plant.temp_c);
+            const double table = ring_frequency(plant, band, code, plant.vdd_v, plant.temp_c);
+            const double scale = acquire ? wanted / table : 1;
+            const double error = scale * table / target - 1;
             std::ostringstream preset;
-            preset << "N " << divide << ": band " << band << ", code " << code << ", ring "
-                   << std::showpos << std::fixed << std::setprecision(2) << start * 100
-                   << " % from the target";
+            preset << std::fixed << std::setprecision(2) << "N " << divide << ": band " << band
+                   << ", code " << code << ", table scaled by " << (scale - 1) * 100
+                   << " %, ring " << std::showpos << error * 100 << " % from the target";
             figures.note(preset.str());
-            if (std::fabs(std::fabs(start) - offset) > 0.001)
+            if (std::fabs(scale - 1) > 0.1)
+                throw ModelError("no band runs within 10 % of the target at N = " +
+                                 std::to_string(divide));
+            if (std::fabs(std::fabs(error) - offset) > 0.001)
                 throw ModelError("the preset band cannot start the ring " +
                                  std::to_string(offset * 100) + " % off at N = " +
                                  std::to_string(divide));
+
             for (long seed_index = 0; seed_index < seeds; ++seed_index) {
                 for (long phase = 0; phase < phases; ++phase) {
                     LoopSettings settings;
@@ -283,15 +180,18 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
                     program.divide = divide;
                     program.band = band;
                     program.code = code;
+                    program.start = acquire ? reg::ctrl_start_acquire : reg::ctrl_start_gear0;
+                    program.band_override = acquire;
                     program.final_gear = final_gear_option(options);
                     Session session(plant, settings, program, trace.get());
+                    session.loop().ring().set_scale(scale);
                     const auto time = session.run_to_lock(limit);
                     cycles += session.loop().cycle();
 
                     std::ostringstream name;
-                    name << "N " << divide << ", band " << band << ", code " << code
-                         << ", phase " << phase << ", ring seed " << settings.ring_seed
-                         << ", detector seed " << settings.detector_seed;
+                    name << "N " << divide << ", ring " << std::showpos << sign * offset * 100
+                         << std::noshowpos << " %, phase " << phase << ", ring seed "
+                         << settings.ring_seed << ", detector seed " << settings.detector_seed;
                     if (!time) {
                         ++failures;
                         figures.note("no lock: " + name.str());
@@ -445,13 +345,14 @@ void gains_scenario(const Plant& plant, const Options&, std::ostream& out)
                                  (high - low);
             steepest = std::max(steepest, slope);
         }
-    const double acquisition = steepest * acquisition_beta / (12 * reference_hz);
 
     // PROGRAMMED GEAR TABLE
     Controller controller;
     controller.reset(true);
     controller.rising_edge();
     controller.falling_edge();
+    const double acquisition_beta = std::pow(2.0, controller.read(reg::acq) & 15);
+    const double acquisition = steepest * acquisition_beta / (12 * reference_hz);
     double ratio = std::numeric_limits<double>::infinity();
     for (unsigned gear = 0; gear < 4; ++gear) {
         const unsigned word = controller.read(reg::gear0 + gear);
@@ -461,7 +362,7 @@ void gains_scenario(const Plant& plant, const Options&, std::ostream& out)
     }
     const double delay = 0.5 + plant.code_delay_ns * ns / reference_period;
 
-    figures.note("beta_FA of 128 from the architecture, the controller has no ACQ register");
+    figures.print("acq_beta", acquisition_beta, 0);
     figures.print("k_dco_khz_per_lsb", steepest / 1e3);
     figures.print("acq_gain", acquisition, 4);
     figures.print("loop_delay_cycles", delay, 4);
@@ -602,22 +503,21 @@ DriftResult drift_run(const Plant& plant, const Options& options, const Ramp& ra
 {
     const uint64_t seed = base_seed(options);
     const int divide = divide_option(options, 20);
-    const double target = divide * reference_hz;
     const long settle_cycles = 400;
 
+    // The whole calibration runs, because the in-lock band step uses the band step
+    // that band search measures.
     LoopSettings settings;
     settings.divide = divide;
     settings.vdd_v = ramp.from_vdd_v;
     settings.temp_c = ramp.from_temp_c;
-    settings.start_band = nearest_band(plant, target);
-    settings.start_code =
-        code_for(plant, settings.start_band, target, ramp.from_vdd_v, ramp.from_temp_c);
+    settings.start_band = 16;
+    settings.start_code = 512;
     settings.ring_seed = 1000 * seed + 31;
     settings.detector_seed = 1000 * seed + 32;
     Program program;
     program.divide = divide;
-    program.band = settings.start_band;
-    program.code = settings.start_code;
+    program.start = reg::ctrl_start_search;
     program.final_gear = final_gear_option(options);
     Session session(plant, settings, program, trace);
     if (!session.run_to_lock(4000))
@@ -735,7 +635,8 @@ struct Scenario {
 const std::vector<Scenario>& scenarios()
 {
     static const std::vector<Scenario> list = {
-        {"lock", {"divide", "seeds", "phases", "offset-percent", "cycles", "final-threshold"},
+        {"lock",
+         {"divide", "seeds", "phases", "offset-percent", "cycles", "final-threshold", "start"},
          lock_scenario},
         {"noise", {"divide", "cycles", "final-threshold"}, noise_scenario},
         {"gains", {}, gains_scenario},

@@ -4,6 +4,7 @@
 #include "model/controller.hpp"
 #include "model/error.hpp"
 #include "model/loop.hpp"
+#include "model/measure.hpp"
 #include "model/scenarios.hpp"
 
 #include <cmath>
@@ -76,6 +77,41 @@ TEST_CASE(free_running_feedback_drifts_by_the_period_difference)
     }
 }
 
+// OPEN-LOOP RING NOISE
+TEST_CASE(free_running_ring_shows_the_plant_phase_noise)
+{
+    // 800 MHz, L(1 MHz) = -89 dBc/Hz of which -92 dBc/Hz is white
+    const model::Plant plant = round_plant();
+    model::LoopSettings settings;
+    settings.divide = 20;
+    settings.start_band = 20;
+    settings.start_code = 512;
+    settings.detector_noise = false;
+    model::Loop loop(plant, settings);
+    loop.start_sampling(4);
+    for (int cycle = 0; cycle < (1 << 15); ++cycle)
+        loop.step();
+    std::vector<double> samples = loop.output_samples();
+    samples.resize(1 << 17);
+
+    const double carrier = 800e6;
+    const model::Spectrum spectrum = model::power_spectrum(samples, 160e6);
+    const double white = std::pow(10.0, -9.2);
+    const double flicker = std::pow(10.0, -8.9) - white;
+    double ratio = 0;
+    int bins = 0;
+    for (size_t bin = 1; bin < spectrum.density.size(); ++bin) {
+        const double offset = bin * spectrum.resolution;
+        if (offset < 0.5e6 || offset > 2e6)
+            continue;
+        const double measured = std::pow(2 * 3.14159265358979 * carrier, 2) * spectrum.density[bin] / 2;
+        const double relative = 1e6 / offset;
+        ratio += measured / (white * relative * relative + flicker * relative * relative * relative);
+        ++bins;
+    }
+    CHECK_NEAR(ratio / bins, 1, 0.2);
+}
+
 // CORRECTION SIGN
 TEST_CASE(late_feedback_raises_the_code_and_pulls_the_edge_in)
 {
@@ -139,6 +175,37 @@ TEST_CASE(step_of_the_round_plant_crosses_back)
     CHECK(figures.at("state_gear") == 0);
     CHECK(figures.at("settle_ns") > 25 && figures.at("settle_ns") < 200);
     CHECK(figures.at("undershoot_ps") > 0);
+}
+
+TEST_CASE(lock_of_the_round_plant)
+{
+    // 800 MHz is band 20 at code 512; 480 MHz lies below every band
+    const auto figures = run(round_plant(), "lock", {"--divide", "20", "--seeds", "1", "--phases", "2"});
+    CHECK(figures.at("lock_cases") == 4);
+    CHECK(figures.at("lock_failures") == 0);
+    CHECK(figures.at("lock_us") >= figures.at("lock_us_median"));
+    CHECK(figures.at("lock_us") > 1 && figures.at("lock_us") < 12);
+    CHECK_THROWS(run(round_plant(), "lock", {"--divide", "12", "--seeds", "1", "--phases", "1"}));
+}
+
+TEST_CASE(final_bandwidth_follows_its_formula)
+{
+    // G = beta (K_DCO / f) T_ref 2 / (sqrt(2 pi) sigma), f_BW = G f_ref / (2 pi)
+    const auto figures = run(round_plant(), "noise", {"--cycles", "4096"});
+    const double sigma = figures.at("detector_sigma_ps") * ps;
+    const double gain = figures.at("fine_gain_ppm") * 1e-6;
+    const double loop_gain = gain * 25 * ns * 2 / (std::sqrt(2 * 3.14159265358979) * sigma);
+    CHECK_NEAR(figures.at("loop_gain_per_cycle"), loop_gain, 2e-4);
+    CHECK_NEAR(figures.at("final_bw_mhz"), loop_gain * 40 / (2 * 3.14159265358979), 2e-3);
+    CHECK(figures.at("jitter_ps") > 1 && figures.at("jitter_ps") < 30);
+    CHECK(figures.at("spur_dbc") < 0);
+}
+
+TEST_CASE(band_step_of_the_round_plant)
+{
+    const auto figures = run(round_plant(), "bandstep");
+    CHECK(figures.at("band_steps") >= 1);
+    CHECK(figures.at("band_step_phase_ps") > 0 && figures.at("band_step_phase_ps") <= 12500);
 }
 
 TEST_CASE(bad_options_fail)
