@@ -22,7 +22,6 @@ namespace reg = model::reg;
 namespace {
 
 constexpr double reference_mhz = 40;
-constexpr double reference_period = 25e-9;
 constexpr double us_per_cycle = 0.025;
 
 // RUN LIMITS
@@ -36,9 +35,8 @@ constexpr long first_write_cycle = 4;               // reset is released at cycl
 constexpr unsigned ctrl_auto_relock = 1u << 3;
 constexpr unsigned ctrl_band_override = 1u << 4;
 constexpr unsigned reset_bias_wait = 120;
-constexpr int rail_clearance = 48;                  // GUARD reset value
+constexpr unsigned guard_address = 12;              // clearance in bits 7:0
 
-constexpr int state_acquisition = 3;
 constexpr int state_tracking = 5;
 constexpr int state_failed = 7;
 const char* const state_names[] = {"idle", "bias wait", "band search", "acquisition",
@@ -300,12 +298,11 @@ Verdict unreachable(const model::Plant& plant, double factor, int divide)
                        run.trace[fail].band));
 }
 
-
 // A band is usable when the target lies at a code clear of both rails by the guard's clearance
-bool usable(const model::Plant& plant, int band, double target_mhz)
+bool usable(const model::Plant& plant, int band, double target_mhz, int clearance)
 {
-    return frequency_mhz(plant, band, rail_clearance + 1) <= target_mhz &&
-           frequency_mhz(plant, band, model::fine_top - rail_clearance - 1) >= target_mhz;
+    return frequency_mhz(plant, band, clearance + 1) <= target_mhz &&
+           frequency_mhz(plant, band, model::fine_top - clearance - 1) >= target_mhz;
 }
 
 Verdict clear_lock(const model::Plant& plant, int divide, uint64_t seed, const std::string& setup)
@@ -321,11 +318,12 @@ Verdict clear_lock(const model::Plant& plant, int divide, uint64_t seed, const s
         return miss(setup + ": " + *problem_found);
     const Cycle& locked = run.trace[lock_cycle];
     const int code = locked.integral / 4;
+    const int clearance = run.loop().controller().read(guard_address) & 0xff;
     if (locked_at_rail(run.trace))
         return miss(setup + ": locked with I at a rail");
-    if (code <= rail_clearance || code >= model::fine_top - rail_clearance)
+    if (code <= clearance || code >= model::fine_top - clearance)
         return miss(format("%s: lock in band %d at code %d, inside the rail clearance", setup.c_str(), locked.band, code));
-    if (!usable(run.plant(), locked.band, target))
+    if (!usable(run.plant(), locked.band, target, clearance))
         return miss(format("%s: lock in band %d, which cannot hold the target", setup.c_str(), locked.band));
     return pass(setup + ", " + lock_summary(run, lock_cycle, run.writes_done()));
 }
@@ -350,14 +348,24 @@ Verdict above_top_code(const model::Plant& plant, int divide)
     return clear_lock(shifted, divide, 31, format("target 10 LSB above band %d at code 1023", band));
 }
 
-// the target inside the overlap of a band pair, at a code of one of them
+// The faster band of the adjacent pair with the largest step, and so the least overlap
+int widest_pair(const model::Plant& plant)
+{
+    int widest = 0;
+    for (int band = 1; band < model::band_count - 1; ++band)
+        if (plant.band_mhz[band] / plant.band_mhz[band + 1] > plant.band_mhz[widest] / plant.band_mhz[widest + 1])
+            widest = band;
+    return widest;
+}
+
+// the target inside the overlap of the widest pair, at a code near a rail of one band
 Verdict in_overlap(const model::Plant& plant, int divide, bool slower, int code)
 {
     const double target = divide * reference_mhz;
-    const int faster = std::min(nearest_band(plant, target), model::band_count - 2);
+    const int faster = widest_pair(plant);
     const int band = slower ? faster + 1 : faster;
-    const model::Plant shifted = scaled(plant, target / frequency_mhz(plant, band, code));
     const int other = slower ? faster : faster + 1;
+    const model::Plant shifted = scaled(plant, target / frequency_mhz(plant, band, code));
     return clear_lock(shifted, divide, 32,
                       format("target at code %d of band %d and code %d of band %d", code, band,
                              code_for(shifted, other, target), other));
@@ -367,15 +375,12 @@ Verdict in_overlap(const model::Plant& plant, int divide, bool slower, int code)
 Verdict rail_bounce(const model::Plant& plant, int divide)
 {
     const double target = divide * reference_mhz;
-    int widest = 0;
-    for (int band = 1; band < model::band_count - 1; ++band)
-        if (plant.band_mhz[band] / plant.band_mhz[band + 1] > plant.band_mhz[widest] / plant.band_mhz[widest + 1])
-            widest = band;
-    const double middle = std::sqrt(frequency_mhz(plant, widest, 512) * frequency_mhz(plant, widest + 1, 512));
+    const int faster = widest_pair(plant);
+    const double middle = std::sqrt(frequency_mhz(plant, faster, 512) * frequency_mhz(plant, faster + 1, 512));
     const model::Plant shifted = scaled(plant, target / middle);
     return clear_lock(shifted, divide, 33,
-                      format("target midway between bands %d and %d (codes %d and %d)", widest, widest + 1,
-                             code_for(shifted, widest, target), code_for(shifted, widest + 1, target)));
+                      format("target midway between bands %d and %d (codes %d and %d)", faster, faster + 1,
+                             code_for(shifted, faster, target), code_for(shifted, faster + 1, target)));
 }
 
 // DR-6: with no detector offset and no noise the feedback edge sits on the reference edge
@@ -800,8 +805,10 @@ int main(int argc, char** argv)
         const model::Plant& plant = plants.at(corner);
         cases.push_back({"noisy_lock_" + corner, [&plant] { return noisy_lock(plant); }});
     }
-    cases.push_back({"overlap_code940_tt", [&] { return in_overlap(tt, 16, true, 940); }});
-    cases.push_back({"overlap_code88_tt", [&] { return in_overlap(tt, 16, false, 88); }});
+    for (const auto* plant : {&tt, &ss}) {
+        cases.push_back({"overlap_code940_" + plant->corner, [plant] { return in_overlap(*plant, 20, true, 940); }});
+        cases.push_back({"overlap_code88_" + plant->corner, [plant] { return in_overlap(*plant, 20, false, 88); }});
+    }
     cases.push_back({"dac_lines_tt", [&] { return dac_lines(tt); }});
     cases.push_back({"window_shortened_tt", [&] { return window_shortened(tt); }});
     cases.push_back({"one_sided_windows_tt", [&] { return one_sided_windows(tt); }});
