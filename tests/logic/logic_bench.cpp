@@ -37,7 +37,12 @@ constexpr unsigned ctrl_band_override = 1u << 4;
 constexpr unsigned reset_bias_wait = 120;
 constexpr unsigned guard_address = 12;              // clearance in bits 7:0
 
+constexpr int state_bias_wait = 1;
+constexpr int state_band_search = 2;
+constexpr int state_acquisition = 3;
+constexpr int state_sync = 4;
 constexpr int state_tracking = 5;
+constexpr int state_ring_check = 6;
 constexpr int state_failed = 7;
 const char* const state_names[] = {"idle", "bias wait", "band search", "acquisition",
                                    "sync", "tracking", "ring check", "cal_fail"};
@@ -270,6 +275,9 @@ Verdict lock_from_reset(const model::Plant& plant, int divide)
         return miss(*problem);
     if (locked_at_rail(run.trace))
         return miss("locked with I at a rail");
+    if (!visits_in_order(run.trace, {state_bias_wait, state_ring_check, state_band_search, state_acquisition,
+                                     state_sync, state_tracking}))
+        return miss(lock_summary(run, lock_cycle, run.writes_done()) + ", but not through the whole start-up");
     return pass(lock_summary(run, lock_cycle, run.writes_done()));
 }
 
@@ -697,8 +705,9 @@ std::string drift_summary(const Run& run, long from)
     long slips = 0;
     for (long index = from; index < end; ++index)
         slips += !run.trace[index].phase_valid;
-    return format("%d band steps, %d lock drops, loss of lock %s, %ld slips, worst phase %.0f ps",
-                  band_changes(run.trace, from, end), lock_drops(run.trace, from - 1, end),
+    const int steps = band_changes(run.trace, from, end);
+    return format("%d band step%s, %d lock drops, loss of lock %s, %ld slips, worst phase %.0f ps",
+                  steps, steps == 1 ? "" : "s", lock_drops(run.trace, from - 1, end),
                   first_loss_of_lock(run.trace, from) >= 0 ? "raised" : "never", slips,
                   slips ? 12500.0 : worst_phase_ps(run.trace, from, end));
 }

@@ -82,6 +82,12 @@ int main()
     check(highest_gear(trace, 0, 10) == 2, "gear 2 seen");
     check(highest_gear(trace, 8, 10) == 1, "gear 1 after gear 2");
 
+    for (int index = 0; index < 10; ++index)
+        trace[index].state = index < 2 ? 1 : index < 6 ? 2 : 5;
+    check(visits_in_order(trace, {1, 2, 5}), "states in order");
+    check(!visits_in_order(trace, {2, 1, 5}), "states out of order");
+    check(!visits_in_order(trace, {1, 3, 5}), "a state never visited");
+
     // DAC LINES
     check(decoded_fine(0, 0) == 0, "code 0");
     check(decoded_fine(0x0000FFFFu, 0) == 512, "code 512");

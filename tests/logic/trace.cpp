@@ -116,6 +116,15 @@ int highest_gear(const Trace& trace, long from, long to)
     return highest;
 }
 
+bool visits_in_order(const Trace& trace, const std::vector<int>& states)
+{
+    size_t next = 0;
+    for (const Cycle& cycle : trace)
+        if (next < states.size() && cycle.state == states[next])
+            ++next;
+    return next == states.size();
+}
+
 // DAC LINES
 // Line k of the thermometer is high when the five MSBs exceed k, so only 2^k - 1 is valid.
 int decoded_fine(uint32_t thermometer, uint32_t binary)

@@ -39,6 +39,7 @@ double frequency_error_ppm(const Trace& trace, long from, long to, double target
 double worst_phase_ps(const Trace& trace, long from, long to);
 long cycles_within(const Trace& trace, long from, long to, double limit_ps);
 int highest_gear(const Trace& trace, long from, long to);
+bool visits_in_order(const Trace& trace, const std::vector<int>& states);
 
 // DAC LINES
 int decoded_fine(uint32_t thermometer, uint32_t binary);

@@ -1,0 +1,223 @@
+Controller bench
+================
+
+The controller bench closes the controller's loops around the loop model and
+checks what the RTL does in each case. ``build/bin/bg_logic`` (sources in
+``tests/logic/``, built by ``make all``) runs the Verilated ``controller``
+inside ``model::Loop`` with the ring, divider and detector of the model, so
+band search, acquisition, the gears, the rail guard and loss of lock all act
+on a ring with the corner's band table, code delay, tail and noise. Every run
+is seeded and repeats exactly.
+
+Each case is a short closed-loop run that starts from reset and writes the
+registers over the bus, one write a cycle, as a host would. It prints one
+line, ``case NAME: pass (seen)`` or ``case NAME: MISS (seen)``, and the run
+ends with ``failures = K`` and ``cases = M``. The exit code is 0 with no
+miss, 1 with a miss and 2 when a plant file cannot be read. A case that
+throws is a miss.
+
+Sign-off runs it as the command bench ``logic`` (``benches/logic.py``), with
+no corners because no process corner bears on RTL around a fitted model.
+The script runs ``bg_logic`` on ``tests/cases/logic/plant_{tt,ss,ff}.txt``
+and the Icarus reset test (``make logic-reset``), and prints ``failures``,
+``cases``, ``unknown_outputs``, ``cpu_s`` and every miss. It fails when a
+part cannot run (a missing binary or plant, a crash, an unread line or a
+count that does not add up), but not because a case missed, since the row
+``logic_bench`` judges that.
+
+Plant files
+-----------
+
+The plant files in ``tests/cases/logic/`` are copies of the hand-made plants
+of ``tests/cases/model/``, whose comment lines name the run behind each
+figure (schematic runs and plan figures). They are replaced by the model
+bench's own fits once those are written.
+
+Placing a target
+----------------
+
+A case that needs the target at a given point of the band table scales the
+whole table (``band_mhz``) by one factor, which moves every band as a
+process shift would and keeps the fine curve. A band is taken as usable for
+a target when the target lies between codes c + 1 and 1022 - c, with c the
+rail clearance read from the GUARD register (48 at reset).
+
+Held lock
+---------
+
+Most cases run to lock and then hold it. A lock is accepted when ``lock``
+rises within 4000 cycles of the last write, and for the next 400 cycles
+
+- ``lock`` stays set and ``loss_of_lock`` stays clear,
+- no reference cycle lacks a feedback edge within half a period, and the
+  phase error stays within 1 ns,
+- the mean ring frequency is within 200 ppm of N x 40 MHz.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Finding
+     - Run and check
+   * - ``lock_n12``, ``lock_n16``, ``lock_n20`` at tt, ss, ff
+     - L-14
+     - From reset with the reset bias wait: held lock, never locked at a rail,
+       and the states visited in order (bias wait, ring check, band search,
+       acquisition, sync, tracking).
+   * - ``unreachable_fast_tt``, ``unreachable_slow_tt``
+     - DR-3
+     - Band table scaled by 2.2 (N = 12) and by 0.55 (N = 20), so no band
+       reaches the target: ``cal_fail`` and ``loss_of_lock`` within 4000
+       cycles and held for 400 more in the failed state, and never a lock.
+   * - ``below_band_centre`` at tt, ss
+     - DR-3
+     - Target 4.5 % below a band's code-512 frequency (N = 16): held lock in a
+       usable band, I outside the clearance at lock, never locked at a rail.
+   * - ``above_top_code`` at tt, ss
+     - DR-3
+     - Target 10 LSB above a band's code 1023, same checks.
+   * - ``close_edges_tt``
+     - DR-6
+     - No detector offset and no noise, so the feedback edge sits on the
+       reference edge. After lock, 10,000 cycles with every feedback edge
+       within 5 ps of its reference edge and no loss of lock or lock drop.
+   * - ``divide_writes_tt``
+     - DR-7, R-4
+     - N written 20, 12, 16 while running: ``lock`` must fall within 8
+       cycles of each write, then a held lock at the new N.
+   * - ``stuck_early_tt``, ``stuck_late_tt``
+     - R-4
+     - Detector forced to one sign for 300 cycles after lock:
+       ``loss_of_lock`` with ``lock`` clear, then with auto-relock a held
+       lock after the detector is released.
+   * - ``slipping_15pct``, ``25pct``, ``30pct`` (tt)
+     - R-3
+     - N = 16 with the band override holding the ring 15, 25 and 30 % fast,
+       gear-0 start: never a lock, never above gear 0, and ``cal_fail``
+       entered from tracking (the gear-0 timeout) within 3000 cycles.
+   * - ``noisy_lock`` at tt, ss, ff
+     - R-5
+     - Ring and detector noise of the plant, bias wait 1. N = 12, 16, 20,
+       gear-0 starts from preset codes 2 % slow and 2 % fast and acquisition
+       starts in the preset band, 4 seeds each (36 starts): every start
+       locks, the worst within 12 us of the enable write.
+   * - ``overlap_code940``, ``overlap_code88`` at tt, ss
+     - R-6
+     - Target at code 940 of the slower band or code 88 of the faster band of
+       the pair with the largest step (N = 20): held lock in a usable band
+       outside the clearance.
+   * - ``dac_lines_tt``
+     - R-10
+     - Lock from reset and 100 cycles with the detector stuck. After every
+       evaluation of the Verilated model, the 36 DAC lines must change only
+       at a falling reference edge and always decode to the ``fine``
+       monitor (a whole thermometer code).
+   * - ``window_shortened_tt``
+     - R-11
+     - Gear 0 with a 64-update window that cannot pass (threshold 0). At
+       update 40 the window is written to 16: it must end within one update
+       of the write.
+   * - ``one_sided_windows_tt``
+     - DR-3, R-13
+     - Windows of 8 updates and threshold 15 in every gear. The first
+       update reads late and all later ones early: gear 1 is reached and no
+       gear after it, and no lock, over 96 updates.
+   * - ``drift`` at tt, ss, ff
+     - R-2, P-2, DR2-2
+     - Lock at -40 C and 1.89 V (N = 20), then a 200 us ramp to 125 C and
+       1.71 V (the model's drift case) and 400 cycles more: no lock drop,
+       no ``loss_of_lock``, lock at the end.
+   * - ``band_step`` at tt, ss
+     - R-2, P-2
+     - Lock at the corner, then the temperature rises at the drift ramp's
+       rate until the band steps in lock and for 400 cycles after: at least
+       one band step, no lock drop, no ``loss_of_lock``.
+   * - ``rail_bounce`` at tt, ss
+     - DR2-1
+     - Target midway between the two bands of the pair with the largest
+       step (N = 20): held lock in a usable band outside the clearance.
+
+Results
+-------
+
+The figures below are from the model with the hand-made plants (``signoff
+sim signoff/buttress_gear.toml logic`` on this revision). The run printed
+``failures = 1``, ``cases = 39``, ``unknown_outputs = 0`` and ``cpu_s =
+3.1``, of which ``bg_logic`` took 0.7 CPU seconds and the rest was the Icarus
+build and run of the reset test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - lock from reset, 9 cases
+     - all pass, lock 20.1 to 21.7 us after the enable (bias wait 3 us, band
+       search about 13 us)
+   * - unreachable targets
+     - pass, ``cal_fail`` 16.0 us after the enable, when the band search
+       runs out of bands
+   * - DR-3 targets
+     - pass at tt and ss, each in the neighbouring band, codes 464 to 701
+   * - ``close_edges_tt``
+     - pass, worst edge 4.2 ps over 10,000 cycles
+   * - ``divide_writes_tt``
+     - pass, relock 18.1 us after N = 12 and 17.9 us after N = 16
+   * - stuck detector
+     - pass, ``loss_of_lock`` 196 and 197 cycles into the fault, relock 6.1
+       and 6.6 us after it clears
+   * - slipping at 15, 25 and 30 %
+     - pass, ``cal_fail`` from gear 0 at 28.9 us
+   * - noisy starts
+     - pass, worst 8.3 us (tt), 7.5 us (ss) and 9.9 us (ff)
+   * - overlap targets
+     - pass at tt and ss
+   * - ``dac_lines_tt``
+     - pass, 326 line changes, all at falling edges and whole codes
+   * - ``window_shortened_tt``
+     - pass, the window ended on the update of the write
+   * - ``one_sided_windows_tt``
+     - pass, highest gear 1
+   * - drift
+     - pass, no band step, worst phase 65 ps (tt), 74 ps (ss), 48 ps (ff)
+   * - band step
+     - pass, worst phase 676 ps (tt) and 334 ps (ss)
+   * - ``rail_bounce_tt``
+     - pass, lock in band 0 at code 188
+   * - ``rail_bounce_ss``
+     - MISS, see below
+
+The miss at ss is finding DR2-1 as the second review worked it. The target
+sits at code 157 of band 0 and code 890 of band 1. Acquisition leaves band 0
+at code 384, and gear 0's pull-in carries I into the 48-code clearance, so
+the guard moves to band 1. There acquisition leaves code 640 and the pull-in
+reaches the top clearance, so the guard moves back to band 0. The third trip
+finds both moves used and sets ``cal_fail``, although either band holds the
+target. The guard still acts on the instantaneous I during pull-in, which
+the fix of DR2-1 replaces with I averaged over a settled window.
+
+Planted fault
+-------------
+
+``tests/faults/window_signs_kept.patch`` stops clearing the gear window's
+detector-sign flags when a window starts (finding R-13), so a window in which
+the detector reads one sign only can pass once both signs were seen before.
+Its [[fault]] entry rebuilds with ``make logic`` and must fail the row
+``logic_bench``. Applied to a copy of this revision and run through
+``benches/logic.py``, it raised ``failures`` from 1 to 2:
+``one_sided_windows_tt`` reached gear 3 and lock. Note that sign-off counts
+a fault as caught only when the row passes on the clean copy, which waits
+for ``rail_bounce_ss``.
+
+Three more slips were tried on copies and not kept as faults:
+
+- the feedback count sampled on the rising reference edge, caught by 27
+  cases (lock drops within 400 cycles of lock),
+- the window compare written as equality, caught by ``window_shortened_tt``
+  (the window ended 23 updates after the write),
+- a count difference of 1 taken as a slip at once, which no case catches,
+  because with the count sampled on the falling edge such a difference does
+  not occur in these runs.
