@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+import tempfile
+from pathlib import Path
+
 from checks import check, finish
 import logic
 import pll_bench as bench
@@ -45,5 +48,33 @@ fails(lambda: logic.read_cases(""), "an empty output")
 fails(lambda: logic.read_unknown_outputs("reset released\n"), "a reset test with no count")
 fails(lambda: logic.read_unknown_outputs("unknown_outputs = 0\nunknown_outputs = 0\n"), "two counts")
 fails(lambda: logic.read_unknown_outputs("unknown_outputs = x\n"), "an unreadable count")
+
+# RUNS WITH A STAND-IN BINARY
+# A shell script takes the place of bg_logic, so the exit code and the output can be set.
+with tempfile.TemporaryDirectory() as folder:
+    folder = Path(folder)
+    plants = [folder / ("plant_%s.txt" % corner) for corner in ("tt", "ss", "ff")]
+    for plant in plants:
+        plant.write_text("corner = tt\n")
+    stand_in = folder / "bg_logic"
+    logic.LOGIC_BENCH = stand_in
+    logic.PLANTS = plants
+
+    def run_with(output, code):
+        stand_in.write_text("#!/bin/sh\ncat <<'END'\n%sEND\nexit %d\n" % (output, code))
+        stand_in.chmod(0o755)
+        return logic.run_logic_bench()
+
+    check(run_with(CLEAN, 1)[0] == 1, "a run with one miss exits 1 and is read")
+    clean = CLEAN.replace("MISS", "pass").replace("failures = 1", "failures = 0")
+    check(run_with(clean, 0)[:2] == (0, 3), "a clean run exits 0 and is read")
+    fails(lambda: run_with(CLEAN, 0), "a miss with exit code 0")
+    fails(lambda: run_with(clean, 1), "exit code 1 with no miss")
+    fails(lambda: run_with(CLEAN, 2), "a plant that cannot be read")
+    fails(lambda: run_with(CLEAN[:40], 139), "a crash")
+    plants[1].unlink()
+    fails(lambda: run_with(CLEAN, 1), "a missing plant file")
+    stand_in.unlink()
+    fails(lambda: logic.run_logic_bench(), "a missing binary")
 
 finish()
