@@ -102,8 +102,9 @@ Cases
      - R-5
      - Ring and detector noise of the plant, bias wait 1. N = 12, 16, 20,
        gear-0 starts from preset codes 2 % slow and 2 % fast and acquisition
-       starts in the preset band, 4 seeds each (36 starts): every start
-       locks, the worst within 12 us of the enable write.
+       starts in the preset band, 4 seeds each with the ring's starting phase
+       spread over a divider period (36 starts): every start locks, the worst
+       within 12 us of the enable write.
    * - ``overlap_code940``, ``overlap_code88`` at tt, ss
      - R-6
      - Target at code 940 of the slower band or code 88 of the faster band of
@@ -172,7 +173,7 @@ build and run of the reset test.
    * - slipping at 15, 25 and 30 %
      - pass, ``cal_fail`` from gear 0 at 28.9 us
    * - noisy starts
-     - pass, worst 8.3 us (tt), 7.5 us (ss) and 9.9 us (ff)
+     - pass, worst 8.3 us (tt), 7.1 us (ss) and 9.9 us (ff)
    * - overlap targets
      - pass at tt and ss
    * - ``dac_lines_tt``

@@ -104,6 +104,7 @@ struct Start {
     bool auto_relock = true;
     unsigned bias_wait = reset_bias_wait;
     uint64_t seed = 1;
+    double start_phase = 0;                                 // ring cycles at time 0
     bool noise = true;
     std::optional<double> vdd_v;
     std::optional<double> temp_c;
@@ -127,6 +128,7 @@ public:
         settings.divide = start.divide;
         settings.start_band = start.band;
         settings.start_code = start.code;
+        settings.start_phase = start.start_phase;
         settings.ring_seed = 2 * start.seed + 1;
         settings.detector_seed = 2 * start.seed + 2;
         settings.ring_noise = start.noise;
@@ -528,6 +530,7 @@ Verdict noisy_lock(const model::Plant& plant)
                 start.band = band;
                 start.bias_wait = 1;
                 start.seed = 100 + 10 * static_cast<uint64_t>(seed) + static_cast<uint64_t>(divide);
+                start.start_phase = (divide + 1.0) * static_cast<double>(seed) / seeds;
                 if (offset != 0) {
                     start.start = reg::ctrl_start_gear0;
                     start.code = code_for(plant, band, target * (1 + offset));
@@ -544,10 +547,10 @@ Verdict noisy_lock(const model::Plant& plant)
                 }
                 const double time = (lock - from) * us_per_cycle;
                 if (times.empty() || time > worst(times))
-                    worst_start = format("N = %d, %s, seed %ld", divide,
+                    worst_start = format("N = %d, %s, seed %ld, phase %.2f cycles", divide,
                                          offset == 0 ? "acquisition in the preset band"
                                                      : offset < 0 ? "2 % slow" : "2 % fast",
-                                         static_cast<long>(start.seed));
+                                         static_cast<long>(start.seed), start.start_phase);
                 times.push_back(time);
             }
         }
