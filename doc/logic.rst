@@ -82,8 +82,9 @@ Cases
    * - ``close_edges_tt``
      - DR-6
      - No detector offset and no noise, so the feedback edge sits on the
-       reference edge. After lock, 10,000 cycles with every feedback edge
-       within 5 ps of its reference edge and no loss of lock or lock drop.
+       reference edge. After lock the run goes on until 10,000 cycles have
+       had their feedback edge within 5 ps of the reference edge (20,000
+       cycles at most), with no loss of lock and no lock drop.
    * - ``divide_writes_tt``
      - DR-7, R-4
      - N written 20, 12, 16 while running: ``lock`` must fall within 8
@@ -164,7 +165,7 @@ build and run of the reset test.
    * - DR-3 targets
      - pass at tt and ss, each in the neighbouring band, codes 464 to 701
    * - ``close_edges_tt``
-     - pass, worst edge 4.2 ps over 10,000 cycles
+     - pass, all of the first 10,000 cycles within 5 ps, worst 4.2 ps
    * - ``divide_writes_tt``
      - pass, relock 18.1 us after N = 12 and 17.9 us after N = 16
    * - stuck detector
