@@ -148,7 +148,7 @@ Results
 The figures below are from the model with the hand-made plants (``signoff
 sim signoff/buttress_gear.toml logic`` on this revision). The run printed
 ``failures = 1``, ``cases = 39``, ``unknown_outputs = 0`` and ``cpu_s =
-3.1``, of which ``bg_logic`` took 0.7 CPU seconds and the rest was the Icarus
+3.3``, of which ``bg_logic`` took 0.7 CPU seconds and the rest was the Icarus
 build and run of the reset test.
 
 .. list-table::
