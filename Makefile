@@ -8,6 +8,7 @@ test:
 include meas/meas.mk
 include rtl/rtl.mk
 include model/model.mk
+include tests/logic/logic.mk
 
 # SIGN-OFF
 # signoff exits 0 for PASS and OPEN, 1 for FAIL
@@ -56,7 +57,7 @@ ring-noise:
 	python3 benches/ring_noise.py --corner $(CORNER) --out $(BUILD)/ring_noise/$(CORNER)
 
 # BENCH ARITHMETIC TESTS
-PYTHON_TESTS = ring-noise dco-pairs dac-steps bias-settle duty-search loop-start
+PYTHON_TESTS = ring-noise dco-pairs dac-steps bias-settle duty-search loop-start logic-bench
 .PHONY: $(PYTHON_TESTS:%=%-test)
 test: $(PYTHON_TESTS:%=%-test)
 $(PYTHON_TESTS:%=%-test): %-test:
