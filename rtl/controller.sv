@@ -96,6 +96,7 @@ module controller #(
     logic        slip_enable;
     logic        acquiring;
     logic        final_pass;
+    logic        guard_low, guard_high;
 
     logic [15:0] gear_config;
     logic [11:0] integral_next;
@@ -227,6 +228,7 @@ module controller #(
         .feedback_edges (feedback_edges),
         .aligned        (aligned),
         .slip           (slip),
+        .slip_up        (slip_up),
         .search_band    (search_band),
         .search_sync    (search_sync),
         .search_trial   (search_trial),
@@ -237,6 +239,8 @@ module controller #(
         .code           (integral[11:2]),
         .gear           (gear),
         .final_pass     (final_pass),
+        .guard_low      (guard_low),
+        .guard_high     (guard_high),
         .state          (state),
         .bias_en        (bias_en),
         .ring_en        (ring_en),
@@ -295,12 +299,15 @@ module controller #(
         .window_last    (gear_config[11:6]),
         .threshold      (gear_config[15:12]),
         .clearance      (clearance),
+        .final_beta_shift (gear_table[50:48]),
         .start_gear     (start_gear),
         .select         (gear_select),
         .selected_gear  (gear_selected),
         .gear           (gear),
         .count          (window_cycles),
-        .final_pass     (final_pass)
+        .final_pass     (final_pass),
+        .guard_low      (guard_low),
+        .guard_high     (guard_high)
     );
 
     // FINE DAC LINES

@@ -15,23 +15,32 @@ module gear_control (
     input  logic [5:0]  window_last,    // window length minus one
     input  logic [3:0]  threshold,      // in units of alpha
     input  logic [7:0]  clearance,      // fine codes
+    input  logic [2:0]  final_beta_shift,
     input  logic [1:0]  start_gear,
     input  logic        select,
     input  logic [1:0]  selected_gear,
 
     output logic [1:0]  gear,
     output logic [5:0]  count,
-    output logic        final_pass
+    output logic        final_pass,
+    output logic        guard_low,      // settled window with I near code 0
+    output logic        guard_high
 );
 
     logic [11:0] minimum, maximum;
     logic        seen_early, seen_late;
     logic [9:0]  feedback_count, reference_count;
+    logic [17:0] sum;
 
     logic [11:0] minimum_next, maximum_next;
     logic [11:0] ripple;
     logic [13:0] ripple_limit;
-    logic [9:0]  code;
+    logic [17:0] sum_next;
+    logic [6:0]  updates;
+    logic [8:0]  margin;
+    logic [10:0] low_limit;
+    logic [11:0] high_limit;
+    logic        mean_low, mean_high, guard_window;
     logic        seen_early_next, seen_late_next;
     logic [9:0]  feedback_count_next, reference_count_next;
     logic        settled, clear_of_rails, counts_equal, window_end, window_pass;
@@ -54,8 +63,18 @@ module gear_control (
     assign settled = {2'd0, ripple} < ripple_limit;
 
     // RAIL CLEARANCE
-    assign code = integral_next[11:2];
-    assign clear_of_rails = code > {2'd0, clearance} && code < 10'd1023 - {2'd0, clearance};
+    // The window mean of I is compared through its sum, as
+    // sum < updates * 4 (margin + 1) and sum >= updates * 4 (1023 - margin).
+    // The final gear's beta is added to the clearance, because its fine code
+    // swings by beta about I.
+    assign sum_next = (count == 6'd0 ? 18'd0 : sum) + {6'd0, integral_next};
+    assign updates = {1'b0, count} + 7'd1;
+    assign margin = {1'b0, clearance} + (9'd1 << final_beta_shift);
+    assign low_limit = {margin + 9'd1, 2'b00};
+    assign high_limit = {10'd1023 - {1'b0, margin}, 2'b00};
+    assign mean_low = sum_next < {11'd0, updates} * {7'd0, low_limit};
+    assign mean_high = sum_next >= {11'd0, updates} * {6'd0, high_limit};
+    assign clear_of_rails = !mean_low && !mean_high;
 
     // DETECTOR SIGNS
     assign seen_early_next = (count != 6'd0 && seen_early) || early;
@@ -77,6 +96,13 @@ module gear_control (
     assign final_pass = tracking && !select && !restart && run && window_end && window_pass
                      && gear == 2'd3;
 
+    // RAIL GUARD
+    // Only a settled window counts, so the overshoot of a pull-in never moves
+    // the band. I held at a rail for a whole window has no ripple and counts.
+    assign guard_window = tracking && !select && !restart && run && window_end && settled;
+    assign guard_low = guard_window && mean_low;
+    assign guard_high = guard_window && mean_high;
+
     // GEAR REGISTERS
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -87,6 +113,7 @@ module gear_control (
             seen_late <= 1'b0;
             feedback_count <= 10'd0;
             reference_count <= 10'd0;
+            sum <= 18'd0;
             gear <= 2'd0;
         end else if (!tracking) begin
             count <= 6'd0;
@@ -105,6 +132,7 @@ module gear_control (
             seen_late <= seen_late_next;
             feedback_count <= feedback_count_next;
             reference_count <= reference_count_next;
+            sum <= sum_next;
 
             if (window_end) begin
                 count <= 6'd0;

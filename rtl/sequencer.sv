@@ -25,6 +25,7 @@ module sequencer #(
     input  logic [3:0]  feedback_edges,
     input  logic        aligned,
     input  logic        slip,
+    input  logic        slip_up,
 
     // band search
     input  logic [4:0]  search_band,
@@ -39,6 +40,8 @@ module sequencer #(
     input  logic [9:0]  code,           // integer part of I
     input  logic [1:0]  gear,
     input  logic        final_pass,
+    input  logic        guard_low,      // settled gear window near a rail
+    input  logic        guard_high,
 
     output logic [3:0]  state,
     output logic        bias_en,
@@ -104,7 +107,9 @@ module sequencer #(
     logic        timed_out;
     logic [4:0]  alive_edges_next;
     logic        near_top, near_bottom, at_rail;
-    logic        band_left;
+    logic        pinned_low, pinned_high;
+    logic        rail_high;
+    logic        band_left, step_left;
     logic        hop, hop_fail;
     logic        step_band, lose_lock;
     logic [14:0] step_codes;
@@ -128,13 +133,22 @@ module sequencer #(
     assign alive_pass = state == ALIVE && alive_window_end && alive_edges_next >= 5'(ALIVE_EDGES);
 
     // RAIL GUARD
-    // In acquisition the integral follows the fine code, so I serves both.
     assign near_top = code >= 10'd1023 - {2'd0, clearance};
     assign near_bottom = code <= {2'd0, clearance};
     assign at_rail = code == 10'd0 || code == 10'd1023;
 
+    // In acquisition the integral follows the fine code. A code that passes
+    // through a rail on its way to the target is no reason to hop, so only a
+    // slip that pushes a code already at the rail further out counts.
+    assign pinned_low = code == 10'd0 && slip && !slip_up;
+    assign pinned_high = code == 10'd1023 && slip && slip_up;
+
     // A high code means the ring is slow, so the band moves down to a faster one
-    assign band_left = near_top ? band != 5'd0 : band != 5'd31;
+    assign rail_high = state == ACQUIRE ? pinned_high
+                     : lock             ? near_top
+                     :                    guard_high;
+    assign band_left = rail_high ? band != 5'd0 : band != 5'd31;
+    assign step_left = near_top ? band != 5'd0 : band != 5'd31;
 
     assign timed_out = timer >= timeout;
 
@@ -156,22 +170,26 @@ module sequencer #(
         step_band = 1'b0;
         lose_lock = 1'b0;
 
-        if (state == ACQUIRE && (near_top || near_bottom)) begin
-            hop = band_left && hops != 2'(RAIL_HOPS);
-            hop_fail = !hop;
+        // The band override holds the band, so a loop that cannot reach the
+        // target there ends in its timeout.
+        if (state == ACQUIRE && (pinned_low || pinned_high)) begin
+            if (!band_override) begin
+                hop = band_left && hops != 2'(RAIL_HOPS);
+                hop_fail = !hop;
+            end
         end else if (state == TRACK && filter_run) begin
             if (lock) begin
                 if (slip) begin
                     lose_lock = 1'b1;
-                end else if ((near_top || near_bottom) && gear == 2'd3 && band_left
-                             && band_step != 7'd0) begin
+                end else if ((near_top || near_bottom) && gear == 2'd3 && step_left
+                             && band_step != 7'd0 && !band_override) begin
                     // A preset start skips band search and has no measured step, so
                     // it tracks on to the rail and relocks through acquisition
                     step_band = 1'b1;
                 end else if (at_rail) begin
                     lose_lock = 1'b1;
                 end
-            end else if (near_top || near_bottom) begin
+            end else if ((guard_low || guard_high) && !band_override) begin
                 hop = band_left && hops != 2'(RAIL_HOPS);
                 hop_fail = !hop;
             end
@@ -318,7 +336,7 @@ module sequencer #(
                     timer <= timer + 16'd1;
                     quiet <= slip ? 6'd0 : quiet + 6'd1;
                     if (hop) begin
-                        band <= near_top ? band - 5'd1 : band + 5'd1;
+                        band <= rail_high ? band - 5'd1 : band + 5'd1;
                         hops <= hops + 2'd1;
                         timer <= 16'd0;
                         quiet <= 6'd0;
@@ -340,7 +358,7 @@ module sequencer #(
                         lock <= 1'b0;
 
                     if (hop) begin
-                        band <= near_top ? band - 5'd1 : band + 5'd1;
+                        band <= rail_high ? band - 5'd1 : band + 5'd1;
                         hops <= hops + 2'd1;
                         timer <= 16'd0;
                         quiet <= 6'd0;

@@ -159,7 +159,7 @@ module controller_tb;
     endfunction
 
     // RING AND DIVIDER MODEL
-    // The ring period grows by BAND_STRETCH a band and the fine code adds
+    // The ring period grows by band_stretch a band and the fine code adds
     // PPM_PER_CODE. The divider phase is kept in feedback cycles and a
     // feedback edge is sent at every whole cycle. div_sync holds the divider,
     // which restarts DIVIDER_DELAY after half a reference cycle.
@@ -169,6 +169,7 @@ module controller_tb;
     localparam real DIVIDER_DELAY = 400.0;
 
     real ring_scale = 1.0;
+    real band_stretch = BAND_STRETCH;
     real walk_ps = 0.5;              // ring random walk per half cycle, rms
     real detector_ps = 2.0;          // detector input noise, rms
     int  seed = 11;
@@ -178,7 +179,7 @@ module controller_tb;
     bit  divider_held = 1'b0;
 
     function automatic real ring_mhz(input int band_code, input int code);
-        return ring_scale * BAND0_MHZ / (1.0 + BAND_STRETCH * band_code)
+        return ring_scale * BAND0_MHZ / (1.0 + band_stretch * band_code)
              * (1.0 + PPM_PER_CODE * 1.0e-6 * (code - 512));
     endfunction
 
@@ -314,6 +315,7 @@ module controller_tb;
         reg_write = 1'b0;
         detector_mode = 0;
         ring_scale = 1.0;
+        band_stretch = BAND_STRETCH;
         repeat (3) @(negedge ref_clk);
         rst_n = 1'b1;
         repeat (3) @(negedge ref_clk);
@@ -906,32 +908,74 @@ module controller_tb;
     // RAIL GUARD
     task automatic test_rail_guard();
         real worst;
+        int  track_cycles;
 
         // target 10 LSB above code 1023 of band 16 at N = 16
-        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 16, 512,
+        start_loop(ctrl_word(N16, 1, 0, ACQUISITION, 8), 16, 512,
                    640.0 / (ring_mhz(16, 1033) / ring_scale));
         wait_lock(1500);
         check(lock && band == 5'd15 && frequency_error_ppm(16) < 500.0 && frequency_error_ppm(16) > -500.0,
               $sformatf("target above the top code hops to band %0d and locks", band));
 
         // target 4.5 % below band 16 at code 512
-        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 16, 512, 1.045);
+        start_loop(ctrl_word(N16, 1, 0, ACQUISITION, 8), 16, 512, 1.045);
         wait_lock(1500);
         check(lock && frequency_error_ppm(16) < 500.0 && frequency_error_ppm(16) > -500.0
               && fine > 10'd48,
               $sformatf("target 4.5 %% below the band centre locks on frequency in band %0d at %0d",
                         band, fine));
 
-        // no band left above band 31
-        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 31, 512, 1.6);
+        // the same target above the top code with the band override
+        start_loop(ctrl_word(N16, 1, 1, ACQUISITION, 8), 16, 512,
+                   640.0 / (ring_mhz(16, 1033) / ring_scale));
         wait_state(FAIL, 1500);
         repeat (2) @(posedge ref_clk);
-        check(state == FAIL && cal_fail && loss_of_lock && !lock && band == 5'd31,
-              "rail guard without a band left ends in cal_fail");
+        check(state == FAIL && cal_fail && band == 5'd16 && dut.sequencer.hops == 2'd0 && lock_drops == 0,
+              $sformatf("the override holds band %0d and ends in the timeout", band));
+
+        // no band left above band 31, a gear-0 start 1 % fast at code 0
+        start_loop(ctrl_word(N16, 1, 0, GEAR_ZERO, 8), 31, 512, 640.0 * 1.01 / (ring_mhz(31, 0) / ring_scale));
+        wait_state(TRACK, 100);
+        track_cycles = 0;
+        for (int cycle = 0; cycle < 1500 && state != FAIL; cycle++) begin
+            @(posedge ref_clk);
+            track_cycles++;
+        end
+        repeat (2) @(posedge ref_clk);
+        check(state == FAIL && cal_fail && loss_of_lock && !lock && band == 5'd31 && track_cycles < 1000,
+              $sformatf("rail guard without a band left ends in cal_fail (%0d cycles)", track_cycles));
         sync_pulses = 0;
         repeat (200) @(posedge ref_clk);
         check(state == FAIL && sync_pulses == 0 && !lock, "cal_fail keeps the loop out of tracking");
         hold_phase(1, worst);
+    endtask
+
+    // TARGET MIDWAY BETWEEN TWO BANDS
+    // A 7.8 % band step puts 800 MHz near code 135 of band 0 and code 899 of
+    // band 1. The pull-in in either band overshoots into the clearance.
+    task automatic test_rail_bounce();
+        int  low_code;
+        int  high_code;
+
+        apply_reset();
+        band_stretch = 0.078;
+        start_loop_kept(ctrl_word(N20, 1, 0, SEARCH, 8), 16, 512);
+        ring_scale = 0.8 * $sqrt(1.078);
+        wait_state(TRACK, 1500);
+        low_code = 1023;
+        high_code = 0;
+        for (int cycle = 0; cycle < 2500 && !lock && !cal_fail; cycle++) begin
+            @(posedge ref_clk);
+            if (state == TRACK && int'(integral[11:2]) < low_code)
+                low_code = int'(integral[11:2]);
+            if (state == TRACK && int'(integral[11:2]) > high_code)
+                high_code = int'(integral[11:2]);
+        end
+        check(lock && !cal_fail && band <= 5'd1 && fine > 10'd48 && fine < 10'd975
+              && frequency_error_ppm(20) < 500.0 && frequency_error_ppm(20) > -500.0,
+              $sformatf("target midway between bands 0 and 1 locks in band %0d at %0d (I from %0d to %0d)",
+                        band, fine, low_code, high_code));
+        check(dut.sequencer.hops == 2'd0, $sformatf("no rail hop for the midway target (%0d)", dut.sequencer.hops));
     endtask
 
     // UNREACHABLE TARGET
@@ -1152,6 +1196,7 @@ module controller_tb;
         test_search(N12, 1.02, "480 MHz fast ring");
         test_acquisition();
         test_rail_guard();
+        test_rail_bounce();
         test_unreachable();
         test_slipping_window();
         test_divide_writes();

@@ -765,6 +765,64 @@ Verdict band_step(const model::Plant& plant)
     return lock_held(run, result.from) ? pass(seen) : miss(seen);
 }
 
+// A start from preset codes has no measured band step, so the loop makes no band step in
+// lock. The temperature rises at the drift ramp's rate until I reaches a rail and lock is
+// lost, then stays put while the loop relocks through acquisition.
+Verdict preset_relock(const model::Plant& plant)
+{
+    constexpr long limit_cycles = 40000;
+    const double rate = 165 / drift_ramp_us * us_per_cycle;
+    const double target = 20 * reference_mhz;
+    Start start;
+    start.divide = 20;
+    start.start = reg::ctrl_start_gear0;
+    start.band = nearest_band(plant, target);
+    start.code = code_for(plant, start.band, target);
+    start.bias_wait = 1;
+    start.seed = 130;
+    Run run(plant, start);
+    long lock_cycle = -1;
+    if (const auto problem = lock_problem(run, target, lock_cycle))
+        return miss("before the ramp: " + *problem);
+
+    const long from = static_cast<long>(run.trace.size());
+    double temp_c = plant.temp_c;
+    long loss = -1;
+    for (long cycle = 0; cycle < limit_cycles && loss < 0; ++cycle) {
+        temp_c += rate;
+        run.loop().set_environment(plant.vdd_v, temp_c);
+        if (run.step().loss_of_lock)
+            loss = static_cast<long>(run.trace.size()) - 1;
+    }
+    if (loss < 0)
+        return miss(format("no loss of lock within %ld cycles of the ramp (%s)", limit_cycles, run.where().c_str()));
+    const Cycle& lost = run.trace[loss - 1];
+    const int lost_code = lost.integral / 4;
+    const std::string seen = format("loss of lock after %.1f C with I at code %d in band %d", temp_c - plant.temp_c,
+                                    lost_code, lost.band);
+
+    const long relock = run.run_until(locked_or_failed, lock_limit);
+    const long end = static_cast<long>(run.trace.size());
+    long steps_in_lock = 0;
+    for (long index = from; index < end; ++index)
+        steps_in_lock += run.trace[index - 1].lock && run.trace[index].band != run.trace[index - 1].band;
+    if (steps_in_lock > 0)
+        return miss(format("%s, but %ld band steps in lock", seen.c_str(), steps_in_lock));
+    if (lost_code != 0 && lost_code != model::fine_top)
+        return miss(seen + ", away from the rails");
+    if (relock < 0 || run.trace[relock].cal_fail)
+        return miss(format("%s, then no relock (%s)", seen.c_str(), run.where().c_str()));
+    bool acquired = false;
+    for (long index = loss; index < relock; ++index)
+        acquired = acquired || run.trace[index].state == state_acquisition;
+    if (!acquired)
+        return miss(seen + ", relock not through acquisition");
+    if (const auto problem = hold_problem(run, relock, target))
+        return miss(seen + ", after the relock: " + *problem);
+    return pass(format("%s, relock %.2f us later in band %d at code %d", seen.c_str(), (relock - loss) * us_per_cycle,
+                       run.trace[relock].band, run.trace[relock].integral / 4));
+}
+
 // BENCH
 struct Case {
     std::string name;
@@ -835,6 +893,8 @@ int main(int argc, char** argv)
     }
     cases.push_back({"band_step_tt", [&] { return band_step(tt); }});
     cases.push_back({"band_step_ss", [&] { return band_step(ss); }});
+    cases.push_back({"preset_relock_tt", [&] { return preset_relock(tt); }});
+    cases.push_back({"preset_relock_ss", [&] { return preset_relock(ss); }});
     cases.push_back({"rail_bounce_tt", [&] { return rail_bounce(tt, 20); }});
     cases.push_back({"rail_bounce_ss", [&] { return rail_bounce(ss, 20); }});
 
