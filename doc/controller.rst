@@ -114,7 +114,8 @@ when all of these hold:
 - the integral ripple over the window (largest minus smallest I) is under the
   gear's threshold times alpha,
 - both detector signs were seen,
-- the integer part of I is clear of both rails by more than the clearance.
+- the mean of I over the window is clear of both rails by more than the
+  margin of the rail guard.
 
 A passing window steps to the next gear, and a passing window in gear 3 sets
 ``lock``. A failing window is followed by another in the same gear. The
@@ -136,15 +137,40 @@ kept, and the filter update on that edge still uses the old gear.
 Rail guard and band steps
 -------------------------
 
-Before lock, in acquisition or in any gear, I within the clearance of a rail
-moves the band by one and restarts acquisition at code 512. I near the top
-means the ring is too slow, so the band goes down to a faster one, and near
-the bottom it goes up. The guard acts twice at most between band searches. A
-third request, or one with no band left, ends in ``cal_fail``.
+Before lock the rail guard moves the band by one and restarts acquisition
+at code 512. A code pinned at the top rail means the ring is too slow, so the
+band goes down to a faster one, and at the bottom it goes up. The guard acts
+twice at most between band searches. A third request, or one with no band
+left, ends in ``cal_fail``.
+
+The guard never acts on a passing value of I, because a pull-in can overshoot
+into the clearance of a band that holds the target. On a slow part 800 MHz
+can sit near code 120 of band 0 and code 900 of band 1, and a gear-0 pull-in
+overshoots by about 144 codes, so a guard on the instantaneous I bounced
+between the two bands until ``cal_fail``. The guard therefore acts as
+follows:
+
+- In acquisition the code moves in steps of beta_FA and saturates at 0 and
+  1023. A hop is made only on a slip that pushes a code already at a rail
+  further out, which shows that the target lies beyond the band.
+- In the gears I saturates at the rails and is judged once a window, on the
+  mean of I over that window. A window whose ripple passed the gear's
+  threshold and whose mean lies within the margin of a rail makes a hop. I
+  held at a rail for a whole window has no ripple, so it counts as settled.
+- The margin is the clearance plus the final gear's beta (GEAR3 bits 2:0),
+  because the final gear's fine code swings by beta about I. It is 49 codes
+  at reset.
+
+A gear window passes only when its mean of I is outside the margin, so a
+settled window either passes on its other tests or makes a hop.
 
 The clearance is the GUARD field, 48 codes by default. It must be set to at
 most half the measured overlap of two adjacent bands in fine codes, or a
 target can lie inside the clearance of both bands and never settle.
+
+The band override holds the band. With it set the guard makes no hop and no
+band step, so a loop that cannot reach the target in BAND ends in its
+timeout and ``cal_fail``.
 
 After lock, in the final gear, I within the clearance of a rail makes a band
 step: the band moves by one as above, I moves the other way by the measured
@@ -557,7 +583,13 @@ seed. The cases are:
 - acquisition from 2 % off with the override, 4000 cycles of lock without a
   loss, and a stuck detector after lock with and without auto-relock,
 - the rail guard for a target 10 codes above code 1023, for a target 4.5 %
-  below a band's centre, and with no band left (``cal_fail``),
+  below a band's centre, and with no band left (``cal_fail`` from a gear-0
+  start 1 % fast at code 0 of band 31, before the timeout),
+- the target above code 1023 with the band override, which must keep the
+  band and end in the timeout,
+- a target midway between bands 0 and 1 of a ring with a 7.8 % band step
+  (N = 20, near code 135 of band 0 and code 899 of band 1), which must lock
+  in one of them with no rail hop,
 - a search beyond the slowest band (``cal_fail``) and the restart by a write
   of N,
 - N = 16 in the band for 800 MHz, which must never leave gear 0 and must
@@ -585,12 +617,13 @@ synthesis through ``read_slang``.
 Results
 -------
 
-``make rtl-test`` passes its 145 checks, ``make logic-reset`` reads
+``make rtl-test`` passes its 148 checks, ``make logic-reset`` reads
 ``unknown_outputs = 0`` over 3200 samples, and ``make rtl-lint`` gives no
 warning.
 
 The loop bench at tt (``signoff sim signoff/buttress_gear.toml loop --corner
-tt``, schematic of every block, commit 9aba747) gave the figures below. The
+tt``, schematic of every block, commit 9aba747) gave the figures below. It
+has not been run since the rail guard moved to settled windows. The
 settling run starts in gear 0 from the preset codes and the transistor run
 in the final gear, both through ``START_AT_RESET``.
 

@@ -137,6 +137,13 @@ Cases
      - Lock at the corner, then the temperature rises at the drift ramp's
        rate until the band steps in lock and for 400 cycles after: at least
        one band step, no lock drop, no ``loss_of_lock``.
+   * - ``preset_relock`` at tt, ss
+     - DR2-2
+     - Gear-0 start from preset codes (N = 20), so no band step is measured.
+       After lock the temperature rises at the drift ramp's rate, past the
+       range if need be, until ``loss_of_lock``: no band change while
+       ``lock`` is set, I at code 0 or 1023 when lock is lost, then a
+       relock through acquisition and a held lock.
    * - ``rail_bounce`` at tt, ss
      - DR2-1
      - Target midway between the two bands of the pair with the largest
@@ -147,8 +154,8 @@ Results
 
 The figures below are from the model with the hand-made plants (``signoff
 sim signoff/buttress_gear.toml logic`` on this revision). The run printed
-``failures = 1``, ``cases = 39``, ``unknown_outputs = 0`` and ``cpu_s =
-3.3``, of which ``bg_logic`` took 0.7 CPU seconds and the rest was the Icarus
+``failures = 0``, ``cases = 41``, ``unknown_outputs = 0`` and ``cpu_s =
+3.2``, of which ``bg_logic`` took 0.7 CPU seconds and the rest was the Icarus
 build and run of the reset test.
 
 .. list-table::
@@ -169,8 +176,8 @@ build and run of the reset test.
    * - ``divide_writes_tt``
      - pass, relock 18.1 us after N = 12 and 17.9 us after N = 16
    * - stuck detector
-     - pass, ``loss_of_lock`` 196 and 197 cycles into the fault, relock 6.1
-       and 6.6 us after it clears
+     - pass, ``loss_of_lock`` 196 and 197 cycles into the fault, relock 4.5
+       and 8.7 us after it clears
    * - slipping at 15, 25 and 30 %
      - pass, ``cal_fail`` from gear 0 at 28.9 us
    * - noisy starts
@@ -187,19 +194,45 @@ build and run of the reset test.
      - pass, no band step, worst phase 65 ps (tt), 74 ps (ss), 48 ps (ff)
    * - band step
      - pass, worst phase 676 ps (tt) and 334 ps (ss)
-   * - ``rail_bounce_tt``
-     - pass, lock in band 0 at code 188
-   * - ``rail_bounce_ss``
-     - MISS, see below
+   * - ``preset_relock``
+     - pass, lock lost at code 0 after 263 C (tt) and 169 C (ss) of rise,
+       relock 10.9 us (tt) and 7.3 us (ss) later in the next slower band
+   * - ``rail_bounce``
+     - pass, lock in band 0 at code 188 (tt) and 157 (ss)
 
-The miss at ss is finding DR2-1 as the second review worked it. The target
-sits at code 157 of band 0 and code 890 of band 1. Acquisition leaves band 0
-at code 384, and gear 0's pull-in carries I into the 48-code clearance, so
-the guard moves to band 1. There acquisition leaves code 640 and the pull-in
-reaches the top clearance, so the guard moves back to band 0. The third trip
-finds both moves used and sets ``cal_fail``, although either band holds the
-target. The guard still acts on the instantaneous I during pull-in, which
-the fix of DR2-1 replaces with I averaged over a settled window.
+At ss the ``rail_bounce`` target sits at code 157 of band 0 and code 890 of
+band 1. With the rail guard on settled windows the loop stays in band 0 and
+locks at code 157. In the Icarus testbench's case of a target midway
+between two bands the pull-in took I down to code 0 without a hop.
+
+Measured plants
+---------------
+
+We also ran ``bg_logic`` on the model bench's fitted plants of tt and ss
+(schematic netlists, commit e153a0b), which are not yet in
+``tests/cases/logic/``. The run gave ``failures = 0`` and ``cases = 36`` in
+0.6 CPU seconds. The cases that lie closest to the rails read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ``rail_bounce_ss``
+     - pass, target at code 120 of band 0 and code 923 of band 1, lock in
+       band 0 at code 120
+   * - ``overlap_code940_ss``, ``overlap_code88_ss``
+     - pass, lock in band 0 at code 131 and in band 1 at code 872
+   * - ``drift_ss``
+     - pass, one band step in lock, worst phase 210 ps
+   * - ``noisy_lock_ss``
+     - pass, 36 starts, worst 6.5 us
+   * - ``slipping_30pct_tt``
+     - pass, the override holds band 4 and ``cal_fail`` comes from gear 0
+       at 28.9 us
+   * - ``preset_relock``
+     - pass, lock lost at code 0 after 210 C (tt) and 75 C (ss) of rise,
+       relock 5.7 us (tt) and 9.7 us (ss) later
 
 Planted fault
 -------------
@@ -209,10 +242,8 @@ detector-sign flags when a window starts (finding R-13), so a window in which
 the detector reads one sign only can pass once both signs were seen before.
 Its [[fault]] entry rebuilds with ``make logic`` and must fail the row
 ``logic_bench``. Applied to a copy of this revision and run through
-``benches/logic.py``, it raised ``failures`` from 1 to 2:
-``one_sided_windows_tt`` reached gear 3 and lock. Note that sign-off counts
-a fault as caught only when the row passes on the clean copy, which waits
-for ``rail_bounce_ss``.
+``benches/logic.py``, it raised ``failures`` from 0 to 1:
+``one_sided_windows_tt`` reached gear 3 and lock.
 
 Three more slips were tried on copies and not kept as faults:
 
