@@ -138,8 +138,8 @@ Rail guard and band steps
 -------------------------
 
 Before lock the rail guard moves the band by one and restarts acquisition
-at code 512. A code pinned at the top rail means the ring is too slow, so the
-band goes down to a faster one, and at the bottom it goes up. The guard acts
+at code 512. I at the top means the ring is too slow, so the band goes down
+to a faster one, and at the bottom it goes up. The guard acts
 twice at most between band searches. A third request, or one with no band
 left, ends in ``cal_fail``.
 
@@ -184,7 +184,9 @@ about one edge, so gear 0 must absorb a residue of up to about 160 codes.
 With the band override, or after a start from preset codes, band search has
 not run and there is no measured step. Such a loop makes no band step in lock.
 It tracks on until I reaches a rail, declares loss of lock, and with
-auto-relock returns to acquisition, whose rail guard moves the band. A band
+auto-relock returns to acquisition. After a preset start the rail guard of
+acquisition then moves the band, while with the override the band stays
+and the relock ends in the timeout. A band
 step with no measured step would move the band alone and leave the ring about
 one band step off, which slipped 12.5 ns within 16 cycles in the model at tt.
 
