@@ -56,7 +56,7 @@ ring-noise:
 	python3 benches/ring_noise.py --corner $(CORNER) --out $(BUILD)/ring_noise/$(CORNER)
 
 # BENCH ARITHMETIC TESTS
-PYTHON_TESTS = ring-noise dco-pairs dac-steps bias-settle duty-search loop-start
+PYTHON_TESTS = ring-noise dco-pairs dac-steps bias-settle duty-search loop-start loop-compare
 .PHONY: $(PYTHON_TESTS:%=%-test)
 test: $(PYTHON_TESTS:%=%-test)
 $(PYTHON_TESTS:%=%-test): %-test:

@@ -10,6 +10,7 @@ from pll_bench import (REFERENCE_PERIOD, ROOT, STANDARD_CELLS, bench_environment
                        core_instance, RING_PUSH, fail, figures_in, header, line_sources, measure,
                        need, place_band, run_bench, run_ngspice, window_frequencies,
                        write_ring_core)
+import loop_compare
 
 COSIM = ROOT / "build" / "cosim" / "controller.vvp"
 RTL = ROOT / "rtl"
@@ -75,6 +76,12 @@ SETTLE_STEP_CYCLE = 6
 SETTLE_TRACKING_CYCLES = 150
 EDGE_SHARPNESS = 80              # tanh gain on sin(2 pi phase), about 80 ps edges
 
+# RESET
+# The bus starts with rst_n high and pulls it low at RESET_ASSERT. A reset held low from time 0
+# gives the co-simulated flops no falling edge, so the feedback Gray counter, which sees no fb
+# edge during reset, stays unknown and no gear window passes.
+RESET_ASSERT = 0.2e-9
+
 # TRANSISTOR RUN
 # Reset is released at once and the controller leaves reset in SYNC, so div_sync falls
 # on the fourth falling edge and the first decision is taken at the next rising edge.
@@ -100,6 +107,15 @@ PLACEMENT_MOVE_LIMIT = 50e-12
 # The curve deck has no XSPICE device and runs at the same bound, so the curve and the
 # transistor run read the period equally long (about 0.1 % at 64 points a ring period).
 TRANSISTOR_MAX_STEP = 1 / (TARGET_MHZ * 1e6) / 64
+
+# MODEL COMPARISON
+# The curve deck's step by TAIL_STEP codes gives the ring's delay from its lines. The window
+# after it starts once the quick tail has settled and ends before the next code step.
+DIVIDER_INPUT = "xcore.div_in"
+PRESCALED = "xcore.prescaled"
+LINE_RAMP = 50e-12               # line_sources ramps every line over 50 ps
+DELAY_WINDOW = (40e-9, 95e-9)
+MODEL_STEP_CYCLES = 40
 
 # WHOLE LOOP (make loop)
 WHOLE_GEAR_WINDOWS = [16, 8, 8, 8]
@@ -127,7 +143,8 @@ def bus_vectors(band, fine, windows, bias_wait):
                for gear, ((beta, alpha), window) in enumerate(zip(GAIN_SHIFTS, windows))]
     writes.append((CTRL, CTRL_ENABLE | CTRL_N20 | CTRL_START_GEAR0
                    | bias_wait << CTRL_BIAS_WAIT_SHIFT))
-    rows = [bus_row(0.0, 0, 0, 0, 0), bus_row(2.5 * REFERENCE_PERIOD, 1, 0, 0, 0)]
+    rows = [bus_row(0.0, 1, 0, 0, 0), bus_row(RESET_ASSERT, 0, 0, 0, 0),
+            bus_row(2.5 * REFERENCE_PERIOD, 1, 0, 0, 0)]
     cycle = FIRST_WRITE_CYCLE
     for address, data in writes:
         rows.append(bus_row((cycle + 0.5) * REFERENCE_PERIOD, 1, 1, address, data))
@@ -395,8 +412,8 @@ def run_tuning(environment, workdir, supply):
     figures, seconds = run_ngspice(tuning_deck(environment, workdir, "tune", supply, windows, stop),
                                    workdir)
     points = need(figures, "time_points")
-    band, estimate = place_band(read_table(workdir, "tune", schedule), TARGET_MHZ,
-                                tuple(TUNE_BANDS), SLOPE_BAND)
+    tuning_table = read_table(workdir, "tune", schedule)
+    band, estimate = place_band(tuning_table, TARGET_MHZ, tuple(TUNE_BANDS), SLOPE_BAND)
     spans = [tuple(float(field) for field in row.split()[:2]) for row in schedule]
     tune_means = dict(zip(plan, window_means(workdir / "tune_wave.txt", "v(%s)" % RING_SUPPLY,
                                              spans)))
@@ -437,8 +454,8 @@ def run_tuning(environment, workdir, supply):
     if slope <= 0:
         fail("the fine code does not raise the frequency near code %d in band %d" % (fine, band))
     return {"band": band, "fine": fine, "estimate": estimate, "fit": fit, "slope_mhz": slope,
-            "cpu_s": seconds, "time_points": points, "start_supply": start_supply,
-            "ring_supply": ring_supply}
+            "band_mhz": {node: tuning_table[(node, 512)] for node in TUNE_BANDS}, "cpu_s": seconds,
+            "time_points": points, "start_supply": start_supply, "ring_supply": ring_supply}
 
 
 # CONTROLLER IMAGE
@@ -655,7 +672,8 @@ wrdata settle.txt v(ref_clk) v(fb) v(lock) v(div_sync) code gear
 
 def reset_vectors(workdir, writes=()):
     """Bus rows that release reset at once and then make the given (time, address, data) writes."""
-    rows = [bus_row(0.0, 0, 0, 0, 0), bus_row(TRANSISTOR_RESET_RELEASE, 1, 0, 0, 0)]
+    rows = [bus_row(0.0, 1, 0, 0, 0), bus_row(RESET_ASSERT, 0, 0, 0, 0),
+            bus_row(TRANSISTOR_RESET_RELEASE, 1, 0, 0, 0)]
     for time, address, data in writes:
         rows.append(bus_row(time, 1, 1, address, data))
         rows.append(bus_row(time + REFERENCE_PERIOD, 1, 0, 0, 0))
@@ -759,7 +777,8 @@ def transistor_deck(environment, workdir, name, supply, link, stop, step_time, s
                      + ["band_step%d" % bit for bit in range(7)])
     saves = " ".join(["v(fine%d)" % bit for bit in range(10)]
                      + ["v(integral%d)" % bit for bit in range(12)]
-                     + ["v(window%d)" % bit for bit in range(6)])
+                     + ["v(window%d)" % bit for bit in range(6)]
+                     + ["v(%s)" % DIVIDER_INPUT, "v(%s)" % PRESCALED])
     start = ""
     if start_running:
         # d_cosim gives its outputs only after the first input event, so at the operating point
@@ -800,13 +819,14 @@ meas tran release when v(div_sync)=%g fall=1
 %s
 set wr_singlescale
 set wr_vecnames
-wrdata %s.txt v(ref_clk) v(fb) v(clk_out) v(early) v(lock) v(div_sync) code gear integral window
+wrdata %s.txt v(ref_clk) v(fb) v(clk_out) v(early) v(lock) v(div_sync) code gear integral window %s
 .endc
 .end
 """ % (header(environment), link, supply, reference_source(supply, stop, shifts),
        bus_source(), ports, supply, core_instance(), RING_PUSH if start_running else "", start,
        saves, stop, TRANSISTOR_MAX_STEP, supply / 2,
-       code_trace(supply), state_trace(supply), enable_check(start_running, supply), name))
+       code_trace(supply), state_trace(supply), enable_check(start_running, supply), name,
+       "v(%s) v(%s)" % (DIVIDER_INPUT, PRESCALED)))
     return deck
 
 
@@ -977,7 +997,138 @@ def run_transistor(environment, workdir, supply, tuned, placed):
     return {"figures": figures, "count": counted, "corrections": judged, "step": step,
             "first_edge_ps": float(first_line[2]), "state": state_at(wave, step_time),
             "final_judged": final_gear_judged(workdir / "transistor_corrections.csv"),
-            "cpu_s": seconds, "release": release, "stop": stop}
+            "cpu_s": seconds, "release": release, "stop": stop, "step_time": step_time}
+
+
+# MODEL COMPARISON
+def model_plant(environment, workdir, supply, tuned, transistor):
+    """Plant file of the loop model at the corner, from this run's tuning and transistor runs."""
+    fit = tuned["fit"]
+    wave = workdir / "transistor.txt"
+    release = transistor["release"]
+    half = supply / 2
+
+    # CODE DELAY
+    # The curve deck and the controller drive the lines through the same kit buffers, so the
+    # delay splits at the lines' midpoint: the controller's latency from the falling reference
+    # edge in the transistor run, and the ring's delay from the lines in the curve deck. Ring
+    # edges are read at clk_out, so the output copy's d2s delay is in the code delay, while the
+    # divider delay starts at the divider copy's output, and their sum holds.
+    ring_edges = loop_compare.crossings(wave_columns(workdir / "curve_wave.txt", ["v(clk_out)"]),
+                                        half)
+    ring_delay = loop_compare.step_delay(ring_edges, DRIFT_TIME + LINE_RAMP / 2,
+                                         DRIFT_TIME - DRIFT_START, DELAY_WINDOW)
+    changes = loop_compare.code_changes(wave_columns(wave, ["code"]))
+    reference = loop_compare.crossings(wave_columns(wave, ["v(ref_clk)"]), half)
+    latency, _ = loop_compare.code_latency(reference, changes, release, REFERENCE_PERIOD)
+
+    # DIVIDER AND FEEDBACK EDGE
+    feedback = list(wave_columns(wave, ["v(fb)"]))
+    rises = [time for time in loop_compare.crossings(feedback, half) if time > release]
+    falls = loop_compare.crossings(feedback, half, rising=False)
+    prescaled = loop_compare.crossings(wave_columns(wave, ["v(%s)" % PRESCALED]), half,
+                                       rising=False)
+    divider_input = loop_compare.crossings(wave_columns(wave, ["v(%s)" % DIVIDER_INPUT]), half)
+    divider, divider_spread = loop_compare.divider_delay(rises, prescaled, divider_input, release)
+    fb_edge = loop_compare.edge_time(loop_compare.crossings(feedback, 0.2 * supply),
+                                     loop_compare.crossings(feedback, 0.8 * supply))
+
+    # DETECTOR
+    decisions = loop_compare.read_decisions(workdir / "transistor_corrections.csv")
+    offset, gap = loop_compare.detector_offset(decisions)
+
+    # CURVE AND TAILS
+    # The slow tail keeps its own fraction of the settled step, and the quick tail, a few ns
+    # long, joins the part that arrives at once.
+    if fit["tail"] < 0:
+        fail("the fitted slow tail is negative (%.2f %%), which the plant cannot carry"
+             % (100 * fit["tail"]))
+    codes = sorted(set(fit["curve"]) | {0, 512, 1023})
+    fine_codes, ratios = loop_compare.fine_ratios({code: settled_curve(fit, code)
+                                                   for code in codes})
+    settled_step = 1 + fit["tail"] + fit["quick"]
+    bands = [tuned["scale"] * mhz for mhz in loop_compare.band_table(tuned["band_mhz"])]
+
+    corner = environment.get("SIGNOFF_CORNER")
+    if not corner:
+        fail("SIGNOFF_CORNER is not set")
+    values = {"corner": corner, "vdd_v": supply,
+              "temp_c": float(environment.get("SIGNOFF_TEMP", "27")), "band_mhz": bands,
+              "fine_codes": fine_codes, "fine_band0": ratios, "fine_band16": ratios,
+              "fine_band31": ratios, "supply_ppm_per_mv": 0.0, "temperature_ppm_per_c": 0.0,
+              "code_delay_ns": (latency + ring_delay) * 1e9,
+              "tail_fraction": fit["tail"] / settled_step, "tail_tau_ns": fit["tau"] * 1e9,
+              "divider_delay_ps": divider * 1e12,
+              "fb_duty": loop_compare.duty(rises, falls), "fb_edge_ps": fb_edge * 1e12,
+              "detector_offset_ps": offset, "detector_window_ps": 0.0, "detector_noise_ps": 0.0,
+              "ring_l1mhz_dbc": -300.0, "ring_noise_mhz": TARGET_MHZ, "ring_white_dbc": -300.0}
+    comments = [
+        "generated by benches/loop.py at corner %s in %s, from the tuning, placement and "
+        "transistor runs of that bench run" % (corner, workdir),
+        "band_mhz: bands %s at code 512 in the first tuning deck, 1/f quadratic in the band, "
+        "scaled to the whole core by the placement" % ", ".join(map(str, TUNE_BANDS)),
+        "fine curve: band %d near the lock code from the curve deck's fit, both tails settled, "
+        "extended along its end segments to codes 0 and 1023, and given for every band"
+        % tuned["band"],
+        "supply and temperature stay at the corner in the step, so no sensitivity is measured",
+        "code delay: controller latency %.3f ns (transistor run) and ring delay from the lines "
+        "%.3f ns (curve deck)" % (latency * 1e9, ring_delay * 1e9),
+        "divider delay: div_in rise to fb rise in the transistor run, spread %.1f ps"
+        % (divider_spread * 1e12),
+        "detector offset: middle of the %.1f ps gap between the transistor run's early and late "
+        "decisions" % gap,
+        "the transient has no device noise, so the detector's noise and metastability window "
+        "and the ring's noise are left out"]
+    plant = workdir / "plant.txt"
+    plant.write_text(loop_compare.plant_text(values, comments))
+    return plant, {"latency": latency, "ring_delay": ring_delay, "values": values,
+                   "divider_spread": divider_spread, "offset_gap": gap}
+
+
+def run_comparison(environment, workdir, supply, tuned, transistor):
+    """The model's replica of the transistor run, against the transistor run's step response."""
+    plant, fitted = model_plant(environment, workdir, supply, tuned, transistor)
+    arguments = ["--band", tuned["band"], "--code", tuned["fine"],
+                 "--start-error-ps", "%.3f" % transistor["first_edge_ps"],
+                 "--step-ps", "%.3f" % (PHASE_STEP * 1e12), "--cycles", MODEL_STEP_CYCLES]
+    figures, seconds = loop_compare.run_model(plant, arguments, workdir)
+    before = loop_compare.model_decisions_before((workdir / "model_step.txt").read_text())
+    if before != FINAL_DECISIONS:
+        fail("the model took %d decisions before its step, the transistor run %d"
+             % (before, FINAL_DECISIONS))
+    step = transistor["step"]
+    return {"plant": fitted, "figures": figures, "cpu_s": seconds,
+            "settle_error_pct": loop_compare.error_pct(figures["settle_ns"],
+                                                       need(step, "first_crossing_ns")),
+            "overshoot_error_pct": loop_compare.error_pct(figures["undershoot_ps"],
+                                                          need(step, "undershoot_ps"))}
+
+
+def report_comparison(compared, transistor):
+    values = compared["plant"]["values"]
+    model = compared["figures"]
+    print("plant_code_delay_ns = %.3f" % values["code_delay_ns"])
+    print("plant_controller_latency_ns = %.3f" % (compared["plant"]["latency"] * 1e9))
+    print("plant_ring_delay_ns = %.3f" % (compared["plant"]["ring_delay"] * 1e9))
+    print("plant_divider_delay_ps = %.1f" % values["divider_delay_ps"])
+    print("plant_divider_spread_ps = %.1f" % (compared["plant"]["divider_spread"] * 1e12))
+    print("plant_fb_duty = %.4f" % values["fb_duty"])
+    print("plant_fb_edge_ps = %.1f" % values["fb_edge_ps"])
+    print("plant_detector_offset_ps = %.1f" % values["detector_offset_ps"])
+    print("plant_offset_gap_ps = %.1f" % compared["plant"]["offset_gap"])
+    print("plant_tail_fraction = %.4f" % values["tail_fraction"])
+    print("plant_tail_tau_ns = %.0f" % values["tail_tau_ns"])
+    for name in ("fine_gain_ppm", "baseline_ps", "step_ps", "second_crossing_ns"):
+        print("model_%s = %g" % (name, need(model, name)))
+    print("model_step_integral = %.2f" % need(model, "state_integral_lsb"))
+    print("model_step_gear = %d" % need(model, "state_gear"))
+    print("model_step_window = %d" % need(model, "state_window_cycles"))
+    print("transistor_settle_ns = %g" % need(transistor["step"], "first_crossing_ns"))
+    print("model_settle_ns = %g" % model["settle_ns"])
+    print("model_undershoot_ps = %g" % model["undershoot_ps"])
+    print("settle_error_pct = %.2f" % compared["settle_error_pct"])
+    print("overshoot_error_pct = %.2f" % compared["overshoot_error_pct"])
+    print("model_cpu_s = %.2f" % compared["cpu_s"])
 
 
 def final_gear_judged(path):
@@ -1150,6 +1301,11 @@ def main():
     print("points_per_ring_period = %.1f"
           % (points_after(workdir / "transistor.txt", transistor["release"]) / ring_periods))
     total += transistor["cpu_s"]
+
+    # MODEL COMPARISON
+    compared = run_comparison(environment, workdir, supply, tuned, transistor)
+    report_comparison(compared, transistor)
+    total += compared["cpu_s"]
     print("cpu_s = %.1f" % total)
     if unjudged_gear0:
         print("loop: %d decisions in gear 0 were judged by no test, so transistor_cycles is "

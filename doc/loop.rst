@@ -141,6 +141,14 @@ updates. It restarts the divider 89 ns into the run, and 6 cycles later the
 reference moves 500 ps late. The run ends 150 cycles after the restart. If
 the fine code left the fitted table, ``locked_cycles`` is not given.
 
+In every deck with the controller the register bus starts with ``rst_n``
+high and pulls it low at 0.2 ns. Under d_cosim a reset that is low from
+time 0 gives the flops no falling edge. The flops clocked by the reference
+are then cleared at its first edge in reset, but the feedback Gray counter
+is clocked by ``fb`` alone, which has no edge in reset, so it stayed unknown
+and so did every feedback count. No gear window could pass, and the
+settling run stayed in gear 0.
+
 ``bg_measure lock`` reads the reference and feedback edges at the detector's
 inputs and the lock flag, and prints ``locked_cycles``, the final reference
 cycles with lock set and the phase error within 100 ps. The cycle of the lock
@@ -182,6 +190,69 @@ A decision in gear 0 that no test judged withholds ``transistor_cycles``,
 so its row fails. ``bg_measure step`` reads the response to the step: the
 baseline over the 5 cycles before it, the interpolated first and second
 zero crossings and the undershoot between them.
+
+Model comparison
+~~~~~~~~~~~~~~~~
+
+After the transistor run the bench fits the loop model (``build/bin/bg_model``,
+see the loop model note) to the corner from its own runs, writes the plant
+file ``plant.txt`` in its run folder and runs the model's ``step`` scenario,
+which replays the transistor run: the tuned band and lock code, a final-gear
+start with the first feedback edge placed where the transistor run's landed,
+six final-gear decisions, then GEAR_SELECT to gear 0 and the reference 500 ps
+late. The model's phase error is read by the same step reader as the
+transistor record. The rows compare the two:
+
+- ``settle_error_pct`` is the difference of the first zero crossings after
+  the step, in percent of the transistor run's,
+- ``overshoot_error_pct`` is the same for the undershoot, the largest error
+  of the opposite sign before the next crossing.
+
+A period-4 limit cycle in gear 0 can peak anywhere from about 100 to 180 ps,
+and a 2 % gain difference can pick another, so later crossings are not
+compared. The plant file takes each figure from this bench run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plant key
+     - Source
+   * - ``fine_band0``, ``fine_band16``, ``fine_band31``
+     - the curve deck's fit with both tails settled, over the codes it
+       walks, extended along its end segments to codes 0 and 1023. The
+       lock band's curve is given for all three keys, so the model's
+       interpolation between bands returns it.
+   * - ``tail_fraction``, ``tail_tau_ns``
+     - the fit's slow tail as a fraction of the settled step, with its time
+       constant. The quick tail joins the part that arrives at once.
+   * - ``code_delay_ns``
+     - the controller's latency from the falling reference edge to the
+       midpoint of its line ramps (transistor run, median over gear 0), plus
+       the ring's delay from the lines (curve deck, from the step by 160
+       codes).
+   * - ``divider_delay_ps``
+     - rising fb edge less the rising ``div_in`` edge that completed the
+       count, traced back through the last falling edge of the prescaled
+       clock (transistor run, median)
+   * - ``fb_duty``, ``fb_edge_ps``
+     - fb at the detector input in the transistor run
+   * - ``detector_offset_ps``
+     - middle of the gap between the largest phase error decided early and
+       the smallest decided late in the transistor run
+   * - ``band_mhz``
+     - bands 0, 16 and 31 at code 512 in the first tuning deck, with 1/f
+       quadratic in the band, scaled to the whole core by the placement
+
+The ring's delay is the time at which a step that arrived at once would give
+the same phase. It comes from straight lines through the ring edges over
+50 ns before the step and from 40 to 95 ns after it, which meet at that
+time. Ring edges are read at ``clk_out``, so the output copy's d2s delay is
+in the code delay and not in the divider delay, and their sum, which sets
+the loop delay, holds. The step holds supply and temperature, so the
+sensitivities are written as 0, and a transient has no device noise, so the
+detector's noise and window and the ring's noise are left out (the ring's
+levels are written as -300 dBc/Hz). The fit's drift from the operating point
+has no plant key and is left out.
 
 Results
 -------
