@@ -163,8 +163,10 @@ final-gear start. The bench ties ``bias_en`` and ``ring_en`` high through kit
 buffers of its own, because d_cosim gives its outputs only after its first
 input event, and requires the controller's own enables to stay high from
 10 ns on. The band and fine lines start at the preset, fall to the
-controller's idle outputs at the start and come back about 1.5 ns into the
-run.
+controller's idle outputs at the start and come back about 0.55 ns into the
+run, since the bus asserts the reset at 0.2 ns (1.5 ns before). The curve
+deck still holds its lines at band 0 and code 0 until 1.5 ns, which has not
+been changed to match.
 
 - The divider restarts 89 ns into the run and the reference is placed from
   the placement deck, so that the first feedback edge lands 85 ps after its
@@ -438,9 +440,136 @@ Notes on these figures:
   Every gear-0 decision was judged.
 - The step figures are times from the reference step and phase errors at
   the detector inputs, feedback minus reference. The baseline carries what
-  is left of the 85 ps start. They are the transistor side of rows
-  model_agreement and model_overshoot_agreement, which wait for the loop
-  model and stand in ``signoff/pending``.
+  is left of the 85 ps start. The model is compared with them in `Model
+  comparison on the present controller`_.
+
+Model comparison on the present controller
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim signoff/buttress_gear.toml loop`` at tt, ss and ff,
+one corner a run with the three in parallel, on commit fe2302d (the
+controller with band search and acquisition, the bus's reset edge, the
+present bias), schematic netlists. The model's side is the loop model on the
+plant file that each run wrote, and the transistor side is that run's
+transistor run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, lock code
+     - 4, 372
+     - 1, 251
+     - 10, 709
+   * - Settling run: ``locked_cycles``, lock flag (cycle)
+     - 69, 80
+     - 77, 72
+     - 85, 64
+   * - Transistor run: judged decisions, final gear judged, count errors,
+       wrong corrections
+     - 18, 6, 0, 0
+     - 18, 6, 0, 0
+     - 18, 6, 0, 0
+   * - Code delay: controller latency, ring delay (ns)
+     - 0.437, 1.415
+     - 0.479, 1.855
+     - 0.424, 1.175
+   * - Divider delay, its spread (ps)
+     - 347.6, 2.9
+     - 455.8, 1.0
+     - 278.0, 3.2
+   * - Detector flip point, gap of the decisions (ps)
+     - 35.8, 49.9
+     - 4.8, 70.0
+     - 23.6, 71.4
+   * - Slow tail of the settled step, time constant (ns)
+     - 3.73 %, 2000
+     - 0.13 %, 100
+     - 5.16 %, 2000
+   * - Model fine gain at the lock code (ppm a code)
+     - 110.1
+     - 105.5
+     - 108.1
+   * - Integral at the step, model and transistors (LSB)
+     - 373.50, 373.50
+     - 252.50, 252.50
+     - 710.50, 710.50
+   * - First feedback edge less its reference edge (ps)
+     - 83.0
+     - 88.4
+     - 84.1
+   * - Baseline, model and transistors (ps)
+     - 75.6, 72.0
+     - 80.9, 78.6
+     - 76.9, 71.1
+   * - First zero crossing, model and transistors (ns)
+     - 78.16, 79.67
+     - 78.96, 79.76
+     - 80.08, 81.28
+   * - ``settle_error_pct`` (row model_agreement)
+     - 1.90
+     - 1.00
+     - 1.48
+   * - Undershoot, model and transistors (ps)
+     - 211.9, 196.6
+     - 212.3, 209.1
+     - 177.2, 165.3
+   * - ``overshoot_error_pct`` (row model_overshoot_agreement)
+     - 7.75
+     - 1.52
+     - 7.19
+   * - Second zero crossing, model and transistors (ns)
+     - 152.9, 150.0
+     - 154.3, 153.5
+     - 148.5, 145.7
+
+Both rows are met at every corner. The model crosses zero 0.8 to 1.5 ns
+early and undershoots by 3 to 15 ps more than the transistors. Its gain
+follows the curve deck's settled curve, so the model's fine gain at the lock
+code reads 5 % above the curve's own at tt (110.1 against 104.7 ppm),
+mostly because of the slow and quick tails. The flip point moves by 30 ps
+between corners, but the decisions that bound it lie 50 to 70 ps apart, so
+it is known only to that width. Moved from one end of the gap to the other
+in the tt plant file (10.9 to 60.7 ps), it left the model's step figures
+unchanged, because no decision after the step sees an error within the gap.
+
+The CPU seconds of these runs, with the three corners and other engineers'
+simulations sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - Tuning run
+     - 492
+     - 433
+     - 596
+   * - Placement
+     - 174
+     - 152
+     - 192
+   * - Settling run
+     - 62
+     - 69
+     - 76
+   * - Transistor run
+     - 939
+     - 881
+     - 1073
+   * - Model
+     - 0.01
+     - 0.01
+     - 0.01
+   * - Whole bench
+     - 1665
+     - 1535
+     - 1935
 
 Swapped feedback inputs
 ~~~~~~~~~~~~~~~~~~~~~~~
