@@ -526,6 +526,10 @@ transistor run.
      - 154.3, 153.5
      - 148.5, 145.7
 
+After the controller came to clear its feedback counter from the
+synchronised reset (commit 620b15f), the tt run was made once more and gave
+the same figures (69 locked cycles, 1.90 and 7.75 %) in 1284 CPU-s.
+
 Both rows are met at every corner. The model crosses zero 0.8 to 1.5 ns
 early and undershoots by 3 to 15 ps more than the transistors. Its gain
 follows the curve deck's settled curve, so the model's fine gain at the lock
