@@ -141,6 +141,14 @@ updates. It restarts the divider 89 ns into the run, and 6 cycles later the
 reference moves 500 ps late. The run ends 150 cycles after the restart. If
 the fine code left the fitted table, ``locked_cycles`` is not given.
 
+In every deck with the controller the register bus starts with ``rst_n``
+high and pulls it low at 0.2 ns. Under d_cosim a reset that is low from
+time 0 gives the flops no falling edge. The flops clocked by the reference
+are then cleared at its first edge in reset, but the feedback Gray counter
+is clocked by ``fb`` alone, which has no edge in reset, so it stayed unknown
+and so did every feedback count. No gear window could pass, and the
+settling run stayed in gear 0.
+
 ``bg_measure lock`` reads the reference and feedback edges at the detector's
 inputs and the lock flag, and prints ``locked_cycles``, the final reference
 cycles with lock set and the phase error within 100 ps. The cycle of the lock
@@ -155,8 +163,10 @@ final-gear start. The bench ties ``bias_en`` and ``ring_en`` high through kit
 buffers of its own, because d_cosim gives its outputs only after its first
 input event, and requires the controller's own enables to stay high from
 10 ns on. The band and fine lines start at the preset, fall to the
-controller's idle outputs at the start and come back about 1.5 ns into the
-run.
+controller's idle outputs at the start and come back about 0.55 ns into the
+run, since the bus asserts the reset at 0.2 ns (1.5 ns before). The curve
+deck still holds its lines at band 0 and code 0 until 1.5 ns, which has not
+been changed to match.
 
 - The divider restarts 89 ns into the run and the reference is placed from
   the placement deck, so that the first feedback edge lands 85 ps after its
@@ -182,6 +192,69 @@ A decision in gear 0 that no test judged withholds ``transistor_cycles``,
 so its row fails. ``bg_measure step`` reads the response to the step: the
 baseline over the 5 cycles before it, the interpolated first and second
 zero crossings and the undershoot between them.
+
+Model comparison
+~~~~~~~~~~~~~~~~
+
+After the transistor run the bench fits the loop model (``build/bin/bg_model``,
+see the loop model note) to the corner from its own runs, writes the plant
+file ``plant.txt`` in its run folder and runs the model's ``step`` scenario,
+which replays the transistor run: the tuned band and lock code, a final-gear
+start with the first feedback edge placed where the transistor run's landed,
+six final-gear decisions, then GEAR_SELECT to gear 0 and the reference 500 ps
+late. The model's phase error is read by the same step reader as the
+transistor record. The rows compare the two:
+
+- ``settle_error_pct`` is the difference of the first zero crossings after
+  the step, in percent of the transistor run's,
+- ``overshoot_error_pct`` is the same for the undershoot, the largest error
+  of the opposite sign before the next crossing.
+
+A period-4 limit cycle in gear 0 can peak anywhere from about 100 to 180 ps,
+and a 2 % gain difference can pick another, so later crossings are not
+compared. The plant file takes each figure from this bench run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plant key
+     - Source
+   * - ``fine_band0``, ``fine_band16``, ``fine_band31``
+     - the curve deck's fit with both tails settled, over the codes it
+       walks, extended along its end segments to codes 0 and 1023. The
+       lock band's curve is given for all three keys, so the model's
+       interpolation between bands returns it.
+   * - ``tail_fraction``, ``tail_tau_ns``
+     - the fit's slow tail as a fraction of the settled step, with its time
+       constant. The quick tail joins the part that arrives at once.
+   * - ``code_delay_ns``
+     - the controller's latency from the falling reference edge to the
+       midpoint of its line ramps (transistor run, median over gear 0), plus
+       the ring's delay from the lines (curve deck, from the step by 160
+       codes).
+   * - ``divider_delay_ps``
+     - rising fb edge less the rising ``div_in`` edge that completed the
+       count, traced back through the last falling edge of the prescaled
+       clock (transistor run, median)
+   * - ``fb_duty``, ``fb_edge_ps``
+     - fb at the detector input in the transistor run
+   * - ``detector_offset_ps``
+     - middle of the gap between the largest phase error decided early and
+       the smallest decided late in the transistor run
+   * - ``band_mhz``
+     - bands 0, 16 and 31 at code 512 in the first tuning deck, with 1/f
+       quadratic in the band, scaled to the whole core by the placement
+
+The ring's delay is the time at which a step that arrived at once would give
+the same phase. It comes from straight lines through the ring edges over
+50 ns before the step and from 40 to 95 ns after it, which meet at that
+time. Ring edges are read at ``clk_out``, so the output copy's d2s delay is
+in the code delay and not in the divider delay, and their sum, which sets
+the loop delay, holds. The step holds supply and temperature, so the
+sensitivities are written as 0, and a transient has no device noise, so the
+detector's noise and window and the ring's noise are left out (the ring's
+levels are written as -300 dBc/Hz). The fit's drift from the operating point
+has no plant key and is left out.
 
 Results
 -------
@@ -367,9 +440,140 @@ Notes on these figures:
   Every gear-0 decision was judged.
 - The step figures are times from the reference step and phase errors at
   the detector inputs, feedback minus reference. The baseline carries what
-  is left of the 85 ps start. They are the transistor side of rows
-  model_agreement and model_overshoot_agreement, which wait for the loop
-  model and stand in ``signoff/pending``.
+  is left of the 85 ps start. The model is compared with them in `Model
+  comparison on the present controller`_.
+
+Model comparison on the present controller
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim signoff/buttress_gear.toml loop`` at tt, ss and ff,
+one corner a run with the three in parallel, on commit fe2302d (the
+controller with band search and acquisition, the bus's reset edge, the
+present bias), schematic netlists. The model's side is the loop model on the
+plant file that each run wrote, and the transistor side is that run's
+transistor run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, lock code
+     - 4, 372
+     - 1, 251
+     - 10, 709
+   * - Settling run: ``locked_cycles``, lock flag (cycle)
+     - 69, 80
+     - 77, 72
+     - 85, 64
+   * - Transistor run: judged decisions, final gear judged, count errors,
+       wrong corrections
+     - 18, 6, 0, 0
+     - 18, 6, 0, 0
+     - 18, 6, 0, 0
+   * - Code delay: controller latency, ring delay (ns)
+     - 0.437, 1.415
+     - 0.479, 1.855
+     - 0.424, 1.175
+   * - Divider delay, its spread (ps)
+     - 347.6, 2.9
+     - 455.8, 1.0
+     - 278.0, 3.2
+   * - Detector flip point, gap of the decisions (ps)
+     - 35.8, 49.9
+     - 4.8, 70.0
+     - 23.6, 71.4
+   * - Slow tail of the settled step, time constant (ns)
+     - 3.73 %, 2000
+     - 0.13 %, 100
+     - 5.16 %, 2000
+   * - Model fine gain at the lock code (ppm a code)
+     - 110.1
+     - 105.5
+     - 108.1
+   * - Integral at the step, model and transistors (LSB)
+     - 373.50, 373.50
+     - 252.50, 252.50
+     - 710.50, 710.50
+   * - First feedback edge less its reference edge (ps)
+     - 83.0
+     - 88.4
+     - 84.1
+   * - Baseline, model and transistors (ps)
+     - 75.6, 72.0
+     - 80.9, 78.6
+     - 76.9, 71.1
+   * - First zero crossing, model and transistors (ns)
+     - 78.16, 79.67
+     - 78.96, 79.76
+     - 80.08, 81.28
+   * - ``settle_error_pct`` (row model_agreement)
+     - 1.90
+     - 1.00
+     - 1.48
+   * - Undershoot, model and transistors (ps)
+     - 211.9, 196.6
+     - 212.3, 209.1
+     - 177.2, 165.3
+   * - ``overshoot_error_pct`` (row model_overshoot_agreement)
+     - 7.75
+     - 1.52
+     - 7.19
+   * - Second zero crossing, model and transistors (ns)
+     - 152.9, 150.0
+     - 154.3, 153.5
+     - 148.5, 145.7
+
+After the controller came to clear its feedback counter from the
+synchronised reset (commit 620b15f), the tt run was made once more and gave
+the same figures (69 locked cycles, 1.90 and 7.75 %) in 1284 CPU-s.
+
+Both rows are met at every corner. The model crosses zero 0.8 to 1.5 ns
+early and undershoots by 3 to 15 ps more than the transistors. Its gain
+follows the curve deck's settled curve, so the model's fine gain at the lock
+code reads 5 % above the curve's own at tt (110.1 against 104.7 ppm),
+mostly because of the slow and quick tails. The flip point moves by 30 ps
+between corners, but the decisions that bound it lie 50 to 70 ps apart, so
+it is known only to that width. Moved from one end of the gap to the other
+in the tt plant file (10.9 to 60.7 ps), it left the model's step figures
+unchanged, because no decision after the step sees an error within the gap.
+
+The CPU seconds of these runs, with the three corners and other engineers'
+simulations sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - Tuning run
+     - 492
+     - 433
+     - 596
+   * - Placement
+     - 174
+     - 152
+     - 192
+   * - Settling run
+     - 62
+     - 69
+     - 76
+   * - Transistor run
+     - 939
+     - 881
+     - 1073
+   * - Model
+     - 0.01
+     - 0.01
+     - 0.01
+   * - Whole bench
+     - 1665
+     - 1535
+     - 1935
 
 Swapped feedback inputs
 ~~~~~~~~~~~~~~~~~~~~~~~
