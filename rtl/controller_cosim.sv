@@ -12,12 +12,16 @@ module controller_cosim #(
     parameter logic [15:0] GEAR0_RESET    = 16'h43F6,
     parameter logic [15:0] GEAR1_RESET    = 16'h43E4,
     parameter logic [15:0] GEAR2_RESET    = 16'h43D2,
-    parameter logic [15:0] GEAR3_RESET    = 16'h47C0,
+    parameter logic [15:0] GEAR3_RESET    = 16'hF7C0,
+    parameter logic [15:0] ACQ_RESET      = 16'hFDF7,
+    parameter logic [15:0] TIMEOUT_RESET  = 16'd1024,
+    parameter logic [15:0] GUARD_RESET    = 16'hA030,
     parameter bit          START_AT_RESET = 1'b0    // start from preset voltages
 ) (
     input  logic        rst_n,
     input  logic        ref_clk,
     input  logic        early,
+    input  logic        fb,
     input  logic        reg_write,
     input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -36,7 +40,9 @@ module controller_cosim #(
     output logic [9:0]  fine,
     output logic [15:0] reg_rdata,
     output logic [11:0] integral,
-    output logic [5:0]  window_cycles
+    output logic [5:0]  window_cycles,
+    output logic [3:0]  state,
+    output logic [6:0]  band_step
 );
 
     controller #(
@@ -47,6 +53,9 @@ module controller_cosim #(
         .GEAR1_RESET    (GEAR1_RESET),
         .GEAR2_RESET    (GEAR2_RESET),
         .GEAR3_RESET    (GEAR3_RESET),
+        .ACQ_RESET      (ACQ_RESET),
+        .TIMEOUT_RESET  (TIMEOUT_RESET),
+        .GUARD_RESET    (GUARD_RESET),
         .START_AT_RESET (START_AT_RESET)
     ) controller (.*);
 
