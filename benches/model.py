@@ -648,13 +648,19 @@ def model_figures(text):
     return found
 
 
-# Figures of each scenario that the rows and the report read, printed under their own names.
+# Figures of each scenario that the rows and the report read, as (figure, printed name).
 ROW_FIGURES = {
-    "lock": ("lock_us", "lock_us_median", "lock_cases"),
-    "noise": ("jitter_ps", "spur_dbc", "detector_sigma_ps", "final_bw_mhz"),
-    "gains": ("acq_gain", "gear_ratio_min", "loop_delay_cycles"),
-    "bandstep": ("band_step_phase_ps", "band_step_frequency_ppm"),
-    "drift": ("lock_drops", "band_steps"),
+    "lock": (("lock_us", "lock_us"), ("lock_us_median", "lock_us_median"),
+             ("lock_cases", "lock_cases"), ("lock_failures", "lock_failures")),
+    "noise": (("jitter_ps", "jitter_ps"), ("spur_dbc", "spur_dbc"),
+              ("detector_sigma_ps", "detector_sigma_ps"), ("final_bw_mhz", "final_bw_mhz")),
+    "gains": (("acq_gain", "acq_gain"), ("gear_ratio_min", "gear_ratio_min"),
+              ("loop_delay_cycles", "loop_delay_cycles")),
+    "bandstep": (("band_step_phase_ps", "band_step_phase_ps"),
+                 ("band_step_frequency_ppm", "band_step_frequency_ppm"),
+                 ("lock_dropped", "band_step_lock_dropped")),
+    "drift": (("lock_drops", "drift_lock_drops"), ("band_steps", "drift_band_steps"),
+              ("worst_phase_ps", "drift_worst_phase_ps")),
 }
 
 
@@ -732,11 +738,11 @@ def main():
             failed.append(str(error))
             continue
         model_seconds += seconds
-        for name in ROW_FIGURES[scenario]:
+        for name, printed in ROW_FIGURES[scenario]:
             if name not in figures:
                 failed.append("bg_model %s printed no %s" % (scenario, name))
             else:
-                report(name, figures[name])
+                report(printed, figures[name])
         if "cpu_us_per_cycle" in figures:
             report("%s_cpu_us_per_cycle" % scenario, figures["cpu_us_per_cycle"])
             cycle_cost.append(figures["cpu_us_per_cycle"])

@@ -219,6 +219,20 @@ check(fails(lambda: model.model_figures("lock_us = fast\n")), "a figure that is 
 check(fails(lambda: model.model_figures("lock_us = nan\n")), "a figure that is nan fails")
 check(fails(lambda: model.model_figures("lock us = 3\n")), "a garbled figure line fails")
 
+# MODEL RUN
+with tempfile.TemporaryDirectory() as folder:
+    plant = Path(folder) / "plant.txt"
+    plant.write_text("corner = tt\n")
+    stand_in = Path(folder) / "bg_model"
+    model.MODEL = stand_in
+    check(fails(lambda: model.run_model(plant, "lock")), "a missing bg_model fails")
+    stand_in.write_text("#!/bin/sh\necho \"# $2 of $1\"\necho lock_us = 6.5\n")
+    stand_in.chmod(0o755)
+    figures, _ = model.run_model(plant, "lock")
+    check(figures == {"lock_us": 6.5}, "model run figures")
+    stand_in.write_text("#!/bin/sh\necho lock_us = 6.5\necho bad plant >&2\nexit 1\n")
+    check(fails(lambda: model.run_model(plant, "lock")), "a model run that exits non-zero fails")
+
 # DETECTOR DECK
 with tempfile.TemporaryDirectory() as folder:
     run = model.Run({"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": "/corner/cells.spice"},
