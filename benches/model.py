@@ -63,7 +63,7 @@ DIVIDER_STEP = 25e-12
 CAPACITANCE_HZ = 1e9
 REFERENCE_NODES = ("xcore.xref_buffer.first", "xcore.xref_buffer.second",
                    "xcore.xref_buffer.third", "ref_clk")
-FEEDBACK_NODES = ("xcore.xcounter.state", "xcore.xcounter.state_n", "xcore.fb", "xcore.fbb")
+FEEDBACK_NODES = ("xcore.xcounter.state", "xcore.xcounter.state_n", "fb", "xcore.fbb")
 
 
 class Run:
@@ -381,8 +381,8 @@ def divider_timing(columns, supply, release):
     half = supply / 2
     div_in = crossings(times, columns["v(xcore.div_in)"], half, True)
     prescaled = crossings(times, columns["v(xcore.prescaled)"], half, False)
-    fb_rises = [time for time in crossings(times, columns["v(xcore.fb)"], half, True) if time > release]
-    fb_falls = [time for time in crossings(times, columns["v(xcore.fb)"], half, False) if time > release]
+    fb_rises = [time for time in crossings(times, columns["v(fb)"], half, True) if time > release]
+    fb_falls = [time for time in crossings(times, columns["v(fb)"], half, False) if time > release]
     if len(fb_rises) < 2 or not fb_falls:
         bench.fail("fb rose %d times and fell %d times after the release"
                    % (len(fb_rises), len(fb_falls)))
@@ -391,7 +391,7 @@ def divider_timing(columns, supply, release):
     if len(fall) != 1:
         bench.fail("fb fell %d times between its first two rises" % len(fall))
     duty = (fall[0] - fb_rises[0]) / (fb_rises[1] - fb_rises[0])
-    edge = max(rise_time(times, columns["v(xcore.fb)"], supply, rise) for rise in fb_rises)
+    edge = max(rise_time(times, columns["v(fb)"], supply, rise) for rise in fb_rises)
     return {"divider_delay_ps": 1e12 * sum(delays) / len(delays),
             "divider_delay_spread_ps": 1e12 * (max(delays) - min(delays)),
             "fb_duty": duty, "fb_edge_ps": edge * 1e12,
@@ -465,6 +465,8 @@ vdd vdd 0 %g
 %s
 %s
 %s
+.include %s
+xinputs vdd 0 ref_clk early fb ref_clk_cell early_cell fb_cell controller_inputs
 
 .control
 set num_threads=1
@@ -478,7 +480,8 @@ destroy all
 .endc
 .end
 """ % (bench.header(run.environment), run.supply, loop.reference_source(run.supply, DIVIDER_STOP, []),
-       lines, bench.core_instance(), "\n".join(probes), bench.SETTLED_START, saves, DIVIDER_STEP,
+       lines, bench.core_instance(), "\n".join(probes), bench.SETTLED_START,
+       bench.ROOT / "benches" / "controller_link.spice", saves, DIVIDER_STEP,
        DIVIDER_STOP, DIVIDER_STEP, saves, "\n".join(capacitance)))
     return deck, nodes
 
@@ -517,7 +520,7 @@ def path_noise(sigma):
         if node not in sigma:
             bench.fail("no timing noise for %s" % node)
     reference = math.sqrt(sum(sigma[node] ** 2 for node in REFERENCE_NODES))
-    inputs = math.sqrt(sigma["xcore.fb"] ** 2 + sigma["xcore.fbb"] ** 2) / 2
+    inputs = math.sqrt(sigma["fb"] ** 2 + sigma["xcore.fbb"] ** 2) / 2
     states = math.sqrt(sum(sigma[node] ** 2 for node in FEEDBACK_NODES[:2]))
     feedback = math.sqrt(inputs ** 2 + states ** 2)
     return {"detector_noise_ps": 1e12 * math.sqrt(reference ** 2 + feedback ** 2),
@@ -525,29 +528,48 @@ def path_noise(sigma):
 
 
 # DETECTOR
-def detector_deck(run):
+# The bisection's points are fixed relative to the bracket, so where the flip falls between
+# them can leave too few runs 2 to 32 ps away to fit the window. The bracket is then shifted
+# and the deck run again.
+BRACKETS = ((30, 45), (25, 50), (35, 40))
+
+
+def detector_deck(run, bracket=BRACKETS[0], name="detector"):
     """The detector bench's deck on the corner's models and netlists.
 
     The deck's own model and block lines are dropped, as signoff drops them, and the corner's
     are included in their place. Its .param vdd comes after the header's, which wins.
     """
-    text = (bench.ROOT / "benches" / "detector.sp").read_text().splitlines()
+    text = (bench.ROOT / "benches" / "detector.sp").read_text()
+    for edge, (old, new) in zip(("low", "high"), (("(advance - 30)", "(advance - %d)" % bracket[0]),
+                                                  ("(advance + 45)", "(advance + %d)" % bracket[1]))):
+        if text.count(old) != 1:
+            bench.fail("detector.sp holds no single %s bracket end %s" % (edge, old))
+        text = text.replace(old, new)
+    text = text.splitlines()
     kept = [line for line in text[1:] if not re.match(r"\s*\.(lib|include)\b", line, re.IGNORECASE)]
     if len(kept) > len(text) - 3:
         bench.fail("detector.sp holds no model and block lines to replace")
     lines = [text[0], ".include %s" % run.environment["SIGNOFF_HEADER"],
              ".include %s" % run.environment["SIGNOFF_NETLIST"], ".include %s" % bench.STANDARD_CELLS]
-    deck = run.workdir / "detector.sp"
+    deck = run.workdir / (name + ".sp")
     deck.write_text("\n".join(lines + kept) + "\n")
     return deck
 
 
 def measure_detector(run):
-    figures, seconds = bench.run_ngspice(detector_deck(run), run.workdir)
-    run.add("detector", seconds)
-    return {"detector_offset_ps": bench.need(figures, "offset_ps"),
-            "detector_window_ps": bench.need(figures, "meta_window_ps"),
-            "detector_tau_ps": bench.need(figures, "tau_ps")}
+    for index, bracket in enumerate(BRACKETS):
+        figures, seconds = bench.run_ngspice(detector_deck(run, bracket, "detector%d" % index),
+                                             run.workdir)
+        run.add("detector", seconds)
+        if index == 0:
+            offset = bench.need(figures, "offset_ps")
+        if "meta_window_ps" in figures:
+            return {"detector_offset_ps": offset,
+                    "detector_window_ps": bench.need(figures, "meta_window_ps"),
+                    "detector_tau_ps": bench.need(figures, "tau_ps"), "detector_runs": index + 1}
+    bench.fail("the detector deck fitted no metastability window with any of %d brackets"
+               % len(BRACKETS))
 
 
 # RING NOISE
@@ -718,6 +740,7 @@ def main():
                 "feedback_noise_ps"):
         report(key, divider[key])
     report("detector_tau_ps", detector["detector_tau_ps"])
+    report("detector_decks", detector["detector_runs"])
     report("ring_node_white_dbc", ring["ring_node_white_dbc"])
     report("ring_current_floor_dbc", ring["ring_current_floor_dbc"])
     report("shifted_temperature_mhz", sensitivity["shifted_temperature_mhz"])

@@ -145,13 +145,13 @@ fb_offset = 3.0e-9 + 0.35e-9          # fb rises 350 ps after the div_in edge at
 columns = {"time": times,
            "v(xcore.div_in)": square(times, ring_period, 0.5e-9 - 20e-12),
            "v(xcore.prescaled)": square(times, 2 * ring_period, 0.5e-9 + 100e-12 - 20e-12 - ring_period),
-           "v(xcore.fb)": square(times, fb_period, fb_offset - 50e-12, 0.48, edge=100e-12)}
+           "v(fb)": square(times, fb_period, fb_offset - 50e-12, 0.48, edge=100e-12)}
 timing = model.divider_timing(columns, 1.8, release)
 check(abs(timing["divider_delay_ps"] - 350.0) < 2.0, "divider delay (%.1f ps)" % timing["divider_delay_ps"])
 check(abs(timing["fb_duty"] - 0.48) < 0.002, "fb duty (%.4f)" % timing["fb_duty"])
 check(abs(timing["fb_edge_ps"] - 60.0) < 2.0, "fb 20-80 %% edge of a 100 ps ramp (%.1f ps)" % timing["fb_edge_ps"])
 late = dict(columns)
-late["v(xcore.fb)"] = [0.0] * len(times)
+late["v(fb)"] = [0.0] * len(times)
 check(fails(lambda: model.divider_timing(late, 1.8, release)), "an fb that never rises fails")
 
 # The slower of two edges is kept, in either order.
@@ -177,7 +177,7 @@ path = model.path_noise(nodes)
 check(abs(path["reference_noise_ps"] - 0.2) < 1e-9, "reference chain adds four nodes (%.4f ps)" % path["reference_noise_ps"])
 check(abs(path["feedback_noise_ps"] - math.sqrt(0.02 + 0.005)) < 1e-9,
       "fb and fbb add as a difference (%.4f ps)" % path["feedback_noise_ps"])
-del nodes["xcore.fbb"]
+del nodes["fb"]
 check(fails(lambda: model.path_noise(nodes)), "a node without noise fails")
 
 
@@ -242,5 +242,8 @@ with tempfile.TemporaryDirectory() as folder:
           "detector deck includes the corner")
     check(not any(line.startswith(".lib") or "../analog" in line for line in deck),
           "detector deck keeps none of its own model or block lines")
+    shifted = model.detector_deck(run, (25, 50), "shifted").read_text()
+    check("(advance - 25)" in shifted and "(advance + 50)" in shifted and "(advance - 30)" not in shifted,
+          "detector deck with a shifted bracket")
 
 finish()
