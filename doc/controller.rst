@@ -167,6 +167,11 @@ settled window either passes on its other tests or makes a hop.
 The clearance is the GUARD field, 48 codes by default. It must be set to at
 most half the measured overlap of two adjacent bands in fine codes, or a
 target can lie inside the clearance of both bands and never settle.
+The default holds at every corner. In the CI run of 705f38e the least
+overlap was 30.8 % of a step at ss, where the fine range is 1.29 steps, so a
+step spans about 790 codes and the overlap about 240. Half of it is about 120
+codes, against the 49 codes of the clearance and the final gear's beta. At
+tt and ff half the overlap is about 195 and 240 codes.
 
 The band override holds the band. With it set the guard makes no hop and no
 band step, so a loop that cannot reach the target in BAND ends in its

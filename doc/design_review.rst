@@ -41,7 +41,7 @@ First review
        is sized.
      - DCO bench rows band_low, band_high, band_overlap, fine_lsb and
        fine_range at tt, ss and ff
-     - runs in CI (fine_lsb missed at ff, see signoff/pending)
+     - runs in CI, met (fine_lsb 111.0 to 123.1 ppm, CI run of f4534dd)
    * - DR-2
      - In lock the detector sigma is c/(1.6 LSB), so the final-gear bandwidth
        is 0.2 LSB^2/c and grows as the ring gets quieter. With a 98 ppm LSB, a
@@ -54,7 +54,9 @@ First review
        cannot be met.
      - Model rows final_bandwidth and jitter at tt, ss and ff, with a plot of
        phase noise by source
-     - planned
+     - runs in CI, met (model bench: final_bw_mhz 1.16 to 1.79, jitter 7.7 to
+       10.2 ps, CI run of f4534dd); the phase-noise plot by source is
+       planned with the datasheet
    * - DR-3
      - With the target 4.5 % below the code-512 frequency of a band,
        acquisition ends at code 128 or 256 because the quiet window passes
@@ -71,7 +73,9 @@ First review
        timeout that ends in cal_fail.
      - Logic bench cases with the target 4.5 % below a band centre, 10 LSB
        above code 1023, and out of reach (ending in cal_fail)
-     - planned
+     - runs in CI, met (logic bench cases at 4.5 % below a band centre, 10 LSB
+       above code 1023 and an unreachable target ending in cal_fail, CI
+       run of f4534dd)
    * - DR-4
      - Gear 0 at beta 64 and alpha 32 (ratio 2) has a period-8 limit cycle
        whose I ripple is exactly 4 alpha. The exit test then never passes in
@@ -85,7 +89,9 @@ First review
        DR2-6).
      - Model sweep of gear 0 from starting phases across the detector range,
        and the loop bench row model_agreement
-     - planned
+     - runs in CI (the model's lock scenario from 8 initial phases and 4 seeds at
+       N = 12, 16, 20 and both signs, 192 cases a corner, none failing;
+       row model_agreement 1.00 to 1.90 %, CI run of f4534dd)
    * - DR-5
      - Acquisition counts edges only, so tracking can start anywhere within
        12.5 ns of phase. Gear 0 then needs a median of about 120 cycles, and
@@ -95,7 +101,8 @@ First review
        so tracking starts within about 3 ns of zero phase. Lock is budgeted
        at the worst initial phase, about 210 cycles (5.2 us).
      - Model row lock_time at the worst initial phase over seeds
-     - planned
+     - runs in CI, met (lock_us 5.85, 7.05 and 6.65 us at tt, ss, ff, worst of
+       192 cases, model bench, CI run of f4534dd)
    * - DR-6
      - The Gray count of feedback edges was synchronised on the rising
        reference edge, which in lock lies within a few ps of the feedback
@@ -106,7 +113,8 @@ First review
        difference of 2, or a difference of 1 held for 2 cycles.
      - Logic bench case with the feedback edge within 5 ps of the reference
        edge for 10,000 cycles, which must raise no loss_of_lock
-     - planned
+     - runs in CI, met (logic bench case, feedback edge within 5 ps of the
+       reference edge for 10,000 cycles, no loss of lock)
    * - DR-7
      - A write of N from 20 to 12 in lock sends acquisition into a pinned
        code. The band moves one step twice, but 480 MHz is 11 bands away, so
@@ -116,7 +124,8 @@ First review
        search. The divider takes the new N/2 at its terminal count.
      - Logic bench case writing N from 20 to 12 and then to 16 while running,
        relocking after each write
-     - planned
+     - runs in CI, met (logic bench case, N written 20 to 12 to 16, relocking
+       each time)
    * - DR-8
      - The transistor loop had no fine-code preset and no start state, so it
        could not begin in gear 0 and needed 230 to 550 cycles from reset.
@@ -195,7 +204,10 @@ simulation. The fixes below are changes to the plan and its benches.
        settled window, with the final gear's beta as its margin.
      - Logic bench case with the target midway between the two most widely
        spaced bands
-     - planned
+     - fixed in the RTL (the guard acts on the window mean of I at the end of a
+       settled window, and acquisition hops only when a slip pushes a code
+       at a rail further out); logic bench cases rail_bounce_tt and
+       rail_bounce_ss lock, runs in CI
    * - DR2-2
      - On a slow part the target can sit 3.9 % from code 512 with a fine
        range of about +/-5 %, so only 1.1 % is left on one side. A supply
@@ -210,7 +222,9 @@ simulation. The fixes below are changes to the plan and its benches.
        with a matching fine-code correction is added.
      - Model case that drifts supply and temperature after lock, fitted to
        the DCO drift at fixed codes
-     - planned
+     - runs in CI (model bench drift scenario, -40 to 125 C and 1.89 to 1.71 V
+       over 200 us after lock: no lock drop at tt, ss, ff, one in-lock
+       band step at ss and ff; logic bench drift cases)
    * - DR2-3
      - The detector samples the level of fb at the reference edge, so its
        12.5 ns range needs fb high for half the reference period. A ripple
@@ -222,7 +236,8 @@ simulation. The fixes below are changes to the plan and its benches.
        for N/2 = 6, 8 and 10, and the duty is measured on transistors. The
        detector of the model samples the actual fb level.
      - Divider bench duty of fb for N/2 = 6, 8 and 10 at tt, ss and ff
-     - runs in CI (divider), planned (model)
+     - runs in CI (divider duty; the model's detector samples the fitted fb
+       waveform with its duty and edge)
    * - DR2-4
      - The four pseudo-differential stages and the crossing form one loop of
        eight inverters, which has a stable DC state. Only the cross-coupled
@@ -259,7 +274,9 @@ simulation. The fixes below are changes to the plan and its benches.
        into a band slightly wider than the limit cycle of the model, and the
        peak overshoot must agree within 20 % as well.
      - Loop bench row model_agreement, with the peak overshoot compared
-     - planned
+     - runs in CI, met under the rule of P-3 (first zero crossing and the
+       undershoot before the next crossing): model_agreement 1.00 to 1.90
+       %, model_overshoot_agreement 1.52 to 7.75 % (CI run of f4534dd)
 
 Review of the first measured blocks
 -----------------------------------
@@ -291,7 +308,8 @@ temperature crossings (plain ngspice, schematic with wire loads).
        125 C).
      - Rows band_high_cold and band_low_hot (dco bench), with the margins as
        own rows of the dco_drift bench
-     - runs in CI; band_high_cold, band_low_hot and the 440 MHz margin met, the 900 MHz margin not met after three attempts (854.4 MHz, see signoff/pending)
+     - runs in CI, met (band_high_cold and its 900 MHz margin 903.2 MHz at ss,
+       band_low_hot and its 440 MHz margin 437.6 MHz at ff, CI run of f4534dd)
    * - R-2
      - At +0.24 % a degree a part locked cold leaves the fine range after
        about 12 C of warming, and lock is lost with supply and temperature
@@ -299,7 +317,10 @@ temperature crossings (plain ngspice, schematic with wire loads).
      - blocker
      - Temperature compensation (R-1) and an in-lock band step.
      - Model drift case holding lock, logic bench case of the band step
-     - planned
+     - runs in CI (model bench: drift held without a lock drop, in-lock band step
+       of 178 to 1070 ps and 0.80 to 1.72 % of frequency at tt, ss, ff;
+       logic bench band-step, drift and preset-relock cases, CI run of
+       f4534dd)
    * - R-3
      - The gear and lock rule had no frequency check. With N = 16 and a band
        set for 800 MHz the detector reads early, early, late, late, and gear
@@ -308,7 +329,8 @@ temperature crossings (plain ngspice, schematic with wire loads).
      - A Gray counter of feedback edges, and a window passes only if its
        count equals its length.
      - Logic bench cases at 15 to 30 % offset ending in a timeout
-     - planned
+     - runs in CI, met (logic bench cases at 15, 25 and 30 % offset end in no
+       lock and cal_fail from the gear-0 timeout)
    * - R-4
      - Lock never dropped: with the detector stuck early for 300 cycles lock
        stayed set, and N written while locked changed the divider with no
@@ -317,7 +339,9 @@ temperature crossings (plain ngspice, schematic with wire loads).
      - Loss of lock on a slip or a rail with no band left. A write to N, BAND
        or the override restarts band search.
      - Logic bench cases of a stuck detector and of N written in lock
-     - planned
+     - runs in CI, met (logic bench cases: a stuck detector after lock raises
+       loss of lock and relocks; N written while locked restarts band
+       search)
    * - R-5
      - The final gear's exit test failed with 2 to 5 ps of detector noise or
        a ring walk of 1 ps a cycle.
@@ -325,7 +349,9 @@ temperature crossings (plain ngspice, schematic with wire loads).
      - The final gear's threshold is set from the fitted noise of the
        corner.
      - Model row lock_time with seeded noise, logic bench noisy cases
-     - planned
+     - runs in CI, met (final-gear threshold reset to 15 alpha; every noisy start
+       locks in the model bench's lock scenario and in the logic bench's
+       36 starts a corner)
    * - R-6
      - Gear 0's rail clearance of 96 codes at each end, against an overlap
        as small as 170 codes, left targets inside the clearance of both
@@ -334,7 +360,9 @@ temperature crossings (plain ngspice, schematic with wire loads).
      - The clearance is at most half the measured overlap. Every state has
        a timeout.
      - Logic bench case with the target in the overlap of two bands
-     - planned
+     - runs in CI, met (logic bench overlap cases at codes 940 and 88; clearance
+       plus final beta 49 codes against about 120, half the least overlap
+       at ss, doc/controller.rst)
    * - R-7
      - The unit PMOS at W/L = 1 ran near VSG = 1.5 V, so pbias sat 0.16 to
        0.25 V above ground, the pbias sink and the DAC reference went into
@@ -362,7 +390,10 @@ temperature crossings (plain ngspice, schematic with wire loads).
        make target.
      - Rows transistor_cycles, transistor_count, transistor_correction,
        lock_transistors_tt, lock_transistors, model_overshoot_agreement
-     - runs in CI (model_overshoot_agreement planned with the model)
+     - runs in CI, met at tt, ss, ff (CI run of f4534dd): locked_cycles 69, 77,
+       85; transistor_cycles 18; count errors and wrong corrections 0;
+       model_agreement 1.90, 1.00, 1.48 %; model_overshoot_agreement 7.75,
+       1.52, 7.19 %
    * - R-10
      - The DAC lines were decoded after the fine-code flop, so at 511 to 512
        the DAC could see 480 or 543 for a moment.
@@ -370,13 +401,16 @@ temperature crossings (plain ngspice, schematic with wire loads).
      - Lines decoded from the next code and registered together.
      - Controller bench check that every line changes at the falling edge,
        all together
-     - planned
+     - runs in CI (controller testbench and logic bench case: the DAC lines are
+       registered from the next code and change only at the falling edge,
+       all together)
    * - R-11
      - Shortening a window while it counts missed the equality and wrapped.
      - minor
      - Greater-or-equal compare.
      - Controller bench case writing a shorter window mid-count
-     - planned (the bias wait already compares greater-or-equal)
+     - runs in CI (controller testbench and logic bench case: a shortened window
+       ends at once)
    * - R-12
      - The duty bench clamped its fine code and did not judge the frequency
        it ran at.
@@ -392,7 +426,8 @@ temperature crossings (plain ngspice, schematic with wire loads).
      - Phase wraps modulo the reference period, seeded noise and a case for
        each rule.
      - Logic bench with one planted logic fault
-     - planned
+     - runs in CI (logic bench with phase that wraps and seeded noise, 41 cases,
+       0 failures; the planted fault window_signs_kept is caught)
    * - R-14
      - The ring's phase noise at 1 MHz from 800 MHz was -71.6, -76.4 and
        -69.2 dBc/Hz at tt, ss and ff, 13 to 21 dB above the window, almost
@@ -404,7 +439,8 @@ temperature crossings (plain ngspice, schematic with wire loads).
        one source through Gamma_dc.
      - Ring noise at tt, ss and ff (ISF and .noise), model rows jitter and
        final_bandwidth
-     - runs in CI (ring noise); the model rows are planned
+     - runs in CI, met (model bench: ring L(1 MHz) -91.32 to -90.87 dBc/Hz,
+       jitter and final_bw rows met, CI run of f4534dd)
    * - R-15
      - Disabled, the core drew 1.06 mA at tt, because both d2s_buffer copies
        fought in their cross-coupled stages with their inputs near 0.16 V.
@@ -447,7 +483,8 @@ circuit simulated.
      - After an in-lock band step the loop re-enters gear 0 and descends,
        and both final band-search counts start from div_sync.
      - Model drift case, logic bench band-step case
-     - planned
+     - runs in CI (both final band-search counts start from div_sync; the model's
+       band step holds lock at tt, ss, ff; logic bench band-step cases)
    * - P-3
      - Gear 0 has period-4 limit cycles with peaks from 100 to 180 ps, so a
        last-entry settling time is ill-conditioned.
@@ -455,7 +492,8 @@ circuit simulated.
      - Settling is the interpolated first zero crossing, the undershoot the
        largest opposite error before the next.
      - Rows model_agreement and model_overshoot_agreement
-     - planned
+     - runs in CI, met (loop bench model comparison, 1.00 to 1.90 % and 1.52 to
+       7.75 %, CI run of f4534dd)
    * - P-4
      - With a two-sided temperature budget a ring that slows when hot fails
        band_low at ff and -40 C and leaves extraction 1.2 % at ss and 125 C.
@@ -471,7 +509,8 @@ circuit simulated.
      - Tuning from an unlatched start, CI budget of 40 to 50 minutes, each
        run's CPU time printed.
      - Loop bench CPU times recorded at each corner
-     - runs in CI (CPU times in doc/loop.rst)
+     - runs in CI (the loop bench prints each run's CPU: 1167 to 1457 CPU-s a
+       corner, transistor run 654 to 779 s, CI run of f4534dd)
 
 Review of the first loop and the corners
 ----------------------------------------
@@ -533,7 +572,8 @@ inputs swapped.
      - Baseline, controller state at the step and the response through the
        second crossing, read by ``bg_measure step``.
      - Rows model_agreement and model_overshoot_agreement
-     - transistor side runs in CI. The model is not built yet.
+     - runs in CI, met (model comparison at tt, ss, ff: 1.00 to 1.90 % and 1.52
+       to 7.75 %, CI run of f4534dd)
    * - L-5
      - The fine DAC broke the 200 ppm LSB and was not monotonic under
        mismatch, and instances of m units drew one unit's mismatch.
@@ -611,8 +651,10 @@ inputs swapped.
        The ring-alive check and frequency acquisition belong to the
        controller's next step.
      - ``make loop CORNER=tt`` recorded in doc/loop.rst
-     - run at tt with the new sequencer: locked at reference cycle 173,
-       1.6 us after the release (doc/loop.rst)
+     - the sequencer's ring check releases the loop only once the feedback count
+       advances. The whole loop locked at tt on the earlier sequencer
+       (reference cycle 173, doc/loop.rst) and has not been rerun with the
+       completed controller (signoff/pending)
    * - L-15
      - The detector's flip point moved with the solver's tolerance by more
        than the bench resolved.

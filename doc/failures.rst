@@ -569,6 +569,68 @@ Controller and co-simulation
    *Fix.* The bench measures the landing in a short first run and sizes the
    reference step from it.
 
+**Acquisition never went quiet**
+   *Cause.* After a slip the feedback edge sits at the falling edge that
+   samples the count, and the beta_FA step that answers the slip drives the
+   phase straight back across it. The detector counted the return as a slip
+   the other way, so the code swung between two steps 128 apart every 6 to
+   22 cycles (N = 20, band 7 in the testbench), no 32-cycle quiet window
+   passed and acquisition ended in its timeout and cal_fail.
+
+   *Fix.* In acquisition a slip opposite to the last one counts only once
+   the count difference reaches 2, that is after a whole feedback cycle. The
+   same case now hands over to gear 0 and locks within 500 ppm of 800 MHz.
+
+**Settling run never left gear 0**
+   *Cause.* The Gray counter was cleared by ``rst_n`` alone. d_cosim starts
+   with ``rst_n`` already low and ``fb`` idle, so the counter saw no reset
+   edge and stayed unknown. Every gear window then failed its count check,
+   and the settling run at tt stayed in gear 0 (locked_cycles 0) while the
+   transistor run passed.
+
+   *Fix.* The counter is cleared by the synchronised reset, which falls on
+   the first reference edge. The reset test now keeps ``fb`` idle until the
+   first release and failed on the old counter (5712 unknown output bits).
+
+**Loop bench could not compile the controller**
+   *Cause.* benches/loop.py compiles its own controller images from a list of
+   source files, which did not name the two new modules. The first tt run
+   stopped with "Unknown module type: slip_detector" after its tuning run
+   (8 min 24 s).
+
+   *Fix.* The list names every source of rtl/rtl.mk.
+
+**Rail guard bounced between two usable bands at ss (DR2-1)**
+   *Cause.* The guard acted on the instantaneous I during pull-in. With the
+   ss plant scaled so that 800 MHz sits at code 157 of band 0 and code 890 of
+   band 1, gear 0's pull-in carried I into the 48-code clearance of band 0,
+   the guard moved to band 1, the pull-in there reached the top clearance and
+   the guard moved back. The third trip set ``cal_fail`` 21.6 us after the
+   enable (``rail_bounce_ss``). The model bench's fitted ss plant gave the
+   same ending in ``rail_bounce_ss``, ``overlap_code940_ss``,
+   ``overlap_code88_ss`` and ``drift_ss``. In the same run 4 of 36 noisy
+   starts of ``noisy_lock_ss`` never locked (N = 16, 2 % fast). We did not
+   trace their cause, and all 36 lock with the new guard.
+
+   *Fix.* In the gears the guard now acts only at the end of a window whose
+   ripple passed, when the window mean of I lies within the clearance plus
+   the final gear's beta of a rail. In acquisition it hops only when a slip
+   pushes a code already at a rail further out. Every case of the controller
+   bench passes on the hand-made plants (41 cases) and on the fitted tt and
+   ss plants (36 cases). The Icarus testbench's midway target (7.8 % band
+   step) took I down to code 0 in pull-in and locked in band 0 at code 135
+   with no hop. The previous RTL failed that case with two hops.
+
+**Rail guard moved the band under the override**
+   *Cause.* The guard ignored the band override. With the fitted tt plant,
+   ``slipping_30pct_tt`` (ring 30 % fast in band 4, gear-0 start) hopped the
+   band and ended in ``cal_fail`` from acquisition instead of the gear-0
+   timeout.
+
+   *Fix.* No hop and no in-lock band step is made with the override set, so
+   a loop that cannot reach the target in BAND ends in its timeout. The case
+   now ends from gear 0 at 28.9 us on both plant sets.
+
 Transistor loop
 ---------------
 
@@ -758,6 +820,51 @@ Transistor loop
    80 to 60 ns). At tt the controller's lines never left their idle levels
    (fine code 0 and ``div_sync`` low through the 80 ns placement deck), so
    the bench stopped on the missing release. The cause was not looked into.
+
+**Settling run stayed in gear 0 with the new controller**
+   *Cause.* The register bus held ``rst_n`` low from time 0. Under d_cosim
+   that gives the co-simulated flops no falling edge of the reset. The flops
+   clocked by the reference were cleared at its first edge in reset, but the
+   feedback Gray counter is clocked by ``fb`` alone, which has no edge in
+   reset, so it stayed unknown, and so did every feedback count and the
+   window's count compare. No gear window passed. The settling run at tt
+   (loop sim with the controller of h/rtl 303a18e) stayed in a gear-0 limit
+   cycle for 150 cycles and read ``locked_cycles`` 0 with 213.9 ps at the
+   end. A copy of its deck with the controller's internal signals dumped
+   showed the Gray word unknown from the start.
+
+   *Fix.* The bench's bus starts with ``rst_n`` high and pulls it low at
+   0.2 ns (``RESET_ASSERT`` in ``benches/loop.py``). The same copy of the
+   deck then entered gear 1 at cycle 36 and gear 2 at cycle 44, and the loop
+   sims at tt, ss and ff read ``locked_cycles`` 69, 77 and 85. The
+   controller now also clears the counter from the synchronised reset
+   (h/rtl 9aba747), which the loop sims above did not include.
+
+Loop model
+----------
+
+**No lock flag with a final-gear threshold of 4 alpha**
+   *Cause.* With the corner's ring and detector noise (hand-made tt, ss and
+   ff plants) a final-gear threshold of 4 alpha never lets a window pass, so
+   the lock flag stays low while the phase stays within 100 ps. The model's
+   drift run at tt reads ``lock_flag_at_start = 0`` with
+   ``--final-threshold 4`` (finding R-5).
+
+   *Fix.* The controller's reset threshold of the final gear is 15 alpha,
+   with which the drift run reads 1 and every noisy start of the lock
+   scenario locks at every corner.
+
+**In-lock band step from a preset start slipped**
+   *Cause.* Started in gear 0 from preset codes, the controller never runs
+   band search, so its measured band step is 0. At tt the bandstep run moved
+   the band from 4 to 5 with the integral left at 48.75, the ring ran 5 %
+   slow and the phase slipped by 12.5 ns within 16 cycles.
+
+   *Fix.* The drift and bandstep scenarios start from band search, and every
+   corner then steps the band once without a slip. The controller makes no
+   band step in lock while its measured step is 0. It tracks on to the rail
+   and relocks through acquisition (logic bench cases ``preset_relock_tt``
+   and ``preset_relock_ss``).
 
 Benches
 -------
@@ -1285,6 +1392,53 @@ Duty bench
    band the slope is measured. The bench then runs the band whose expected
    miss is least. The ff samples took 2.55 runs against 3.70, and the 60
    samples 22.7 CPU-minutes against 33.4.
+
+Model bench
+~~~~~~~~~~~
+
+**Model bench over its CPU budget**
+   *Cause.* The bench costs 1483 CPU-s at ss and 1868 CPU-s at tt
+   (``make plants``, machine shared), against about 15 CPU-minutes a corner.
+   The ring-noise ISF run alone takes 569 to 724 CPU-s, the DCO table 343 to
+   359 and the code-step deck 220 to 326. Each ngspice start of a deck with
+   the kit header costs about 20 s of parsing and model expansion before its
+   operating point.
+
+   *Attempts.* Poly lines in place of the 43 kit buffers cut the table from
+   494 to 302 CPU-s (tt, development runs) and moved no band by more than
+   0.05 %. The code-step record was cut from 380 to 280 ns (300 to 254
+   CPU-s). The supply and temperature readings compare against the table
+   rather than a settled reading of their own, which saves two decks. The
+   ISF run was not cut, because its 48 kick phases hold its own sign check
+   at ff.
+
+**Divider deck stalled at ff**
+   *Cause.* The whole pll_core at ff, started with stage 0 pushed apart,
+   spent 28 CPU-minutes without finishing its operating point or the first
+   steps.
+
+   *Fix.* The deck takes ``rshunt=1e9`` as the loop decks do. It now runs in
+   26 to 72 CPU-s.
+
+**Detector window not fitted at ff**
+   *Cause.* The detector deck's bisection points are fixed relative to its
+   bracket. At ff (with signoff's spice init) the flip fell where only runs
+   at too similar distances landed 2 to 32 ps from it, so no window was
+   printed and the bench stopped.
+
+   *Fix.* The bench reruns the deck with the bracket shifted (25 and 50 ps,
+   then 35 and 40 ps) until a window is fitted. ff fits on the second
+   bracket (0.317 ps in a development run with the ff run's header and
+   netlist).
+
+**Slow tail of a code step not resolved**
+   *Cause.* A 280 ns record cannot separate the tail's size from its time
+   constant, as in the loop bench (slow_tail_fit). The fit ends at the 2 us
+   end of its search and gives 0 % at tt (a negative fit, written as 0) and
+   1.9 % at ss.
+
+   *Fix.* None. The plant carries the figures as fitted.
+
 
 Temperature crossings
 ---------------------

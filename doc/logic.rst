@@ -28,10 +28,16 @@ count that does not add up), but not because a case missed, since the row
 Plant files
 -----------
 
-The plant files in ``tests/cases/logic/`` are copies of the hand-made plants
-of ``tests/cases/model/``, whose comment lines name the run behind each
-figure (schematic runs and plan figures). They are replaced by the model
-bench's own fits once those are written.
+The plant files in ``tests/cases/logic/`` are the model bench's fits at tt,
+ss and ff, written by ``make plants`` from the model bench run at each
+corner on the schematic netlists and committed as fixed test inputs. They
+do not follow later circuit changes, because the logic bench tests the
+controller against representative plants, while the model bench fits the
+model again in every sign-off run. The tt file was written before the
+divider deck gained the controller's input cells and ``rshunt``, which moved
+its fb edge from 75 to 87 ps and its divider delay from 343 to 350 ps in a
+development run. The hand-made plants of ``tests/cases/model/`` serve the
+model's own tests.
 
 Placing a target
 ----------------
@@ -152,8 +158,11 @@ Cases
 Results
 -------
 
-The figures below are from the model with the hand-made plants (``signoff
-sim signoff/buttress_gear.toml logic`` on this revision). The run printed
+In the CI run of f4534dd, on the plant files above, the bench printed
+``failures = 0``, ``cases = 41`` and ``unknown_outputs = 0`` (2.1 CPU
+seconds). The figures below are from the model with the hand-made plants
+(``signoff sim signoff/buttress_gear.toml logic`` before the fitted plants
+were committed). That run printed
 ``failures = 0``, ``cases = 41``, ``unknown_outputs = 0`` and ``cpu_s =
 3.2``, of which ``bg_logic`` took 0.7 CPU seconds and the rest was the Icarus
 build and run of the reset test.
@@ -209,8 +218,8 @@ Measured plants
 ---------------
 
 We also ran ``bg_logic`` on the model bench's fitted plants of tt and ss
-(schematic netlists, commit e153a0b), which are not yet in
-``tests/cases/logic/``. The run gave ``failures = 0`` and ``cases = 36`` in
+(schematic netlists, commit e153a0b) before they were committed. The run
+gave ``failures = 0`` and ``cases = 36`` in
 0.6 CPU seconds. The cases that lie closest to the rails read as follows.
 
 .. list-table::

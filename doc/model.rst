@@ -339,10 +339,237 @@ run that made the file, and the model prints it.
      - the white (1/f^2) part alone at 1 MHz, equal to ``ring_l1mhz_dbc``
        if not separated
 
+Measurements
+------------
+
+The model bench (``benches/model.py``, sign-off bench ``model``) measures
+every figure of the plant file at its corner on the transistor netlists that
+signoff supplies, writes ``plant.txt`` in its run folder and then runs the
+model's scenarios on it. Nothing is kept from another bench or another run.
+
+DCO table
+~~~~~~~~~
+
+Band readings come from ring_core (pll_core without the divider and
+detector) with the header bypass held and the ring preset to a running state
+from a 30 ns start run, as in the DCO bench. Two chained transients step
+band 0 to 31 at fine 512 and then the fine codes 768, 1023, 256 and 0 over
+bands 31, 16 and 0, so the DAC settles once for each code (20 ns) and the
+bands step around it (2.5 ns). Each window holds 3.2 estimated periods. The
+code lines sit behind about 1 kohm of poly instead of kit buffers, because
+only settled windows are read and the buffers cost about a fifth of every
+time point.
+
+- At 25 ps a step the readings near 1 GHz are 0.15 to 0.2 % slow against
+  a 10 ps step, less at lower frequencies, and the window noise is about
+  100 ppm. We take the table as good to 0.3 %.
+- The same table with kit-buffer lines read every band within 0.05 % of the
+  poly-line table (development runs at tt).
+- The fine curve is stored as f(code) / f(512) at codes 0, 256, 512, 768
+  and 1023 in bands 0, 16 and 31.
+
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sensitivities are read at fine 512 in the band whose mid-code reading
+is nearest 640 MHz. Two settled band-end readings (start run, then a preset
+run read in two windows within 300 ppm) are taken from copies of the
+corner's model header at a shifted temperature and supply, and compared with
+the table's reading of that band. The temperature goes to the far end of the
+range (tt and ff to 125 C, ss to -40 C) and the supply by 90 mV toward
+1.8 V (tt up to 1.89 V). The table reads up to about 450 ppm apart from a
+settled band end, which is about 5 ppm per mV and 4 ppm per degree.
+
+Code step
+~~~~~~~~~
+
+A ring_core deck with the kit buffers on the lines, vring preset to its
+running level and the header filter active steps the code of that band from
+384 to 640 at 40 ns and back at 160 ns, and runs to 280 ns.
+
+- The code delay is read from the edges of clk_out. A parabola is fitted to
+  the phase over 40 ns before the step and another over 40 ns starting
+  20 ns after it, and both are taken to the time at which the line switches.
+  The gap between them divided by the frequency change is the delay of an
+  ideal step with the same phase, so a first-order lag reads as its time
+  constant. It includes the line buffers, the DAC and vring, but not the
+  controller's own clock-to-output. The step up and the step down must agree
+  within 0.5 ns, and the plant takes their mean.
+- The slow tail and its time constant come from the loop bench's curve fit
+  over 10 ns windows. A 280 ns record cannot separate the two, so the time
+  constant lands at the 2 us end of the search, as in the loop bench, and a
+  negative fitted fraction is written as 0.
+
+Divider and fb
+~~~~~~~~~~~~~~
+
+The whole pll_core runs at the code nearest 800 MHz with static lines, a
+40 MHz reference through 50 ohm and the controller's input cells on ref_clk,
+early and fb. div_sync is released at 6 ns with N = 12. Each fb rise is
+traced back through the falling prescaled edge that launched it to the
+rising div_in edge before that, and the divider delay is the mean of these
+intervals. fb duty is read over the first whole fb period and the fb edge is
+the slower 20 to 80 % rise.
+
+Detector
+~~~~~~~~
+
+The detector bench's own deck (``benches/detector.sp``) runs with the
+corner's models and netlists in place of its model and block lines. It gives
+the flip point of t_fb - t_ref through the reference buffer, the divider's
+output stage and the StrongARM (offset), the regeneration time constant,
+and the window in which the latch takes twice as long as far from the flip
+(window). Where its bisection leaves too few runs 2 to 32 ps from the flip to
+fit the window, the deck runs again with its bracket shifted (25 and 50 ps,
+then 35 and 40 ps), and the offset is kept from the first run.
+
+The detector noise is an estimate, because devices are silent in transient.
+Each node on the path to the latch (the three reference-buffer stages and
+ref_clk, the counter's state and state_n, fb and fbb) carries a thermal noise
+of sqrt(kT/C) when it switches, and this is turned into time by its slope at
+mid-supply. C is read by an ac analysis at 1 GHz (enables low) and the slope
+from the divider deck's transient (25 ps step bound, so the slope is a
+secant and the estimate errs high). fb and fbb reach the latch
+as a difference, so their noise and their slopes add. The latch's own input
+noise is not included. The estimate is under 0.1 ps, well below the ring's
+share of the detector sigma.
+
+Ring noise
+~~~~~~~~~~
+
+The ring-noise script (ISF from 48 kicks, noise at 16 frozen phases) runs at
+800 MHz inside the bench and gives L(1 MHz) with flicker, which is also the
+own row ring_phase_noise. The white part is the ring's own node noise plus
+the white floor of the ring-current noise (header and DAC), read at 1 GHz in
+the same frozen-phase runs and carried to 1 MHz through the supply ISF.
+
+Figures of the plant runs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the model bench runs of ``make plants`` at tt,
+ss and ff on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band 0 / band 31 at fine 512 (MHz)
+     - 1051.5 / 317.6
+     - 890.8 / 236.5
+     - 1257.1 / 436.4
+   * - Supply (ppm per mV) / temperature (ppm per degree)
+     - -31.0 / 205.5
+     - -27.2 / 374.1
+     - -22.7 / 292.1
+   * - Code delay, up and down (ns)
+     - 1.12, 1.23
+     - 1.08, 1.52
+     - 0.98, 0.97
+   * - Slow tail (%, time constant in ns)
+     - 0, 2000
+     - 1.9, 2000
+     - 3.6, 1099
+   * - Divider delay (ps), fb duty, fb edge (ps)
+     - 343, 0.500, 75
+     - 457, 0.500, 102
+     - 282, 0.500, 80
+   * - Detector offset, window, noise (ps)
+     - -6.97, 0.040, 0.086
+     - -8.15, 0.149, 0.129
+     - 1.27, 0.317, 0.057
+   * - Ring L(1 MHz), white part (dBc/Hz)
+     - -91.27, -99.35
+     - -91.32, -98.13
+     - -90.87, -99.99
+   * - Bench CPU (s)
+     - 1868
+     - 1483
+     - 1397
+
 Results
 -------
 
-Until the model bench writes plant files, the model runs on hand-made plant
+Sign-off figures
+~~~~~~~~~~~~~~~~
+
+The model bench fitted the model at tt, ss and ff in the CI run of f4534dd
+(schematic netlists). Every loop row of the model is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``lock_us`` (worst of 192), median
+     - 5.85, 4.40
+     - 7.05, 4.61
+     - 6.65, 4.49
+     - 12 us (stretch 8)
+   * - ``jitter_ps`` (estimate), detector sigma (ps)
+     - 7.68, 7.65
+     - 10.21, 10.17
+     - 8.58, 8.64
+     - 15 ps (stretch 12)
+   * - ``spur_dbc``
+     - -48.6
+     - -46.0
+     - -55.1
+     - -35 dBc
+   * - ``final_bw_mhz``
+     - 1.79
+     - 1.16
+     - 1.59
+     - 4 MHz
+   * - ``acq_gain``
+     - 0.031
+     - 0.027
+     - 0.036
+     - 1
+   * - ``gear_ratio_min`` (loop delay, cycles)
+     - 3.82 (0.547)
+     - 3.80 (0.552)
+     - 3.85 (0.539)
+     - above 1
+   * - Ring L(1 MHz) (dBc/Hz)
+     - -91.27
+     - -91.32
+     - -90.87
+     - -94 to -90
+   * - In-lock band step, phase (ps) and frequency (%)
+     - 1070, 1.72
+     - 178, 0.80
+     - 211, 0.94
+     - no lock drop
+   * - Drift after lock: lock drops, band steps, worst phase (ps)
+     - 0, 0, 79
+     - 0, 1, 201
+     - 0, 1, 359
+     -
+   * - Model CPU per reference cycle (us)
+     - 7.9
+     - 7.3
+     - 10.1
+     -
+   * - Model bench CPU (s)
+     - 1146
+     - 1033
+     - 1420
+     -
+
+The transistor run of the loop bench in the same CI run took 737, 654 and
+779 CPU-s for about 20 reference cycles, some 35 s a cycle, so the model runs
+a reference cycle about four million times faster.
+
+Hand-made plants
+~~~~~~~~~~~~~~~~
+
+Before the model bench wrote plant files, the model ran on hand-made plant
 files for tt, ss and ff in ``tests/cases/model/``. Their band ends, fine
 gains, sensitivities, tails, divider duty, detector offset and ring noise
 come from the project's recorded schematic runs, each named in the file.

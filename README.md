@@ -17,7 +17,7 @@ Buttress-Gear is a 480 to 800 MHz integer-N bang-bang digital PLL in SKY130 at 1
 
 ## Results
 
-Every figure below comes from the schematic (the transistor netlists of `analog/` with junction areas and estimated wire loads). Nothing comes from an extracted layout or from the loop model yet. The column "Run" names where each figure was read: "CI" is the sign-off run of `.ci/run` on a fresh clone of this revision, and "sim" a `signoff sim` of that bench. Every oscillator frequency is a settled reading (the start-up bypass held from a preset timer, two windows agreeing).
+Every figure below comes from the schematic (the transistor netlists of `analog/` with junction areas and estimated wire loads), or from the loop model fitted at each corner by the model bench to the schematic's blocks measured in the same run. Nothing comes from an extracted layout yet. The column "Run" names where each figure was read: "CI" is the sign-off run of `.ci/run` on a fresh clone of this revision, and "sim" a `signoff sim` of that bench. Every oscillator frequency is a settled reading (the start-up bypass held from a preset timer, two windows agreeing).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -28,7 +28,7 @@ Every figure below comes from the schematic (the transistor netlists of `analog/
 | Rise at fixed codes, -40 to 125 C (own rows) | 0 to 10 % | 0.28 (ff) to 9.33 % (ss) | CI |
 | Supply pushing (own row) | 1 % per 100 mV | 0.38 to 0.48 % | CI |
 | Ring start from the latched state (own row) | 2000 ns | 481 to 744 ns | CI |
-| Ring L(1 MHz) at 800 MHz (own row) | -94 to -90 dBc/Hz | -91.3 (ss) to -90.9 dBc/Hz (ff) | CI |
+| Ring L(1 MHz) at 800 MHz (own row, model bench) | -94 to -90 dBc/Hz | -91.3 (ss) to -90.9 dBc/Hz (ff) | CI |
 | Disabled core current (own rows) | 10 uA | 0.012 to 0.33 uA, 9.27 uA at ff and 125 C | CI |
 | Static phase error, whole path (row 2, 30 samples) | +/-50 ps, 3 sigma | -33.8 to +14.2 ps | CI |
 | Duty cycle at 800 MHz (row 3, 20 samples) | 46 to 54 %, 3 sigma | 47.5 to 52.6 % at 798.4 to 800.9 MHz | CI |
@@ -36,31 +36,39 @@ Every figure below comes from the schematic (the transistor netlists of `analog/
 | Divider at 1.4 GHz and 190 MHz (count errors, duty, restart) | 0, 48 to 52 %, 3 ns | 0, 49.93 to 50.08 %, 1.28 to 1.44 ns | CI |
 | Bias unit current, header and ring settling from the enables (own rows) | 9 to 12 uA, 2000 ns, 3000 ns | 10.21 uA and 800 / 1300 ns at tt, 9.14 uA and 1000 / 1650 ns at ss, 11.70 uA and 600 / 1100 ns at ff | CI |
 | Transistor run (judged cycles, count errors, wrong corrections) | at least 10, 0, 0 | 18 at every corner (6 of 6 final-gear decisions judged); 0; 0 | CI |
-| Settling run, locked cycles (lock_transistors) | at least 16 | 69 (tt), 85 (ss), 109 (ff) | CI |
-| Whole loop from a cold start, tt | | locked 1.6 us after the release, 20 locked cycles (circuits before the bias trim) | make loop |
-| Lock time, jitter, spur (rows 4 to 6) | 12 us, 15 ps, -35 dBc | not built | model |
+| Settling run, locked cycles (lock_transistors) | at least 16 | 69 (tt), 77 (ss), 85 (ff) | CI |
+| Whole loop from a cold start, tt | | locked 1.6 us after the release, 20 locked cycles (circuits before the bias trim, controller before band search and acquisition) | make loop |
+| Lock time from preset codes and a 2 % offset, worst of 192 cases (row 4) | 12 us (stretch 8 us) | 5.85 (tt), 7.05 (ss), 6.65 us (ff) | CI, model |
+| Jitter, 10 kHz to 20 MHz at 640 MHz, an estimate from the ISF and .noise (row 5) | 15 ps (stretch 12 ps) | 7.7 (tt), 10.2 (ss), 8.6 ps (ff) | CI, model |
+| Reference spur, limit-cycle tones included (row 6) | -35 dBc | -48.6 (tt), -46.0 (ss), -55.1 dBc (ff) | CI, model |
+| Acquisition gain, gear ratio over (2D+1)/2, final-gear bandwidth | 1, above 1, 4 MHz | 0.027 to 0.036, 3.80 to 3.85 (D = 0.54 to 0.55 cycles), 1.16 to 1.79 MHz | CI, model |
+| In-lock band step, largest phase and frequency excursion | | 1070 ps and 1.72 % (tt), 178 ps and 0.80 % (ss), 211 ps and 0.94 % (ff), no lock drop | CI, model |
+| Drift after lock, -40 to 125 C and 1.89 to 1.71 V in 200 us | no lock drop | none at any corner, one band step at ss and ff | CI, model |
 | Power at 800 MHz, tt (row 7) | 40 mW | not built | power |
-| Model agreement (row 8) | 20 % | transistor side only | loop |
+| Model agreement on a 500 ps step in gear 0, first zero crossing and undershoot (row 8) | 20 % | 1.90 and 7.75 % (tt), 1.00 and 1.52 % (ss), 1.48 and 7.19 % (ff) | CI, loop |
+| Controller bench around the model, reset test | 0 failures, 0 unknown outputs | 0 failures in 41 cases, 0 unknown outputs | CI, logic |
 
-The loop bench's rows are read in the CI run, and the figures of both tables are in `doc/oscillator.rst` and `doc/loop.rst` with the run that made them. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`.
+The loop bench's rows are read in the CI run, and the figures are in `doc/oscillator.rst`, `doc/loop.rst`, `doc/model.rst` and `doc/logic.rst` with the run that made them. Rows that are not met and parts not built yet are listed in `signoff/pending`, which CI prints; signoff writes the whole table to `build/signoff/buttress_gear/spec/table.md`.
 
 The whole transistor loop costs over an hour a corner, so the loop bench uses the specification's two-run scheme at every corner: a settling run with the ring and dividers as a phase model fitted to a tuning run of the transistors, and a run of about 20 reference cycles with every block on transistors, started in lock in the final gear and then stepped by 500 ps in gear 0, each detector decision judged against the phase it saw, the code step that follows and the ring period. `doc/loop.rst` has the runs, their cost and their results, `doc/oscillator.rst` the ring current, the DCO benches and the tuning curves, and `doc/crossings.rst` the crossing corners.
 
-The CI run of commit 232f451 (`.ci/run` in a fresh clone on eight cores, alone on the machine) took 53 minutes of wall time and 330 CPU-minutes of user time. Its benches printed 317 CPU-minutes: loop 79, dco 70, bias 43, ring_noise 42, duty 24, detector 14, dac 13, dco_supply 9, dco_drift 9, dco_start 6, divider 6 and the small decks 2; the fault run took about 5 minutes of wall time more. This is over the budget of about 200 CPU-minutes for the whole specification, and on two cores CI would take about 165 minutes, so the item stays listed in `signoff/pending`.
+The CI run of commit f4534dd (`.ci/run` in a fresh clone on eight cores, with the machine otherwise idle) took 52 minutes of wall time and 301 CPU-minutes of user time. Its benches printed 293 CPU-minutes: loop 65, dco 62, model 60, bias 31, duty 21, detector 14, dac 14, dco_drift 8, dco_supply 7, dco_start 5, divider 5 and the small decks and the logic bench 1; the two fault runs took 3 minutes of wall time more. This is over the budget of about 200 CPU-minutes for the whole specification, and on two cores CI would take about 150 minutes, so the item stays listed in `signoff/pending`.
 
 ## Running it
 
 The project needs the `chip` machine's tools: ngspice 45 with XSPICE and the Icarus co-simulation shim, Icarus Verilog, Verilator, Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` judges every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means everything that failed is on the pending list).
 
-Build everything from source and run the loop bench at the typical corner (tuning, settling run and transistor run, about 20 minutes):
+Build everything from source and run the model bench at the typical corner, which measures the blocks on transistors, fits the loop model and prints lock time, jitter, reference spur and bandwidth with the block figures they come from (about 25 CPU-minutes):
 
-    make all && make loop-bench CORNER=tt
+    make all && signoff sim signoff/buttress_gear.toml model --corner tt
+
+The loop bench at one corner (tuning, settling run, transistor run and the model comparison, about 30 CPU-minutes) is `make loop-bench CORNER=tt`.
 
 Run the unit tests and then the whole sign-off:
 
     make check
 
-The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt`. The ring's phase noise at one corner is `make ring-noise CORNER=tt`, and `make crossings` runs each block's shortest bench at the crossing corners of `benches/crossings.toml`.
+The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt`. The ring's phase noise at one corner is `make ring-noise CORNER=tt` (the model bench runs the same script at the sign-off corner), and `make crossings` runs each block's shortest bench at the crossing corners of `benches/crossings.toml`.
 
 `bash .ci/run` does both on a fresh machine, after installing the Debian packages it uses, and prints `signoff/pending`.
 
@@ -69,10 +77,11 @@ The whole transistor loop from a cold start, outside CI, is `make loop CORNER=tt
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit per block, and the assembly `pll_core` |
-| `benches/` | ngspice decks of the block benches and the command benches (`dco.py`, `dco_drift.py` for the `dco_drift` and `dco_supply` benches, `dco_start.py`, `dac.py`, `bias.py`, `ring_noise.py`, `duty.py`, `loop.py`) |
+| `benches/` | ngspice decks of the block benches and the command benches (`dco.py`, `dco_drift.py` for the `dco_drift` and `dco_supply` benches, `dco_start.py`, `dac.py`, `bias.py`, `duty.py`, `model.py` with the ring-noise script `ring_noise.py`, `loop.py` with its model comparison `loop_compare.py`, `logic.py`) |
 | `benches/dev/` | development decks (the behavioural loop, the fine DAC step), not part of the product |
-| `rtl/` | the controller in SystemVerilog, its co-simulation top and its unit testbench |
+| `rtl/` | the controller in SystemVerilog, its co-simulation top, its unit testbench and the Icarus reset test |
+| `model/` | the event-driven C++ loop model around the Verilated controller (`bg_model`) |
 | `meas/` | the C++ measurement tool `bg_measure` |
-| `tests/` | unit tests of the measurement code and the bench arithmetic; `tests/cases/` holds inputs written by the project, `tests/faults/` the planted faults |
+| `tests/` | unit tests of the measurement code, the model and the bench arithmetic, and the controller bench around the model (`tests/logic/`, `bg_logic`); `tests/cases/` holds inputs written by the project (the logic bench's plant files come from `make plants`), `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the review table and the failure notes |
