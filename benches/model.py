@@ -675,14 +675,16 @@ ROW_FIGURES = {
     "lock": (("lock_us", "lock_us"), ("lock_us_median", "lock_us_median"),
              ("lock_cases", "lock_cases"), ("lock_failures", "lock_failures")),
     "noise": (("jitter_ps", "jitter_ps"), ("spur_dbc", "spur_dbc"),
-              ("detector_sigma_ps", "detector_sigma_ps"), ("final_bw_mhz", "final_bw_mhz")),
+              ("detector_sigma_ps", "detector_sigma_ps"), ("final_bw_mhz", "final_bw_mhz"),
+              ("slips", "noise_slips"), ("lock_lost", "noise_lock_lost"),
+              ("quiet_lock_lost", "spur_lock_lost")),
     "gains": (("acq_gain", "acq_gain"), ("gear_ratio_min", "gear_ratio_min"),
               ("loop_delay_cycles", "loop_delay_cycles")),
     "bandstep": (("band_step_phase_ps", "band_step_phase_ps"),
                  ("band_step_frequency_ppm", "band_step_frequency_ppm"),
                  ("lock_dropped", "band_step_lock_dropped")),
     "drift": (("lock_drops", "drift_lock_drops"), ("band_steps", "drift_band_steps"),
-              ("worst_phase_ps", "drift_worst_phase_ps")),
+              ("worst_phase_ps", "drift_worst_phase_ps"), ("locked_at_start", "drift_locked_at_start")),
 }
 
 

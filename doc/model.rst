@@ -150,7 +150,9 @@ Scenarios
 ``bg_model PLANT SCENARIO [--option value ...]`` prints its figures as
 ``name = number`` lines, and notes and traces as lines starting with ``#``.
 It exits non-zero when the plant file is wrong, an option is unknown, or a
-scenario cannot give its figures. ``--seed`` sets the base seed of every
+scenario cannot give its figures. A loop that never locks or slips cycles
+is a result, not an error, so the scenario still prints its figures and
+the rows judge them. ``--seed`` sets the base seed of every
 scenario and ``--trace FILE`` writes one line a reference cycle (time,
 phase error, decision, state, gear, band, code, integral, lock flag, ring
 frequency). Every scenario prints ``cpu_us_per_cycle``, the model's CPU
@@ -174,13 +176,14 @@ cycle in which ``ring_en`` rises to the end of the 16th such cycle.
        feedback period and a ring period) and 4 seeds, up to 2000 cycles
        each.
      - ``lock_us`` (worst), ``lock_us_median``, ``lock_cases``,
-       ``lock_failures``. Fails if a case never locks, or if no band runs
-       within 10 % of the target.
+       ``lock_failures``. Fails if no band runs within 10 % of the target.
    * - ``noise``
      - N = 16. Lock from the target code, then 2^15 cycles with ring and
        detector noise, and the same without noise.
      - ``jitter_ps``, ``detector_sigma_ps``, ``spur_dbc``, ``spur_mhz``,
-       ``final_bw_mhz``, ``loop_gain_per_cycle``, ``l_1mhz_dbc``
+       ``final_bw_mhz``, ``loop_gain_per_cycle``, ``l_1mhz_dbc``,
+       ``slips``, ``lock_lost`` and the same two for the noise-free run
+       (``quiet_slips``, ``quiet_lock_lost``)
    * - ``gains``
      - The plant's table and the controller's reset gear table.
      - ``acq_gain``, ``k_dco_khz_per_lsb``, ``loop_delay_cycles``,
@@ -193,13 +196,14 @@ cycle in which ``ring_en`` rises to the end of the 16th such cycle.
      - Lock from band search at -40 C and 1.89 V, 400 cycles, then a ramp
        to 125 C and 1.71 V over 200 us and 400 cycles more.
      - ``lock_drops``, ``band_steps``, ``slips``, ``worst_phase_ps``,
-       ``lock_flag_at_start``
+       ``locked_at_start``, ``lock_flag_at_start``
    * - ``bandstep``
      - Lock from band search at the corner, then the temperature rises at
        the drift ramp's rate, past 125 C if need be, for up to 1000 us.
      - ``band_step_phase_ps``, ``band_step_frequency_ppm`` (largest over
-       the 400 cycles from the step), ``lock_dropped``. Fails when no band
-       step happens.
+       the 400 cycles from the step), ``lock_dropped``,
+       ``locked_at_start``. Fails when the loop locked and no band step
+       happens.
 
 ``--start gear0`` runs the lock cases from a gear-0 start with the fine
 code that puts the ring 2 % off, for comparison. The drift and bandstep
@@ -214,6 +218,31 @@ above holds.
 
 The drift ramp is 825 C a millisecond, 100 times faster than a die that
 warms across the range in 20 ms.
+
+Lost lock
+~~~~~~~~~
+
+A scenario whose loop does not lock goes on and reports it:
+
+- In ``lock`` a case that never locks counts at the length of its run
+  (``--cycles``, 2000 by default, about 50 us), so ``lock_us`` and
+  ``lock_us_median`` are then lower bounds and ``lock_failures`` counts
+  the cases.
+- In ``noise`` each run starts its record at lock, or after 4000 cycles
+  when the lock criterion never held. ``lock_lost`` is set when it never
+  held or a cycle slipped in the record. The jitter and the spur are read
+  over the whole record, slips included. A slip moves the timing error by
+  a whole reference period, so it dominates ``jitter_ps``.
+  ``final_bw_mhz`` is then no loop bandwidth, because the sigma it is
+  linearised at is that of an unlocked loop.
+- In ``drift`` and ``bandstep`` the ramp starts after the 4000 cycles of
+  the lock search with ``locked_at_start = 0``. ``bandstep`` then reads its
+  figures from the start of the ramp and sets ``lock_dropped``.
+
+A slip is a cycle without an fb rise within half a reference period of its
+edge, or a jump of more than half a period between the errors of two
+cycles, which is the nearest fb rise changing. A run of cycles without a
+rise counts once.
 
 Noise figures
 ~~~~~~~~~~~~~
@@ -504,3 +533,12 @@ orders, jitter and tone reading, the sideband level and the step reader.
 A plant with round figures gives known gains, a bandwidth that follows its
 formula from the printed sigma, a lock at 800 MHz, a refused lock at
 480 MHz, where no band reaches, and an in-lock band step.
+
+The slip count is checked on fb edges that walk either way by 7 % and 14 %
+of a period a cycle, on errors near lock and across the wrap, and on
+missing edges, and it must fail on an error beyond half a period or a bad
+period. The output record must hold exactly four samples a cycle from any
+starting cycle. The round plant with its fine range cut to 1 % either side
+cannot lock: every lock case must count at its run's length, the noise run
+must report the slips of its 684 MHz ring against 640 MHz within 2 % and
+a jitter above 1 ns, and ``bg_model`` must exit zero on it.

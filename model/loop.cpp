@@ -11,6 +11,11 @@ namespace model {
 namespace {
 constexpr double never = std::numeric_limits<double>::infinity();
 constexpr size_t kept_pulses = 8;
+
+// Every reference edge is also a sample instant, and rounding puts the two a few
+// attoseconds apart in either order. A sample within this of an edge is taken after it,
+// so a record holds exactly its cycles' samples.
+constexpr double sample_tolerance = 1e-15;
 }
 
 Loop::Loop(const Plant& plant, const LoopSettings& settings)
@@ -73,8 +78,8 @@ void Loop::start_sampling(int samples_per_cycle)
 {
     settings_.samples_per_cycle = samples_per_cycle;
     samples_.clear();
-    next_sample_ = static_cast<long>(
-        std::ceil((ring_.time() - settings_.first_edge) / sample_interval()));
+    const double position = (ring_.time() - settings_.first_edge - sample_tolerance) / sample_interval();
+    next_sample_ = static_cast<long>(std::ceil(position));
 }
 
 double Loop::sample_interval() const
@@ -90,9 +95,11 @@ void Loop::advance_to(double time)
     for (;;) {
         const double arrival = arrivals_.empty() ? never : arrivals_.front().time;
         const double feedback = feedback_events_.empty() ? never : feedback_events_.front().time;
-        const double sample = settings_.samples_per_cycle > 0
-                                  ? settings_.first_edge + next_sample_ * sample_interval()
-                                  : never;
+        double sample = settings_.samples_per_cycle > 0
+                            ? settings_.first_edge + next_sample_ * sample_interval()
+                            : never;
+        if (sample > time - sample_tolerance)
+            sample = never;
         const double crossing = divider_.running() ? ring_.time_of_phase(divider_.boundary()) : never;
         const double next = std::min({arrival, feedback, sample, crossing});
         if (next >= time)
@@ -120,9 +127,10 @@ void Loop::advance_to(double time)
             controller_.set_feedback(feedback_events_.front().level);
             feedback_events_.pop_front();
         } else {
-            ring_.advance(sample);
+            const double at = std::max(sample, ring_.time());
+            ring_.advance(at);
             const double ideal = settings_.reference_period / divide_;
-            samples_.push_back(sample - ring_.phase(sample) * ideal);
+            samples_.push_back(at - ring_.phase(at) * ideal);
             ++next_sample_;
         }
     }

@@ -92,6 +92,30 @@ std::optional<size_t> lock_index(const std::vector<LockSample>& samples, size_t 
     return std::nullopt;
 }
 
+long count_slips(const std::vector<double>& errors, double period)
+{
+    if (!(period > 0) || !std::isfinite(period))
+        throw ModelError("slips need a positive period");
+    long slips = 0;
+    bool missing = false;
+    std::optional<double> last;
+    for (const double error : errors) {
+        if (std::isnan(error)) {
+            slips += !missing;
+            missing = true;
+            last.reset();
+            continue;
+        }
+        if (!std::isfinite(error) || std::fabs(error) > period / 2 * (1 + 1e-9))
+            throw ModelError("a phase error lies beyond half a period");
+        if (last && std::fabs(error - *last) > period / 2)
+            ++slips;
+        missing = false;
+        last = error;
+    }
+    return slips;
+}
+
 // WORST OVER CASES
 Extreme largest(const std::vector<double>& values)
 {

@@ -20,6 +20,11 @@ struct LockSample {
 std::optional<size_t> lock_index(const std::vector<LockSample>& samples, size_t run,
                                  double limit);
 
+// Cycle slips in the phase errors of successive cycles (NaN where no fb rise lies within
+// half a period). A run of cycles without a rise counts once, and so does a jump of more
+// than half a period between two defined errors, which is the nearest rise changing.
+long count_slips(const std::vector<double>& errors, double period);
+
 // WORST OVER CASES
 struct Extreme {
     double value;

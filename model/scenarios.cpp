@@ -198,14 +198,19 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
                     name << "N " << divide << ", ring " << std::showpos << sign * offset * 100
                          << std::noshowpos << " %, phase " << phase << ", ring seed "
                          << settings.ring_seed << ", detector seed " << settings.detector_seed;
-                    if (!time) {
+                    // A case that never locks counts at the length of its run, which its
+                    // lock time exceeds.
+                    double lock_time = 0;
+                    if (time) {
+                        lock_time = *time / us;
+                    } else {
                         ++failures;
+                        lock_time = (session.loop().next_rising_edge() - session.enable_time()) / us;
                         figures.note("no lock: " + name.str());
-                        continue;
                     }
-                    times.push_back(*time / us);
-                    if (*time / us > worst) {
-                        worst = *time / us;
+                    times.push_back(lock_time);
+                    if (lock_time > worst) {
+                        worst = lock_time;
                         worst_case = name.str();
                     }
                 }
@@ -213,34 +218,41 @@ void lock_scenario(const Plant& plant, const Options& options, std::ostream& out
         }
     }
 
-    figures.print("lock_cases", static_cast<double>(times.size() + failures), 0);
+    figures.print("lock_cases", static_cast<double>(times.size()), 0);
     figures.print("lock_failures", static_cast<double>(failures), 0);
-    if (!times.empty()) {
-        figures.note("worst: " + worst_case);
-        figures.print("lock_us", largest(times).value);
-        figures.print("lock_us_median", median(times));
-    }
-    figures.print_cpu(cycles);
     if (failures > 0)
-        throw ModelError(std::to_string(failures) + " cases never locked within " +
-                         std::to_string(limit) + " cycles");
+        figures.note(std::to_string(failures) + " cases never locked within " +
+                     std::to_string(limit) + " cycles, so lock_us and lock_us_median are "
+                     "lower bounds");
+    figures.note("worst: " + worst_case);
+    figures.print("lock_us", largest(times).value);
+    figures.print("lock_us_median", median(times));
+    figures.print_cpu(cycles);
 }
 
 // NOISE AND SPUR
 struct LockedRecord {
     std::vector<double> samples;        // s, ring timing error
     std::vector<double> seen;           // s, detector input with its noise
+    std::vector<double> errors;         // s, fb rise less ref, NaN without a rise
+    bool locked = false;                // lock criterion held before the record
     double code_sum = 0;
     long final_cycles = 0;
     long cycles = 0;
 };
 
+constexpr long lock_search_cycles = 4000;
+
+// A loop that never locks or slips in the record is a result, not an error, so the record
+// is taken either way and the caller reports it.
 LockedRecord locked_record(const Plant& plant, const Options& options, int divide, bool noisy,
                            uint64_t seed, long record_cycles, int samples_per_cycle,
                            std::ofstream* trace, int& band, int& code)
 {
     const double target = divide * reference_hz;
     band = nearest_band(plant, target);
+    if (std::fabs(plant.band_mhz[band] * 1e6 / target - 1) > 0.1)
+        throw ModelError("no band runs within 10 % of the target at N = " + std::to_string(divide));
     code = code_for(plant, band, target, plant.vdd_v, plant.temp_c);
 
     LoopSettings settings = loop_settings(divide, band, code, seed, 5);
@@ -249,16 +261,15 @@ LockedRecord locked_record(const Plant& plant, const Options& options, int divid
     Program program = program_for(divide, band, code, reg::ctrl_start_gear0);
     program.final_gear = final_gear_option(options);
     Session session(plant, settings, program, trace);
-    if (!session.run_to_lock(4000))
-        throw ModelError(std::string("the ") + (noisy ? "noisy" : "noise-free") +
-                         " run did not lock");
 
     LockedRecord record;
+    record.locked = session.run_to_lock(lock_search_cycles).has_value();
     session.loop().start_sampling(samples_per_cycle);
     for (long cycle = 0; cycle < record_cycles; ++cycle) {
         const CycleRecord& step = session.step();
         if (!std::isnan(step.decision.seen_error))
             record.seen.push_back(step.decision.seen_error);
+        record.errors.push_back(step.error);
         record.code_sum += step.lines.code;
         record.final_cycles += step.lines.gear == 3;
     }
@@ -291,6 +302,19 @@ void noise_scenario(const Plant& plant, const Options& options, std::ostream& ou
         locked_record(plant, options, divide, false, seed, record_cycles, per_cycle, nullptr,
                       band, code);
 
+    // LOCK AND SLIPS
+    const long slips = count_slips(noisy.errors, reference_period);
+    const long quiet_slips = count_slips(quiet.errors, reference_period);
+    const bool lost = !noisy.locked || slips > 0;
+    const bool quiet_lost = !quiet.locked || quiet_slips > 0;
+    for (const auto& [record, name] : {std::pair{&noisy, "noisy"}, std::pair{&quiet, "noise-free"}})
+        if (!record->locked)
+            figures.note(std::string("the ") + name + " run did not lock within " +
+                         std::to_string(lock_search_cycles) + " cycles, so its record starts unlocked");
+    if (lost || quiet_lost)
+        figures.note("lock was lost, so jitter_ps and spur_dbc include the slips and "
+                     "final_bw_mhz is no loop bandwidth");
+
     // JITTER
     const Spectrum spectrum = power_spectrum(noisy.samples, rate);
     const double jitter = integrated_rms(spectrum, 10e3, 20e6);
@@ -314,6 +338,10 @@ void noise_scenario(const Plant& plant, const Options& options, std::ostream& ou
     figures.print("divide", divide, 0);
     figures.print("lock_band", band, 0);
     figures.print("lock_code", lock_code, 0);
+    figures.print("slips", static_cast<double>(slips), 0);
+    figures.print("lock_lost", lost, 0);
+    figures.print("quiet_slips", static_cast<double>(quiet_slips), 0);
+    figures.print("quiet_lock_lost", quiet_lost, 0);
     figures.print("final_gear_fraction", static_cast<double>(noisy.final_cycles) / record_cycles);
     figures.print("jitter_ps", jitter / ps);
     figures.print("detector_sigma_ps", sigma / ps);
@@ -473,6 +501,7 @@ struct Ramp {
 };
 
 struct DriftResult {
+    bool locked = false;                // lock criterion held before the ramp
     bool lock_flag = false;             // set when the ramp starts
     long lock_drops = 0;
     long losses = 0;
@@ -484,7 +513,8 @@ struct DriftResult {
 };
 
 // Locks at the start of the ramp, then ramps. With stop_after_band_step, the run ends
-// a settling span after the first band step and keeps the records from it.
+// a settling span after the first band step and keeps the records from it, or from the
+// start of the ramp when the loop never locked.
 DriftResult drift_run(const Plant& plant, const Options& options, const Ramp& ramp,
                       bool stop_after_band_step, std::ofstream* trace)
 {
@@ -500,12 +530,11 @@ DriftResult drift_run(const Plant& plant, const Options& options, const Ramp& ra
     Program program = program_for(divide, 16, 512, reg::ctrl_start_search);
     program.final_gear = final_gear_option(options);
     Session session(plant, settings, program, trace);
-    if (!session.run_to_lock(4000))
-        throw ModelError("the loop did not lock before the ramp");
+    DriftResult result;
+    result.locked = session.run_to_lock(4000).has_value();
     for (long cycle = 0; cycle < settle_cycles; ++cycle)
         session.step();
 
-    DriftResult result;
     result.lock_flag = session.loop().controller().lines().lock;
     const long ramp_cycles = static_cast<long>(std::lround(ramp.time / reference_period));
     bool lock = session.loop().controller().lines().lock;
@@ -532,11 +561,10 @@ DriftResult drift_run(const Plant& plant, const Options& options, const Ramp& ra
         result.slips += record.slip;
         const double error = record.slip ? reference_period / 2 : std::fabs(record.error);
         result.worst_error = std::max(result.worst_error, error);
-        if (settle_left >= 0) {
+        if (stop_after_band_step && (settle_left >= 0 || !result.locked))
             result.after_step.push_back(record);
-            if (settle_left-- == 0)
-                break;
-        }
+        if (settle_left >= 0 && settle_left-- == 0)
+            break;
     }
     result.cycles = session.loop().cycle();
     return result;
@@ -558,7 +586,10 @@ void drift_scenario(const Plant& plant, const Options& options, std::ostream& ou
     const Ramp ramp = ramp_option(options);
     const DriftResult result = drift_run(plant, options, ramp, false, trace.get());
 
+    if (!result.locked)
+        figures.note("the loop did not lock before the ramp");
     figures.print("ramp_us", ramp.time / us, 1);
+    figures.print("locked_at_start", result.locked, 0);
     figures.print("lock_flag_at_start", result.lock_flag, 0);
     figures.print("lock_drops", static_cast<double>(result.lock_drops), 0);
     figures.print("loss_of_lock_events", static_cast<double>(result.losses), 0);
@@ -586,6 +617,10 @@ void bandstep_scenario(const Plant& plant, const Options& options, std::ostream&
     const double target = divide * reference_hz;
     const DriftResult result = drift_run(plant, options, ramp, true, trace.get());
 
+    if (!result.locked)
+        figures.note("the loop did not lock before the ramp, so the figures cover the ramp "
+                     "from its start");
+    figures.print("locked_at_start", result.locked, 0);
     figures.print("band_steps", static_cast<double>(result.band_steps), 0);
     figures.print_cpu(result.cycles);
     if (result.after_step.empty())
@@ -599,6 +634,7 @@ void bandstep_scenario(const Plant& plant, const Options& options, std::ostream&
         frequencies.push_back(record.ring_hz / target - 1);
         dropped = dropped || !record.lines.lock;
     }
+    dropped = dropped || !result.locked;
     figures.print("band_step_phase_ps", std::fabs(largest_magnitude(phases).value) / ps);
     figures.print("band_step_frequency_ppm", std::fabs(largest_magnitude(frequencies).value) * 1e6, 1);
     figures.print("lock_dropped", dropped, 0);

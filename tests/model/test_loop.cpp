@@ -49,6 +49,17 @@ int tool(const std::string& arguments)
     return std::system(command.c_str());
 }
 
+// The round plant with a fine range of 1 % either side, so a ring 2 % off cannot be pulled
+// in and 640 MHz lies below band 31 at code 0 (683.1 MHz)
+model::Plant narrow_plant()
+{
+    std::string text = round_plant_text();
+    for (const char* key : {"fine_band0", "fine_band16", "fine_band31"})
+        text = replace_line(text, key, std::string(key) + " = 0.99 0.995 1 1.005 1.01");
+    std::istringstream in(text);
+    return model::parse_plant(in, "narrow plant");
+}
+
 // noise-free loop at N = 20 from fine code 512
 model::LoopSettings quiet_settings(int band)
 {
@@ -116,6 +127,21 @@ TEST_CASE(free_running_ring_shows_the_plant_phase_noise)
         ++bins;
     }
     CHECK_NEAR(ratio / bins, 1, 0.2);
+}
+
+// SAMPLING
+TEST_CASE(record_holds_four_samples_a_cycle_from_any_start)
+{
+    // Sampling starts on a falling edge, which is itself a sample instant
+    const model::Plant plant = round_plant();
+    model::Loop loop(plant, quiet_settings(20));
+    loop.step();
+    for (int start = 0; start < 400; ++start) {
+        loop.start_sampling(4);
+        for (int cycle = 0; cycle < 3; ++cycle)
+            loop.step();
+        CHECK(loop.output_samples().size() == 12);
+    }
 }
 
 // CORRECTION SIGN
@@ -189,6 +215,51 @@ TEST_CASE(lock_of_the_round_plant)
     CHECK_MODEL_ERROR(run(round_plant(), "lock", {"--divide", "12", "--seeds", "1", "--phases", "1"}));
 }
 
+TEST_CASE(lock_that_never_comes_is_a_result)
+{
+    // Every case runs its 200 cycles, 5 us less the start-up before ring_en
+    const auto figures =
+        run(narrow_plant(), "lock", {"--divide", "20", "--seeds", "1", "--phases", "2", "--cycles", "200"});
+    CHECK(figures.at("lock_cases") == 4);
+    CHECK(figures.at("lock_failures") == 4);
+    CHECK(figures.at("lock_us") > 4.5 && figures.at("lock_us") <= 5);
+    CHECK_NEAR(figures.at("lock_us_median"), figures.at("lock_us"), 1e-9);
+}
+
+TEST_CASE(noise_run_that_cannot_lock_reports_its_slips)
+{
+    // Band 31 near its lowest code runs about 684 MHz against 640 MHz, so fb gains about
+    // 6.9 % of a period a cycle
+    const long cycles = 4096;
+    const auto figures = run(narrow_plant(), "noise", {"--cycles", std::to_string(cycles)});
+    const double ring_mhz = 690 * (0.99 + 0.005 * figures.at("lock_code") / 256);
+    const double expected = cycles * (ring_mhz / 640 - 1);
+    CHECK(figures.at("lock_code") < 256);
+    CHECK_NEAR(figures.at("slips"), expected, 0.02 * expected);
+    CHECK_NEAR(figures.at("quiet_slips"), expected, 0.02 * expected);
+    CHECK(figures.at("lock_lost") == 1 && figures.at("quiet_lock_lost") == 1);
+    CHECK(figures.at("jitter_ps") > 1000);
+}
+
+TEST_CASE(locked_noise_run_has_no_slips)
+{
+    const auto figures = run(round_plant(), "noise", {"--cycles", "4096"});
+    CHECK(figures.at("slips") == 0 && figures.at("quiet_slips") == 0);
+    CHECK(figures.at("lock_lost") == 0 && figures.at("quiet_lock_lost") == 0);
+}
+
+TEST_CASE(drift_and_band_step_without_lock_finish)
+{
+    // 480 MHz lies below every band, so the loop never locks before the ramp
+    const auto drift = run(round_plant(), "drift", {"--divide", "12", "--ramp-us", "10"});
+    CHECK(drift.at("locked_at_start") == 0);
+    const auto step = run(round_plant(), "bandstep", {"--divide", "12", "--ramp-limit-us", "10"});
+    CHECK(step.at("locked_at_start") == 0);
+    CHECK(step.at("lock_dropped") == 1);
+    CHECK(step.at("band_step_phase_ps") > 1000 && step.at("band_step_phase_ps") <= 12500);
+    CHECK(run(round_plant(), "drift", {"--ramp-us", "10"}).at("locked_at_start") == 1);
+}
+
 TEST_CASE(final_bandwidth_follows_its_formula)
 {
     // G = beta (K_DCO / f) T_ref 2 / (sqrt(2 pi) sigma), f_BW = G f_ref / (2 pi)
@@ -229,4 +300,17 @@ TEST_CASE(tool_exits_non_zero_on_bad_input)
     CHECK(tool(cases + "/plant_wrong_count.txt gains") != 0);
     CHECK(tool(cases + "/plant_tt.txt wobble") != 0);
     CHECK(tool(cases + "/plant_tt.txt") != 0);
+}
+
+TEST_CASE(tool_exits_zero_when_lock_is_lost)
+{
+    std::system(("mkdir -p " + check::scratch_dir()).c_str());
+    std::string text = round_plant_text();
+    for (const char* key : {"fine_band0", "fine_band16", "fine_band31"})
+        text = replace_line(text, key, std::string(key) + " = 0.99 0.995 1 1.005 1.01");
+    const std::string plant = check::scratch_dir() + "/plant_narrow.txt";
+    std::ofstream(plant) << text;
+    CHECK(tool(plant + " noise --cycles 4096") == 0);
+    CHECK(tool(plant + " lock --divide 20 --seeds 1 --phases 1 --cycles 200") == 0);
+    CHECK(tool(plant + " noise --divide 12 --cycles 4096") != 0);
 }

@@ -55,6 +55,53 @@ TEST_CASE(lock_needs_a_whole_run_in_the_final_gear)
     CHECK(!model::lock_index(lock_samples(errors, 30), 16, 100 * ps));
 }
 
+// SLIPS
+namespace {
+
+// Phase errors of an fb edge train that walks by `drift` periods a cycle, read from the
+// nearest edge as the loop reads them
+std::vector<double> walking_errors(double drift, int cycles, double period)
+{
+    std::vector<double> errors;
+    for (int cycle = 0; cycle < cycles; ++cycle) {
+        const double phase = drift * cycle;
+        errors.push_back((phase - std::round(phase)) * period);
+    }
+    return errors;
+}
+
+}
+
+TEST_CASE(slips_of_a_walking_edge_in_either_direction)
+{
+    // 7 % a cycle over 100 cycles passes 6.93 periods, 7 half-period crossings
+    const double period = 25 * ns;
+    const std::vector<double> fast = walking_errors(0.07, 100, period);
+    const std::vector<double> slow(fast.rbegin(), fast.rend());
+    CHECK(model::count_slips(fast, period) == 7);
+    CHECK(model::count_slips(slow, period) == 7);
+    CHECK(model::count_slips(walking_errors(0.14, 100, period), period) == 14);
+    CHECK(model::count_slips(walking_errors(-0.14, 100, period), period) == 14);
+}
+
+TEST_CASE(slips_near_lock_and_without_edges)
+{
+    const double period = 25 * ns;
+    CHECK(model::count_slips({10 * ps, -40 * ps, 90 * ps, -5 * ps}, period) == 0);
+    CHECK(model::count_slips({12.4 * ns, -12.4 * ns, 12.4 * ns}, period) == 2);
+    CHECK(model::count_slips({0.0, slip, slip, 0.0}, period) == 1);
+    CHECK(model::count_slips({0.0, slip, 0.0, slip}, period) == 2);
+    CHECK(model::count_slips({}, period) == 0);
+}
+
+TEST_CASE(bad_slip_input_fails)
+{
+    CHECK_MODEL_ERROR(model::count_slips({0.0, 13 * ns}, 25 * ns));
+    CHECK_MODEL_ERROR(model::count_slips({0.0, std::numeric_limits<double>::infinity()}, 25 * ns));
+    CHECK_MODEL_ERROR(model::count_slips({0.0}, 0));
+    CHECK_MODEL_ERROR(model::count_slips({0.0}, slip));
+}
+
 // WORST OVER CASES
 TEST_CASE(worst_is_found_in_either_order)
 {
