@@ -12,9 +12,9 @@ namespace {
 constexpr double never = std::numeric_limits<double>::infinity();
 constexpr size_t kept_pulses = 8;
 
-// Every reference edge is also a sample instant, and rounding puts the two a few
-// attoseconds apart in either order. A sample within this of an edge is taken after it,
-// so a record holds exactly its cycles' samples.
+// The reference edges and the decision instant fall on sample instants, and rounding puts
+// the two a few attoseconds apart in either order. A sample within 1 fs of such a stop is
+// taken after it, so a record holds four samples a cycle whatever cycle it starts on.
 constexpr double sample_tolerance = 1e-15;
 }
 
@@ -78,8 +78,8 @@ void Loop::start_sampling(int samples_per_cycle)
 {
     settings_.samples_per_cycle = samples_per_cycle;
     samples_.clear();
-    const double position = (ring_.time() - settings_.first_edge - sample_tolerance) / sample_interval();
-    next_sample_ = static_cast<long>(std::ceil(position));
+    const double start = ring_.time() - settings_.first_edge - sample_tolerance;
+    next_sample_ = static_cast<long>(std::ceil(start / sample_interval()));
 }
 
 double Loop::sample_interval() const
