@@ -519,6 +519,56 @@ noise, drift and bandstep runs and 13 to 25 us in the step run, which is
 mostly its start-up. The six scenarios together took 0.93, 0.92 and
 1.00 CPU-seconds at tt, ss and ff, of which lock and noise took 0.4 s each.
 
+Planted fault
+-------------
+
+``tests/faults/dac_reference_two_units.patch`` draws the fine DAC's
+reference (``xreference``) with two units where four are meant. Every unit
+and the offset cell mirror ``nref``, so the whole DAC current halves, and
+with it the fine LSB and the gain of every gear. Its [[fault]] entry must
+fail the row ``lock_time``.
+
+We ran the model bench at tt on a patched copy and on this revision
+(``signoff sim signoff/buttress_gear.toml model --corner tt``, schematic
+netlists, figures from the model on the plant that each run fitted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean
+     - Patched
+   * - Fine curve of band 16 at codes 0 and 1023
+     - 0.943, 1.054
+     - 0.970, 1.028
+   * - ``lock_us`` (worst of 192), median
+     - 5.85, 4.40
+     - 18.23, 5.85
+   * - ``jitter_ps``
+     - 7.78
+     - 15.14
+   * - ``final_bw_mhz``
+     - 1.756
+     - 0.46
+   * - ``drift``: locked at the start of the ramp
+     - yes
+     - no
+   * - ``bandstep``: lock dropped
+     - no
+     - yes
+
+The bench finished normally with the fault and missed ``lock_time``. Its
+drift run starts from band search at -40 C and 1.89 V and did not lock
+before the ramp, which stopped the model with an error before lost lock was
+reported as figures. ss and ff were not run with the patch. The plant files
+of ``tests/cases/logic`` with the DAC current halved about the offset cell
+give ``lock_us`` of 49.85 us at ss (a lower bound, 34 of 192 cases never
+lock) and 18.23 us at ff.
+
+A doubled LSB was tried first and not kept. With the fine curve doubled
+about code 512 in the same plant files, ``final_bw_mhz`` reads 3.78 to
+3.91 MHz, under its 4 MHz limit, and the lock time falls to about 5 us.
+
 Tests
 -----
 
