@@ -13,6 +13,15 @@ def check(condition, name):
         print("FAIL %s" % name)
 
 
+def fails(action, name):
+    import pll_bench
+    try:
+        action()
+    except pll_bench.BenchError:
+        return
+    check(False, name + " did not fail")
+
+
 def finish():
     print("%d failures" % failures)
     sys.exit(1 if failures else 0)

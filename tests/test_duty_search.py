@@ -1,15 +1,6 @@
 #!/usr/bin/env python3
-from checks import check, finish
+from checks import check, fails, finish
 import duty
-import pll_bench as bench
-
-
-def fails(action, name):
-    try:
-        action()
-    except bench.BenchError:
-        return
-    check(False, name + " did not fail")
 
 
 def square_wave(periods, duty_pct, stop=duty.STOP, step=5e-12, edge=40e-12):

@@ -2,17 +2,8 @@
 import tempfile
 from pathlib import Path
 
-from checks import check, finish
+from checks import check, fails, finish
 import logic
-import pll_bench as bench
-
-
-def fails(action, name):
-    try:
-        action()
-    except bench.BenchError:
-        return
-    check(False, name + " did not fail")
 
 
 CLEAN = """case lock_n12_tt: pass (locked at 4.1 us in band 9)

@@ -226,6 +226,18 @@ private:
 bool locked_or_failed(const Cycle& cycle) { return cycle.lock || cycle.cal_fail; }
 
 // Holds a lock found at lock_cycle for hold_cycles and checks it stays put
+// GEAR-0 START
+// Preset band and code that put the ring at the given frequency
+Start gear0_start(const model::Plant& plant, int divide, double ring_mhz)
+{
+    Start start;
+    start.divide = divide;
+    start.start = reg::ctrl_start_gear0;
+    start.band = nearest_band(plant, ring_mhz);
+    start.code = code_for(plant, start.band, ring_mhz);
+    return start;
+}
+
 std::optional<std::string> hold_problem(Run& run, long lock_cycle, double target_mhz)
 {
     run.run(hold_cycles);
@@ -486,11 +498,7 @@ Verdict slipping(const model::Plant& plant, double offset)
 {
     constexpr long limit = 3000;
     const double ring = 16 * reference_mhz * (1 + offset);
-    Start start;
-    start.divide = 16;
-    start.start = reg::ctrl_start_gear0;
-    start.band = nearest_band(plant, ring);
-    start.code = code_for(plant, start.band, ring);
+    Start start = gear0_start(plant, 16, ring);
     start.band_override = true;
     start.seed = 70;
     Run run(plant, start);
@@ -607,11 +615,7 @@ Verdict window_shortened(const model::Plant& plant)
     constexpr unsigned short_window = 16;
     constexpr int written_at = 40;
     const double target = 16 * reference_mhz;
-    Start start;
-    start.divide = 16;
-    start.start = reg::ctrl_start_gear0;
-    start.band = nearest_band(plant, target);
-    start.code = code_for(plant, start.band, target);
+    Start start = gear0_start(plant, 16, target);
     start.bias_wait = 1;
     start.seed = 90;
     // a threshold of 0 never passes, so only the length ends a window
@@ -639,11 +643,7 @@ Verdict one_sided_windows(const model::Plant& plant)
     constexpr unsigned window = 8;
     constexpr long run_cycles = 12 * window;
     const double target = 16 * reference_mhz;
-    Start start;
-    start.divide = 16;
-    start.start = reg::ctrl_start_gear0;
-    start.band = nearest_band(plant, target);
-    start.code = code_for(plant, start.band, target);
+    Start start = gear0_start(plant, 16, target);
     start.bias_wait = 1;
     start.seed = 95;
     // the largest threshold, so the ripple of a one-sided window stays under it
@@ -773,11 +773,7 @@ Verdict preset_relock(const model::Plant& plant)
     constexpr long limit_cycles = 40000;
     const double rate = 165 / drift_ramp_us * us_per_cycle;
     const double target = 20 * reference_mhz;
-    Start start;
-    start.divide = 20;
-    start.start = reg::ctrl_start_gear0;
-    start.band = nearest_band(plant, target);
-    start.code = code_for(plant, start.band, target);
+    Start start = gear0_start(plant, 20, target);
     start.bias_wait = 1;
     start.seed = 130;
     Run run(plant, start);
