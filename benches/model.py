@@ -764,6 +764,11 @@ def main():
             continue
         model_seconds += seconds
         for name, printed in ROW_FIGURES[scenario]:
+            if name == "final_bw_mhz" and figures.get("lock_lost", 0) > 0:
+                # linearised at the sigma of a loop that slipped or never locked: no bandwidth,
+                # so the row reads no value
+                print("no final_bw_mhz: the noise record lost lock", file=sys.stderr)
+                continue
             if name not in figures:
                 failed.append("bg_model %s printed no %s" % (scenario, name))
             else:

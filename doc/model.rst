@@ -234,7 +234,8 @@ A scenario whose loop does not lock goes on and reports it:
   over the whole record, slips included. A slip moves the timing error by
   a whole reference period, so it dominates ``jitter_ps``.
   ``final_bw_mhz`` is then no loop bandwidth, because the sigma it is
-  linearised at is that of an unlocked loop.
+  linearised at is that of an unlocked loop, so the model bench prints no
+  ``final_bw_mhz`` and row final_bandwidth reads no value, which fails it.
 - In ``drift`` and ``bandstep`` the ramp starts after the 4000 cycles of
   the lock search with ``locked_at_start = 0``. ``bandstep`` then reads its
   figures from the start of the ramp and sets ``lock_dropped``.
