@@ -866,6 +866,52 @@ Loop model
    and relocks through acquisition (logic bench cases ``preset_relock_tt``
    and ``preset_relock_ss``).
 
+**Noise record one sample short**
+   *Cause.* The record starts on a falling reference edge, which is also a
+   sample instant. Rounding put the sample index just above the whole number
+   in some cycles, so the record held 4 x 2^15 - 1 samples and the noise
+   scenario stopped with "the record holds fewer samples than its cycles".
+   With the fine LSB halved this happened at tt. It was taken for a lost lock,
+   but the loop was locked with no slip.
+
+   *Fix.* A sample within 1 fs of a reference edge is taken after the edge, at
+   the start and at the end of a record alike. A test starts the record at 400
+   successive cycles and needs exactly 12 samples in 3 cycles each time.
+
+**A loop that lost lock stopped the model**
+   *Cause.* The lock scenario exited non-zero when a case never locked, and
+   the noise, drift and bandstep scenarios when the loop did not lock within
+   4000 cycles. A planted slip that stops the loop locking was then a crash of
+   the model bench and not a failed row.
+
+   On the plant that the model bench fitted at tt with the fine DAC's
+   reference at two units, the drift run stopped this way. It starts from
+   band search at -40 C and 1.89 V and did not lock before the ramp.
+
+   *Fix.* The scenarios go on and report it. A lock case that never locks
+   counts at its run's length. The noise runs report slips and lock_lost and
+   read jitter and spur over the whole record. The ramps report
+   locked_at_start. The model bench on that patched copy then finished
+   and missed lock_time (18.225 us against 12).
+
+**Doubled fine LSB does not move a row**
+   *Attempt.* The fine curve scaled by 2 about code 512 in the plant files of
+   tests/cases/logic moves final_bw_mhz to 3.868, 3.779 and 3.914 MHz at tt,
+   ss and ff (model, against 4 MHz), and lock_us falls to about 5 us. It was
+   not kept as a fault.
+
+**Planted DAC slip failed the model bench at ss**
+   *Attempt.* The fine DAC's reference drawn with two units where four are
+   meant halves the DAC current. The model bench on patched copies missed
+   lock_time at tt (18.23 us) and ff (16.98 us), but at ss it stopped in the
+   code-step measurement, whose step up and step down read delays of 0.76
+   and 1.60 ns against an agreement of 0.5 ns (1.08 and 1.52 ns clean). A
+   stopped bench is no failed row.
+
+   *Fix.* The planted circuit slip is the header filter's resistor drawn at
+   3 um, which leaves every block measurement running and fails
+   ring_phase_noise at tt, ss and ff (-81.8, -81.4 and -82.3 dBc/Hz).
+
 Benches
 -------
 

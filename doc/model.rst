@@ -750,52 +750,49 @@ mostly its start-up. The six scenarios together took 0.93, 0.92 and
 Planted fault
 -------------
 
-``tests/faults/dac_reference_two_units.patch`` draws the fine DAC's
-reference (``xreference``) with two units where four are meant. Every unit
-and the offset cell mirror ``nref``, so the whole DAC current halves, and
-with it the fine LSB and the gain of every gear. Its [[fault]] entry must
-fail the row ``lock_time``.
+``tests/faults/filter_resistor_short.patch`` draws the header filter's
+resistor 3 um long where 30 um is meant, about 3 kohm in place of 30 kohm.
+The filter corner moves from near 170 kHz to near 1.7 MHz, so the bias
+chain's noise reaches the ring current at 1 MHz. Its [[fault]] entry must
+fail the row ``ring_phase_noise``.
 
-We ran the model bench at tt on a patched copy and on this revision
-(``signoff sim signoff/buttress_gear.toml model --corner tt``, schematic
-netlists, figures from the model on the plant that each run fitted):
+We ran the model bench on patched copies at tt, ss and ff
+(``signoff sim signoff/buttress_gear.toml model --corner CORNER``,
+schematic netlists, model figures on the plant that each run fitted). The
+clean figures are those of the CI run of f4534dd:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Clean
-     - Patched
-   * - Fine curve of band 16 at codes 0 and 1023
-     - 0.943, 1.054
-     - 0.970, 1.028
-   * - ``lock_us`` (worst of 192), median
-     - 5.85, 4.40
-     - 18.23, 5.85
+     - tt clean, patched
+     - ss clean, patched
+     - ff clean, patched
+   * - ``l_1mhz_dbc`` (dBc/Hz)
+     - -91.27, -81.76
+     - -91.32, -81.39
+     - -90.87, -82.33
+   * - ``lock_us`` (worst of 192)
+     - 5.85, 49.85 (1 case never locks)
+     - 7.05, 49.85 (22 never lock)
+     - 6.65, 24.65
    * - ``jitter_ps``
-     - 7.78
-     - 15.14
-   * - ``final_bw_mhz``
-     - 1.756
-     - 0.46
-   * - ``drift``: locked at the start of the ramp
-     - yes
-     - no
-   * - ``bandstep``: lock dropped
-     - no
-     - yes
+     - 7.68, 161.7
+     - 10.21, 1833 (23 slips)
+     - 8.58, 136.6
 
-The bench finished normally with the fault and missed ``lock_time``. Its
-drift run starts from band search at -40 C and 1.89 V and did not lock
-before the ramp, which stopped the model with an error before lost lock was
-reported as figures. ss and ff were not run with the patch. The plant files
-of ``tests/cases/logic`` with the DAC current halved about the offset cell
-give ``lock_us`` of 49.85 us at ss (a lower bound, 34 of 192 cases never
-lock) and 18.23 us at ff.
+Each patched run finished and missed ``ring_phase_noise``, ``lock_time``
+and ``jitter``. At ss the noise record lost lock, so no
+``final_bw_mhz`` was printed.
 
-A doubled LSB was tried first and not kept. With the fine curve doubled
-about code 512 in the same plant files, ``final_bw_mhz`` reads 3.78 to
-3.91 MHz, under its 4 MHz limit, and the lock time falls to about 5 us.
+Two slips of the fine DAC were tried first and not kept. With the fine
+curve doubled about code 512 in the plant files of ``tests/cases/logic``,
+``final_bw_mhz`` reads 3.78 to 3.91 MHz, under its 4 MHz limit. With the
+DAC's reference drawn with two units where four are meant, the model bench
+missed ``lock_time`` at tt (18.23 us) and ff (16.98 us), but at ss it
+stopped in its code-step measurement (delays of 0.76 ns up and 1.60 ns
+down, against an agreement of 0.5 ns), which is a failed bench and not a
+failed row.
 
 Tests
 -----
