@@ -53,6 +53,9 @@ The start state then chooses the next step:
 - gear 0 (2) or the final gear (3) from the BAND and FINE presets, through
   one ``div_sync``.
 
+The final-gear start needs FINE at the lock code. With the ring 2 % off it
+does not lock and ends in ``cal_fail`` at the timeout.
+
 The band override skips the search in starts 0 and 1 and acquires in BAND.
 
 Band search

@@ -38,7 +38,7 @@ Every figure below comes from the schematic (the transistor netlists of `analog/
 | Transistor run (judged cycles, count errors, wrong corrections) | at least 10, 0, 0 | 18 at every corner (6 of 6 final-gear decisions judged); 0; 0 | CI |
 | Settling run, locked cycles (lock_transistors) | at least 16 | 69 (tt), 77 (ss), 85 (ff) | CI |
 | Whole loop from a cold start, tt | | locked 1.6 us after the release, 20 locked cycles (circuits before the bias trim, controller before band search and acquisition) | make loop |
-| Lock time from preset codes and a 2 % offset, worst of 192 cases (row 4) | 12 us (stretch 8 us) | 5.85 (tt), 7.05 (ss), 6.65 us (ff) | CI, model |
+| Lock time from preset codes (acquisition start in the preset band) and a 2 % offset, worst of 192 cases (row 4) | 12 us (stretch 8 us) | 5.85 (tt), 7.05 (ss), 6.65 us (ff) | CI, model |
 | Jitter, 10 kHz to 20 MHz at 640 MHz, an estimate from the ISF and .noise (row 5) | 15 ps (stretch 12 ps) | 7.7 (tt), 10.2 (ss), 8.6 ps (ff) | CI, model |
 | Reference spur, limit-cycle tones included (row 6) | -35 dBc | -48.6 (tt), -46.0 (ss), -55.1 dBc (ff) | CI, model |
 | Acquisition gain, gear ratio over (2D+1)/2, final-gear bandwidth | 1, above 1, 4 MHz | 0.027 to 0.036, 3.80 to 3.85 (D = 0.54 to 0.55 cycles), 1.16 to 1.79 MHz | CI, model |
